@@ -1,0 +1,38 @@
+# Yucsaw clock synthesiser: netlists, benches, tests and sign-off
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/%.spice)
+
+.PHONY: all netlist loop test pytest signoff plots clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem, so it gets a home of its own
+build/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/xhome/.xschem
+	HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+loop: netlist
+	signoff sim signoff/yucsaw.toml loop --corner typical
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/yucsaw.toml
+
+test: netlist pytest signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

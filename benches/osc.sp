@@ -1,0 +1,65 @@
+* oscillator tuning: every band at the lowest and highest control
+.include ../build/osc_core.spice
+.include ../build/band_bank.spice
+.include ../build/bias.spice
+.include ../build/gm_prop.spice
+.include ../build/gm_int.spice
+.include ../build/div2_cml.spice
+.include ../build/cml2cmos.spice
+.include ../build/buf_cml.spice
+
+* one window a band: every code at the highest control, a window to settle, then every code at the lowest
+.param twin=5n tfirst=2n vlow=0.3 vhigh=0.9
+
+* supplies
+V25 vdd25 0 {vdd25}
+V12 vdd12 0 {vdd}
+
+* bias and transconductors, the proportional input at rest
+Xbias vdd25 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
+Rvr1 vdd12 vret 10k
+Rvr2 vret 0 10k
+Cvr vret 0 10p
+Rvc1 vdd12 vcm 10k
+Rvc2 vcm 0 10k
+Cvc vcm 0 10p
+Vctl ctl 0 pwl 0 {vhigh} {tfirst+16*twin} {vhigh} {tfirst+16*twin+50p} {vlow}
+Rctl ctl vint 1k
+Cint vint 0 50f
+Xgp vdd25 0 vret vret bias_gm itune gm_prop
+Xgi vdd25 0 vint vcm bias_gm itune gm_int
+
+* band code counts up every window
+Vb0 c0 0 pulse(0 {vdd} {tfirst+twin} 500p 500p {twin-500p} {2*twin})
+Vb1 c1 0 pulse(0 {vdd} {tfirst+2*twin} 500p 500p {2*twin-500p} {4*twin})
+Vb2 c2 0 pulse(0 {vdd} {tfirst+4*twin} 500p 500p {4*twin-500p} {8*twin})
+Vb3 c3 0 pulse(0 {vdd} {tfirst+8*twin} 500p 500p {8*twin-500p} {16*twin})
+Rb0 c0 band0 1k
+Rb1 c1 band1 1k
+Rb2 c2 band2 1k
+Rb3 c3 band3 1k
+
+* start held through the operating point
+Vst st 0 pwl 0 {vdd} 0.5n {vdd} 0.55n 0
+Rst st start 1k
+
+* oscillator and its loads
+Xosc vdd25 0 itune bias_osc start ramp1 ramp2 ramp3 ramp4 osc_core
+Xbank vdd25 0 ramp1 ramp2 ramp3 ramp4 band3 band2 band1 band0 band_bank
+Xdiv vdd25 0 ramp2 ramp4 bias_divider dp dn div2_cml
+Xc2c vdd12 0 dp dn clk cml2cmos
+Cclk clk 0 5f
+Xbuf vdd25 0 ramp1 ramp3 bias_buffer outp outn buf_cml
+Cop outp 0 100f
+Con outn 0 100f
+
+* tiny shunts let the operating point through the bias core and the held ring, and the tighter
+* tolerance keeps the transient off the timestep floor at the fast corner
+.option rshunt=1e10 reltol=1e-4
+.tran 10p {tfirst+33*twin}
+.control
+set num_threads=1
+run
+wrdata osc.dat v(ramp1) v(ramp3) v(ramp4) v(xosc.reset1) v(xosc.thr) v(vdd25)
+.endc
+.end

@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Tuning figures of the oscillator bench from its wrdata record."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from measure import MeasureError, edges, read_wrdata  # noqa: E402
+from tuning import band_overlap_pct, gain_at, reset_margins, window_frequency  # noqa: E402
+
+DECK = Path(__file__).resolve().parent / "osc.sp"
+BANDS = 16
+TARGET_HZ = 2.0e9
+MEASURED_NS = 4.0
+
+
+def parameters(deck):
+    """The schedule and control levels from the deck's own .param line."""
+    values = {}
+    text = " ".join(re.findall(r"(?m)^\.param (.*)$", deck.read_text()))
+    for name, number, unit in re.findall(r"(\w+)=([\d.]+)(n?)(?=\s|$)", text):
+        values[name] = float(number) * (1e-9 if unit == "n" else 1)
+    for name in ("twin", "tfirst", "vlow", "vhigh"):
+        if name not in values:
+            raise MeasureError(f"{deck} has no .param {name}")
+    return values
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    values = parameters(DECK)
+    t, v = read_wrdata(folder / "osc.dat", ["ramp1", "ramp3", "ramp4", "reset1", "thr", "vdd25"])
+    crossings = edges(t, v["ramp1"] - v["ramp3"], 0.0, "fall", hysteresis=0.05)
+
+    # window 16 carries the control step and is not measured
+    low, high = [0.0] * BANDS, [0.0] * BANDS
+    for window in [*range(BANDS), *range(BANDS + 1, 2 * BANDS + 1)]:
+        end = values["tfirst"] + (window + 1) * values["twin"]
+        frequency = window_frequency(crossings, end - MEASURED_NS * 1e-9, end)
+        if window < BANDS:
+            high[window] = frequency
+        else:
+            low[window % BANDS] = frequency
+
+    overlap, worst = band_overlap_pct(low, high)
+    band, gain = gain_at(low, high, values["vlow"], values["vhigh"], TARGET_HZ)
+    gain0 = (high[0] - low[0]) / (values["vhigh"] - values["vlow"])
+    end = values["tfirst"] + values["twin"]
+    margins = reset_margins(t, v["reset1"], v["ramp4"], v["thr"], v["vdd25"], end - MEASURED_NS * 1e-9, end)
+
+    for code in range(BANDS):
+        print(f"band{code}_low_ghz = {low[code] / 1e9:.4f}")
+        print(f"band{code}_high_ghz = {high[code] / 1e9:.4f}")
+    print(f"fmin_ghz = {min(low) / 1e9:.4f}")
+    print(f"fmax_ghz = {max(high) / 1e9:.4f}")
+    print(f"overlap_pct = {overlap:.2f}")
+    print(f"overlap_worst_band = {worst}")
+    print(f"band_2ghz = {band}")
+    print(f"kv_ghz_per_v = {gain / 1e9:.4f}")
+    print(f"kv_band0_ghz_per_v = {gain0 / 1e9:.4f}")
+    print(f"reset_margin_ps = {margins.min() * 1e12:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"osc_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,68 @@
+"""Oscillator tuning figures: frequency per window, band overlap, gain and reset timing."""
+
+import numpy as np
+
+from measure import MeasureError, edges
+
+
+def window_frequency(edge_times, t0, t1, least=3):
+    """Mean frequency of the edges that fall in [t0, t1], from the first to the last of them."""
+    times = np.asarray(edge_times, dtype=float)
+    inside = times[(times >= t0) & (times <= t1)]
+    if len(inside) < least:
+        raise MeasureError(f"{len(inside)} edges between {t0:.4g} s and {t1:.4g} s, at least {least} needed")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def band_overlap_pct(low, high):
+    """Least overlap of adjacent bands as a share of the narrower span, and the band pair it occurs at.
+
+    low[b] and high[b] are band b's frequencies at the lowest and highest control. Band b + 1 may lie
+    above or below band b; the overlap is measured whichever way the code runs."""
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    if low.shape != high.shape or low.ndim != 1 or len(low) < 2:
+        raise MeasureError("band overlap needs two equal lists of at least two bands")
+    if np.any(high <= low):
+        worst = int(np.argmax(high <= low))
+        raise MeasureError(f"band {worst} does not rise with its control ({low[worst]:.4g} to {high[worst]:.4g})")
+    worst, least = None, None
+    for band in range(len(low) - 1):
+        top = min(high[band], high[band + 1])
+        bottom = max(low[band], low[band + 1])
+        span = min(high[band] - low[band], high[band + 1] - low[band + 1])
+        share = 100.0 * (top - bottom) / span
+        if least is None or share < least:
+            worst, least = band, share
+    return least, worst
+
+
+def gain_at(low, high, control_low, control_high, target):
+    """The band whose centre lies nearest the target frequency, and its gain over the control range."""
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    if control_high <= control_low:
+        raise MeasureError("the control range is empty")
+    centre = (low + high) / 2
+    band = int(np.argmin(np.abs(centre - target)))
+    return band, (high[band] - low[band]) / (control_high - control_low)
+
+
+def reset_margins(t, reset, previous, threshold, supply, t0, t1, drop=0.3, lead=0.1):
+    """Time from each release of a stage's reset to the moment its pair starts to take current.
+
+    The release is the reset node falling `drop` below the supply (its follower then carries almost
+    nothing); the pair starts when the previous ramp falls to `lead` above the threshold. Each release
+    in [t0, t1] is paired with the nearest such crossing; a positive margin means the reset let go first."""
+    released = edges(t, reset - supply + drop, 0.0, "fall")
+    started = edges(t, previous - threshold - lead, 0.0, "fall")
+    released = released[(released >= t0) & (released <= t1)]
+    if len(released) < 2:
+        raise MeasureError(f"{len(released)} reset releases between {t0:.4g} s and {t1:.4g} s")
+    if not len(started):
+        raise MeasureError("the previous ramp never reaches the threshold")
+    margins = []
+    for moment in released:
+        nearest = started[np.argmin(np.abs(started - moment))]
+        margins.append(nearest - moment)
+    return np.array(margins)
