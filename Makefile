@@ -31,8 +31,6 @@ signoff: netlist
 	signoff run signoff/yucsaw.toml
 
 test: netlist pytest signoff
-	@echo "signoff/pending:"
-	@cat signoff/pending
 
 clean:
 	rm -rf build

@@ -30,6 +30,9 @@ XClevel level 0 cap_cmim w=25u l=25u
 Vramp2 ramp2 level pulse(0 {-fall} {0.2*quarter} {1.4*quarter} {quarter} {quarter} {4*quarter})
 Vramp4 ramp4 level pulse(0 {-fall} {2.2*quarter} {1.4*quarter} {quarter} {quarter} {4*quarter})
 
+* Each chain has 10 fF of wire on its block-to-block nets and 5 fF on fb, which also drives three
+* inverters of the kit's inv_1 size in place of the phase detector's input.
+
 * N = 16
 XRp16 ramp2 in16p 0 rppd w=1u l=3.62u
 XRn16 ramp4 in16n 0 rppd w=1u l=3.62u
@@ -120,7 +123,7 @@ foreach f 1.5e9 2e9 2.8e9
     let fbup = fbhigh[1,count-1] gt fbhigh[0,count-2]
     let edges = fbup*after
     let periods = mean(edges)*length(t) - 1
-    if periods < 3
+    if periods < 2.5
       echo "error: fb at N = $n shows fewer than four edges at $tag MHz"
       quit 1
     end

@@ -31,6 +31,9 @@ XClevel level 0 cap_cmim w=25u l=25u
 Vramp2 ramp2 level pulse(0 {-fall} {3n+0.2*quarter} {1.4*quarter} {quarter} {quarter} {4*quarter})
 Vramp4 ramp4 level pulse(0 {-fall} {3n+2.2*quarter} {1.4*quarter} {quarter} {quarter} {4*quarter})
 
+* Each chain has 10 fF of wire on its block-to-block nets and 5 fF on fb, which also drives three
+* inverters of the kit's inv_1 size in place of the phase detector's input.
+
 * N = 16
 XRp16 ramp2 in16p 0 rppd w=1u l=3.62u
 XRn16 ramp4 in16n 0 rppd w=1u l=3.62u
@@ -88,10 +91,10 @@ Cw20f fb20 0 5f
 set num_threads=1
 
 * Supplies and ramps are up by 3 ns. The coupled gates of cml2cmos are kicked above vdd12 by the
-* supply step and need some 30 ns to return to their trip level, so counting starts at 60 ns.
+* supply step and need up to 50 ns to return to their trip level, so counting starts at 80 ns.
 setplot const
 let period = 4*quarter
-let settle = 60n
+let settle = 80n
 let tstop = settle + 82*period
 let tstep = period/100
 tran $&tstep $&tstop
@@ -107,7 +110,7 @@ foreach n 16 18 20
   let fbup = fbhigh[1,count-1] gt fbhigh[0,count-2]
   let edges = fbup*after
   let periods = mean(edges)*length(t) - 1
-  if periods < 3
+  if periods < 2.5
     echo "error: fb at N = $n shows fewer than four edges after power-up"
     quit 1
   end
@@ -116,11 +119,6 @@ foreach n 16 18 20
   let window = (t ge first)*(t lt last)
   let ratio = mean(inup*window)*length(t)/periods
   echo "powerup_ratio_n{$n} = $&ratio"
-
-  * first fb edge once the supplies are up
-  let edges = fbup*(t gt 3n)
-  let start_ns = vecmin(t*edges + (1 - edges))*1e9
-  echo "powerup_first_edge_n{$n}_ns = $&start_ns"
 end
 
 .endc

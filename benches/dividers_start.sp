@@ -324,7 +324,7 @@ foreach n 16 18 20
     let edges = fbup*after
     let periods = mean(edges)*length(t) - 1
     let ratio = 0
-    if periods > 1
+    if periods > 1.5
       let first = vecmin(t*edges + (1 - edges))
       let last = vecmax(t*edges)
       let window = (t ge first)*(t lt last)

@@ -35,12 +35,22 @@ C {lab_pin.sym} 540 450 0 1 {name=l15 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 500 420 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 390 0 1 {name=l17 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 540 420 0 1 {name=l18 sig_type=std_logic lab=vdd12}
-T {about 1 MOhm to hold the coupled gates at trip down to 0.6 GHz} 650 400 0 0 0.2 0.2 {}
+T {about 150 kOhm holds the coupled gates at trip down to 0.6 GHz and lets them recover after power-up} 650 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 560 0 0 {name=M4 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 590 0 1 {name=l19 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 500 560 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 530 0 1 {name=l21 sig_type=std_logic lab=trip}
 C {lab_pin.sym} 540 560 0 1 {name=l22 sig_type=std_logic lab=vdd12}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 700 0 0 {name=M21 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 670 0 1 {name=l87 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 500 700 0 0 {name=l88 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 540 730 0 1 {name=l89 sig_type=std_logic lab=trip}
+C {lab_pin.sym} 540 700 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 840 0 0 {name=M22 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 810 0 1 {name=l91 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 500 840 0 0 {name=l92 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 540 870 0 1 {name=l93 sig_type=std_logic lab=trip}
+C {lab_pin.sym} 540 840 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {input inverters} 1040 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l23 sig_type=std_logic lab=first_p}
