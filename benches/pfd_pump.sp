@@ -1,15 +1,15 @@
-Phase detector and both pumps at lock: static phase error, ripple, supply current
+Phase detector and both pumps at lock
 .param toff=0 vsel=0
 .include ../build/pfd.spice
 .include ../build/cp_prop.spice
 .include ../build/cp_int.spice
 
-* supplies, one per cell
+* one supply per cell
 Vpfd vdd_pfd 0 {vdd}
 Vcpp vdd_cpp 0 {vdd}
 Vcpi vdd_cpi 0 {vdd}
 
-* clocks through the driver's resistance, fb late by toff
+* clocks, fb late by toff
 Vref ref_src 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
 Vfb fb_src 0 pulse(0 {vdd} {1n+toff} 50p 50p 4.95n 10n)
 XRref ref_src ref 0 rppd w=1u l=1.1u b=0
@@ -41,20 +41,20 @@ Cw_vret vret 0 12f
 Cw_vint vint 0 16f
 Cw_vcm vcm 0 16f
 
-* transconductor input pairs as drawn in gm_prop and gm_int, source and drain held near the tail voltage
+* input devices of gm_prop and gm_int
 Vtail tail 0 {vdd}
 XGp1 tail vprop tail tail sg13_lv_pmos w=40u l=0.35u ng=8
 XGp2 tail vret tail tail sg13_lv_pmos w=40u l=0.35u ng=8
 XGi1 tail vint tail tail sg13_lv_pmos w=40u l=0.35u ng=8
 XGi2 tail vcm tail tail sg13_lv_pmos w=40u l=0.35u ng=8
 
-* vint starts at vcm, or at vsel volts when vsel is not zero
+* vint starts at vcm unless vsel is set
 .ic v(vint)={vsel == 0 ? vdd/2 : vsel}
 
 .control
 set num_threads=1
 
-* charge per cycle into C_i at two fb offsets, at the middle and both ends of the vint range
+* offset search at vcm, 0.3 V and 0.9 V
 set offsets = ( )
 foreach vs 0 0.3 0.9
   alterparam vsel = $vs
@@ -76,18 +76,18 @@ foreach vs 0 0.3 0.9
     echo "Error: the integral pump does not respond to the fb offset"
     quit 1
   end
-  * fb lag at which the net charge per cycle is zero
+  * zero net charge per cycle
   let lag = -40p - $early_s/slope
   set offsets = ( $offsets "$&lag" )
   if $vs = 0
-    * slope in uA with the nominal 60 pF
+    * detector gain with the nominal 60 pF
     let gain = slope*60e-12/4*1e6
     set gain_s = "$&gain"
     set slope_s = "$&slope"
   end
 end
 
-* locked state at vcm: the residual charge refines the offset, then ripple, timing and supply current
+* locked state at vcm
 alterparam vsel = 0
 alterparam toff = $offsets[1]
 reset
@@ -105,6 +105,7 @@ echo "spe_low_ps = $&spe_low_ps"
 echo "spe_high_ps = $&spe_high_ps"
 echo "pd_gain_ua = $&pd_gain_ua"
 
+* timing
 meas tran vsupply find v(vdd_pfd) at=20n
 let half = vsupply/2
 meas tran tup trig v(ref) val=$&half rise=3 targ v(up) val=$&half rise=3
@@ -116,6 +117,7 @@ let reset_ps = min(wup, wdn)*1e12
 echo "skew_ps = $&skew_ps"
 echo "reset_ps = $&reset_ps"
 
+* 100 MHz ripple
 let p = v(vprop) - v(vret)
 meas tran p0 find p at=20.5n
 meas tran p1 find p at=60.5n
@@ -137,6 +139,7 @@ let ripple_int_mv = 2*sqrt(icos^2 + isin^2)/40n*1e3
 echo "ripple_prop_mv = $&ripple_prop_mv"
 echo "ripple_int_mv = $&ripple_int_mv"
 
+* supply current
 meas tran ipfd avg i(vpfd) from=20.5n to=60.5n
 meas tran icpp avg i(vcpp) from=20.5n to=60.5n
 meas tran icpi avg i(vcpi) from=20.5n to=60.5n

@@ -1,4 +1,4 @@
-Both pumps held up, held down and idle: currents over the output range, code transfer, Icp R_p
+Pump currents, code transfer and Icp R_p
 .include ../build/cp_prop.spice
 .include ../build/cp_int.spice
 
@@ -80,7 +80,7 @@ let cpi_flat_pct = max(vecmax(abs(up/$cpi_mid[1] - 1)), vecmax(abs(dn/$cpi_mid[2
 echo "cpi_match_pct = $&cpi_match_pct"
 echo "cpi_flat_pct = $&cpi_flat_pct"
 
-* proportional pump over vprop within 0.2 V of vret, the swing of Icp R_p
+* proportional pump within 0.2 V of vret
 dc vprop $low $high 0.05
 let up = -(i(vpu) - i(vpo))*1e6
 let dn = (i(vpd) - i(vpo))*1e6
@@ -89,7 +89,7 @@ let cpp_flat_pct = max(vecmax(abs(up/$cpp_mid[1] - 1)), vecmax(abs(dn/$cpp_mid[2
 echo "cpp_match_pct = $&cpp_match_pct"
 echo "cpp_flat_pct = $&cpp_flat_pct"
 
-* code transfer: mean of up and down current at mid-rail, against (16 + code)/32 of code 16
+* code transfer against (16 + code)/32 of the code 16 current
 set cpi_last = 0
 set cpp_last = 0
 set cpi_err = 0

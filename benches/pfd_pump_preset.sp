@@ -1,4 +1,4 @@
-Integral pump presets: levels against vdd12 and settling of C_i
+Integral pump presets
 .include ../build/cp_int.spice
 
 Vdd vdd 0 {vdd}

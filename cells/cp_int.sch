@@ -483,16 +483,6 @@ C {lab_pin.sym} 5220 3750 0 1 {name=l345 sig_type=std_logic lab=mw2}
 C {lab_pin.sym} 5180 3780 0 0 {name=l346 sig_type=std_logic lab=highn}
 C {lab_pin.sym} 5220 3810 0 1 {name=l347 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5220 3780 0 1 {name=l348 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5200 3920 0 0 {name=M78 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5220 3950 0 1 {name=l349 sig_type=std_logic lab=sellown}
-C {lab_pin.sym} 5180 3920 0 0 {name=l350 sig_type=std_logic lab=sellow}
-C {lab_pin.sym} 5220 3890 0 1 {name=l351 sig_type=std_logic lab=vdd12}
-C {lab_pin.sym} 5220 3920 0 1 {name=l352 sig_type=std_logic lab=vdd12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5200 4060 0 0 {name=M79 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5220 4030 0 1 {name=l353 sig_type=std_logic lab=sellown}
-C {lab_pin.sym} 5180 4060 0 0 {name=l354 sig_type=std_logic lab=sellow}
-C {lab_pin.sym} 5220 4090 0 1 {name=l355 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5220 4060 0 1 {name=l356 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5200 4200 0 0 {name=M80 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5220 4230 0 1 {name=l357 sig_type=std_logic lab=selhighn}
 C {lab_pin.sym} 5180 4200 0 0 {name=l358 sig_type=std_logic lab=selhigh}
@@ -519,28 +509,18 @@ C {lab_pin.sym} 5740 -30 0 1 {name=l373 sig_type=std_logic lab=vint}
 C {lab_pin.sym} 5700 0 0 0 {name=l374 sig_type=std_logic lab=sellow}
 C {lab_pin.sym} 5740 30 0 1 {name=l375 sig_type=std_logic lab=plow}
 C {lab_pin.sym} 5740 0 0 1 {name=l376 sig_type=std_logic lab=vss}
-T {settles 60 pF in a few hundred ns, also at mid-rail when cold at 1.14 V} 5850 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5720 140 0 0 {name=M85 l=0.13u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5740 170 0 1 {name=l377 sig_type=std_logic lab=vint}
-C {lab_pin.sym} 5700 140 0 0 {name=l378 sig_type=std_logic lab=sellown}
-C {lab_pin.sym} 5740 110 0 1 {name=l379 sig_type=std_logic lab=plow}
-C {lab_pin.sym} 5740 140 0 1 {name=l380 sig_type=std_logic lab=vdd12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5720 280 0 0 {name=M86 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {settles 60 pF in a few hundred ns, and only the mid level needs both devices} 5850 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5720 280 0 0 {name=M86 l=0.13u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5740 250 0 1 {name=l381 sig_type=std_logic lab=vint}
 C {lab_pin.sym} 5700 280 0 0 {name=l382 sig_type=std_logic lab=selmid}
 C {lab_pin.sym} 5740 310 0 1 {name=l383 sig_type=std_logic lab=pmid}
 C {lab_pin.sym} 5740 280 0 1 {name=l384 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5720 420 0 0 {name=M87 l=0.13u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5720 420 0 0 {name=M87 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5740 450 0 1 {name=l385 sig_type=std_logic lab=vint}
 C {lab_pin.sym} 5700 420 0 0 {name=l386 sig_type=std_logic lab=selmidn}
 C {lab_pin.sym} 5740 390 0 1 {name=l387 sig_type=std_logic lab=pmid}
 C {lab_pin.sym} 5740 420 0 1 {name=l388 sig_type=std_logic lab=vdd12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5720 560 0 0 {name=M88 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5740 530 0 1 {name=l389 sig_type=std_logic lab=vint}
-C {lab_pin.sym} 5700 560 0 0 {name=l390 sig_type=std_logic lab=selhigh}
-C {lab_pin.sym} 5740 590 0 1 {name=l391 sig_type=std_logic lab=phigh}
-C {lab_pin.sym} 5740 560 0 1 {name=l392 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5720 700 0 0 {name=M89 l=0.13u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5720 700 0 0 {name=M89 l=0.13u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5740 730 0 1 {name=l393 sig_type=std_logic lab=vint}
 C {lab_pin.sym} 5700 700 0 0 {name=l394 sig_type=std_logic lab=selhighn}
 C {lab_pin.sym} 5740 670 0 1 {name=l395 sig_type=std_logic lab=phigh}
