@@ -34,3 +34,7 @@ test: netlist pytest signoff
 
 clean:
 	rm -rf build
+
+# plots from the last sign-off run; needs matplotlib, which CI does not install
+plots:
+	$(PYTHON) tools/plots.py build/signoff/yucsaw doc/img

@@ -48,7 +48,7 @@ def header(models, folder):
         netlist = folder / "cells_kept.spice"
         netlist.write_text(kept)
         lines += [f".include {file}" for file in files]
-    lines += [f".include {netlist}", ".option rshunt=1e10 reltol=1e-4"]
+    lines += [f".include {netlist}", ".option rshunt=1e10 reltol=1e-4 method=gear"]
     return "\n".join(lines) + "\n"
 
 

@@ -18,9 +18,32 @@ N = 20
 CYCLES = 40
 LATE_S = 100e-12
 CODE_NOMINAL = 16
+SETTLED_S = 40e-9
+
+# The reference is aligned in the run itself, because the divider's phase after start is not the same
+# from one run to the next: enable rises on the first falling feedback edge after the oscillator has
+# settled, and the reference's first rising edge comes 100 ps after the next rising feedback edge.
+# `held` integrates time in ns until that feedback edge; it carries no current at the operating point,
+# where the node shunts alone would set it near 1e10 V and leave the reference's phase to the tolerances.
+ALIGNED = """Barm arm 0 v=time > {settled} ? 1 : 0
+Aadc [fb arm] [fbd armd] adc_ref
+Ainv fbd fbdn inv_ref
+Aen armd fbdn null null end endn dff_ref
+Afirst end fbd null null firstd firstdn dff_ref
+Adac [end firstd] [en_s first] dac_ref
+Ren en_s en 1k
+Bheld 0 held i=time > 0 && v(first) < {{vdd/2}} ? 1 : 0
+Cheld held 0 1n
+Brf ref_s 0 v=v(first) > {{vdd/2}} ? {{vdd}}*(0.5+0.5*tanh(50*sin(2*pi*(time-v(held)*1e-9-{late})/{period}))) : 0
+Rrf ref_s ref 200
+.model adc_ref adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1e-12 fall_delay=1e-12)
+.model inv_ref d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+.model dff_ref d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
+.model dac_ref dac_bridge(out_low=0 out_high={{vdd}} t_rise=20e-12 t_fall=20e-12)
+"""
 
 
-def core_deck(models, folder, band, vint, vret, stop, reference="", saved="v(fb)"):
+def core_deck(models, folder, band, vint, stop, reference="", saved="v(fb)", first_iteration=False):
     """The whole core at N = 20 and the nominal pump code, started by `start` with vint and vprop preset."""
     code = "".join(LEVEL.format(name=f"c{bit}", value="{vdd}" if CODE_NOMINAL >> bit & 1 else 0) for bit in range(5))
     fixed = LEVEL.format(name="ns1", value="{vdd}") + LEVEL.format(name="ns0", value=0)
@@ -34,7 +57,11 @@ Rst st start 1k
 Xcore vdd25 vdd12 0 ref en start b3 b2 b1 b0 ns1 ns0 c4 c3 c2 c1 c0 pre cs1 cs0 outp outn fb vbg yucsaw_core
 Cop outp 0 100f
 Con outn 0 100f
-.ic v(xcore.vint)={vint} v(xcore.vprop)={vret}
+* vint is forced, and given as a node set as well; with the detector disabled vprop sits at vret by
+* itself and is not forced
+{"" if first_iteration else ".option noopiter"}
+.nodeset v(xcore.vint)={vint}
+.ic v(xcore.vint)={vint}
 .tran 2.5p {stop}
 .control
 set num_threads=1
@@ -54,6 +81,27 @@ def figure(text, name):
     return float(match[1])
 
 
+# With vint forced, the operating point of the whole core converges for some values and not for others
+# a fraction of a millivolt away (at the fast corner a plain Newton iteration or gmin stepping runs into
+# NaN in an HBT's temperature function). A failed operating point is retried in this fixed order:
+# gmin stepping first, then a plain first iteration, at vint, then 0.2 mV and 0.4 mV either side.
+RETRIES = [(offset, first) for offset in (0.0, 0.2e-3, -0.2e-3, 0.4e-3, -0.4e-3) for first in (False, True)]
+OP_FAILED = ("operating point could not be simulated", "Transient op failed")
+
+
+def run_core(models, folder, band, vint, stop, name, reference="", saved="v(fb)"):
+    """Run the core deck, retrying a failed operating point; returns the log, the vint used and the tries."""
+    for tries, (offset, first) in enumerate(RETRIES, start=1):
+        try:
+            deck = core_deck(models, folder, band, vint + offset, stop, reference, saved, first)
+            return run(deck, name, folder), vint + offset, tries
+        except MeasureError as error:
+            if not any(sign in (folder / f"{name}.log").read_text(errors="replace") for sign in OP_FAILED):
+                raise
+            last = error
+    raise MeasureError(f"{name}: no operating point in {len(RETRIES)} tries: {last}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--models", default="", help="blocks to run as bench models, comma-separated")
@@ -68,35 +116,30 @@ def main():
     print(f"fit_kv_ghz_per_v = {gain / 1e9:.4f}")
 
     # phase reference: the core runs open, and one refinement of the preset control
-    vret = vdd / 2
     for attempt in range(2):
-        stop = 40e-9
-        run(core_deck(models, folder, band, vint, vret, stop, saved="v(fb) v(outp) v(outn) v(xcore.vret)"), "open", folder)
-        t, v = read_wrdata(folder / "core.dat", ["fb", "outp", "outn", "vret"])
+        stop = 50e-9
+        _, vint, tries = run_core(models, folder, band, vint, stop, "open", saved="v(fb) v(outp) v(outn)")
+        t, v = read_wrdata(folder / "core.dat", ["fb", "outp", "outn"])
         out = edges(t, v["outp"] - v["outn"], 0.0, "rise", hysteresis=0.05)
         frequency = window_frequency(out, stop - 10e-9, stop)
-        vret = float(v["vret"][t > stop - 10e-9].mean())
         if attempt == 0:
             vint += (target - frequency) / gain
-    fb = edges(t, v["fb"], vdd / 2, "rise", hysteresis=vdd / 10)
     print(f"open_frequency_ghz = {frequency / 1e9:.5f}")
-    print(f"lock_vint_v = {vint:.5f}")
 
     # lock run: the reference starts 100 ps late on an edge of the settled feedback clock
-    settled = fb[fb > 20e-9]
-    if not len(settled):
-        raise MeasureError("the feedback clock has no edge after 20 ns in the open run")
-    first = settled[0] + LATE_S
-    stop = first + CYCLES / F_REF + 2e-9
-    reference = (f"Ven en_s 0 pwl 0 0 {first - 5e-9} 0 {first - 4.95e-9} {{vdd}}\nRen en_s en 1k\n"
-                 f"Vrf ref_s 0 pulse(0 {{vdd}} {first - 25e-12} 50p 50p {0.5 / F_REF - 50e-12} {1 / F_REF})\n"
-                 f"Rrf ref_s ref 200\n")
+    # the first reference edge comes at most two periods after SETTLED_S, and the last needs half a period
+    stop = SETTLED_S + (CYCLES + 2.5) / F_REF
+    reference = ALIGNED.format(settled=SETTLED_S, late=LATE_S, period=1 / F_REF)
     saved = "v(ref) v(fb) v(outp) v(outn) v(xcore.vint) v(xcore.vprop) i(v25) i(v12)"
-    text = run(core_deck(models, folder, band, vint, vret, stop, reference, saved), "lock", folder)
+    text, vint, lock_tries = run_core(models, folder, band, vint, stop, "lock", reference, saved)
+    print(f"lock_vint_v = {vint:.5f}")
+    print(f"lock_op_tries = {lock_tries}")
     t, v = read_wrdata(folder / "core.dat", ["ref", "fb", "outp", "outn", "vint", "vprop", "i25", "i12"])
     ref = edges(t, v["ref"], vdd / 2, "rise", hysteresis=vdd / 10)
+    # a reference edge is judged only with half a period of record after it
+    ref = ref[ref <= t[-1] - 0.5 / F_REF]
     fb = edges(t, v["fb"], vdd / 2, "rise", hysteresis=vdd / 10)
-    errors = phase_errors(ref[ref > first - 1e-9], fb, period=1 / F_REF)
+    errors = phase_errors(ref, fb, period=1 / F_REF)
     if len(errors) < CYCLES:
         raise MeasureError(f"{len(errors)} reference cycles measured, {CYCLES} expected")
     last = (t >= ref[-10] - 1e-9)

@@ -54,8 +54,8 @@ Cop outp 0 100f
 Con outn 0 100f
 
 * tiny shunts let the operating point through the bias core and the held ring, and the tighter
-* tolerance keeps the transient off the timestep floor at the fast corner
-.option rshunt=1e10 reltol=1e-4
+* tolerance and gear integration keep the transient off the timestep floor at the fast and slow corners
+.option rshunt=1e10 reltol=1e-4 method=gear
 .tran 10p {tfirst+33*twin}
 .control
 set num_threads=1

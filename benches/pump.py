@@ -16,8 +16,8 @@ from measure import MeasureError, read_wrdata, spur_dbc, tone_amplitude  # noqa:
 F_REF = 100e6
 TARGET_HZ = 2.0e9
 CODE_NOMINAL = 16
-SETTLE = 3
-CYCLES = 10
+SETTLE = 2
+CYCLES = 6
 OFFSETS_PS = (-40.0, 40.0)
 
 
@@ -26,10 +26,12 @@ def controls():
     return code + LEVEL.format(name="pre", value=0) + LEVEL.format(name="cs1", value=0) + LEVEL.format(name="cs0", value=0)
 
 
-def lock_deck(models, folder, offset, vint, held, stop):
+def lock_deck(models, folder, offset, vint, held, stop, step, vprop=None):
     """Reference and feedback at 100 MHz, feedback `offset` seconds late, into the detector, pumps and
     transconductors; the oscillator's tune input, held by start, loads the transconductors."""
     hold = (f"Vhold vint_s 0 {vint}\nRhold vint_s vint 1\n" if held else "")
+    # vprop starts where a held run settled, so R_p C_p (about 10 ns) has no step to settle from
+    preset = f" v(vprop)={vprop}" if vprop is not None else ""
     period = 1 / F_REF
     return f"""* pump at lock
 {header(models, folder)}{SUPPLIES}{controls()}
@@ -47,8 +49,8 @@ Xcpi vdd12 0 up upb dn dnb c4 c3 c2 c1 c0 pre cs1 cs0 vcm vint cp_int
 Xgmp vdd25 0 vprop vret bias_gm itune gm_prop
 Xgmi vdd25 0 vint vcm bias_gm itune gm_int
 Xosc vdd25 0 itune bias_osc start r1 r2 r3 r4 osc_core
-{hold}.ic v(vint)={vint}
-.tran 5p {stop}
+{hold}.ic v(vint)={vint}{preset}
+.tran {step} {stop}
 .control
 set num_threads=1
 run
@@ -59,15 +61,16 @@ wrdata pump.dat v(vprop) v(vret) v(vint) {"i(vhold)" if held else "v(vcm)"}
 
 
 def net_current(models, folder, offset, vint):
-    """Mean current the integral pump puts into a held vint over whole reference cycles after settling."""
+    """Mean current the integral pump puts into a held vint over whole reference cycles after settling,
+    and the mean of vprop over those cycles."""
     stop = 2e-9 + (SETTLE + CYCLES) / F_REF
-    run(lock_deck(models, folder, offset, vint, True, stop), "held", folder)
+    run(lock_deck(models, folder, offset, vint, True, stop, "10p"), "held", folder)
     t, v = read_wrdata(folder / "pump.dat", ["vprop", "vret", "vint", "ihold"])
     window = t >= stop - CYCLES / F_REF
     inside = t[window]
     # the holding source takes all that the pump delivers
     charge = np.trapezoid(v["ihold"][window], inside)
-    return charge / (inside[-1] - inside[0])
+    return charge / (inside[-1] - inside[0]), float(v["vprop"][window].mean())
 
 
 def icp_rp(models, folder):
@@ -103,16 +106,16 @@ def main():
     band, vint, gain, _ = tuning_fit(models, folder, TARGET_HZ)
 
     # offset at which the integral pump's net charge a cycle is zero
-    currents = [net_current(models, folder, offset * 1e-12, vint) for offset in OFFSETS_PS]
+    currents = [net_current(models, folder, offset * 1e-12, vint)[0] for offset in OFFSETS_PS]
     slope = (currents[1] - currents[0]) / (OFFSETS_PS[1] - OFFSETS_PS[0])
     if slope == 0:
         raise MeasureError("the integral pump does not respond to the phase offset")
     offset = OFFSETS_PS[0] - currents[0] / slope
-    residual = net_current(models, folder, offset * 1e-12, vint)
+    residual, vprop = net_current(models, folder, offset * 1e-12, vint)
 
     # ripple on the control nodes at that offset, vint free
     stop = 2e-9 + (SETTLE + CYCLES) / F_REF
-    run(lock_deck(models, folder, offset * 1e-12, vint, False, stop), "free", folder)
+    run(lock_deck(models, folder, offset * 1e-12, vint, False, stop, "5p", vprop), "free", folder)
     t, v = read_wrdata(folder / "pump.dat", ["vprop", "vret", "vint", "vcm"])
     ripple_prop = tone_amplitude(t, v["vprop"] - v["vret"], F_REF, CYCLES)
     ripple_int = tone_amplitude(t, v["vint"], F_REF, CYCLES)

@@ -10,64 +10,52 @@ C {ipin.sym} -400 60 0 0 {name=p3 lab=in_p}
 C {ipin.sym} -400 90 0 0 {name=p4 lab=in_n}
 C {opin.sym} -400 120 0 0 {name=p5 lab=out}
 T {coupling} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=gate_p}
-C {sg13g2_pr/cap_cmim.sym} 0 140 0 0 {name=C2 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 140 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 110 0 0 {name=l3 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 0 170 0 1 {name=l4 sig_type=std_logic lab=gate_n}
-T {replica bias} 520 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 1 {name=l5 sig_type=std_logic lab=trip}
-C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=trip}
-C {lab_pin.sym} 540 30 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 140 0 0 {name=M2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 170 0 1 {name=l9 sig_type=std_logic lab=trip}
-C {lab_pin.sym} 500 140 0 0 {name=l10 sig_type=std_logic lab=trip}
-C {lab_pin.sym} 540 110 0 1 {name=l11 sig_type=std_logic lab=vdd12}
-C {lab_pin.sym} 540 140 0 1 {name=l12 sig_type=std_logic lab=vdd12}
-C {sg13g2_pr/cap_cmim.sym} 520 280 0 0 {name=C3 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 520 250 0 0 {name=l13 sig_type=std_logic lab=trip}
-C {lab_pin.sym} 520 310 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 420 0 0 {name=M3 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {self-bias} 520 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 420 0 0 {name=M3 l=2u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 450 0 1 {name=l15 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 500 420 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 390 0 1 {name=l17 sig_type=std_logic lab=trip}
+C {lab_pin.sym} 540 390 0 1 {name=l17 sig_type=std_logic lab=first_p}
 C {lab_pin.sym} 540 420 0 1 {name=l18 sig_type=std_logic lab=vdd12}
-T {about 150 kOhm holds the coupled gates at trip down to 0.6 GHz and lets them recover after power-up} 650 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 560 0 0 {name=M4 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {about 150 kOhm of feedback, pmos wider than the nmos so the output swing is not rectified into a bias shift} 650 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 560 0 0 {name=M4 l=2u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 590 0 1 {name=l19 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 500 560 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 530 0 1 {name=l21 sig_type=std_logic lab=trip}
+C {lab_pin.sym} 540 530 0 1 {name=l21 sig_type=std_logic lab=first_n}
 C {lab_pin.sym} 540 560 0 1 {name=l22 sig_type=std_logic lab=vdd12}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 700 0 0 {name=M21 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 670 0 1 {name=l87 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 500 700 0 0 {name=l88 sig_type=std_logic lab=vdd12}
-C {lab_pin.sym} 540 730 0 1 {name=l89 sig_type=std_logic lab=trip}
+C {lab_pin.sym} 540 730 0 1 {name=l89 sig_type=std_logic lab=first_p}
 C {lab_pin.sym} 540 700 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 840 0 0 {name=M22 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 810 0 1 {name=l91 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 500 840 0 0 {name=l92 sig_type=std_logic lab=vdd12}
-C {lab_pin.sym} 540 870 0 1 {name=l93 sig_type=std_logic lab=trip}
+C {lab_pin.sym} 540 870 0 1 {name=l93 sig_type=std_logic lab=first_n}
 C {lab_pin.sym} 540 840 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {input inverters} 1040 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sized for gain at 1.4 GHz with slow devices at -40 C} 1170 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M5 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l23 sig_type=std_logic lab=first_p}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 1060 30 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 0 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 140 0 0 {name=M6 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 140 0 0 {name=M6 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 1 {name=l27 sig_type=std_logic lab=first_p}
 C {lab_pin.sym} 1020 140 0 0 {name=l28 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 1060 110 0 1 {name=l29 sig_type=std_logic lab=vdd12}
 C {lab_pin.sym} 1060 140 0 1 {name=l30 sig_type=std_logic lab=vdd12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 280 0 0 {name=M7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 280 0 0 {name=M7 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 250 0 1 {name=l31 sig_type=std_logic lab=first_n}
 C {lab_pin.sym} 1020 280 0 0 {name=l32 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 1060 310 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 280 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 420 0 0 {name=M8 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 420 0 0 {name=M8 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 450 0 1 {name=l35 sig_type=std_logic lab=first_n}
 C {lab_pin.sym} 1020 420 0 0 {name=l36 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 1060 390 0 1 {name=l37 sig_type=std_logic lab=vdd12}
@@ -93,27 +81,6 @@ C {lab_pin.sym} 1580 450 0 1 {name=l51 sig_type=std_logic lab=second_n}
 C {lab_pin.sym} 1540 420 0 0 {name=l52 sig_type=std_logic lab=first_n}
 C {lab_pin.sym} 1580 390 0 1 {name=l53 sig_type=std_logic lab=vdd12}
 C {lab_pin.sym} 1580 420 0 1 {name=l54 sig_type=std_logic lab=vdd12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 560 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 530 0 1 {name=l55 sig_type=std_logic lab=second_n}
-C {lab_pin.sym} 1540 560 0 0 {name=l56 sig_type=std_logic lab=second_p}
-C {lab_pin.sym} 1580 590 0 1 {name=l57 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 560 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {weak cross-coupling aligns the two edges} 1690 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 700 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 730 0 1 {name=l59 sig_type=std_logic lab=second_n}
-C {lab_pin.sym} 1540 700 0 0 {name=l60 sig_type=std_logic lab=second_p}
-C {lab_pin.sym} 1580 670 0 1 {name=l61 sig_type=std_logic lab=vdd12}
-C {lab_pin.sym} 1580 700 0 1 {name=l62 sig_type=std_logic lab=vdd12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 840 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 810 0 1 {name=l63 sig_type=std_logic lab=second_p}
-C {lab_pin.sym} 1540 840 0 0 {name=l64 sig_type=std_logic lab=second_n}
-C {lab_pin.sym} 1580 870 0 1 {name=l65 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 840 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 980 0 0 {name=M16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1010 0 1 {name=l67 sig_type=std_logic lab=second_p}
-C {lab_pin.sym} 1540 980 0 0 {name=l68 sig_type=std_logic lab=second_n}
-C {lab_pin.sym} 1580 950 0 1 {name=l69 sig_type=std_logic lab=vdd12}
-C {lab_pin.sym} 1580 980 0 1 {name=l70 sig_type=std_logic lab=vdd12}
 T {output driver} 2080 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 1 {name=l71 sig_type=std_logic lab=out}

@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, each working concrete
+cases through it: headroom, range, stability and start-up at the worst corner, the logic's
+sequences, and the CPU time of the longest run. Every finding below was shown with its failing case,
+and the plan was fixed before the cells were drawn. The table keeps the result with the bench, test
+or make target that covers each finding. Figures come from the schematics, simulated in ngspice, and
+name their bench and corner (typical 27 C, slow 125 C, fast -40 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by, and result
+   * - DR-1
+     - A reset released through a CMOS driver (60 to 120 ps at slow) comes later than the release
+       margin at 2.1 GHz: each stage is held in reset into its own start, f is capped near
+       2.03 GHz at slow and the ramp start is set by a sampled edge.
+     - high
+     - No CMOS gate in the timing loop. The reset follower's base is held down by the dump
+       current of the pair two stages ahead, through an npn cascode at CML levels, so the release
+       of a stage follows the lift of the stage after it with npn delays only.
+     - ``osc`` bench at slow, band 0 at the highest control: band 0 reaches 2.375 GHz with Kv 0.70 GHz/V, and each reset lets go 20.0 ps before its pair starts. At the top of band 0 at typical (3.32 GHz) and fast (4.29 GHz) the release comes 14 and 28 ps after the start, far above the 2.1 GHz end of the range
+   * - DR-2
+     - R_p returned to vcm through a ladder tap: the proportional current reaches gm_int with the
+       opposite sign and the loop has right-half-plane poles.
+     - high
+     - R_p returns to vret from cp_prop's own ladder; gm_prop senses vprop against vret, and
+       gm_int senses vint against cp_int's quiet vcm.
+     - ``injection.sp`` at typical, current injected at vprop: gm_prop 0.252 mA/V at 1 MHz, R_p 1.95 kOhm, pole at 12.3 MHz; the current that reaches itune through gm_int is 52 ppm of the proportional path's at 1 MHz and 994 ppm at 10 MHz, so no second path of opposite sign remains
+   * - DR-3
+     - f goes with 1/(R C), so the fast corner raises the nominal bottom of 1.25 GHz to 1.56 GHz and
+       misses 1.5 GHz; slow leaves little above 2.1 GHz.
+     - high
+     - Nominal span widened, band-bank capacitance ratio above 1.8.
+     - ``osc`` bench: fmin_ghz 1.320 at fast (at most 1.5) and fmax_ghz 2.375 at slow (at least 2.1), both met. With typical models the range is 1.097 to 3.610 GHz at -40 C and vdd25 = 2.375 V, and 1.202 to 3.031 GHz at 125 C. The slow-cold and fast-hot-low crossings have not been run on
+       the oscillator yet.
+   * - DR-4
+     - The gain trim sees Kv times the preset step over N but not Icp R_p, which was PTAT; after
+       trim the bandwidth leaves 1.4 to 2.6 MHz at slow and fast.
+     - high
+     - The pumps' unit current is vdd12/2 across rppd, so Icp R_p and the preset step are both
+       shares of vdd12; the trim code is computed through the pumps' code transfer.
+     - ``pump`` bench: Icp R_p is 0.1935, 0.1820 and 0.2062 V at typical, slow and fast, 0.161, 0.160 and 0.164 of vdd12. The bandwidth rows need the blocks bench (milestone 2).
+   * - DR-5
+     - Started from the calibration preset, the loop is up to half a band off frequency and drifts
+       80 to 110 ps over cycles 31 to 40.
+     - high
+     - The loop bench starts in the corner's lock state: band and vint from a tuning fit made in
+       the same run and refined by one open-loop run, vprop at vret, the reference 100 ps late.
+     - ``loop`` bench: started in the corner's lock state, the loop settles from the reference's 100 ps step (the first measured error is -123 ps, since the aligning logic adds about 20 ps) and drifts 0.53 ps over the last ten cycles at typical, with 0.38 ps of peak-to-peak TIE; DR5_FAST. At slow it drifts 12.4 ps, still settling with less than half the designed gain; that row is pending
+   * - DR-6
+     - About 460 devices and 20 sharp edges a cycle give some 13.5 ms a step; 160 k steps exceed
+       30 minutes a corner.
+     - medium
+     - Measure ms a step first, save only the measured nodes, and fall back to the two-run route if
+       a corner exceeds 30 minutes.
+     - ``loop`` bench prints its CPU time and ms a step: 2209 s of CPU at 11.4 ms a step at typical, 2271 s at 11.6 ms at slow, DR6_FAST: more than the 30 minutes aimed at, within the bench's 90-minute limit; the two-run route has not been taken
+   * - DR-7
+     - At the top band the ramp node is mostly device, switch and wire capacitance plus injected
+       charge, so the top band follows parasitics and the drift budget is spent.
+     - medium
+     - cmim at least half of band 0's node; no MOS switch on the ramp node in operation (the reset
+       is an npn follower).
+     - ``osc`` bench at typical and slow, band 0 at the highest control: band 0 at the highest control reaches 3.32 GHz at typical (Kv 1.45 GHz/V) and 2.375 GHz at slow (Kv 0.70 GHz/V), and the bands overlap by at least 80 % and 62 %
+   * - DR-8
+     - At 0.45 mA a tail the oscillator reaches about -90 dBc/Hz at 1 MHz; with a 2 MHz flicker
+       corner random jitter comes close to 8 ps.
+     - medium
+     - Budget -90 dBc/Hz and 4.5 ps; tail and tune mirrors degenerated, flicker corner below
+       500 kHz. The tails are npn with 0.1 V of rppd degeneration, not 0.4 V, because the pair
+       emitters sit 0.45 V above ground under the ramp levels; npn flicker is far below MOS flicker.
+     - Noise budget of the blocks bench (milestone 2); not run yet.
+   * - DR-9
+     - Logic clocked only by ref cannot count fb near 100 MHz.
+     - medium
+     - fb-clocked counter with a Gray-code crossing; lock accepts 64 plus or minus 1.
+     - Logic bench (milestone 2); not built yet.
+   * - DR-10
+     - With the reference stopped, vint slews to the rail while lock stays asserted.
+     - medium
+     - fb-clocked watchdog clears lock and drops enable.
+     - Logic bench (milestone 2); not built yet.
+   * - DR-11
+     - Band search judged at vcm fails calibration at fast with N = 16 and at slow with N = 20.
+     - medium
+     - Calibration fails only when the target lies outside the end band's reach.
+     - Logic bench with the model (milestone 2); not built yet.
+   * - DR-12
+     - The plan's levels were transcribed in another half-width convention and fitted neither.
+     - low
+     - Restated as dV1 > 2h with h measured. dV3 and dV2 are no longer levels: the reset of a stage
+       starts when the stage two ahead leaves the threshold, and ends when the stage after it is
+       lifted, so their role is taken by the reset's own delay, which the reset margin of DR-1
+       checks.
+     - ``pair.sp``, the pair's transfer at each corner's temperature: the pair's half-width h is 126, 174 and 93 mV at 27, 125 and -40 C (typical, slow and fast models), and dV1 / 2h is 1.42, 1.24 and 1.65, so dV1 > 2h holds at all three
+
+Second review
+-------------
+
+A second review of the plan worked five more cases through it by reading alone. Each was then
+checked against the design with the shortest simulation that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by, and result
+   * - R2-1
+     - bias runs from vdd25, the regulator's own output, and the regulator needs vbg: from 0 V
+       neither starts.
+     - high
+     - The regulator (milestone 4) takes a start-up path from vdd33 that raises vdd25 until vbg is
+       valid, or the reference core moves to vdd33.
+     - Not built yet: a transistor power-up run of ldo and bias from 0 V comes with the regulator,
+       and stands on the pending list under ``ldo``.
+   * - R2-2
+     - An npn follower resets a ramp to one Vbe below vdd25 at best; with 0.4 V of tail
+       degeneration the oscillator would stop at -40 C and 2.375 V.
+     - high
+     - The tails carry 0.1 V of degeneration, not 0.4 V (DR-8), and the reset level rides on vdd25.
+     - ``osc`` bench with typical models at -40 C and vdd25 = 2.375 V: all 16 bands run, from 1.097 to 3.610 GHz with at least 85 % overlap, so the case does not hold for this design. The flicker basis
+       of the jitter budget that 0.4 V was to give stays open under random_jitter.
+   * - R2-3
+     - The centre current and dV1 follow absolute temperature while the transconductors' current
+       does not, so Kv falls as 1/T: trimmed cold, the loop's gain is too low when hot.
+     - high
+     - Not fixed yet: bias_gm, bias_osc and dV1 are to be derived from vdd12 across rppd, as the
+       pumps' unit current is, and the model is to trim at one temperature end and check the
+       bandwidth at the other.
+     - ``osc`` bench with typical models at -40 C and at 125 C: Kv at the band used for 2 GHz is 1.42 GHz/V at -40 C and 0.70 GHz/V at 125 C; band 7's span falls from 0.85 to 0.41 GHz, a ratio of 0.48, so the case holds and is worse than the 0.59 read from the plan. Listed as
+       ``gain_over_temperature`` in the pending list.
+   * - R2-4
+     - After a reference dropout the watchdog drops enable and nothing raises it again; a window
+       count of 63 declares lock with the loop open, and an error below 1/64 is never flagged.
+     - medium
+     - The logic (milestone 2) raises enable and restarts lock detection when the reference
+       returns, requires enable for lock, and keeps the fb-minus-ref count across windows within 1.
+     - Not built yet: the rule stands in the description of ``logic`` in the pending list.
+   * - R2-5
+     - With cp_int's output unconnected, the loop bench still passes: vint starts at its lock
+       value and the proportional path alone holds the phase.
+     - medium
+     - model_agreement also compares the change of vint during the run with the model's, in sign and
+       within 20 %, and reports the worse of the two gaps. The loop bench prints vint_drift_mv for
+       that comparison.
+     - Not built yet: the model comes in milestone 2; the rule stands in the pending row of
+       model_agreement.
