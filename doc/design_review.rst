@@ -53,14 +53,14 @@ name their bench and corner (typical 27 C, slow 125 C, fast -40 C).
      - high
      - The loop bench starts in the corner's lock state: band and vint from a tuning fit made in
        the same run and refined by one open-loop run, vprop at vret, the reference 100 ps late.
-     - ``loop`` bench: started in the corner's lock state, the loop settles from the reference's 100 ps step (the first measured error is -123 ps, since the aligning logic adds about 20 ps) and drifts 0.53 ps over the last ten cycles at typical, with 0.38 ps of peak-to-peak TIE; DR5_FAST. At slow it drifts 12.4 ps, still settling with less than half the designed gain; that row is pending
+     - ``loop`` bench: started in the corner's lock state, the loop settles from the reference's 100 ps step (the first measured error is -123 ps, since the aligning logic adds about 20 ps) and drifts 0.49 ps over the last ten cycles at typical, with 0.41 ps of peak-to-peak TIE; at fast it drifts 2.19 ps with 0.12 ps of TIE (its operating point converged at the third of the bench's fixed tries). At slow it drifts 12.4 ps, still settling with less than half the designed gain; that row is pending
    * - DR-6
      - About 460 devices and 20 sharp edges a cycle give some 13.5 ms a step; 160 k steps exceed
        30 minutes a corner.
      - medium
      - Measure ms a step first, save only the measured nodes, and fall back to the two-run route if
        a corner exceeds 30 minutes.
-     - ``loop`` bench prints its CPU time and ms a step: 2209 s of CPU at 11.4 ms a step at typical, 2271 s at 11.6 ms at slow, DR6_FAST: more than the 30 minutes aimed at, within the bench's 90-minute limit; the two-run route has not been taken
+     - ``loop`` bench prints its CPU time and ms a step: 2061 s of CPU at 10.6 ms a step at typical, 2013 s at 10.3 ms at slow, 2361 s at 12.0 ms at fast (sign-off run of 2026-12-22): more than the 30 minutes aimed at, within the bench's 90-minute limit; the two-run route has not been taken
    * - DR-7
      - At the top band the ramp node is mostly device, switch and wire capacitance plus injected
        charge, so the top band follows parasitics and the drift budget is spent.

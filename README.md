@@ -30,18 +30,18 @@ random jitter is claimed.
 
 | row | limit | typical | slow | fast | run | from |
 |---|---|---|---|---|---|---|
-| range_low: lowest frequency (GHz) | at most 1.5 | 1.134 | 0.939 | 1.320 | `osc` bench, sign-off run of 2026-12-22 | schematic |
+| range_low: lowest frequency (GHz) | at most 1.5 | 1.134 | 0.939 | 1.320 | `osc` bench, sign-off run of 2026-12-22 (`.ci/run` on a clean clone) | schematic |
 | range_high: highest frequency (GHz) | at least 2.1 | 3.323 | 2.375 | 4.295 | `osc` bench, same run | schematic |
 | band_overlap: least overlap (%) | at least 10 | 79.6 | 62.0 | 85.0 | `osc` bench, same run | schematic |
 | Kv at the band used for 2.0 GHz (GHz/V) | none | 1.040 | 0.592 | 1.431 | `osc` bench, same run | schematic |
-| static_phase_error (ps) | at most 150 | 0.009 | 3.113 | 4.889 | `pump` bench, 2026-12-22 | schematic |
-| static_phase_error_mismatch: worst of 10 seeds at typical (ps) | at most 150 | 35.7 | | | `pump` bench, sign-off run of 2026-12-22 | schematic |
-| ref_spur (dBc) | at most -35 (stretch -40) | -78.5 | -74.9 | -83.4 | `pump` bench, 2026-12-22 | schematic |
-| Icp R_p (V) | none | 0.1935 | 0.1820 | 0.2062 | `pump` bench, 2026-12-22 | schematic |
-| lock_typical, lock_corners: phase drift over the last ten cycles (ps) | at most 10 | 0.53 | 12.4 (pending) | LF | `loop` bench, 2026-12-22 | schematic, all transistors |
-| deterministic_jitter: output TIE, peak to peak (ps) | at most 6 | 0.38 | 0.90 | DF | `loop` bench, same runs | schematic, all transistors |
+| static_phase_error (ps) | at most 150 | 0.009 | 3.113 | 4.889 | `pump` bench, same run | schematic |
+| static_phase_error_mismatch: worst of 10 seeds at typical (ps) | at most 150 | 35.7 | | | `pump` bench, same run | schematic |
+| ref_spur (dBc) | at most -35 (stretch -40) | -78.5 | -74.9 | -83.4 | `pump` bench, same run | schematic |
+| Icp R_p (V) | none | 0.1935 | 0.1820 | 0.2062 | `pump` bench, same run | schematic |
+| lock_typical, lock_corners: phase drift over the last ten cycles (ps) | at most 10 | 0.49 | 12.4 (pending) | 2.19 | `loop` bench, same sign-off run | schematic, all transistors |
+| deterministic_jitter: output TIE, peak to peak (ps) | at most 6 | 0.41 | 0.89 | 0.12 | `loop` bench, same runs | schematic, all transistors |
 | power without the regulator (mW) | 24 with it (pending) | 17.0 | | | `loop` bench, same run | schematic, all transistors |
-| CPU time of the lock run (s), ms a step | | 2209, 11.4 | 2271, 11.6 | CF | `loop` bench, same runs | |
+| CPU time of the lock run (s), ms a step | | 2061, 10.6 | 2013, 10.3 | 2361, 12.0 | `loop` bench, same runs | |
 
 Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`.
 
@@ -52,8 +52,8 @@ Tuning curves of the 16 bands at each corner, from the `osc` bench of the sign-o
 
 ![Lock transient](doc/img/lock.png)
 
-The lock transient at typical from its 100 ps phase step, from the `loop` bench of 2026-12-22 (all
-transistors, schematic). `make plots` draws both from the last sign-off run.
+The lock transient at typical from its 100 ps phase step, from the `loop` bench of the same sign-off
+run (all transistors, schematic). `make plots` draws both from the last sign-off run.
 
 ## Use
 
