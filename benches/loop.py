@@ -44,7 +44,7 @@ Rrf ref_s ref 200
 
 
 def core_deck(models, folder, band, vint, stop, reference="", saved="v(fb)", first_iteration=False):
-    """The whole core at N = 20 and the nominal pump code, started by `start` with vint and vprop preset."""
+    """The whole core at N = 20 and the nominal pump code, started by `start` with vint preset."""
     code = "".join(LEVEL.format(name=f"c{bit}", value="{vdd}" if CODE_NOMINAL >> bit & 1 else 0) for bit in range(5))
     fixed = LEVEL.format(name="ns1", value="{vdd}") + LEVEL.format(name="ns0", value=0)
     fixed += LEVEL.format(name="pre", value=0) + LEVEL.format(name="cs1", value=0) + LEVEL.format(name="cs0", value=0)
@@ -118,7 +118,7 @@ def main():
     # phase reference: the core runs open, and one refinement of the preset control
     for attempt in range(2):
         stop = 50e-9
-        _, vint, tries = run_core(models, folder, band, vint, stop, "open", saved="v(fb) v(outp) v(outn)")
+        _, vint, _ = run_core(models, folder, band, vint, stop, "open", saved="v(fb) v(outp) v(outn)")
         t, v = read_wrdata(folder / "core.dat", ["fb", "outp", "outn"])
         out = edges(t, v["outp"] - v["outn"], 0.0, "rise", hysteresis=0.05)
         frequency = window_frequency(out, stop - 10e-9, stop)
