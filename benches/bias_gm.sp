@@ -1,5 +1,6 @@
 * transconductors gm_int and gm_prop with the bias cell into the oscillator's itune input
 .include ../build/bias.spice
+v12 vdd12 0 {vdd}
 .include ../build/gm_int.spice
 .include ../build/gm_prop.spice
 
@@ -15,7 +16,7 @@ vint_dif vint vcm dc 0 ac 0
 vret_src vret 0 {vdd/2}
 vprop_dif vprop vret dc 0 ac 0
 
-xbias vdd25_bias 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
+xbias vdd25_bias vdd12 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
 xint vdd25_int 0 vint vcm bias_gm int_out gm_int
 xprop vdd25_prop 0 vprop vret bias_gm prop_out gm_prop
 vint_out int_out itune 0

@@ -1,12 +1,13 @@
 * bias cell currents, vbg and sink compliance, at the corner and with vdd25 moved 5 % either way
 .include ../build/bias.spice
+v12 vdd12 0 {vdd}
 .include ../build/gm_int.spice
 .include ../build/gm_prop.spice
 
 vbias vdd25_bias 0 {vdd25}
 vload vdd25_load 0 {vdd25}
 
-xbias vdd25_bias 0 osc gm divider buffer vbg bias
+xbias vdd25_bias vdd12 0 osc gm divider buffer vbg bias
 vosc osc_pin osc 0
 vgm gm_pin gm 0
 vdiv divider_pin divider 0
@@ -29,7 +30,7 @@ xmbuf buffer_pin buffer_pin buf_src vdd25_load sg13_hv_pmos w=40u l=1u ng=4
 
 * a second bias cell with its bias_osc output swept for compliance
 vcomp_sup vdd25_comp 0 {vdd25}
-xcomp vdd25_comp 0 comp_osc comp_gm comp_div comp_buf comp_vbg bias
+xcomp vdd25_comp vdd12 0 comp_osc comp_gm comp_div comp_buf comp_vbg bias
 vcomp comp_osc 0 1.5
 vcomp_gm comp_gm 0 1.5
 vcomp_div comp_div 0 1.5

@@ -1,5 +1,6 @@
 * bias cell start-up: fast and slow supply ramps, and release from forced zero and overdriven states
 .include ../build/bias.spice
+v12 vdd12 0 {vdd}
 
 * supply ramps over 10 ns and 1 ms
 * they start from 1 mV because the operating point at exactly zero supply gives NaN in the thermal nodes
@@ -7,10 +8,10 @@ vfast vdd25_fast 0 pwl(0 1m 10n {vdd25})
 vslow vdd25_slow 0 pwl(0 1m 1m {vdd25})
 vheld vdd25_held 0 {vdd25}
 
-xfast vdd25_fast 0 fast_rest fast_gm fast_rest fast_rest fast_vbg bias
-xslow vdd25_slow 0 slow_rest slow_gm slow_rest slow_rest slow_vbg bias
-xzero vdd25_held 0 zero_rest zero_gm zero_rest zero_rest zero_vbg bias
-xover vdd25_held 0 over_rest over_gm over_rest over_rest over_vbg bias
+xfast vdd25_fast vdd12 0 fast_rest fast_gm fast_rest fast_rest fast_vbg bias
+xslow vdd25_slow vdd12 0 slow_rest slow_gm slow_rest slow_rest slow_vbg bias
+xzero vdd25_held vdd12 0 zero_rest zero_gm zero_rest zero_rest zero_vbg bias
+xover vdd25_held vdd12 0 over_rest over_gm over_rest over_rest over_vbg bias
 
 * consumers, the pmos diodes of both transconductors on bias_gm and one diode for the other three
 vfast_gm fast_gm_pin fast_gm 0

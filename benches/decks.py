@@ -60,7 +60,7 @@ def oscillator_deck(models, folder, windows, body):
     """The oscillator with its loads, the control input stepping as `body` says."""
     return f"""* tuning fit
 {header(models, folder)}{SUPPLIES}
-Xbias vdd25 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
+Xbias vdd25 vdd12 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
 Rvr1 vdd12 vret 10k
 Rvr2 vret 0 10k
 Cvr vret 0 10p

@@ -22,7 +22,7 @@ Vc0 c0 0 0
 Vpre pre 0 0
 Vcs1 cs1 0 0
 Vcs0 cs0 0 0
-Xbias vdd25 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
+Xbias vdd25 vdd12 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
 Rbd vdd25 bias_divider 30k
 Rbb vdd25 bias_buffer 30k
 Xcpp vdd12 0 up upb dn dnb c4 c3 c2 c1 c0 vprop vret cp_prop

@@ -16,7 +16,7 @@ V25 vdd25 0 {vdd25}
 V12 vdd12 0 {vdd}
 
 * bias and transconductors, the proportional input at rest
-Xbias vdd25 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
+Xbias vdd25 vdd12 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
 Rvr1 vdd12 vret 10k
 Rvr2 vret 0 10k
 Cvr vret 0 10p

@@ -42,7 +42,7 @@ Rfb fb_s fb 200
 Ven en 0 {{vdd}}
 Vst st 0 {{vdd}}
 Rst st start 1k
-Xbias vdd25 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
+Xbias vdd25 vdd12 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
 Xpfd vdd12 0 ref fb en up upb dn dnb pfd
 Xcpp vdd12 0 up upb dn dnb c4 c3 c2 c1 c0 vprop vret cp_prop
 Xcpi vdd12 0 up upb dn dnb c4 c3 c2 c1 c0 pre cs1 cs0 vcm vint cp_int

@@ -6,6 +6,7 @@ S {}
 E {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd25}
 C {iopin.sym} -400 30 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 210 0 0 {name=p8 lab=vdd12}
 C {opin.sym} -400 60 0 0 {name=p3 lab=bias_osc}
 C {opin.sym} -400 90 0 0 {name=p4 lab=bias_gm}
 C {opin.sym} -400 120 0 0 {name=p5 lab=bias_divider}

@@ -9,6 +9,9 @@ P 4 5 -140 -60 140 -60 140 60 -140 60 -140 -60 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=vdd25 dir=inout}
 L 7 -100 -80 -100 -60 {}
 T {vdd25} -96 -56 0 0 0.2 0.2 {}
+B 5 -62.5 -82.5 -57.5 -77.5 {name=vdd12 dir=in}
+L 7 -60 -80 -60 -60 {}
+T {vdd12} -56 -56 0 0 0.2 0.2 {}
 B 5 -42.5 77.5 -37.5 82.5 {name=vss dir=inout}
 L 7 -40 80 -40 60 {}
 T {vss} -36 44 0 0 0.2 0.2 {}

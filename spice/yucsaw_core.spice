@@ -5,7 +5,7 @@
 + code4 code3 code2 code1 code0 preset cal_sel1 cal_sel0 clk_out_p clk_out_n fb vbg
 
 * bias
-Xbias vdd25 vss bias_osc bias_gm bias_divider bias_buffer vbg bias
+Xbias vdd25 vdd12 vss bias_osc bias_gm bias_divider bias_buffer vbg bias
 Cw_bosc bias_osc vss 20f
 Cw_bgm bias_gm vss 20f
 Cw_bdiv bias_divider vss 20f
