@@ -27,8 +27,9 @@ loop: netlist
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# wall time and total CPU are printed, since CI must also fit a machine with two cores
 signoff: netlist
-	signoff run signoff/yucsaw.toml
+	$(PYTHON) tools/timed.py signoff run signoff/yucsaw.toml
 
 test: netlist pytest signoff
 
