@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlist loop test pytest signoff plots clean
+.PHONY: all netlist loop test pytest signoff crossings plots clean
 
 all: netlist
 
@@ -32,6 +32,20 @@ signoff: netlist
 	$(PYTHON) tools/timed.py signoff run signoff/yucsaw.toml
 
 test: netlist pytest signoff
+
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI;
+# a bench runs its corners one after another, since a bench's run folder is reused
+CROSSING_BENCHES := osc pump dividers buffer
+CROSSING_CORNERS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+crossings: netlist
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  ( for corner in $(CROSSING_CORNERS); do \
+	      signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 \
+	        || echo "$$bench $$corner: run failed (build/crossings/$$bench.$$corner.log)"; \
+	    done ) & \
+	done; wait
+	@grep -h '^[a-z]* [a-z_]*: ' build/crossings/*.log
 
 clean:
 	rm -rf build
