@@ -12,7 +12,11 @@ NETLISTS := $(CELLS:%=build/%.spice)
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/osc_stress.spice
+
+# the oscillator bench saves the nodes of every rated device for its stress margin
+build/osc_stress.spice: benches/osc.sp benches/stress.py $(NETLISTS)
+	$(PYTHON) benches/stress.py --deck benches/osc.sp --netlist $(NETLISTS) > $@ || { rm -f $@; exit 1; }
 
 # xschem exits 1 with no netlist where HOME has no .xschem, so it gets a home of its own
 build/%.spice: cells/%.sch cells/%.sym

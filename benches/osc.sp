@@ -7,6 +7,7 @@
 .include ../build/div2_cml.spice
 .include ../build/cml2cmos.spice
 .include ../build/buf_cml.spice
+.include ../build/osc_stress.spice
 
 * one window a band: every code at the highest control, a window to settle, then every code at the lowest
 .param twin=5n tfirst=2n vlow=0.3 vhigh=0.9
@@ -14,6 +15,8 @@
 * supplies
 V25 vdd25 0 {vdd25}
 V12 vdd12 0 {vdd}
+* the 3.3 V input feeds only the regulator, which this bench does not hold yet
+V33 vdd33 0 {vdd33}
 
 * bias and transconductors, the proportional input at rest
 Xbias vdd25 vdd12 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
@@ -59,7 +62,10 @@ Con outn 0 100f
 .tran 10p {tfirst+33*twin}
 .control
 set num_threads=1
+save v(ramp1) v(ramp3) v(ramp4) v(xosc.reset1) v(xosc.thr) v(vdd25)
 run
+set filetype=binary
+write stress.raw
 wrdata osc.dat v(ramp1) v(ramp3) v(ramp4) v(xosc.reset1) v(xosc.thr) v(vdd25)
 .endc
 .end

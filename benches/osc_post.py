@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, edges, read_wrdata  # noqa: E402
+from stress import devices, margins, read_raw, report  # noqa: E402
 from tuning import band_overlap_pct, gain_at, reset_margins, window_frequency  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "osc.sp"
@@ -49,7 +50,7 @@ def main():
     band, gain = gain_at(low, high, values["vlow"], values["vhigh"], TARGET_HZ)
     gain0 = (high[0] - low[0]) / (values["vhigh"] - values["vlow"])
     end = values["tfirst"] + values["twin"]
-    margins = reset_margins(t, v["reset1"], v["ramp4"], v["thr"], v["vdd25"], end - MEASURED_NS * 1e-9, end)
+    resets = reset_margins(t, v["reset1"], v["ramp4"], v["thr"], v["vdd25"], end - MEASURED_NS * 1e-9, end)
 
     for code in range(BANDS):
         print(f"band{code}_low_ghz = {low[code] / 1e9:.4f}")
@@ -61,7 +62,20 @@ def main():
     print(f"band_2ghz = {band}")
     print(f"kv_ghz_per_v = {gain / 1e9:.4f}")
     print(f"kv_band0_ghz_per_v = {gain0 / 1e9:.4f}")
-    print(f"reset_margin_ps = {margins.min() * 1e12:.2f}")
+    print(f"reset_margin_ps = {resets.min() * 1e12:.2f}")
+    stress(folder)
+
+
+def stress(folder):
+    """Device voltages against their ratings over the whole run; the raw file is large and is removed."""
+    raw = folder / "stress.raw"
+    for name in ("run.sp", "cells.spice"):
+        if not (folder / name).exists():
+            raise MeasureError(f"{folder / name}: no such file")
+    found = devices((folder / "run.sp").read_text(), (folder / "cells.spice").read_text())
+    _, vectors = read_raw(raw)
+    raw.unlink()
+    report(margins(found, vectors))
 
 
 if __name__ == "__main__":
