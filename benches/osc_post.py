@@ -33,6 +33,8 @@ def parameters(deck):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     values = parameters(DECK)
+    # judged first, since it stands whether or not the ring runs
+    stress(folder)
     t, v = read_wrdata(folder / "osc.dat", ["ramp1", "ramp3", "ramp4", "reset1", "thr", "vdd25"])
     crossings = edges(t, v["ramp1"] - v["ramp3"], 0.0, "fall", hysteresis=0.05)
 
@@ -63,7 +65,6 @@ def main():
     print(f"kv_ghz_per_v = {gain / 1e9:.4f}")
     print(f"kv_band0_ghz_per_v = {gain0 / 1e9:.4f}")
     print(f"reset_margin_ps = {resets.min() * 1e12:.2f}")
-    stress(folder)
 
 
 def stress(folder):
@@ -73,8 +74,10 @@ def stress(folder):
         if not (folder / name).exists():
             raise MeasureError(f"{folder / name}: no such file")
     found = devices((folder / "run.sp").read_text(), (folder / "cells.spice").read_text())
-    _, vectors = read_raw(raw)
-    raw.unlink()
+    try:
+        _, vectors = read_raw(raw)
+    finally:
+        raw.unlink(missing_ok=True)
     report(margins(found, vectors))
 
 

@@ -1,0 +1,25 @@
+Measurement benches
+-------------------
+
+Slow settling of the tune path
+   The first drift bench stepped vint every 3 ns and read the frequency in the last 2 ns, and the
+   readings were still moving by 1 to 2 % at the end of each window. After a control step the ring
+   settles in two stages: a few nanoseconds for the transconductor and the tail, then a tail of
+   about 10 ns at -40 C (3 ns at 125 C) from the self-heating of the HBTs (their thermal nodes rise
+   by 3 to 3.5 K and the kit's thermal time constant is about 5 ns) and from the cascode bias of
+   gm_int, whose pcas node drifts by 16 mV over 30 ns. A band step settles in two or three cycles.
+   The bench therefore holds each control level while the bands are stepped under it: 12 ns of
+   start-up, 8 ns after each level change, 2.6 ns a band with the last 1.6 ns measured. The residual
+   error is estimated at 0.3 % of frequency at -40 C, about 6 mV of vint at 1 GHz/V (drift bench,
+   typical, schematic; single 40 ns steps at 2.5 ps).
+
+Oscillator bench rejected for vdd33
+   The locked rows range_low_fast_hot and band_overlap_fast_hot set vdd33, which no block of the
+   oscillator bench uses, and signoff refused the deck. The deck now states the 3.3 V supply, which
+   feeds only the regulator, with nothing on it until the regulator is in the bench.
+
+Kv/f0 falls by half over temperature
+   The drift bench at typical (schematic) gives Kv/f0 of 0.709 per volt at -40 C and 0.351 at
+   125 C in band 6, a ratio of 0.496 against the 0.85 to 1.15 of row gain_drift. The transconductors'
+   reference currents and the oscillator's centre current still come from the delta-Vbe core. The
+   fix is the ratio design of the tune path.
