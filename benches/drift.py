@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from decks import SUPPLIES, header, run  # noqa: E402
 from measure import MeasureError, edges, read_wrdata  # noqa: E402
+from stress import devices, margins, read_raw, report, save_lines  # noqa: E402
 from tuning import window_frequency  # noqa: E402
 
 BANDS = 16
@@ -169,6 +170,8 @@ set num_threads=1
 save v(ramp1) v(ramp3)
 run
 wrdata drift.dat v(ramp1) v(ramp3)
+set filetype=binary
+write stress.raw
 rusage everything
 .endc
 .end
@@ -176,15 +179,26 @@ rusage everything
 
 
 def measure_windows(folder, name, temperature, windows, vdd):
-    """Frequency of the ring in the last MEASURED_S of each window, and the analysis's CPU seconds."""
-    text = run(schedule_deck(folder, temperature, windows, vdd), name, folder)
+    """Frequency of the ring in the last MEASURED_S of each window, the analysis's CPU seconds, and the
+    devices' margins to their ratings over the run."""
+    deck = schedule_deck(folder, temperature, windows, vdd)
+    rated = devices(deck, Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    deck = deck.replace("\n.tran ", "\n" + save_lines(rated) + ".tran ", 1)
+    text = run(deck, name, folder)
     t, v = read_wrdata(folder / "drift.dat", ["ramp1", "ramp3"])
     crossings = edges(t, v["ramp1"] - v["ramp3"], 0.0, "fall", hysteresis=0.05)
     ends = np.cumsum([width for _, _, width in windows])
     found = re.search(r"(?m)^Transient analysis time\s*=\s*(\S+)", text)
     if not found:
         raise MeasureError(f"{name}: ngspice printed no analysis time")
-    return [window_frequency(crossings, end - MEASURED_S, end, least=2) for end in ends], float(found[1])
+    raw = folder / "stress.raw"
+    try:
+        _, vectors = read_raw(raw)
+    finally:
+        raw.unlink(missing_ok=True)
+    frequencies = [window_frequency(crossings, end - MEASURED_S, end, least=2) for end in ends]
+    judged = [(margin, f"{device} at {temperature} C", what) for margin, device, what in margins(rated, vectors)]
+    return frequencies, float(found[1]), judged
 
 
 def sweep(band_list, vint, settle, first=None):
@@ -209,7 +223,7 @@ def main():
 
     # band search at the cold end
     windows = sweep(every, vcm, START_S, first=BANDS // 2)
-    found, cpu = measure_windows(folder, "cold_search", COLD_C, windows, vdd)
+    found, cpu, stress = measure_windows(folder, "cold_search", COLD_C, windows, vdd)
     seconds += cpu
     cold_at = measured(windows, found)
     cold_sweep = [cold_at[(band, vcm)] for band in every]
@@ -219,8 +233,9 @@ def main():
     # band search at the hot end, then the cold picks at each control level there
     cold_bands = sorted(set(cold_picks))
     windows = sweep(every, vcm, START_S, first=BANDS // 2) + levels(cold_bands, points, LEVEL_S)
-    found, cpu = measure_windows(folder, "hot", HOT_C, windows, vdd)
+    found, cpu, hot_stress = measure_windows(folder, "hot", HOT_C, windows, vdd)
     seconds += cpu
+    stress += hot_stress
     hot_at = measured(windows, found)
     hot_sweep = [hot_at[(band, vcm)] for band in every]
     hot_picks = [nearest_band(hot_sweep, target) for target in TARGETS_HZ]
@@ -228,8 +243,9 @@ def main():
     # the hot picks and the gain band at each control level at the cold end
     hot_bands = sorted(set(hot_picks) | {kv_band})
     windows = [(hot_bands[0], points[0], START_S - LEVEL_S)] + levels(hot_bands, points, LEVEL_S)
-    found, cpu = measure_windows(folder, "cold", COLD_C, windows, vdd)
+    found, cpu, cold_stress = measure_windows(folder, "cold", COLD_C, windows, vdd)
     seconds += cpu
+    stress += cold_stress
     cold_at.update(measured(windows, found))
 
     def curve(at, band):
@@ -263,6 +279,7 @@ def main():
     print(f"kv_over_f0_hot_per_v = {hot_gain:.5f}")
     print(f"kv_over_f0_ratio = {hot_gain / cold_gain:.4f}")
     print(f"drift_cpu_s = {seconds:.1f}")
+    report(sorted(stress))
     end, target, band, vint = needed[worst]
     print(f"drift: least margin calibrated {end} for {target / 1e9:.1f} GHz in band {band}, vint {vint:.4f} V")
 
