@@ -102,8 +102,14 @@ def main():
     models = [block for block in parser.parse_args().models.split(",") if block]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
-    # the oscillator's gain from its own short run, at the band that reaches 2.0 GHz
-    band, vint, gain, _ = tuning_fit(models, folder, TARGET_HZ)
+    # a mismatch sample judges only the static phase error, so it skips the tuning fit and the spur
+    # and holds vint at vcm, the middle of its range
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    if sample:
+        vint = float(os.environ["SIGNOFF_VDD"]) / 2
+    else:
+        # the oscillator's gain from its own short run, at the band that reaches 2.0 GHz
+        band, vint, gain, _ = tuning_fit(models, folder, TARGET_HZ)
 
     # offset at which the integral pump's net charge a cycle is zero
     currents = [net_current(models, folder, offset * 1e-12, vint)[0] for offset in OFFSETS_PS]
@@ -113,6 +119,15 @@ def main():
     offset = OFFSETS_PS[0] - currents[0] / slope
     residual, vprop = net_current(models, folder, offset * 1e-12, vint)
 
+    # the static phase error is the detector's: fb late by `offset` balances the pumps
+    print(f"spe_signed_ps = {offset:.3f}")
+    print(f"spe_ps = {abs(offset):.3f}")
+    print(f"net_current_slope_na_per_ps = {slope * 1e9:.4f}")
+    print(f"residual_current_na = {residual * 1e9:.4f}")
+    print(f"icp_rp_v = {icp_rp(models, folder):.5f}")
+    if sample:
+        return
+
     # ripple on the control nodes at that offset, vint free
     stop = 2e-9 + (SETTLE + CYCLES) / F_REF
     run(lock_deck(models, folder, offset * 1e-12, vint, False, stop, "5p", vprop), "free", folder)
@@ -120,18 +135,11 @@ def main():
     ripple_prop = tone_amplitude(t, v["vprop"] - v["vret"], F_REF, CYCLES)
     ripple_int = tone_amplitude(t, v["vint"], F_REF, CYCLES)
     spur = spur_dbc([ripple_prop, ripple_int], [gain, gain], F_REF)
-
-    # the static phase error is the detector's: fb late by `offset` balances the pumps
     print(f"lock_band = {band}")
     print(f"kv_ghz_per_v = {gain / 1e9:.4f}")
-    print(f"spe_signed_ps = {offset:.3f}")
-    print(f"spe_ps = {abs(offset):.3f}")
-    print(f"net_current_slope_na_per_ps = {slope * 1e9:.4f}")
-    print(f"residual_current_na = {residual * 1e9:.4f}")
     print(f"ripple_prop_uv = {ripple_prop * 1e6:.3f}")
     print(f"ripple_int_uv = {ripple_int * 1e6:.3f}")
     print(f"spur_dbc = {spur:.2f}")
-    print(f"icp_rp_v = {icp_rp(models, folder):.5f}")
 
 
 if __name__ == "__main__":
