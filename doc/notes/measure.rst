@@ -23,3 +23,19 @@ Kv/f0 falls by half over temperature
    125 C in band 6, a ratio of 0.496 against the 0.85 to 1.15 of row gain_drift. The transconductors'
    reference currents and the oscillator's centre current still come from the delta-Vbe core. The
    fix is the ratio design of the tune path.
+
+Devices over their ratings
+   The stress margin (the rating less the largest collector-to-emitter voltage of each npn13G2, or
+   the largest voltage across any two terminals of each MOS, over the whole run) is -0.519 V at
+   typical and -0.756 V at fast (osc bench, schematic), and -0.632 V over the drift bench's runs at
+   -40 and 125 C with typical process and supplies. Over their ratings are osc_core's level npn Ql
+   (Vce 2.02 V at typical, 2.26 V at fast), the lv PMOS Mb2 (1.60 and 1.70 V drain to source), at
+   fast the pull-up npn Qpd (1.75 V), and the reset follower of ramp4, Qf4 (1.70 V at typical, 1.79 V
+   at fast), whose emitter `start` holds low while its collector sits at vdd25. The fixes of Ql, Qpd
+   and Mb2 are those of the review of the first loop. Qf4 needs its own.
+
+Mismatch samples of the pump bench
+   Each sample of the pump bench repeated the tuning fit and the spur run, which its row does not
+   judge. At typical these cost 73 s (fit) and 96 s (spur run) of the 290 s of a nominal run, so the
+   ten samples now skip them and hold vint at vcm, which saves about 28 minutes of CPU per sign-off
+   run (pump bench, typical, schematic).
