@@ -1,10 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure import MeasureError
 from stress import Device, devices, margins, read_raw, save_lines
 
-CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
+CASES = Path(__file__).resolve().parent / "cases"
 NODES = ["vdd", "a1", "a2", "xone.e", "xone.g", "xtwo.e", "xtwo.g"]
 
 
