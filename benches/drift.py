@@ -27,8 +27,10 @@ TRIM_V = 0.15
 # level is held while the bands are stepped under it
 START_S = 12e-9
 LEVEL_S = 8e-9
-BAND_S = 2.6e-9
-MEASURED_S = 1.6e-9
+BAND_SETTLE_S = 1e-9
+# bounds on the period of band 0 and band 15 at vcm over the corners, so that every band window holds
+# two whole periods after its settling time (slow at -40 C: 0.42 and 0.89 ns)
+PERIOD_BOUNDS_S = (0.5e-9, 1.05e-9)
 EDGE_S = 50e-12
 
 
@@ -119,11 +121,11 @@ def steps(levels, widths):
 
 
 def schedule_deck(folder, temperature, windows, vdd):
-    """The oscillator with its loads at one temperature, one window for each (band, vint, width) in turn."""
-    widths = [width for _, _, width in windows]
-    bands = "".join(f"Vb{bit} b{bit}_s 0 {steps([vdd if band >> bit & 1 else 0.0 for band, _, _ in windows], widths)}\n"
+    """The oscillator with its loads at one temperature, one window for each (band, vint, width, settle) in turn."""
+    widths = [width for _, _, width, _ in windows]
+    bands = "".join(f"Vb{bit} b{bit}_s 0 {steps([vdd if band >> bit & 1 else 0.0 for band, *_ in windows], widths)}\n"
                     f"Rb{bit} b{bit}_s b{bit} 1k\n" for bit in range(4))
-    control = steps([vint for _, vint, _ in windows], widths)
+    control = steps([vint for _, vint, *_ in windows], widths)
     stop = sum(widths)
     return f"""* drift over temperature
 {header([], folder)}.temp {temperature}
@@ -179,15 +181,15 @@ rusage everything
 
 
 def measure_windows(folder, name, temperature, windows, vdd):
-    """Frequency of the ring in the last MEASURED_S of each window, the analysis's CPU seconds, and the
-    devices' margins to their ratings over the run."""
+    """Frequency of the ring in each window after its settling time, the analysis's CPU seconds, and
+    the devices' margins to their ratings over the run."""
     deck = schedule_deck(folder, temperature, windows, vdd)
     rated = devices(deck, Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     deck = deck.replace("\n.tran ", "\n" + save_lines(rated) + ".tran ", 1)
     text = run(deck, name, folder)
     t, v = read_wrdata(folder / "drift.dat", ["ramp1", "ramp3"])
     crossings = edges(t, v["ramp1"] - v["ramp3"], 0.0, "fall", hysteresis=0.05)
-    ends = np.cumsum([width for _, _, width in windows])
+    ends = np.cumsum([width for _, _, width, _ in windows])
     found = re.search(r"(?m)^Transient analysis time\s*=\s*(\S+)", text)
     if not found:
         raise MeasureError(f"{name}: ngspice printed no analysis time")
@@ -196,14 +198,22 @@ def measure_windows(folder, name, temperature, windows, vdd):
         _, vectors = read_raw(raw)
     finally:
         raw.unlink(missing_ok=True)
-    frequencies = [window_frequency(crossings, end - MEASURED_S, end, least=2) for end in ends]
+    frequencies = [window_frequency(crossings, end - width + settle, end, least=2)
+                   for end, (_, _, width, settle) in zip(ends, windows)]
     judged = [(margin, f"{device} at {temperature} C", what) for margin, device, what in margins(rated, vectors)]
     return frequencies, float(found[1]), judged
 
 
+def band_window(band):
+    """Width of a band's window: its settling time and two periods at the longest period it can have."""
+    shortest, longest = PERIOD_BOUNDS_S
+    return BAND_SETTLE_S + 2 * (shortest + (longest - shortest) * band / (BANDS - 1))
+
+
 def sweep(band_list, vint, settle, first=None):
     """A settling window at vint, then one window for each band."""
-    return [(band_list[0] if first is None else first, vint, settle)] + [(band, vint, BAND_S) for band in band_list]
+    held = [(band_list[0] if first is None else first, vint, settle, settle - 2 * PERIOD_BOUNDS_S[1])]
+    return held + [(band, vint, band_window(band), BAND_SETTLE_S) for band in band_list]
 
 
 def levels(band_list, points, settle):
@@ -219,7 +229,7 @@ def main():
     seconds = 0.0
 
     def measured(windows, found):
-        return {(band, vint): value for (band, vint, width), value in zip(windows, found) if width == BAND_S}
+        return {(band, vint): value for (band, vint, _, settle), value in zip(windows, found) if settle == BAND_SETTLE_S}
 
     # band search at the cold end
     windows = sweep(every, vcm, START_S, first=BANDS // 2)
@@ -242,7 +252,8 @@ def main():
 
     # the hot picks and the gain band at each control level at the cold end
     hot_bands = sorted(set(hot_picks) | {kv_band})
-    windows = [(hot_bands[0], points[0], START_S - LEVEL_S)] + levels(hot_bands, points, LEVEL_S)
+    lead = START_S - LEVEL_S
+    windows = [(hot_bands[0], points[0], lead, lead - 2 * PERIOD_BOUNDS_S[1])] + levels(hot_bands, points, LEVEL_S)
     found, cpu, cold_stress = measure_windows(folder, "cold", COLD_C, windows, vdd)
     seconds += cpu
     stress += cold_stress

@@ -108,3 +108,12 @@ def test_steps_hold_each_level_for_its_window():
     assert np.interp(2.2e-9, times, levels) == pytest.approx(0.9)
     assert np.interp(4.9e-9, times, levels) == pytest.approx(0.9)
     assert np.interp(5.5e-9, times, levels) == pytest.approx(0.6)
+
+
+def test_band_windows_hold_two_of_the_longest_periods():
+    from drift import BAND_SETTLE_S, PERIOD_BOUNDS_S, band_window
+
+    assert band_window(0) == pytest.approx(BAND_SETTLE_S + 2 * PERIOD_BOUNDS_S[0])
+    assert band_window(15) == pytest.approx(BAND_SETTLE_S + 2 * PERIOD_BOUNDS_S[1])
+    widths = [band_window(band) for band in range(16)]
+    assert all(later > earlier for earlier, later in zip(widths, widths[1:]))

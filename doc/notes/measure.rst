@@ -9,9 +9,11 @@ Slow settling of the tune path
    by 3 to 3.5 K and the kit's thermal time constant is about 5 ns) and from the cascode bias of
    gm_int, whose pcas node drifts by 16 mV over 30 ns. A band step settles in two or three cycles.
    The bench therefore holds each control level while the bands are stepped under it: 12 ns of
-   start-up, 8 ns after each level change, 2.6 ns a band with the last 1.6 ns measured. The residual
+   start-up, 8 ns after each level change, and for each band 1 ns to settle and two periods of the
+   longest period that band can have (band 15 runs at 1.12 GHz at slow and -40 C). The residual
    error is estimated at 0.3 % of frequency at -40 C, about 6 mV of vint at 1 GHz/V (drift bench,
-   typical, schematic; single 40 ns steps at 2.5 ps).
+   typical, schematic; single 40 ns steps at 2.5 ps). Two schedules with different band windows
+   gave vint_margin_v of 0.116 and 0.113 V at typical.
 
 Oscillator bench rejected for vdd33
    The locked rows range_low_fast_hot and band_overlap_fast_hot set vdd33, which no block of the
