@@ -22,7 +22,7 @@ Oscillator bench rejected for vdd33
 
 Kv/f0 falls by half over temperature
    The drift bench at typical (schematic) gives Kv/f0 of 0.709 per volt at -40 C and 0.351 at
-   125 C in band 6, a ratio of 0.496 against the 0.85 to 1.15 of row gain_drift. The transconductors'
+   125 C in band 6, a ratio of 0.495 against the 0.85 to 1.15 of row gain_drift, and 0.424 at slow. The transconductors'
    reference currents and the oscillator's centre current still come from the delta-Vbe core. The
    fix is the ratio design of the tune path.
 
