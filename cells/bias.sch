@@ -86,22 +86,6 @@ C {lab_pin.sym} 1580 0 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1560 140 0 0 {name=RN1 w=1u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 110 0 0 {name=l49 sig_type=std_logic lab=nsrc1}
 C {lab_pin.sym} 1560 170 0 1 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 280 0 0 {name=MN2 l=1u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 250 0 1 {name=l51 sig_type=std_logic lab=bias_osc}
-C {lab_pin.sym} 1540 280 0 0 {name=l52 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 1580 310 0 1 {name=l53 sig_type=std_logic lab=nsrc2}
-C {lab_pin.sym} 1580 280 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1560 420 0 0 {name=RN2 w=1u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1560 390 0 0 {name=l55 sig_type=std_logic lab=nsrc2}
-C {lab_pin.sym} 1560 450 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 560 0 0 {name=MN3 l=1u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 530 0 1 {name=l57 sig_type=std_logic lab=bias_gm}
-C {lab_pin.sym} 1540 560 0 0 {name=l58 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 1580 590 0 1 {name=l59 sig_type=std_logic lab=nsrc3}
-C {lab_pin.sym} 1580 560 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1560 700 0 0 {name=RN3 w=2u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1560 670 0 0 {name=l61 sig_type=std_logic lab=nsrc3}
-C {lab_pin.sym} 1560 730 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 840 0 0 {name=MN4 l=1u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 810 0 1 {name=l63 sig_type=std_logic lab=bias_divider}
 C {lab_pin.sym} 1540 840 0 0 {name=l64 sig_type=std_logic lab=ngate}
@@ -139,3 +123,98 @@ C {sg13g2_pr/cap_cmim.sym} 2080 420 0 0 {name=CS1 model=cap_cmim w=10u l=10u m=1
 C {lab_pin.sym} 2080 390 0 0 {name=l87 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 2080 450 0 1 {name=l88 sig_type=std_logic lab=kick}
 T {lifts kick on a fast supply ramp, against the channel charge of MS1} 2210 400 0 0 0.2 0.2 {}
+T {tune reference ladder} 2600 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 2600 0 0 0 {name=RL1 w=0.5u l=200u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 -30 0 0 {name=l89 sig_type=std_logic lab=vdd12}
+C {lab_pin.sym} 2600 30 0 1 {name=l90 sig_type=std_logic lab=lmid}
+T {a third of vdd12 from equal units} 2730 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2600 140 0 0 {name=RL2 w=0.5u l=200u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 110 0 0 {name=l91 sig_type=std_logic lab=lmid}
+C {lab_pin.sym} 2600 170 0 1 {name=l92 sig_type=std_logic lab=ltap}
+C {sg13g2_pr/rhigh.sym} 2600 280 0 0 {name=RL3 w=0.5u l=200u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 250 0 0 {name=l93 sig_type=std_logic lab=ltap}
+C {lab_pin.sym} 2600 310 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 2600 420 0 0 {name=RF w=0.5u l=1100u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 390 0 0 {name=l95 sig_type=std_logic lab=ltap}
+C {lab_pin.sym} 2600 450 0 1 {name=l96 sig_type=std_logic lab=vref}
+T {4 Mohm with CF puts the pole near 5 kHz} 2730 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 560 0 0 {name=CF model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 530 0 0 {name=l97 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2600 590 0 1 {name=l98 sig_type=std_logic lab=vss}
+T {reference amplifier} 3120 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 3120 0 0 0 {name=RA1 w=1u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3120 -30 0 0 {name=l99 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 3120 30 0 1 {name=l100 sig_type=std_logic lab=asrc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3120 140 0 0 {name=MA1 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 170 0 1 {name=l101 sig_type=std_logic lab=atail}
+C {lab_pin.sym} 3100 140 0 0 {name=l102 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 3140 110 0 1 {name=l103 sig_type=std_logic lab=asrc}
+C {lab_pin.sym} 3140 140 0 1 {name=l104 sig_type=std_logic lab=vdd25}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3120 280 0 0 {name=MA2 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 310 0 1 {name=l105 sig_type=std_logic lab=aload}
+C {lab_pin.sym} 3100 280 0 0 {name=l106 sig_type=std_logic lab=isrc}
+C {lab_pin.sym} 3140 250 0 1 {name=l107 sig_type=std_logic lab=atail}
+C {lab_pin.sym} 3140 280 0 1 {name=l108 sig_type=std_logic lab=vdd25}
+T {feedback input, inverting through the second stage} 3250 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3120 420 0 0 {name=MA3 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 450 0 1 {name=l109 sig_type=std_logic lab=aout}
+C {lab_pin.sym} 3100 420 0 0 {name=l110 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 3140 390 0 1 {name=l111 sig_type=std_logic lab=atail}
+C {lab_pin.sym} 3140 420 0 1 {name=l112 sig_type=std_logic lab=vdd25}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 560 0 0 {name=MA4 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3140 530 0 1 {name=l113 sig_type=std_logic lab=aload}
+C {lab_pin.sym} 3100 560 0 0 {name=l114 sig_type=std_logic lab=aload}
+C {lab_pin.sym} 3140 590 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3140 560 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 700 0 0 {name=MA5 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3140 670 0 1 {name=l117 sig_type=std_logic lab=aout}
+C {lab_pin.sym} 3100 700 0 0 {name=l118 sig_type=std_logic lab=aload}
+C {lab_pin.sym} 3140 730 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3140 700 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 3120 840 0 0 {name=RA2 w=1u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3120 810 0 0 {name=l121 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 3120 870 0 1 {name=l122 sig_type=std_logic lab=bsrc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3120 980 0 0 {name=MA6 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 1010 0 1 {name=l123 sig_type=std_logic lab=itgate}
+C {lab_pin.sym} 3100 980 0 0 {name=l124 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 3140 950 0 1 {name=l125 sig_type=std_logic lab=bsrc}
+C {lab_pin.sym} 3140 980 0 1 {name=l126 sig_type=std_logic lab=vdd25}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 1120 0 0 {name=MA7 l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3140 1090 0 1 {name=l127 sig_type=std_logic lab=itgate}
+C {lab_pin.sym} 3100 1120 0 0 {name=l128 sig_type=std_logic lab=aout}
+C {lab_pin.sym} 3140 1150 0 1 {name=l129 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3140 1120 0 1 {name=l130 sig_type=std_logic lab=vss}
+T {twice MA5 at twice its current, so no systematic offset} 3250 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3120 1260 0 0 {name=RZ w=1u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3120 1230 0 0 {name=l131 sig_type=std_logic lab=aout}
+C {lab_pin.sym} 3120 1290 0 1 {name=l132 sig_type=std_logic lab=zmid}
+C {sg13g2_pr/cap_cmim.sym} 3120 1400 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 3120 1370 0 0 {name=l133 sig_type=std_logic lab=zmid}
+C {lab_pin.sym} 3120 1430 0 1 {name=l134 sig_type=std_logic lab=itgate}
+T {miller compensation against the mirror gates} 3250 1380 0 0 0.2 0.2 {}
+T {tune reference and copies} 3640 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 0 0 0 {name=MI0 l=1u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3660 -30 0 1 {name=l135 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 3620 0 0 0 {name=l136 sig_type=std_logic lab=itgate}
+C {lab_pin.sym} 3660 30 0 1 {name=l137 sig_type=std_logic lab=isrc}
+C {lab_pin.sym} 3660 0 0 1 {name=l138 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 3640 140 0 0 {name=RI0 w=1u l=74.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3640 110 0 0 {name=l139 sig_type=std_logic lab=isrc}
+C {lab_pin.sym} 3640 170 0 1 {name=l140 sig_type=std_logic lab=vss}
+T {I0 is vref over this rppd, 20.3 uA at typical} 3770 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 280 0 0 {name=MI1 l=1u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3660 250 0 1 {name=l141 sig_type=std_logic lab=bias_osc}
+C {lab_pin.sym} 3620 280 0 0 {name=l142 sig_type=std_logic lab=itgate}
+C {lab_pin.sym} 3660 310 0 1 {name=l143 sig_type=std_logic lab=osrc}
+C {lab_pin.sym} 3660 280 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 3640 420 0 0 {name=RI1 w=1u l=74.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3640 390 0 0 {name=l145 sig_type=std_logic lab=osrc}
+C {lab_pin.sym} 3640 450 0 1 {name=l146 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 560 0 0 {name=MI2 l=1u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3660 530 0 1 {name=l147 sig_type=std_logic lab=bias_gm}
+C {lab_pin.sym} 3620 560 0 0 {name=l148 sig_type=std_logic lab=itgate}
+C {lab_pin.sym} 3660 590 0 1 {name=l149 sig_type=std_logic lab=gsrc}
+C {lab_pin.sym} 3660 560 0 1 {name=l150 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 3640 700 0 0 {name=RI2 w=2u l=74.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3640 670 0 0 {name=l151 sig_type=std_logic lab=gsrc}
+C {lab_pin.sym} 3640 730 0 1 {name=l152 sig_type=std_logic lab=vss}
