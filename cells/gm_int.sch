@@ -38,17 +38,17 @@ C {lab_pin.sym} 500 420 0 0 {name=l16 sig_type=std_logic lab=bias_gm}
 C {lab_pin.sym} 540 390 0 1 {name=l17 sig_type=std_logic lab=tsrc2}
 C {lab_pin.sym} 540 420 0 1 {name=l18 sig_type=std_logic lab=vdd25}
 T {degenerated pair} 1040 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RD w=1u l=44.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RD w=1u l=90u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 -30 0 0 {name=l19 sig_type=std_logic lab=tail_in}
 C {lab_pin.sym} 1040 30 0 1 {name=l20 sig_type=std_logic lab=tail_ref}
-T {15 kohm with the pair sets gm to 0.25 mA/V} 1170 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 140 0 0 {name=M1 l=0.35u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {23 kohm, over ten times the pair's 2/gm at 125 C} 1170 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 140 0 0 {name=M1 l=0.35u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 1 {name=l21 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1020 140 0 0 {name=l22 sig_type=std_logic lab=vint}
 C {lab_pin.sym} 1060 110 0 1 {name=l23 sig_type=std_logic lab=tail_in}
 C {lab_pin.sym} 1060 140 0 1 {name=l24 sig_type=std_logic lab=tail_in}
 T {wide for weak inversion, bodies tied to sources} 1170 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 280 0 0 {name=M2 l=0.35u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 280 0 0 {name=M2 l=0.35u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 310 0 1 {name=l25 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1020 280 0 0 {name=l26 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1060 250 0 1 {name=l27 sig_type=std_logic lab=tail_ref}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 1020 420 0 0 {name=l30 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1060 450 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 420 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {nmos mirror} 1560 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MN1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MN1 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l33 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1540 0 0 0 {name=l34 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1580 30 0 1 {name=l35 sig_type=std_logic lab=nsrc1}
@@ -68,7 +68,7 @@ C {sg13g2_pr/rppd.sym} 1560 140 0 0 {name=RN1 w=1u l=16u model=rppd body=vss spi
 C {lab_pin.sym} 1560 110 0 0 {name=l37 sig_type=std_logic lab=nsrc1}
 C {lab_pin.sym} 1560 170 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {0.25 V only, more puts M2 into triode at slow} 1690 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 280 0 0 {name=MN2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 280 0 0 {name=MN2 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 250 0 1 {name=l39 sig_type=std_logic lab=nmid}
 C {lab_pin.sym} 1540 280 0 0 {name=l40 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1580 310 0 1 {name=l41 sig_type=std_logic lab=nsrc2}
@@ -135,7 +135,7 @@ C {sg13g2_pr/cap_cmim.sym} 2080 1680 0 0 {name=CC2 model=cap_cmim w=10u l=10u m=
 C {lab_pin.sym} 2080 1650 0 0 {name=l85 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 2080 1710 0 1 {name=l86 sig_type=std_logic lab=vss}
 T {output mirror} 2600 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2600 0 0 0 {name=RP1 w=1u l=26u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 0 0 0 {name=RP1 w=1u l=44.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 -30 0 0 {name=l87 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 2600 30 0 1 {name=l88 sig_type=std_logic lab=psrc1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 140 0 0 {name=MP1 l=0.2u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -148,18 +148,28 @@ C {lab_pin.sym} 2620 310 0 1 {name=l93 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 2580 280 0 0 {name=l94 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 2620 250 0 1 {name=l95 sig_type=std_logic lab=pmid1}
 C {lab_pin.sym} 2620 280 0 1 {name=l96 sig_type=std_logic lab=pmid1}
-C {sg13g2_pr/rppd.sym} 2600 420 0 0 {name=RP3 w=3.8u l=26u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 420 0 0 {name=RP3 w=6.6u l=44.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 390 0 0 {name=l97 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 2600 450 0 1 {name=l98 sig_type=std_logic lab=psrc2}
-T {1:3.75 gives 225 uA from the 60 uA tail} 2730 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 560 0 0 {name=MP3 l=0.2u w=37.5u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1:6.6 gives 225 uA from the 34 uA left} 2730 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 560 0 0 {name=MP3 l=0.2u w=66u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 590 0 1 {name=l99 sig_type=std_logic lab=pmid2}
 C {lab_pin.sym} 2580 560 0 0 {name=l100 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 2620 530 0 1 {name=l101 sig_type=std_logic lab=psrc2}
 C {lab_pin.sym} 2620 560 0 1 {name=l102 sig_type=std_logic lab=psrc2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 700 0 0 {name=MP4 l=0.45u w=75u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 700 0 0 {name=MP4 l=0.45u w=130u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 730 0 1 {name=l103 sig_type=std_logic lab=itune}
 C {lab_pin.sym} 2580 700 0 0 {name=l104 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 2620 670 0 1 {name=l105 sig_type=std_logic lab=pmid2}
 C {lab_pin.sym} 2620 700 0 1 {name=l106 sig_type=std_logic lab=pmid2}
 T {hv, up to 1.4 V across it at fast} 2730 680 0 0 0.2 0.2 {}
+T {offset source} 3120 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 3120 0 0 0 {name=RS1 w=1.25u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3120 -30 0 0 {name=l107 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 3120 30 0 1 {name=l108 sig_type=std_logic lab=ssrc1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3120 140 0 0 {name=MS1 l=1u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 170 0 1 {name=l109 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 3100 140 0 0 {name=l110 sig_type=std_logic lab=bias_gm}
+C {lab_pin.sym} 3140 110 0 1 {name=l111 sig_type=std_logic lab=ssrc1}
+C {lab_pin.sym} 3140 140 0 1 {name=l112 sig_type=std_logic lab=vdd25}
+T {25 uA off the mirror input, so the quiescent current stays while the slope rises} 3250 120 0 0 0.2 0.2 {}
