@@ -24,9 +24,12 @@ Mirror gain drift
    carries its own gds and the copy is held by the cascode, and the loss grew with temperature
    (0.93 at -40 C, 0.91 at 125 C with the offset sink still in place). At 1 um length the NMOS
    mirror's gain is 0.96 to 0.94. A 4 um length would give 0.97 to 0.96 but puts about 8 pF on the
-   sense node, a pole near 3 MHz, so 1 um stays. The slope still falls 8.1 % from -40 to 125 C
+   sense node, a pole near 3 MHz, so 1 um stays. The slope still fell 8.1 % from -40 to 125 C
    against 2.4 % for I0 (bias_gm bench, typical): R_D's rppd gives 3.0 %, the pair's 2/gm 2.5 % and
-   the two mirrors 2.9 %, so Kv/f0 falls about 5.8 % over temperature.
+   the two mirrors 2.9 %. 15 % of R_D (3.5 kOhm) is now rhigh, whose negative slope cancels the
+   rest, and the slope falls 2.6 % (0.246, 0.245 and 0.240 mA/V at -40, 27 and 125 C). The price
+   is a wider process spread of the slope, about 2 % more at the resistor corners, which the gain
+   trim absorbs, while a drift over temperature is never trimmed.
 
 vret left unfiltered
    vret also takes the proportional pump's dummy currents, whose idle mismatch and full 100 uA steps
