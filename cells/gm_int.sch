@@ -177,3 +177,4 @@ C {sg13g2_pr/rhigh.sym} 1040 560 0 0 {name=RDH w=1u l=2.3u model=rhigh body=vss 
 C {lab_pin.sym} 1040 530 0 0 {name=l113 sig_type=std_logic lab=dmid}
 C {lab_pin.sym} 1040 590 0 1 {name=l114 sig_type=std_logic lab=tail_ref}
 T {a 15 % share in rhigh cancels the drift of the pair and mirrors} 1170 540 0 0 0.2 0.2 {}
+T {1 um keeps the diode gds loss near 4 %} 1690 -20 0 0 0.2 0.2 {}
