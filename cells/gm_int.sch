@@ -39,8 +39,8 @@ C {lab_pin.sym} 540 390 0 1 {name=l17 sig_type=std_logic lab=tsrc2}
 C {lab_pin.sym} 540 420 0 1 {name=l18 sig_type=std_logic lab=vdd25}
 T {degenerated pair} 1040 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RD w=1u l=76.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 -30 0 0 {name=l19 sig_type=std_logic lab=tail_in}
-C {lab_pin.sym} 1040 30 0 1 {name=l20 sig_type=std_logic lab=dmid}
+C {lab_pin.sym} 1040 -30 0 0 {name=l19 sig_type=std_logic lab=dmid}
+C {lab_pin.sym} 1040 30 0 1 {name=l20 sig_type=std_logic lab=tail_ref}
 T {23 kohm in all, over ten times the pair's 2/gm at 125 C} 1170 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 140 0 0 {name=M1 l=0.35u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 1 {name=l21 sig_type=std_logic lab=dump}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 3140 110 0 1 {name=l111 sig_type=std_logic lab=ssrc1}
 C {lab_pin.sym} 3140 140 0 1 {name=l112 sig_type=std_logic lab=vdd25}
 T {25 uA off the mirror input, so the quiescent current stays while the slope rises} 3250 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1040 560 0 0 {name=RDH w=1u l=2.3u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 530 0 0 {name=l113 sig_type=std_logic lab=dmid}
-C {lab_pin.sym} 1040 590 0 1 {name=l114 sig_type=std_logic lab=tail_ref}
+C {lab_pin.sym} 1040 530 0 0 {name=l113 sig_type=std_logic lab=tail_in}
+C {lab_pin.sym} 1040 590 0 1 {name=l114 sig_type=std_logic lab=dmid}
 T {a 15 % share in rhigh cancels the drift of the pair and mirrors} 1170 540 0 0 0.2 0.2 {}
 T {1 um keeps the diode gds loss near 4 %} 1690 -20 0 0 0.2 0.2 {}

@@ -45,9 +45,12 @@ Oscillator bench without its vdd33
    The corners now set vdd33, and signoff rejects a deck that never uses a parameter its rows set,
    so the oscillator bench failed before simulating. The bench names its vdd33 supply.
 
-Time-step floor at typical, 125 C and low supplies
-   With the rhigh share in R_D the oscillator bench at typical models, 125 C, vdd12 = 1.14 V and
-   vdd25 = 2.375 V stops at 1.746 ns on the time-step floor, naming the bias core's Q1. Every bias
-   node (vbe1, pgate, itgate, the thermal nodes of Q1 to Q3) sits at its operating point until the
-   stop, and the same deck ended at 1.75 ns runs through, so the step sequence and not the circuit
-   fails there. The same crossing ran (1.21 GHz lowest) before the rhigh share. It is open.
+Time-step floor at 125 C and low supplies
+   With the rhigh share in R_D placed on the tail_ref side, the oscillator bench stopped on the
+   time-step floor at 1.75 ns (typical models, 125 C, vdd12 = 1.14 V, vdd25 = 2.375 V) and at
+   1.92 ns (slow corner), naming the bias core's Q1. Every bias node sat at its operating point
+   until the stop, the same decks ended at 1.75 ns ran through, and with the rhigh replaced by an
+   rppd of equal value the slow deck ran, so the r3_cmc rhigh in that position upset the step
+   sequence and not the circuit. A wider rhigh (4 um by 10.1 um) failed the same way. With the rhigh
+   on the tail_in side of R_D the slow deck runs. This is a simulator hazard, not a fix: any bench
+   that stops there again should be read with it in mind.
