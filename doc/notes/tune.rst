@@ -52,5 +52,6 @@ Time-step floor at 125 C and low supplies
    until the stop, the same decks ended at 1.75 ns ran through, and with the rhigh replaced by an
    rppd of equal value the slow deck ran, so the r3_cmc rhigh in that position upset the step
    sequence and not the circuit. A wider rhigh (4 um by 10.1 um) failed the same way. With the rhigh
-   on the tail_in side of R_D the slow deck runs. This is a simulator hazard, not a fix: any bench
-   that stops there again should be read with it in mind.
+   on the tail_in side of R_D the slow corner runs, but typical models at 125 C and low supplies
+   (a crossing no row runs at typical) still stop at 1.75 ns. This is a simulator hazard, not a
+   fix, and it is open.
