@@ -1,0 +1,567 @@
+#!/usr/bin/env python3
+"""Phase-noise sources at one corner, from the oscillator's impulse sensitivity and each device's .noise.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the figures are an
+estimate: the ramp nodes' impulse sensitivity comes from small charge kicks in one transient, and the
+device noise from .noise at operating points frozen across one cycle of that transient."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from decks import LEVEL, SUPPLIES, band_levels, run  # noqa: E402
+from measure import MeasureError, edges, read_wrdata  # noqa: E402
+
+RAMPS = ("ramp1", "ramp2", "ramp3", "ramp4")
+KICKED = ("ramp1", "ramp2")
+KICKS = 24
+POINTS = 24
+KICK_CHARGE = 2e-15
+KICK_WIDTH = 10e-12
+SPACING = 3
+SETTLE_S = 8e-9
+CLEAN = 6
+STEP = 2.5e-12
+F_LOW = 1e3
+F_HIGH = 10e6
+
+# oscillator and its loads, the control held at the lock value
+OSCILLATOR = """Xbias vdd25 vdd12 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
+Rvr1 vdd12 vret 10k
+Rvr2 vret 0 10k
+Cvr vret 0 10p
+Rvc1 vdd12 vcm 10k
+Rvc2 vcm 0 10k
+Cvc vcm 0 10p
+Vctl ctl 0 dc {vint} ac 1
+Rctl ctl vint 1k
+Cint vint 0 50f
+Xgp vdd25 0 vret vret bias_gm itune gm_prop
+Xgi vdd25 0 vint vcm bias_gm itune gm_int
+Xosc vdd25 0 itune bias_osc start ramp1 ramp2 ramp3 ramp4 osc_core
+Xbank vdd25 0 ramp1 ramp2 ramp3 ramp4 b3 b2 b1 b0 band_bank
+Cw1 ramp1 0 8f
+Cw2 ramp2 0 8f
+Cw3 ramp3 0 8f
+Cw4 ramp4 0 8f
+Xdiv vdd25 0 ramp2 ramp4 bias_divider dp dn div2_cml
+Xc2c vdd12 0 dp dn clk cml2cmos
+Cclk clk 0 5f
+Xbuf vdd25 0 ramp1 ramp3 bias_buffer outp outn buf_cml
+Cop outp 0 100f
+Con outn 0 100f
+"""
+
+SAVED = ["xdiv.ck", "xdiv.ckb", "clk"]
+
+
+def kick_times(period, first):
+    """Kick instants: KICKS on each kicked node, SPACING periods apart, stepping across the cycle."""
+    times = []
+    for number in range(KICKS * len(KICKED)):
+        share = (number % KICKS) / KICKS
+        times.append(first + (number * SPACING + share) * period)
+    return np.array(times)
+
+
+def pulses(times):
+    """A triangular current pulse of KICK_CHARGE at each instant, as one PWL."""
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points = ["0 0"]
+    for moment in times:
+        points += [f"{moment:.6e} 0", f"{moment + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{moment + KICK_WIDTH:.6e} 0"]
+    return " ".join(points)
+
+
+def transient_deck(header, band, vint, period_guess):
+    first = SETTLE_S + CLEAN * period_guess
+    times = kick_times(period_guess, first)
+    stop = times[-1] + (SPACING + 0.5) * period_guess
+    kicks = ""
+    for index, node in enumerate(KICKED):
+        chosen = times[index * KICKS:(index + 1) * KICKS]
+        kicks += f"Ik{index + 1} 0 {node} pwl({pulses(chosen)})\n"
+    saved = " ".join(f"v({node})" for node in list(RAMPS) + SAVED)
+    deck = f"""* impulse sensitivity of the ramp nodes
+{header}{SUPPLIES}{band_levels(band)}{OSCILLATOR.format(vint=vint)}
+Vst st 0 pwl 0 {{vdd}} 0.5n {{vdd}} 0.55n 0
+Rst st start 1k
+{kicks}
+.option method=trap
+.tran {STEP} {stop:.6e} 0 {STEP}
+.control
+set num_threads=1
+save {saved}
+run
+wrdata kicks.dat {saved}
+.endc
+.end
+"""
+    return deck, times
+
+
+def fit_shifts(t, v, times, period_guess):
+    """Period, clean-window edges and the time shift each kick leaves, by one least-squares fit.
+
+    Every crossing of ramp1 against ramp3 and of ramp2 against ramp4, both ways, is modelled as its
+    own offset plus a slowly drifting period (cubic in cycles) plus the shift of every kick before it;
+    edges in the cycle after a kick are left out while the ring settles."""
+    kinds = [edges(t, v[a] - v[b], 0.0, way, hysteresis=0.05)
+             for a, b in (("ramp1", "ramp3"), ("ramp2", "ramp4")) for way in ("fall", "rise")]
+    reference = kinds[0]
+    kept = [kind[kind > SETTLE_S] for kind in kinds]
+    if min(len(kind) for kind in kept) < len(times) * SPACING // 2:
+        raise MeasureError("the ring stopped or ran far from its expected period during the kicks")
+    period = float(np.median(np.diff(kept[0])))
+    if abs(period / period_guess - 1) > 0.2:
+        raise MeasureError(f"period {period * 1e12:.1f} ps, {period_guess * 1e12:.1f} ps expected")
+
+    rows, values = [], []
+    origin = kept[0][0]
+    for index, kind in enumerate(kept):
+        cycles = np.round((kind - kind[0]) / period)
+        for cycle, moment in zip(cycles, kind):
+            after = moment - times
+            if np.any((after > 0) & (after < 1.1 * period)):
+                continue
+            scale = (moment - origin) / (times[-1] - origin)
+            row = [1.0 if offset == index else 0.0 for offset in range(len(kept))]
+            row += [cycle, scale ** 2, scale ** 3]
+            row += list((after >= 1.1 * period).astype(float))
+            rows.append(row)
+            values.append(moment)
+    matrix = np.array(rows)
+    solution, _, rank, _ = np.linalg.lstsq(matrix, np.array(values), rcond=None)
+    if rank < matrix.shape[1]:
+        raise MeasureError("kick shifts are not separable: too few edges between kicks")
+    shifts = solution[len(kept) + 3:]
+    residual = np.array(values) - matrix @ solution
+    return period, shifts, reference, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def kick_phases(times, reference, period):
+    """Each kick's centre as a share of the cycle after the last ramp1-ramp3 falling crossing."""
+    centres = times + KICK_WIDTH / 2
+    before = reference[np.searchsorted(reference, centres) - 1]
+    return ((centres - before) / period) % 1.0
+
+
+def periodic(phases, values, at):
+    """Linear interpolation around the cycle."""
+    order = np.argsort(phases)
+    x = np.asarray(phases)[order]
+    y = np.asarray(values)[order]
+    return np.interp(np.asarray(at) % 1.0, np.concatenate([x - 1, x, x + 1]), np.tile(y, 3))
+
+
+def read_raw(path):
+    """Vectors of an ASCII raw file of real values, by name."""
+    text = Path(path).read_text(errors="replace")
+    head, _, values = text.partition("Values:\n")
+    names = []
+    for line in head.split("Variables:\n", 1)[-1].splitlines():
+        fields = line.split("\t")
+        if len(fields) >= 3 and fields[1].strip().isdigit():
+            names.append(fields[2])
+    counts = re.search(r"No\. Points:\s*(\d+)", head)
+    if not names or not counts:
+        raise MeasureError(f"{path}: not an ASCII raw file")
+    numbers = [float(field) for field in values.split()]
+    width = len(names) + 1
+    rows = int(counts[1])
+    if len(numbers) != rows * width:
+        raise MeasureError(f"{path}: {len(numbers)} numbers for {rows} points of {len(names)} vectors")
+    table = np.array(numbers).reshape(rows, width)[:, 1:]
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def device_totals(vectors):
+    """Each device's own output density, leaving out the parts ngspice also lists by name."""
+    names = {name[len("onoise_"):] for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"}
+    totals = {}
+    for name in names:
+        parts = [index for index, character in enumerate(name) if character == "_"]
+        if not any(name[:index] in names for index in parts):
+            totals[name] = vectors["onoise_" + name]
+    return totals
+
+
+def ramp_weights(phases, kick_phase, shifts, period):
+    """Phase per injected charge (rad/C) of each ramp node at the given phases.
+
+    ramp1 and ramp2 are kicked; ramp3 and ramp4 carry the same loads as ramp1 and ramp2 and run half a
+    cycle later, so their sensitivities are those of ramp1 and ramp2 moved by half a cycle."""
+    per_charge = -2 * math.pi * np.asarray(shifts) / (period * KICK_CHARGE)
+    first, second = per_charge[:KICKS], per_charge[KICKS:]
+    one, two = kick_phase[:KICKS], kick_phase[KICKS:]
+    return np.column_stack([periodic(one, first, phases), periodic(two, second, phases),
+                            periodic(one, first, phases - 0.5), periodic(two, second, phases - 0.5)])
+
+
+# The ramp nodes are held through noiseless 10 ohm resistors at the ring's balanced operating point
+# (start released, every ramp at one level). A held cycle point does not converge: with the nodes held
+# hard, or at the voltages of a point in the transient, the operating point fails on every path ngspice
+# has, so the device noise is taken at this one point and is not modulated over the cycle.
+HOLD_OHMS = 10
+
+
+def balanced_deck(header, band, vint, weights, mean_weights, f_out):
+    held = "".join(f"Vh{k} h{k} 0 dc 0\nRh{k} h{k} {node} 1e12 noisy=0\nIt{k} 0 {node} dc 0 ac 0\n"
+                   f"Vw{k} w{k} 0 dc 0\n" for k, node in enumerate(RAMPS, start=1))
+    sense = " + ".join(f"v(w{k})*i(Vh{k})" for k in range(1, 5))
+    steps = ["op"]
+    for k in range(1, 5):
+        steps += [f"let level{k} = v(ramp{k})", f"alter @vh{k}[dc] = level{k}", f"alter @rh{k}[resistance] = {HOLD_OHMS}"]
+    steps += ["op", "print v(ramp1) v(ramp2) v(ramp3) v(ramp4) i(vh1) i(vh2) i(vh3) i(vh4)"]
+
+    # share of a current injected at each ramp that reaches its hold, and the node's capacitance
+    plot = 1
+    for k in range(1, 5):
+        steps += [f"alter @it{k}[acmag] = 1", "ac lin 1 1e3 1e3", f"print mag(i(vh{k}))", f"alter @it{k}[acmag] = 0"]
+    steps += ["alter @vh1[acmag] = 1", "ac lin 1 100e6 100e6", "print imag(i(vh1))", "alter @vh1[acmag] = 0"]
+
+    for index, weight in enumerate(list(weights) + [mean_weights]):
+        for k in range(1, 5):
+            steps.append(f"alter @vw{k}[dc] = {weight[k - 1]:.6e}")
+        steps += [f"noise v(sense) vctl dec 1 {F_LOW:g} 1e10", f"setplot noise{plot}", f"write weighted{index}.raw"]
+        plot += 2
+
+    # the divider's limiter and the level shifter sit at their crossing at this point
+    for name, output in (("limiter", "v(xdiv.ck,xdiv.ckb)"), ("shifter", "v(clk)")):
+        steps += [f"noise {output} vctl dec 10 1e6 {10 * f_out:g}", f"setplot noise{plot + 1}",
+                  f"print onoise_total", f"echo {name}_done"]
+        plot += 2
+    body = "\n".join(steps)
+    return f"""* ring at its balanced point, ramp currents weighted by their sensitivity
+{header}{SUPPLIES}{band_levels(band)}{OSCILLATOR.format(vint=vint)}
+Vst start 0 0
+{held}Bsense sense 0 v = {sense}
+.control
+set num_threads=1
+set filetype=ascii
+{body}
+.endc
+.end
+"""
+
+
+def printed(text, name, count=None):
+    """Values ngspice printed as `name = value`, in order."""
+    values = [float(match) for match in re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)]
+    if not values or (count is not None and len(values) != count):
+        raise MeasureError(f"ngspice printed {len(values)} values of {name}")
+    return values
+
+
+# blocks and groups by instance; bench parts (the control's source resistor and the bench ladders for
+# vret and vcm) stand in for the pumps, whose own noise is counted from the pump deck
+OSC_GROUPS = (("pairs", ("xqch", "xqdu")), ("tails", ("xqt", "xrt", "xmt", "xqin", "xrin", "xmin", "xrtl")),
+              ("reset", ("xqf", "xmp", "xqk", "xqdc", "xqpd", "xrpd", "xmpd")),
+              ("threshold", ("xrc", "xrthr", "xqthr", "xqths", "xrths", "xqbn", "xrbn", "xql", "xrl", "xmb")),
+              ("start", ("xms", "xrs", "xmh", "xrh")))
+TOP_BLOCKS = {"xbias": "bias", "xgp": "transconductors", "xgi": "transconductors", "xbank": "band bank",
+              "xdiv": "loads", "xc2c": "loads", "xbuf": "loads"}
+
+
+def block_of(device):
+    """Block of a device named as ngspice lists it (n.xosc.xmt1.nsg13_hv_nmos); None for bench parts."""
+    parts = device.split(".")
+    if len(parts) < 3:
+        return None
+    top, inner = parts[1], parts[2]
+    if top == "xosc":
+        for group, prefixes in OSC_GROUPS:
+            if any(re.fullmatch(rf"{prefix}\d*", inner) for prefix in prefixes):
+                return group
+        raise MeasureError(f"osc_core device {device} belongs to no group")
+    return TOP_BLOCKS.get(top)
+
+
+F_REF = 100e6
+CODE_NOMINAL = 16
+
+
+def pump_levels(up, down):
+    code = "".join(LEVEL.format(name=f"c{bit}", value="{vdd}" if CODE_NOMINAL >> bit & 1 else 0) for bit in range(5))
+    fixed = "".join(LEVEL.format(name=name, value=0) for name in ("pre", "cs1", "cs0"))
+    steering = (f"Vup up 0 {'{vdd}' if up else 0}\nVupb upb 0 {0 if up else '{vdd}'}\n"
+                f"Vdn dn 0 {'{vdd}' if down else 0}\nVdnb dnb 0 {0 if down else '{vdd}'}\n")
+    return code + fixed + steering
+
+
+def pump_deck(header, vint):
+    """Both pumps with their outputs held through noiseless 10 ohm resistors: each held current up only,
+    down only and both on (as at lock, for the detector's reset pulse), then the idle loop filter."""
+    pumps = """Xcpp vdd12 0 up upb dn dnb c4 c3 c2 c1 c0 vprop vret cp_prop
+Xcpi vdd12 0 up upb dn dnb c4 c3 c2 c1 c0 pre cs1 cs0 vcm vint cp_int
+"""
+    held = f"""Vhp hp 0 dc 0
+Rhp hp vprop {HOLD_OHMS} noisy=0
+Vhi hi 0 dc {vint}
+Rhi hi vint {HOLD_OHMS} noisy=0
+"""
+    def states(up, down, name):
+        return f"""* {name}
+{header}{SUPPLIES}{pump_levels(up, down)}{pumps}{held}"""
+    return states, f"""
+.control
+set num_threads=1
+op
+let level = v(vret)
+alter @vhp[dc] = level
+op
+print i(vhp) i(vhi)
+.endc
+.end
+"""
+
+
+def pump_sources(folder, header, vint, kv):
+    """Pump current noise while both pumps are on, referred to the detector's input, and the idle loop
+    filter's voltage noise into the transconductors."""
+    states, tail = pump_deck(header, vint)
+    currents = {}
+    for name, up, down in (("up", True, False), ("down", False, True)):
+        text = run(states(up, down, f"pumps held {name}") + tail, f"pump_{name}", folder)
+        currents[name] = (printed(text, "i(vhp)")[-1], printed(text, "i(vhi)")[-1])
+    icp = {path: abs(currents["up"][index] - currents["down"][index]) / 2 for index, path in enumerate(("prop", "int"))}
+
+    noise = tail.replace("print i(vhp) i(vhi)", f"""noise v(hp,vprop) vup dec 1 {F_LOW:g} {F_HIGH:g}
+setplot noise1
+write pump_prop.raw
+noise v(hi,vint) vup dec 1 {F_LOW:g} {F_HIGH:g}
+setplot noise3
+write pump_int.raw""").replace("set num_threads=1", "set num_threads=1\nset filetype=ascii")
+    run(states(True, True, "pumps on") + noise, "pump_on", folder)
+
+    idle = tail.replace("alter @vhp[dc] = level\nop\nprint i(vhp) i(vhi)", f"""alter @rhp[resistance] = 1e12
+noise v(vprop,vret) vup dec 1 {F_LOW:g} {F_HIGH:g}
+setplot noise1
+write filter_prop.raw
+noise v(vcm) vup dec 1 {F_LOW:g} {F_HIGH:g}
+setplot noise3
+write filter_int.raw""").replace("set num_threads=1", "set num_threads=1\nset filetype=ascii")
+    run(states(False, False, "pumps idle") + idle, "pump_idle", folder)
+
+    width = reset_width(folder, header)
+    duty = width * F_REF
+    rows = []
+    for path in ("prop", "int"):
+        white, flicker = split(read_raw(folder / f"pump_{path}.raw")["onoise_spectrum"] ** 2 / HOLD_OHMS ** 2)
+        scale = (2 * math.pi / icp[path]) ** 2 / 2
+        rows.append(row(f"cp_{path} current", "pumps", "input", floor=duty * white * scale,
+                        pink=duty ** 2 * flicker * scale))
+        white, flicker = split(read_raw(folder / f"filter_{path}.raw")["onoise_spectrum"] ** 2)
+        node = "R_p" if path == "prop" else "vcm ladder"
+        rows.append(row(f"cp_{path} {node}", "pumps", "oscillator", white=kv ** 2 * white / 2,
+                        flicker=kv ** 2 * flicker / 2))
+    figures = {"icp_prop_ua": icp["prop"] * 1e6, "icp_int_ua": icp["int"] * 1e6, "reset_width_ps": width * 1e12}
+    return rows, figures
+
+
+def reset_width(folder, header):
+    """Width of the up pulse when reference and feedback arrive together (the detector's reset)."""
+    period = 1 / F_REF
+    deck = f"""* detector reset width
+{header}{SUPPLIES}{pump_levels(False, False).split("Vup")[0]}Vref ref_s 0 pulse(0 {{vdd}} 2n 50p 50p {period / 2 - 50e-12} {period})
+Rref ref_s ref 200
+Vfb fb_s 0 pulse(0 {{vdd}} 2n 50p 50p {period / 2 - 50e-12} {period})
+Rfb fb_s fb 200
+Ven en 0 {{vdd}}
+Xpfd vdd12 0 ref fb en up upb dn dnb pfd
+Xcpp vdd12 0 up upb dn dnb c4 c3 c2 c1 c0 vprop vret cp_prop
+Xcpi vdd12 0 up upb dn dnb c4 c3 c2 c1 c0 pre cs1 cs0 vcm vint cp_int
+.ic v(vint)=0.6
+.tran 5p {2e-9 + 2 * period}
+.control
+set num_threads=1
+run
+wrdata reset.dat v(up) v(dn)
+.endc
+.end
+"""
+    run(deck, "reset_width", folder)
+    t, v = read_wrdata(folder / "reset.dat", ["up", "dn"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    widths = []
+    for node in ("up", "dn"):
+        rises = edges(t, v[node], vdd / 2, "rise", hysteresis=vdd / 10)
+        falls = edges(t, v[node], vdd / 2, "fall", hysteresis=vdd / 10)
+        rises = rises[rises > 2e-9 + period / 2]
+        if not len(rises):
+            raise MeasureError(f"no {node} pulse in the second reference cycle")
+        after = falls[falls > rises[0]]
+        if not len(after):
+            raise MeasureError(f"the {node} pulse does not end")
+        widths.append(after[0] - rises[0])
+    return max(widths)
+
+
+def split(density):
+    """White level and flicker coefficient (density = white + flicker / f) from F_LOW and F_HIGH."""
+    low, high = float(density[0]), float(density[-1])
+    flicker = max(low - high, 0.0) * F_LOW / (1 - F_LOW / F_HIGH)
+    return max(high - flicker / F_HIGH, 0.0), flicker
+
+
+def row(source, block, path, floor=0.0, pink=0.0, white=0.0, flicker=0.0):
+    return {"source": source, "block": block, "path": path, "l_floor": float(floor), "l_pink": float(pink),
+            "l_white": float(white), "l_flicker": float(flicker)}
+
+
+def oscillator_sources(folder, header, band, vint, period_guess, f_out):
+    """Kicks for the ramp nodes' sensitivity, then every device's noise at the balanced point."""
+    deck, times = transient_deck(header, band, vint, period_guess)
+    run(deck, "kicks", folder)
+    t, v = read_wrdata(folder / "kicks.dat", list(RAMPS) + SAVED)
+    period, shifts, reference, residual = fit_shifts(t, v, times, period_guess)
+    phases = np.arange(POINTS) / POINTS
+    weights = ramp_weights(phases, kick_phases(times, reference, period), shifts, period)
+    mean_weights = weights.mean(axis=0)
+
+    text = run(balanced_deck(header, band, vint, weights, mean_weights, f_out), "balanced", folder)
+    shares = [printed(text, f"mag(i(vh{k}))")[-1] for k in range(1, 5)]
+    if max(shares) / min(shares) > 1.05 or min(shares) < 0.5:
+        raise MeasureError(f"held shares of the ramp currents differ: {', '.join(f'{s:.3f}' for s in shares)}")
+    share = float(np.mean(shares))
+    capacitance = abs(printed(text, "imag(i(vh1))")[-1]) / (2 * math.pi * 100e6) / share
+
+    # phase noise per device: white from the cycle's mean square, flicker from the mean weight
+    white, flicker, gains = {}, {}, []
+    for index in range(POINTS + 1):
+        vectors = read_raw(folder / f"weighted{index}.raw")
+        totals = device_totals(vectors)
+        check_sum(vectors, totals, f"weighted{index}.raw")
+        for device, density in totals.items():
+            power = (density / share) ** 2
+            low, high = float(power[0]), float(power[np.argmin(np.abs(vectors["frequency"] - F_HIGH))])
+            if index < POINTS:
+                white[device] = white.get(device, 0.0) + high / POINTS
+            else:
+                flicker[device] = max(low - high, 0.0) * F_LOW / (1 - F_LOW / F_HIGH)
+        if index == POINTS:
+            gain = vectors["onoise_spectrum"][0] / vectors["inoise_spectrum"][0] / share
+    kv = gain / (2 * math.pi)
+
+    grouped = {}
+    for device in white:
+        block = block_of(device)
+        if block is None:
+            continue
+        entry = grouped.setdefault(block, [0.0, 0.0])
+        entry[0] += white[device]
+        entry[1] += flicker.get(device, 0.0)
+    scale = 1 / (2 * (2 * math.pi) ** 2)
+    rows = [row(block, block, "oscillator", white=power * scale, flicker=corner * scale)
+            for block, (power, corner) in sorted(grouped.items())]
+
+    swing = float(np.ptp(v["ramp1"][t > SETTLE_S]))
+    charge = capacitance * swing
+    per_charge = np.concatenate([weights[:, 0], weights[:, 1]])
+    figures = {"period_ps": period * 1e12, "kick_fit_residual_ps": residual * 1e12,
+               "ramp_node_ff": capacitance * 1e15, "ramp_swing_v": swing,
+               "gamma_rms": float(np.sqrt(np.mean(per_charge ** 2))) * charge,
+               "gamma_dc": float(np.mean(per_charge)) * charge, "isf_kv_ghz_per_v": kv / 1e9,
+               "hold_share": share}
+
+    # divider edges: noise at the crossing over the slew there
+    jitters = {}
+    integrated = printed(text, "onoise_total", 2)
+    for (name, node), sigma in zip((("limiter", ("xdiv.ck", "xdiv.ckb")), ("shifter", ("clk", None))), integrated):
+        signal = v[node[0]] - (v[node[1]] if node[1] else 0.0)
+        level = 0.0 if node[1] else float(os.environ["SIGNOFF_VDD"]) / 2
+        jitters[name] = sigma / crossing_slew(t, signal, level)
+        figures[f"{name}_edge_fs"] = jitters[name] * 1e15
+    return rows, figures, kv, jitters, (phases, weights, shifts, kick_phases(times, reference, period))
+
+
+def crossing_slew(t, signal, level):
+    """Median slope (V/s) of the rising crossings of level after settling."""
+    times = edges(t, signal, level, "rise", hysteresis=0.05)
+    times = times[times > SETTLE_S]
+    if len(times) < 3:
+        raise MeasureError("too few edges to read a slew")
+    slopes = np.interp(times, t[1:], np.diff(signal) / np.diff(t))
+    return float(np.median(np.abs(slopes)))
+
+
+def check_sum(vectors, totals, name):
+    """The devices' densities add up to ngspice's own total, so none is missed."""
+    listed = np.sqrt(sum(density ** 2 for density in totals.values()))
+    total = vectors["onoise_spectrum"]
+    if np.any(np.abs(listed - total) > 0.02 * total + 1e-30):
+        raise MeasureError(f"{name}: the devices' noise does not add up to the total")
+
+
+def sources(folder, header, band, vint, kv=None, f_out=2e9, n=20):
+    """Table of phase-noise sources at one corner (see model/noise.py for its columns), and figures.
+
+    kv is the oscillator's gain in Hz/V of vint from the tuning fit; without it the gain read from the
+    kicks and the balanced point is used for the loop filter's noise."""
+    folder = Path(folder)
+    rows, figures, kv_isf, jitters, _ = oscillator_sources(folder, header, band, vint, 1 / f_out, f_out)
+    pumps, pump_figures = pump_sources(folder, header, vint, kv if kv else kv_isf)
+    figures.update(pump_figures)
+
+    # the feedback edge: limiter and level shifter at the oscillator and half its rate; the TSPC
+    # divider's last stage is taken as one more level-shifter edge (same 1.2 V devices), not simulated
+    edge = math.sqrt(jitters["limiter"] ** 2 + 2 * jitters["shifter"] ** 2)
+    figures["feedback_edge_fs"] = edge * 1e15
+    rows.append(row("dividers", "dividers", "input", floor=(2 * math.pi * F_REF * edge) ** 2 / F_REF))
+    return rows + pumps, figures
+
+
+def architecture_loop(n):
+    """The loop of the architecture's table (crossover 2 pi 1.55 MHz, zero at K/9, pole at 12.6 MHz),
+    for hand runs until the loop model is in place."""
+    crossover, zero, pole = 2 * math.pi * 1.55e6, 2 * math.pi * 1.55e6 / 9, 2 * math.pi * 12.6e6
+
+    def gain(f):
+        s = 2j * math.pi * np.asarray(f, dtype=float)
+        return crossover / s * (1 + zero / s) / (1 + s / pole)
+    return (lambda f: 1 / (1 + gain(f))), (lambda f: n * gain(f) / (1 + gain(f)))
+
+
+def main():
+    import argparse
+    import json
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from decks import header, tuning_fit
+    from model.noise import budget, by_block
+
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--band", type=int, help="band code; with --vint skips the tuning fit")
+    parser.add_argument("--vint", type=float)
+    parser.add_argument("--kv", type=float, help="oscillator gain in Hz/V from the tuning fit")
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    f_out, n = 2e9, 20
+    kv = args.kv
+    if args.band is None or args.vint is None:
+        band, vint, kv, _ = tuning_fit([], folder, f_out)
+    else:
+        band, vint = args.band, args.vint
+    table, figures = sources(folder, header([], folder), band, vint, kv, f_out, n)
+    h_osc, h_in = architecture_loop(n)
+    rj, shares = budget(table, h_osc, h_in, f_out)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for block, value in sorted(by_block(table, shares).items(), key=lambda item: -item[1]):
+        print(f"rj_{block.replace(' ', '_')}_ps = {value:.4g}")
+    print(f"rj_ps = {rj:.4g}")
+    (folder / "noise_table.json").write_text(json.dumps({"band": band, "vint": vint, "kv": kv, "rows": table,
+                                                         "figures": figures}, indent=1))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)
