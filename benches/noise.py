@@ -58,7 +58,8 @@ Cop outp 0 100f
 Con outn 0 100f
 """
 
-SAVED = ["xdiv.ck", "xdiv.ckb", "clk"]
+RESETS = ("xosc.reset1", "xosc.reset2", "xosc.reset3", "xosc.reset4")
+SAVED = ["xdiv.ck", "xdiv.ckb", "clk", *RESETS]
 
 
 def kick_times(period, first):
@@ -204,41 +205,47 @@ def ramp_weights(phases, kick_phase, shifts, period):
                             periodic(one, first, phases - 0.5), periodic(two, second, phases - 0.5)])
 
 
-# The ramp nodes are held through noiseless 10 ohm resistors at the ring's balanced operating point
-# (start released, every ramp at one level). A held cycle point does not converge: with the nodes held
-# hard, or at the voltages of a point in the transient, the operating point fails on every path ngspice
-# has, so the device noise is taken at this one point and is not modulated over the cycle.
+# Each frozen point holds the ramp and reset nodes at their voltages in the transient through noiseless
+# 10 ohm resistors. With the reset nodes free, or the ramps held hard, the operating point fails on every
+# path ngspice has; with both held through 10 ohm it converges in one Newton run.
 HOLD_OHMS = 10
+KV_AGREEMENT = 1.3
 
 
-def balanced_deck(header, band, vint, weights, mean_weights, f_out):
-    held = "".join(f"Vh{k} h{k} 0 dc 0\nRh{k} h{k} {node} 1e12 noisy=0\nIt{k} 0 {node} dc 0 ac 0\n"
-                   f"Vw{k} w{k} 0 dc 0\n" for k, node in enumerate(RAMPS, start=1))
+def frozen_points(t, v, reference, first_kick):
+    """Ramp and reset voltages at POINTS instants across the last clean cycle before the kicks."""
+    clean = reference[reference < first_kick]
+    if len(clean) < 2 or clean[-2] < SETTLE_S:
+        raise MeasureError("no whole clean cycle between settling and the first kick")
+    start, period = clean[-2], clean[-1] - clean[-2]
+    phases = np.arange(POINTS) / POINTS
+    return phases, [{node: float(np.interp(start + phase * period, t, v[node])) for node in RAMPS + RESETS}
+                    for phase in phases]
+
+
+def frozen_deck(header, band, vint, points, weights):
+    """At each point: the share of a current injected at each ramp that its hold takes (two AC runs, the
+    second pair of nodes in quadrature), the weights divided by those shares, then .noise of the weighted
+    held currents, so every device reads in rad/s per root Hz."""
+    held = ""
+    for k, (ramp, reset) in enumerate(zip(RAMPS, RESETS), start=1):
+        held += (f"Vh{k} h{k} 0 dc {points[0][ramp]:.6f}\nRh{k} h{k} {ramp} {HOLD_OHMS} noisy=0\n"
+                 f"Vr{k} r{k} 0 dc {points[0][reset]:.6f}\nRr{k} r{k} {reset} {HOLD_OHMS} noisy=0\n"
+                 f"It{k} 0 {ramp} dc 0 ac 0 {0 if k % 2 else 90}\nVw{k} w{k} 0 dc 0\n")
     sense = " + ".join(f"v(w{k})*i(Vh{k})" for k in range(1, 5))
-    steps = ["op"]
-    for k in range(1, 5):
-        steps += [f"let level{k} = v(ramp{k})", f"alter @vh{k}[dc] = level{k}", f"alter @rh{k}[resistance] = {HOLD_OHMS}"]
-    steps += ["op", "print v(ramp1) v(ramp2) v(ramp3) v(ramp4) i(vh1) i(vh2) i(vh3) i(vh4)"]
-
-    # share of a current injected at each ramp that reaches its hold, and the node's capacitance
-    plot = 1
-    for k in range(1, 5):
-        steps += [f"alter @it{k}[acmag] = 1", "ac lin 1 1e3 1e3", f"print mag(i(vh{k}))", f"alter @it{k}[acmag] = 0"]
-    steps += ["alter @vh1[acmag] = 1", "ac lin 1 100e6 100e6", "print imag(i(vh1))", "alter @vh1[acmag] = 0"]
-
-    for index, weight in enumerate(list(weights) + [mean_weights]):
-        for k in range(1, 5):
-            steps.append(f"alter @vw{k}[dc] = {weight[k - 1]:.6e}")
-        steps += [f"noise v(sense) vctl dec 1 {F_LOW:g} 1e10", f"setplot noise{plot}", f"write weighted{index}.raw"]
-        plot += 2
-
-    # the divider's limiter and the level shifter sit at their crossing at this point
-    for name, output in (("limiter", "v(xdiv.ck,xdiv.ckb)"), ("shifter", "v(clk)")):
-        steps += [f"noise {output} vctl dec 10 1e6 {10 * f_out:g}", f"setplot noise{plot + 1}",
-                  f"print onoise_total", f"echo {name}_done"]
-        plot += 2
+    steps = []
+    for index, (point, weight) in enumerate(zip(points, weights)):
+        for k, (ramp, reset) in enumerate(zip(RAMPS, RESETS), start=1):
+            steps += [f"alter @vh{k}[dc] = {point[ramp]:.6f}", f"alter @vr{k}[dc] = {point[reset]:.6f}"]
+        for first in (1, 3):
+            steps += [f"alter @it{first}[acmag] = 1", f"alter @it{first + 1}[acmag] = 1", "ac lin 1 1e3 1e3"]
+            for k, part in ((first, "real"), (first + 1, "imag")):
+                steps += [f"let share{k} = abs({part}(i(vh{k})))", f"print share{k}",
+                          f"let weight{k} = {weight[k - 1]:.6e} / share{k}", f"alter @vw{k}[dc] = $&weight{k}"]
+            steps += [f"alter @it{first}[acmag] = 0", f"alter @it{first + 1}[acmag] = 0"]
+        steps += [f"noise v(sense) vctl dec 1 {F_LOW:g} 1e10 1", "setplot previous", f"write frozen{index}.raw"]
     body = "\n".join(steps)
-    return f"""* ring at its balanced point, ramp currents weighted by their sensitivity
+    return f"""* ramp and reset nodes frozen across one cycle
 {header}{SUPPLIES}{band_levels(band)}{OSCILLATOR.format(vint=vint)}
 Vst start 0 0
 {held}Bsense sense 0 v = {sense}
@@ -246,6 +253,23 @@ Vst start 0 0
 set num_threads=1
 set filetype=ascii
 {body}
+.endc
+.end
+"""
+
+
+def crossing_deck(header, band, vint, f_out):
+    """The ring at rest with start released: every ramp at one level, so the divider's limiter and the
+    level shifter sit at their crossing."""
+    return f"""* divider input stages at their crossing
+{header}{SUPPLIES}{band_levels(band)}{OSCILLATOR.format(vint=vint)}
+Vst start 0 0
+.control
+set num_threads=1
+noise v(xdiv.ck,xdiv.ckb) vctl dec 10 1e6 {10 * f_out:g}
+print onoise_total
+noise v(clk) vctl dec 10 1e6 {10 * f_out:g}
+print onoise_total
 .endc
 .end
 """
@@ -261,9 +285,10 @@ def printed(text, name, count=None):
 
 # blocks and groups by instance; bench parts (the control's source resistor and the bench ladders for
 # vret and vcm) stand in for the pumps, whose own noise is counted from the pump deck
-OSC_GROUPS = (("pairs", ("xqch", "xqdu")), ("tails", ("xqt", "xrt", "xmt", "xqin", "xrin", "xmin", "xrtl")),
+OSC_GROUPS = (("pairs", ("xqch", "xqdu")), ("tails", ("xqt", "xrt", "xmt", "xqin", "xrin", "xmin", "xrtl", "xctl")),
               ("reset", ("xqf", "xmp", "xqk", "xqdc", "xqpd", "xrpd", "xmpd")),
-              ("threshold", ("xrc", "xrthr", "xqthr", "xqths", "xrths", "xqbn", "xrbn", "xql", "xrl", "xmb")),
+              ("threshold", ("xrc", "xrthr", "xqthr", "xqths", "xrths", "xqbn", "xrbn", "xql", "xrl", "xmb", "xcthr", "xccas")),
+              ("timing caps", ("xc",)),
               ("start", ("xms", "xrs", "xmh", "xrh")))
 TOP_BLOCKS = {"xbias": "bias", "xgp": "transconductors", "xgi": "transconductors", "xbank": "band bank",
               "xdiv": "loads", "xc2c": "loads", "xbuf": "loads"}
@@ -301,8 +326,9 @@ def pump_deck(header, vint):
     pumps = """Xcpp vdd12 0 up upb dn dnb c4 c3 c2 c1 c0 vprop vret cp_prop
 Xcpi vdd12 0 up upb dn dnb c4 c3 c2 c1 c0 pre cs1 cs0 vcm vint cp_int
 """
-    held = f"""Vhp hp 0 dc 0
+    held = f"""Vhp hp 0 dc {{vdd/2}}
 Rhp hp vprop {HOLD_OHMS} noisy=0
+Vnin nin 0 dc 0 ac 1
 Vhi hi 0 dc {vint}
 Rhi hi vint {HOLD_OHMS} noisy=0
 """
@@ -312,9 +338,6 @@ Rhi hi vint {HOLD_OHMS} noisy=0
     return states, f"""
 .control
 set num_threads=1
-op
-let level = v(vret)
-alter @vhp[dc] = level
 op
 print i(vhp) i(vhi)
 .endc
@@ -332,20 +355,20 @@ def pump_sources(folder, header, vint, kv):
         currents[name] = (printed(text, "i(vhp)")[-1], printed(text, "i(vhi)")[-1])
     icp = {path: abs(currents["up"][index] - currents["down"][index]) / 2 for index, path in enumerate(("prop", "int"))}
 
-    noise = tail.replace("print i(vhp) i(vhi)", f"""noise v(hp,vprop) vup dec 1 {F_LOW:g} {F_HIGH:g}
-setplot noise1
+    noise = tail.replace("print i(vhp) i(vhi)", f"""noise v(hp,vprop) vnin dec 1 {F_LOW:g} {F_HIGH:g}
+setplot previous
 write pump_prop.raw
-noise v(hi,vint) vup dec 1 {F_LOW:g} {F_HIGH:g}
-setplot noise3
+noise v(hi,vint) vnin dec 1 {F_LOW:g} {F_HIGH:g}
+setplot previous
 write pump_int.raw""").replace("set num_threads=1", "set num_threads=1\nset filetype=ascii")
     run(states(True, True, "pumps on") + noise, "pump_on", folder)
 
-    idle = tail.replace("alter @vhp[dc] = level\nop\nprint i(vhp) i(vhi)", f"""alter @rhp[resistance] = 1e12
-noise v(vprop,vret) vup dec 1 {F_LOW:g} {F_HIGH:g}
-setplot noise1
+    idle = tail.replace("op\nprint i(vhp) i(vhi)", f"""alter @rhp[resistance] = 1e12
+noise v(vprop,vret) vnin dec 1 {F_LOW:g} {F_HIGH:g}
+setplot previous
 write filter_prop.raw
-noise v(vcm) vup dec 1 {F_LOW:g} {F_HIGH:g}
-setplot noise3
+noise v(vcm) vnin dec 1 {F_LOW:g} {F_HIGH:g}
+setplot previous
 write filter_int.raw""").replace("set num_threads=1", "set num_threads=1\nset filetype=ascii")
     run(states(False, False, "pumps idle") + idle, "pump_idle", folder)
 
@@ -416,38 +439,34 @@ def row(source, block, path, floor=0.0, pink=0.0, white=0.0, flicker=0.0):
 
 
 def oscillator_sources(folder, header, band, vint, period_guess, f_out):
-    """Kicks for the ramp nodes' sensitivity, then every device's noise at the balanced point."""
+    """Kicks for the ramp nodes' sensitivity, then every device's noise at the frozen points."""
     deck, times = transient_deck(header, band, vint, period_guess)
     run(deck, "kicks", folder)
     t, v = read_wrdata(folder / "kicks.dat", list(RAMPS) + SAVED)
     period, shifts, reference, residual = fit_shifts(t, v, times, period_guess)
-    phases = np.arange(POINTS) / POINTS
-    weights = ramp_weights(phases, kick_phases(times, reference, period), shifts, period)
-    mean_weights = weights.mean(axis=0)
+    phases, points = frozen_points(t, v, reference, times[0])
+    kicked = kick_phases(times, reference, period)
+    weights = ramp_weights(phases, kicked, shifts, period)
 
-    text = run(balanced_deck(header, band, vint, weights, mean_weights, f_out), "balanced", folder)
-    shares = [printed(text, f"mag(i(vh{k}))")[-1] for k in range(1, 5)]
-    if max(shares) / min(shares) > 1.05 or min(shares) < 0.5:
-        raise MeasureError(f"held shares of the ramp currents differ: {', '.join(f'{s:.3f}' for s in shares)}")
-    share = float(np.mean(shares))
-    capacitance = abs(printed(text, "imag(i(vh1))")[-1]) / (2 * math.pi * 100e6) / share
+    text = run(frozen_deck(header, band, vint, points, weights), "frozen", folder)
+    shares = np.array([printed(text, f"share{k}", POINTS) for k in range(1, 5)])
+    if shares.min() < 0.2 or shares.max() > 1.01:
+        raise MeasureError(f"held shares of the ramp currents run from {shares.min():.3f} to {shares.max():.3f}")
 
-    # phase noise per device: white from the cycle's mean square, flicker from the mean weight
+    # white from the cycle's mean square; flicker from the mean of the root, as the sign is not read
     white, flicker, gains = {}, {}, []
-    for index in range(POINTS + 1):
-        vectors = read_raw(folder / f"weighted{index}.raw")
+    for index in range(POINTS):
+        vectors = read_raw(folder / f"frozen{index}.raw")
         totals = device_totals(vectors)
-        check_sum(vectors, totals, f"weighted{index}.raw")
+        check_sum(vectors, totals, f"frozen{index}.raw")
+        high = int(np.argmin(np.abs(vectors["frequency"] - F_HIGH)))
         for device, density in totals.items():
-            power = (density / share) ** 2
-            low, high = float(power[0]), float(power[np.argmin(np.abs(vectors["frequency"] - F_HIGH))])
-            if index < POINTS:
-                white[device] = white.get(device, 0.0) + high / POINTS
-            else:
-                flicker[device] = max(low - high, 0.0) * F_LOW / (1 - F_LOW / F_HIGH)
-        if index == POINTS:
-            gain = vectors["onoise_spectrum"][0] / vectors["inoise_spectrum"][0] / share
-    kv = gain / (2 * math.pi)
+            power = density ** 2
+            corner = max(power[0] - power[high], 0.0) * F_LOW / (1 - F_LOW / F_HIGH)
+            white[device] = white.get(device, 0.0) + max(power[high] - corner / F_HIGH, 0.0) / POINTS
+            flicker[device] = flicker.get(device, 0.0) + math.sqrt(corner) / POINTS
+        gains.append(vectors["onoise_spectrum"][0] / vectors["inoise_spectrum"][0])
+    kv = float(np.mean(gains)) / (2 * math.pi)
 
     grouped = {}
     for device in white:
@@ -456,21 +475,20 @@ def oscillator_sources(folder, header, band, vint, period_guess, f_out):
             continue
         entry = grouped.setdefault(block, [0.0, 0.0])
         entry[0] += white[device]
-        entry[1] += flicker.get(device, 0.0)
+        entry[1] += flicker[device] ** 2
     scale = 1 / (2 * (2 * math.pi) ** 2)
     rows = [row(block, block, "oscillator", white=power * scale, flicker=corner * scale)
             for block, (power, corner) in sorted(grouped.items())]
 
     swing = float(np.ptp(v["ramp1"][t > SETTLE_S]))
-    charge = capacitance * swing
     per_charge = np.concatenate([weights[:, 0], weights[:, 1]])
-    figures = {"period_ps": period * 1e12, "kick_fit_residual_ps": residual * 1e12,
-               "ramp_node_ff": capacitance * 1e15, "ramp_swing_v": swing,
-               "gamma_rms": float(np.sqrt(np.mean(per_charge ** 2))) * charge,
-               "gamma_dc": float(np.mean(per_charge)) * charge, "isf_kv_ghz_per_v": kv / 1e9,
-               "hold_share": share}
+    figures = {"period_ps": period * 1e12, "kick_fit_residual_ps": residual * 1e12, "ramp_swing_v": swing,
+               "isf_rms_rad_per_fc": float(np.sqrt(np.mean(per_charge ** 2))) * 1e-15,
+               "isf_dc_rad_per_fc": float(np.mean(per_charge)) * 1e-15, "isf_kv_ghz_per_v": kv / 1e9,
+               "hold_share_min": float(shares.min())}
 
     # divider edges: noise at the crossing over the slew there
+    text = run(crossing_deck(header, band, vint, f_out), "crossing", folder)
     jitters = {}
     integrated = printed(text, "onoise_total", 2)
     for (name, node), sigma in zip((("limiter", ("xdiv.ck", "xdiv.ckb")), ("shifter", ("clk", None))), integrated):
@@ -478,7 +496,7 @@ def oscillator_sources(folder, header, band, vint, period_guess, f_out):
         level = 0.0 if node[1] else float(os.environ["SIGNOFF_VDD"]) / 2
         jitters[name] = sigma / crossing_slew(t, signal, level)
         figures[f"{name}_edge_fs"] = jitters[name] * 1e15
-    return rows, figures, kv, jitters, (phases, weights, shifts, kick_phases(times, reference, period))
+    return rows, figures, kv, jitters, (phases, weights, shifts, kicked)
 
 
 def crossing_slew(t, signal, level):
@@ -503,9 +521,15 @@ def sources(folder, header, band, vint, kv=None, f_out=2e9, n=20):
     """Table of phase-noise sources at one corner (see model/noise.py for its columns), and figures.
 
     kv is the oscillator's gain in Hz/V of vint from the tuning fit; without it the gain read from the
-    kicks and the balanced point is used for the loop filter's noise."""
+    kicks and the frozen points is used for the loop filter's noise."""
     folder = Path(folder)
     rows, figures, kv_isf, jitters, _ = oscillator_sources(folder, header, band, vint, 1 / f_out, f_out)
+
+    # the weighted transfer from vint must give back the oscillator's own gain, or the device noise
+    # read through the same weights is not to be trusted
+    if kv and not 1 / KV_AGREEMENT < kv_isf / kv < KV_AGREEMENT:
+        raise MeasureError(f"gain read through the sensitivity weights is {kv_isf / 1e9:.3g} GHz/V against "
+                           f"{kv / 1e9:.3g} GHz/V from the tuning fit")
     pumps, pump_figures = pump_sources(folder, header, vint, kv if kv else kv_isf)
     figures.update(pump_figures)
 
