@@ -321,13 +321,16 @@ def pump_levels(up, down):
 
 
 def pump_deck(header, vint):
-    """Both pumps with their outputs held through noiseless 10 ohm resistors: each held current up only,
-    down only and both on (as at lock, for the detector's reset pulse), then the idle loop filter."""
+    """Both pumps with vprop, vret and vint held through noiseless 10 ohm resistors: each held current up
+    only, down only and both on (as at lock, for the detector's reset pulse), then the idle loop filter
+    with the proportional holds let go."""
     pumps = """Xcpp vdd12 0 up upb dn dnb c4 c3 c2 c1 c0 vprop vret cp_prop
 Xcpi vdd12 0 up upb dn dnb c4 c3 c2 c1 c0 pre cs1 cs0 vcm vint cp_int
 """
     held = f"""Vhp hp 0 dc {{vdd/2}}
 Rhp hp vprop {HOLD_OHMS} noisy=0
+Vhr hr 0 dc {{vdd/2}}
+Rhr hr vret {HOLD_OHMS} noisy=0
 Vnin nin 0 dc 0 ac 1
 Vhi hi 0 dc {vint}
 Rhi hi vint {HOLD_OHMS} noisy=0
@@ -364,6 +367,7 @@ write pump_int.raw""").replace("set num_threads=1", "set num_threads=1\nset file
     run(states(True, True, "pumps on") + noise, "pump_on", folder)
 
     idle = tail.replace("op\nprint i(vhp) i(vhi)", f"""alter @rhp[resistance] = 1e12
+alter @rhr[resistance] = 1e12
 noise v(vprop,vret) vnin dec 1 {F_LOW:g} {F_HIGH:g}
 setplot previous
 write filter_prop.raw
