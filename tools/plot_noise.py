@@ -40,10 +40,14 @@ def main():
     for row in table:
         blocks[row["block"]] = blocks.get(row["block"], 0) + shaped(row, h_osc, h_in, f)
     jitter = by_block(table, shares)
-    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
-    for block, density in sorted(blocks.items(), key=lambda item: -jitter[item[0]]):
-        axes.semilogx(f, 10 * np.log10(density), label=f"{block} ({jitter[block]:.2f} ps)")
-    axes.semilogx(f, 10 * np.log10(sum(blocks.values())), "k", linewidth=2, label=f"total ({rj:.2f} ps rms)")
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=80)
+    colours = plt.get_cmap("tab20").colors
+    for number, (block, density) in enumerate(sorted(blocks.items(), key=lambda item: -jitter[item[0]])):
+        axes.semilogx(f, 10 * np.log10(density), color=colours[number % len(colours)],
+                      label=f"{block} ({jitter[block]:.2f} ps)")
+    total = 10 * np.log10(sum(blocks.values()))
+    axes.semilogx(f, total, "k", linewidth=2, label=f"total ({rj:.2f} ps rms)")
+    axes.set_ylim(total.max() - 90, total.max() + 10)
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"Phase noise at {args.f_out / 1e9:g} GHz by source (estimate)\n{args.run}", fontsize=9)
