@@ -20,8 +20,8 @@ from measure import MeasureError, edges, read_wrdata  # noqa: E402
 
 RAMPS = ("ramp1", "ramp2", "ramp3", "ramp4")
 KICKED = ("ramp1", "ramp2")
-KICKS = 24
-POINTS = 24
+KICKS = 20
+POINTS = 20
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
 SPACING = 3
@@ -338,7 +338,8 @@ Rhi hi vint {HOLD_OHMS} noisy=0
     def states(up, down, name):
         return f"""* {name}
 {header}{SUPPLIES}{pump_levels(up, down)}{pumps}{held}"""
-    return states, f"""
+
+    return states, """
 .control
 set num_threads=1
 op
