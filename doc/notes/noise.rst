@@ -9,11 +9,11 @@ The noise bench (``benches/noise.py``) builds a table of sources at one corner a
 ``model/noise.py`` shapes each by the loop and integrates it from 10 kHz to 50 MHz:
 
 - Impulse sensitivity. One transient of the oscillator with its loads (bias, transconductors, band
-  bank, divider, level shifter, buffer) takes 24 charge kicks of 2 fC on ramp1 and 24 on ramp2,
+  bank, divider, level shifter, buffer) takes 20 charge kicks of 2 fC on ramp1 and 20 on ramp2,
   three periods apart and stepping across the cycle. One least-squares fit of every ramp crossing
   gives the time shift each kick leaves. ramp3 and ramp4 carry the loads of ramp1 and ramp2 and are
   taken as those nodes half a cycle later.
-- Device noise. At 24 points of one clean cycle the ramp and reset nodes are held at their
+- Device noise. At 20 points of one clean cycle the ramp and reset nodes are held at their
   transient voltages through noiseless 10 ohm resistors. At each point the share of an injected
   current that reaches each hold is read by AC, and ``.noise`` of the held currents, each weighted
   by its node's phase per charge, gives every device's contribution in rad/s per root Hz at 1 kHz
@@ -39,25 +39,26 @@ architecture's table until the loop model is in place):
 ====================  ==========  ==========================================================
 block                 rj (ps)     main devices
 ====================  ==========  ==========================================================
-threshold             34.2        Mb, Mb2 (bias_osc mirror, flicker), Rl, Rbn, Rc
-bias                  20.7        delta-Vbe core: R1, the RN and RP mirror resistors, Q1, Q2
-transconductors       8.8         gm_int and gm_prop output stages
+threshold             33.2        Mb, Mb2 (bias_osc mirror, flicker), Rl, Rbn, Rc
+bias                  20.6        delta-Vbe core: R1, the RN and RP mirror resistors, Q1, Q2
+transconductors       8.7         gm_int and gm_prop output stages
 tails                 4.5         tail npn and rppd, itune mirror
-reset                 4.0         followers
-pairs                 1.9
+reset                 3.9         followers
+pairs                 1.8
 pumps                 1.6         cp_prop current
-total                 41.4        against 8 ps (row random_jitter) and 6 ps (stretch)
+total                 40.5        against 8 ps (row random_jitter) and 6 ps (stretch)
 ====================  ==========  ==========================================================
 
 The free-running oscillator reads about -70 dBc/Hz at 1 MHz, against the -90 dBc/Hz of the
 architecture's budget. The checks of the run: period 496.4 ps, fit residual 0.10 ps against shifts
-of 0.5 to 3.7 ps, ramp swing 0.55 V, the gain through the weights 1.09 GHz/V against 1.06 GHz/V from
-the tuning fit, pump currents 99.7 uA and 12.6 uA, detector reset pulse 314 ps.
+of 0.5 to 3.7 ps, ramp swing 0.55 V, the gain through the weights 1.065 GHz/V against 1.06 GHz/V from
+the tuning fit, pump currents 99.7 uA and 12.6 uA, detector reset pulse 314 ps. The run takes 194 s of CPU at typical
+(the tuning fit not counted); with 24 kicks and 24 points it read 41.4 ps.
 
 Tune-path bias noise far above the budget
    The threshold level and the oscillator's bias reach the frequency directly: dV1 is a bias
    current times rppd, and bias_osc comes from the delta-Vbe core through a 1 um by 1 um sg13_lv
-   mirror (Mb, Mb2) whose flicker corner lies above 10 MHz. Together they give 40 ps of the 41 ps.
+   mirror (Mb, Mb2) whose flicker corner lies above 10 MHz. Together they give 39 ps of the 40.5 ps.
    The architecture's section "Ratio design of the tune path" calls for I0 to pass one low-pass below
    10 kHz before it branches; the cells do not have it yet, and the tails carry 0.1 V of
    degeneration against the 0.4 V the budget assumed. The row stays open until that revision lands
