@@ -14,6 +14,8 @@
 * supplies
 V25 vdd25 0 {vdd25}
 V12 vdd12 0 {vdd}
+* the 3.3 V input feeds only the regulator, which this bench does not hold yet
+V33 vdd33 0 {vdd33}
 
 * bias and transconductors, the proportional input at rest
 Xbias vdd25 vdd12 0 bias_osc bias_gm bias_divider bias_buffer vbg bias

@@ -236,7 +236,7 @@ C {lab_pin.sym} 3640 530 0 0 {name=l157 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 3640 590 0 1 {name=l158 sig_type=std_logic lab=vss}
 T {pull-up bias} 4160 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 4160 0 0 0 {name=Qpd model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 4180 -30 0 1 {name=l159 sig_type=std_logic lab=vpu}
+C {lab_pin.sym} 4180 -30 0 1 {name=l159 sig_type=std_logic lab=pcol}
 C {lab_pin.sym} 4140 0 0 0 {name=l160 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 4180 30 0 1 {name=l161 sig_type=std_logic lab=pbe}
 C {lab_pin.sym} 4180 0 0 1 {name=l162 sig_type=std_logic lab=vss}
@@ -257,7 +257,7 @@ C {lab_pin.sym} 4700 -30 0 1 {name=l171 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 4700 0 0 1 {name=l172 sig_type=std_logic lab=vdd25}
 T {long devices for the 2.5x mirror} 4810 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4680 140 0 0 {name=Mb2 l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4700 170 0 1 {name=l173 sig_type=std_logic lab=nbn}
+C {lab_pin.sym} 4700 170 0 1 {name=l173 sig_type=std_logic lab=nbm}
 C {lab_pin.sym} 4660 140 0 0 {name=l174 sig_type=std_logic lab=bias_osc}
 C {lab_pin.sym} 4700 110 0 1 {name=l175 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 4700 140 0 1 {name=l176 sig_type=std_logic lab=vdd25}
@@ -270,7 +270,7 @@ C {sg13g2_pr/rppd.sym} 4680 420 0 0 {name=Rbn w=1u l=10u model=rppd body=vss spi
 C {lab_pin.sym} 4680 390 0 0 {name=l181 sig_type=std_logic lab=bbe}
 C {lab_pin.sym} 4680 450 0 1 {name=l182 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 4680 560 0 0 {name=Ql model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 4700 530 0 1 {name=l183 sig_type=std_logic lab=nlev}
+C {lab_pin.sym} 4700 530 0 1 {name=l183 sig_type=std_logic lab=lcol}
 C {lab_pin.sym} 4660 560 0 0 {name=l184 sig_type=std_logic lab=nbn}
 C {lab_pin.sym} 4700 590 0 1 {name=l185 sig_type=std_logic lab=lbe}
 C {lab_pin.sym} 4700 560 0 1 {name=l186 sig_type=std_logic lab=vss}
@@ -375,3 +375,19 @@ C {lab_pin.sym} 6260 840 0 1 {name=l254 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 6240 980 0 0 {name=Rh4 w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6240 950 0 0 {name=l255 sig_type=std_logic lab=bl4}
 C {lab_pin.sym} 6240 1010 0 1 {name=l256 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4160 420 0 0 {name=Qpc model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4180 390 0 1 {name=l257 sig_type=std_logic lab=vpu}
+C {lab_pin.sym} 4140 420 0 0 {name=l258 sig_type=std_logic lab=vpu}
+C {lab_pin.sym} 4180 450 0 1 {name=l259 sig_type=std_logic lab=pcol}
+C {lab_pin.sym} 4180 420 0 1 {name=l260 sig_type=std_logic lab=vss}
+T {diode drop keeps qpd within its vce rating} 4290 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4680 840 0 0 {name=Rlc w=0.5u l=34u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4680 810 0 1 {name=l261 sig_type=std_logic lab=nlev}
+C {lab_pin.sym} 4680 870 0 1 {name=l262 sig_type=std_logic lab=lcol}
+T {drops 0.9 V so ql stays within its vce rating} 4810 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4680 980 0 0 {name=Mbc l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4700 1010 0 1 {name=l263 sig_type=std_logic lab=nbn}
+C {lab_pin.sym} 4660 980 0 0 {name=l264 sig_type=std_logic lab=pcol}
+C {lab_pin.sym} 4700 950 0 1 {name=l265 sig_type=std_logic lab=nbm}
+C {lab_pin.sym} 4700 980 0 1 {name=l266 sig_type=std_logic lab=vdd25}
+T {hv cascode takes the drop, mb2 sees under 1 V} 4810 960 0 0 0.2 0.2 {}
