@@ -278,12 +278,12 @@ C {sg13g2_pr/rppd.sym} 4680 700 0 0 {name=Rl w=1u l=10u model=rppd body=vss spic
 C {lab_pin.sym} 4680 670 0 0 {name=l187 sig_type=std_logic lab=lbe}
 C {lab_pin.sym} 4680 730 0 1 {name=l188 sig_type=std_logic lab=vss}
 T {levels} 5200 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 5200 0 0 0 {name=Rc w=1u l=21u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5200 0 0 0 {name=Rc w=1u l=22.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 -30 0 0 {name=l189 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 5200 30 0 1 {name=l190 sig_type=std_logic lab=vcas}
-T {0.28 V below vdd25 keeps the dump pairs and cascodes out of saturation} 5330 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 140 0 0 {name=Rthr w=1u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5200 110 0 0 {name=l191 sig_type=std_logic lab=vhi}
+T {0.3 V below vdd25 keeps the dump pairs and cascodes out of saturation} 5330 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5200 140 0 0 {name=Rthr w=1u l=4.35u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5200 110 0 0 {name=l191 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 5200 170 0 1 {name=l192 sig_type=std_logic lab=nlev}
 T {sets dv1 with the cascode drop, a share of the constant-gm current} 5330 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 5200 280 0 0 {name=Qthr model=npn13G2 spiceprefix=X Nx=1}
@@ -296,8 +296,8 @@ C {lab_pin.sym} 5220 390 0 1 {name=l197 sig_type=std_logic lab=thr}
 C {lab_pin.sym} 5180 420 0 0 {name=l198 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 5220 450 0 1 {name=l199 sig_type=std_logic lab=ths}
 C {lab_pin.sym} 5220 420 0 1 {name=l200 sig_type=std_logic lab=vss}
-T {a third of the tail: its vbe gap to the reset followers at release then offsets the drift of h} 5330 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 560 0 0 {name=Rths w=1u l=2.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {an eighth of the tail, near the reset followers' current at release} 5330 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5200 560 0 0 {name=Rths w=1u l=7.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 530 0 0 {name=l201 sig_type=std_logic lab=ths}
 C {lab_pin.sym} 5200 590 0 1 {name=l202 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 5200 700 0 0 {name=Cthr model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
@@ -391,7 +391,3 @@ C {lab_pin.sym} 4660 980 0 0 {name=l264 sig_type=std_logic lab=pcol}
 C {lab_pin.sym} 4700 950 0 1 {name=l265 sig_type=std_logic lab=nbm}
 C {lab_pin.sym} 4700 980 0 1 {name=l266 sig_type=std_logic lab=vdd25}
 T {hv cascode takes the drop, mb2 sees under 1 V} 4810 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 7280 0 0 0 {name=Rhi w=3u l=0.96u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7280 -30 0 1 {name=l267 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 7280 30 0 1 {name=l268 sig_type=std_logic lab=vhi}
-T {rhigh, 7 % of dv1's resistance, cancels the slope of rppd} 7410 -20 0 0 0.2 0.2 {}

@@ -95,7 +95,50 @@ much as h takes, and the two cancel instead of adding. Three sizes were run in t
    2/3 of the tail, rhigh      2.021 GHz   1.947 GHz   1.890 GHz   -6.5 %
    ==========================  ==========  ==========  ==========  ========
 
+The schematic keeps the eighth and no rhigh for now. With the third and the rhigh the osc bench met
+its rows at typical and slow, but its transient stopped on a time step too small at fast (in the bias
+core's npn at 62 ns) and at fast, 125 C and low supplies (in a charging pair at 1.6 ns); the same
+bench ran at both crossings without the change. The sizes wait for the bias revision, whose
+temperature-flat currents change both the resistor term and the currents at every corner.
+
 With a third of the tail the terms from -40 to 125 C are: the resistor product +0.5 % (dV1_R 310.8 to
 309.3 mV), the follower gap +3.9 % (16.9 to 4.5 mV), h and the reset delay -2.8 %. At 125 C dV1 is
 313.8 mV against 2h = 206 mV. The drift of the tune path's own currents (bias and transconductors)
 comes on top of these figures and is not part of this testbench.
+
+Osc bench with the changes
+--------------------------
+
+.. table:: Osc bench, schematic, this revision (bias still the constant-gm core)
+
+   ==============================================  ========  ========  =========  =============
+   corner                                          fmin      fmax      overlap    reset margin
+   ==============================================  ========  ========  =========  =============
+   typical                                         1.240     3.570     78.8 %     -20.3 ps
+   slow                                            1.053     2.618     56.4 %     7.8 ps
+   fast                                            1.422     4.516     85.1 %
+   fast, 125 C, vdd25 2.375 V, vdd12 1.14 V        1.850               65.1 %
+   ==============================================  ========  ========  =========  =============
+
+The last row misses range_low_fast_hot (at most 1.5 GHz). The ring did not stall in that run, but the
+two-low state is still there. The bands sit high at the hot end because the constant-gm core's
+currents rise with temperature; the bias revision with temperature-flat currents is expected to
+bring the lowest band down by the tail current's drift, which this run cannot show.
+With the threshold follower at a third of the tail and the rhigh in (not kept):
+
+.. table:: Osc bench, schematic, drift change (not kept)
+
+   ==============================================  ========  ========  =========  =============
+   corner                                          fmin      fmax      overlap    reset margin
+   ==============================================  ========  ========  =========  =============
+   typical                                         1.232     3.530     78.0 %
+   typical, 125 C, vdd25 2.375 V, vdd12 1.14 V     1.398               61.5 %
+   slow                                            1.050     2.591     56.3 %     9.1 ps
+   fast                                            transient stopped
+   ==============================================  ========  ========  =========  =============
+
+Frequencies are in GHz; the reset margin is the osc bench's own figure (release of the reset before
+the pair takes current). The reset's restoring error at the top of the range was read from the slow
+run of the drift change as the reset level of band 0 at the highest control against that of band 15 at the lowest
+control: 6.6 mV short, 1.45 % of dV1 (452 mV), so the 1 % rule is not met at slow. At typical the same
+reading is 11.3 mV, 3.4 % of dV1.
