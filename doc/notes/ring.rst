@@ -50,6 +50,13 @@ for matching and drives the level npn through an hv PMOS cascode whose gate is t
 so that Mb2 sees less than 1 V. The PMOS pull-ups Mp1 to Mp4 and Mpd stay lv: every pair of their
 terminals stays within one Vsg or one reset swing, below 1.1 V.
 
+With `start` held at fast models, 27 C and vdd25 = 2.625 V the least margins are: Qf4 1.686 V
+(over the 1.5 V rating), Ql 1.388 V, Qths 1.313 V, Mb and Mb2 1.019 V of 1.32 V. Qf4 is over because
+the start switch pulls ramp4 to 0.9 V while reset4 sits one Vbe below vdd25. In the running ring at
+fast, 125 C and vdd25 = 2.375 V, Qf2 reached 1.35 V. A weak start pull (an rppd in the switch's
+source) raised ramp4 by 70 mV only and was not kept. Holding ramp4 one follower floor down, or
+holding reset4 instead of the ramp, remains to be done.
+
 Drift terms at fixed codes
 --------------------------
 
@@ -71,7 +78,7 @@ of the frequency change is the pair's switching half-width h with the reset dela
    h (3 kT/q)                                   60 mV       103 mV
    ===========================================  ==========  ==========
 
-In frequency, from -40 to 125 C: the resistor product (rppd's slope) gives -2.0 %, the follower
+At 125 C dV1 is 309.2 mV against 2h = 206 mV (typical, band 4). In frequency, from -40 to 125 C: the resistor product (rppd's slope) gives -2.0 %, the follower
 gap +7.7 %, h and the reset delay -2.9 %, together +2.75 %. The gap comes from the threshold follower
 running at an eighth of the tail, well below the density of a reset follower at release.
 
@@ -118,6 +125,7 @@ Osc bench with the changes
    slow                                            1.053     2.618     56.4 %     7.8 ps
    fast                                            1.422     4.516     85.1 %
    fast, 125 C, vdd25 2.375 V, vdd12 1.14 V        1.850               65.1 %
+   slow, -40 C, vdd25 2.375 V, vdd12 1.14 V        0.971     3.114     85.1 %
    ==============================================  ========  ========  =========  =============
 
 The last row misses range_low_fast_hot (at most 1.5 GHz). The ring did not stall in that run, but the
