@@ -1,0 +1,667 @@
+#!/usr/bin/env python3
+"""Every block measured at the corner, the gain trim, and the loop model over N = 16, 18 and 20."""
+
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from decks import BANDS, LEVEL, SUPPLIES, band_levels, header as deck_header, run  # noqa: E402
+from measure import MeasureError, edges, read_wrdata  # noqa: E402
+from model.loop import LoopParams, bandwidth_peaking  # noqa: E402
+from model.supply import ripple_jitter_pp  # noqa: E402
+from model.trim import CODE_NOMINAL, TrimError, code_transfer, count, nominal_difference, trim_code  # noqa: E402
+from tuning import window_frequency  # noqa: E402
+
+F_REF = 100e6
+DIVIDES = (16, 18, 20)
+CODES = (0, 8, 16, 24, 31)
+CROSSOVER = 2 * math.pi * 1.55e6
+SEARCH_WINDOW = 256
+PROP_STEP = 0.05
+OFFSETS_PS = (0.0, -20.0, -5.0, 5.0, 20.0, 0.0)
+RIPPLE_HZ = (10e3, 30e3, 100e3, 300e3, 1e6, 2e6, 4e6, 10e6, 30e6, 100e6)
+RIPPLE_V = 1e-3
+PARALLEL = 2
+
+# band sweep: 3 ns a band at 10 ps; tuning: 1.5 ns to settle and 3 ns counted a window at 2.5 ps
+SWEEP_START, SWEEP_WIDTH, SWEEP_COUNTED = 2e-9, 3e-9, 2e-9
+TUNE_START, TUNE_WIDTH, TUNE_COUNTED = 2e-9, 4.5e-9, 3e-9
+
+
+# pure measurements
+
+def figure(text, name):
+    """Value that a deck echoed as `name = value`."""
+    match = re.search(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
+    if not match:
+        raise MeasureError(f"ngspice printed no {name}")
+    try:
+        value = float(match[1])
+    except ValueError:
+        raise MeasureError(f"{name} = {match[1]} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is {value}")
+    return value
+
+
+def pump_current(idle, up, down):
+    """Pump current from the output currents held up, held down and idle (positive into the output).
+
+    Up pushes current out of the pump and down draws it in; the mean of the two is the pump's current,
+    and each must have its sign."""
+    sourced, sunk = up - idle, idle - down
+    if not sourced > 0 or not sunk > 0:
+        raise MeasureError(f"pump currents have the wrong sign (up {sourced:.4g} A, down {sunk:.4g} A)")
+    return (sourced + sunk) / 2
+
+
+def admittance_rc(frequency, admittance):
+    """Parallel R and C from an admittance at one frequency."""
+    if not frequency > 0:
+        raise MeasureError("frequency must be positive")
+    if not admittance.real > 0 or not admittance.imag > 0:
+        raise MeasureError(f"admittance {admittance:.4g} at {frequency:.4g} Hz is not a lossy capacitor")
+    return 1 / admittance.real, admittance.imag / (2 * math.pi * frequency)
+
+
+def stage_delay(input_edges, output_edges):
+    """Median time from the latest input edge to each output edge that follows one."""
+    input_edges = np.sort(np.asarray(input_edges, dtype=float))
+    output_edges = np.asarray(output_edges, dtype=float)
+    if input_edges.size < 2 or output_edges.size < 2:
+        raise MeasureError(f"{input_edges.size} input and {output_edges.size} output edges, at least 2 each")
+    latest = np.searchsorted(input_edges, output_edges) - 1
+    valid = latest >= 0
+    if np.count_nonzero(valid) < 2:
+        raise MeasureError("no output edge follows an input edge")
+    return float(np.median(output_edges[valid] - input_edges[latest[valid]]))
+
+
+def crossings(t, v, hysteresis):
+    """Every crossing of zero, either way."""
+    both = np.concatenate((edges(t, v, 0.0, "rise", hysteresis), edges(t, v, 0.0, "fall", hysteresis)))
+    return np.sort(both)
+
+
+def detector_gain(offsets, charges):
+    """Charge per second of offset near zero and over the widest offsets, from charges at offsets given
+    as pairs either side of zero."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or not np.all(np.isfinite(charges)):
+        raise MeasureError("one finite charge is needed for each offset")
+    small = np.min(np.abs(offsets[offsets != 0]))
+    wide = np.max(np.abs(offsets))
+
+    def slope(size):
+        late = charges[offsets == size].mean()
+        early = charges[offsets == -size].mean()
+        return (late - early) / (2 * size)
+
+    if not np.any(offsets == small) or not np.any(offsets == -small) or not np.any(offsets == -wide):
+        raise MeasureError("offsets must come in pairs either side of zero")
+    return slope(small), slope(wide)
+
+
+def worst_ratio(ratios):
+    """The ratio farthest from 1 on a log scale."""
+    ratios = np.asarray(list(ratios), dtype=float)
+    if ratios.size == 0 or not np.all(np.isfinite(ratios)) or np.any(ratios <= 0):
+        raise MeasureError(f"ratios must be finite and positive: {ratios}")
+    return float(ratios[np.argmax(np.abs(np.log(ratios)))])
+
+
+def nearest_band(frequencies, target, f_ref=F_REF, n=None, window=SEARCH_WINDOW):
+    """The band whose count over the search window lies nearest the target's."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.size == 0 or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise MeasureError("band frequencies must be finite and positive")
+    n = n or target / f_ref
+    counts = np.floor(window * frequencies / (n * f_ref))
+    return int(np.argmin(np.abs(counts - window)))
+
+
+def control_for(controls, frequencies, target):
+    """Control that reaches the target on the quadratic through the measured points."""
+    controls = np.asarray(controls, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if controls.size != 3 or frequencies.size != 3 or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("three points with the frequency rising along the control are needed")
+    a, b, c = np.polyfit(controls, frequencies - target, 2)
+    roots = np.roots([a, b, c]) if abs(a) > 0 else np.array([-c / b])
+    real = roots[np.abs(roots.imag) < 1e-12].real
+    if not real.size:
+        raise MeasureError("the fit does not reach the target")
+    return float(real[np.argmin(np.abs(real - controls[1]))])
+
+
+# decks
+
+def code_levels(prefix, code):
+    return "".join(LEVEL.format(name=f"{prefix}{bit}", value="{vdd}" if code >> bit & 1 else 0) for bit in range(5))
+
+
+def pins(prefix):
+    return " ".join(f"{prefix}{bit}" for bit in (4, 3, 2, 1, 0))
+
+
+def pumps_deck(header):
+    """Both pumps with their outputs held at mid-rail, up, down and idle at each code; the proportional
+    pump held up and down into its own R_p; the integral pump's presets."""
+    lines = ["* pump currents and presets", header + SUPPLIES,
+             "Vhi hi 0 {vdd}", "Vlo lo 0 0", "Vrt rt 0 {vdd/2}"]
+    states = {"u": "hi lo lo hi", "d": "lo hi hi lo", "o": "lo hi lo hi"}
+    for code in CODES:
+        lines.append(code_levels(f"k{code}_", code))
+        for state, drive in states.items():
+            lines += [f"Vp{state}{code} p{state}{code} 0 {{vdd/2}}",
+                      f"Xp{state}{code} vdd12 0 {drive} {pins(f'k{code}_')} p{state}{code} rt cp_prop",
+                      f"Vi{state}{code} i{state}{code} 0 {{vdd/2}}",
+                      f"Xi{state}{code} vdd12 0 {drive} {pins(f'k{code}_')} lo lo lo cm{state}{code} "
+                      f"i{state}{code} cp_int"]
+    for state in ("u", "d"):
+        lines.append(f"Xr{state} vdd12 0 {states[state]} {pins('k16_')} vp{state} vr{state} cp_prop")
+    lines.append(f"Xro vdd12 0 {states['o']} {pins('k16_')} vpo vret cp_prop")
+    for name, select in (("low", "lo hi"), ("high", "hi lo"), ("mid", "lo lo")):
+        lines.append(f"Xs{name} vdd12 0 {states['o']} {pins('k16_')} hi {select} vcm{name} v{name} cp_int")
+    echoes = ["vret = v(vret)", "vcm = v(vcmmid)", "vpreset_low = v(vlow)", "vpreset_high = v(vhigh)",
+              "vpreset_mid = v(vmid)", "icp_rp_up = v(vpu) - v(vru)", "icp_rp_down = v(vrd) - v(vpd)"]
+    for code in CODES:
+        for pump in ("p", "i"):
+            for state in states:
+                echoes.append(f"{pump}{state}{code} = i(v{pump}{state}{code})")
+    control = "\n".join(f"let e{k} = {expression.split(' = ')[1]}\necho \"{expression.split(' = ')[0]} = $&e{k}\""
+                        for k, expression in enumerate(echoes))
+    return "\n".join(lines) + f"""
+.control
+set num_threads=1
+op
+{control}
+.endc
+.end
+"""
+
+
+def filters_deck(header):
+    """Small-signal admittance of R_p parallel C_p between vprop and vret, and of C_i at vint."""
+    idle = "lo hi lo hi"
+    deck = f"""* loop filter elements
+{header}{SUPPLIES}Vhi hi 0 {{vdd}}
+Vlo lo 0 0
+{code_levels("k", CODE_NOMINAL)}
+Xcpp vdd12 0 {idle} {pins("k")} vprop vret cp_prop
+Iprop vret vprop dc 0 ac 1
+Xcpi vdd12 0 {idle} {pins("k")} lo lo lo vcm vint cp_int
+Rint vint vcm 1e9
+Iint 0 vint dc 0 ac 1
+.control
+set num_threads=1
+"""
+    for name, frequency in (("rp", 1e3), ("cp", 12.6e6), ("ci", 100e3)):
+        node = "v(vprop)-v(vret)" if name != "ci" else "v(vint)"
+        deck += (f"ac lin 1 {frequency} {frequency}\nlet y = 1/({node})\nlet yr = real(y)\nlet yi = imag(y)\n"
+                 f"echo \"{name}_re = $&yr\"\necho \"{name}_im = $&yi\"\n")
+    return deck + "rusage everything\n.endc\n.end\n"
+
+
+def detector_deck(header, vint, vret):
+    """Reference at 100 MHz and feedback stepped through the offsets, two cycles each, into the detector
+    and both pumps at the nominal code; vint and vprop are held by sources that take the pumps' charge."""
+    period = 1 / F_REF
+    points = ["0 0"]
+    for index, offset in enumerate(OFFSETS_PS):
+        for repeat in range(2):
+            start = 2e-9 + (2 * index + repeat) * period + offset * 1e-12
+            points.append(f"{start:.6e} 0 {start + 50e-12:.6e} {{vdd}} {start + period / 2:.6e} {{vdd}} "
+                          f"{start + period / 2 + 50e-12:.6e} 0")
+    stop = 2e-9 + 2 * len(OFFSETS_PS) * period
+    idle = LEVEL.format(name="pre", value=0) + LEVEL.format(name="cs1", value=0) + LEVEL.format(name="cs0", value=0)
+    return f"""* detector gain, reset and delay
+{header}.options klu
+{SUPPLIES}{code_levels("c", CODE_NOMINAL)}{idle}
+Vref ref_s 0 pulse(0 {{vdd}} 2n 50p 50p {period / 2 - 50e-12} {period})
+Rref ref_s ref 200
+Vfb fb_s 0 pwl({" ".join(points)})
+Rfb fb_s fb 200
+Cw_fb fb 0 20f
+Ven en 0 {{vdd}}
+Vst st 0 {{vdd}}
+Rst st start 1k
+Xbias vdd25 vdd12 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
+Xpfd vdd12 0 ref fb en up upb dn dnb pfd
+Cw_up up 0 10f
+Cw_upb upb 0 10f
+Cw_dn dn 0 10f
+Cw_dnb dnb 0 10f
+Xcpp vdd12 0 up upb dn dnb {pins("c")} vprop vret cp_prop
+Xcpi vdd12 0 up upb dn dnb {pins("c")} pre cs1 cs0 vcm vint cp_int
+Xgmp vdd25 0 vprop vret bias_gm itune gm_prop
+Xgmi vdd25 0 vint vcm bias_gm itune gm_int
+Xosc vdd25 0 itune bias_osc start r1 r2 r3 r4 osc_core
+Vhold vint_s 0 {vint}
+Rhold vint_s vint 1
+Vholdp vprop_s 0 {vret}
+Rholdp vprop_s vprop 1
+* quiet between the edges, so the step may grow to 50 ps there
+.ic v(vint)={vint}
+.tran 5p {stop} 0 50p
+.control
+set num_threads=1
+run
+wrdata detector.dat v(ref) v(fb) v(up) v(dn) i(vhold) i(vholdp)
+.endc
+.end
+"""
+
+
+def oscillator_deck(header, band, divide, body, stop, step, saved, data, references):
+    """The oscillator with its loads, its dividers and the buffer; vcm and vret at the pumps' own levels
+    through 1k, vint and vprop driven as `body` says."""
+    nsel = divide // 2 - 8
+    vcm, vret = references
+    return f"""* oscillator tuning
+{header}.options klu
+{SUPPLIES}{band_levels(band) if band is not None else ""}{LEVEL.format(name="ns1", value="{vdd}" if nsel >> 1 & 1 else 0)}{LEVEL.format(name="ns0", value="{vdd}" if nsel & 1 else 0)}
+Xbias vdd25 vdd12 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
+Vcm vcm_s 0 {vcm:.6f}
+Rcm vcm_s vcm 1k
+Cw_vcm vcm 0 16f
+Vret vret_s 0 {vret:.6f}
+Rret vret_s vret 1k
+Cw_vret vret 0 12f
+Rint ctl vint 1k
+Cw_vint vint 0 16f
+Rprop ctlp vprop 1k
+Cw_vprop vprop 0 12f
+Xgmp vdd25 0 vprop vret bias_gm itune gm_prop
+Xgmi vdd25 0 vint vcm bias_gm itune gm_int
+Cw_itune itune 0 12f
+Vst st 0 pwl 0 {{vdd}} 0.5n {{vdd}} 0.55n 0
+Rst st start 1k
+Xosc vdd25 0 itune bias_osc start ramp1 ramp2 ramp3 ramp4 osc_core
+Xbank vdd25 0 ramp1 ramp2 ramp3 ramp4 b3 b2 b1 b0 band_bank
+Cw1 ramp1 0 8f
+Cw2 ramp2 0 8f
+Cw3 ramp3 0 8f
+Cw4 ramp4 0 8f
+Xdiv vdd25 0 ramp2 ramp4 bias_divider half_p half_n div2_cml
+Cw_half_p half_p 0 6f
+Cw_half_n half_n 0 6f
+Xc2c vdd12 0 half_p half_n clk cml2cmos
+Cw_clk clk 0 4f
+Xdivn vdd12 0 clk ns1 ns0 fb div_tspc
+Cw_fb fb 0 20f
+Xbuf vdd25 0 ramp1 ramp3 bias_buffer outp outn buf_cml
+Cop outp 0 100f
+Con outn 0 100f
+{body}
+.tran {step} {stop}
+.control
+set num_threads=1
+save {saved}
+run
+wrdata {data} {saved}
+.endc
+.end
+"""
+
+
+def steps(levels, start, width):
+    """PWL through the levels, one a window, with 50 ps between them."""
+    points = [f"0 {levels[0]:.6f}"]
+    for index in range(1, len(levels)):
+        edge = start + index * width
+        points.append(f"{edge:.6e} {levels[index - 1]:.6f} {edge + 50e-12:.6e} {levels[index]:.6f}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def ripple_deck(header, band, vint, frequencies):
+    """Tune path from vdd12 to the oscillator's inputs, and a copy of it driven at vint for gm_int."""
+    copies = []
+    for copy, supply in (("a", "dc {vdd} ac 1"), ("b", "dc {vdd}")):
+        drive = (f"Rhold{copy} hold{copy} vint{copy} 1e9\nVhold{copy} hold{copy} 0 {vint}" if copy == "a"
+                 else f"Vdrive{copy} vint{copy} 0 dc {vint} ac 1")
+        copies.append(f"""V12{copy} vdd12{copy} 0 {supply}
+Xbias{copy} vdd25 vdd12{copy} 0 bias_osc{copy} bias_gm{copy} bias_divider{copy} bias_buffer{copy} vbg{copy} bias
+Xcpp{copy} vdd12{copy} 0 lo hi lo hi {pins("k")} vprop{copy} vret{copy} cp_prop
+Xcpi{copy} vdd12{copy} 0 lo hi lo hi {pins("k")} lo lo lo vcm{copy} vint{copy} cp_int
+{drive}
+Cw_vprop{copy} vprop{copy} 0 12f
+Cw_vret{copy} vret{copy} 0 12f
+Cw_vint{copy} vint{copy} 0 16f
+Cw_vcm{copy} vcm{copy} 0 16f
+Xgmp{copy} vdd25 0 vprop{copy} vret{copy} bias_gm{copy} itune{copy} gm_prop
+Xgmi{copy} vdd25 0 vint{copy} vcm{copy} bias_gm{copy} itune{copy} gm_int
+Cw_itune{copy} itune{copy} 0 12f
+Vtune{copy} itune{copy} tune{copy} 0
+Vbosc{copy} bosc{copy} bias_osc{copy} 0
+Xosc{copy} vdd25 0 tune{copy} bosc{copy} hi ra1{copy} ra2{copy} ra3{copy} ra4{copy} osc_core
+Xbank{copy} vdd25 0 ra1{copy} ra2{copy} ra3{copy} ra4{copy} b3 b2 b1 b0 band_bank
+""")
+    control = ["op", "let itune_dc = i(vtunea)", "let bosc_dc = i(vbosca)", 'echo "itune_dc = $&itune_dc"',
+               'echo "bosc_dc = $&bosc_dc"']
+    for index, frequency in enumerate(frequencies):
+        control += [f"ac lin 1 {frequency} {frequency}"]
+        for name, vector in (("tune", "i(vtunea)"), ("bosc", "i(vbosca)"), ("gm", "i(vtuneb)")):
+            control += [f"let r = real({vector})", f"let m = imag({vector})",
+                        f'echo "{name}{index}_re = $&r"', f'echo "{name}{index}_im = $&m"']
+    return f"""* vdd12 to the tune input
+{header}V25 vdd25 0 {{vdd25}}
+Vhi hi 0 {{vdd}}
+Vlo lo 0 0
+{code_levels("k", CODE_NOMINAL)}{band_levels(band)}{"".join(copies)}
+.control
+set num_threads=1
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+# runs
+
+class Bench:
+    """Runs decks in a folder, two at a time."""
+
+    def __init__(self, folder, header):
+        self.folder = Path(folder)
+        self.header = header
+
+    def run(self, text, name):
+        return run(text, name, self.folder)
+
+    def run_all(self, jobs):
+        with ThreadPoolExecutor(PARALLEL) as pool:
+            return list(pool.map(lambda job: self.run(*job), jobs))
+
+
+def measure_pumps(bench):
+    text = bench.run(pumps_deck(bench.header), "pumps")
+    result = {name: figure(text, name) for name in ("vret", "vcm", "vpreset_low", "vpreset_high",
+                                                    "vpreset_mid", "icp_rp_up", "icp_rp_down")}
+    for pump, name in (("p", "cp_prop"), ("i", "cp_int")):
+        currents = {code: pump_current(figure(text, f"{pump}o{code}"), figure(text, f"{pump}u{code}"),
+                                       figure(text, f"{pump}d{code}")) for code in CODES}
+        code_transfer(currents)
+        result[name] = currents
+    return result
+
+
+def measure_filters(bench):
+    text = bench.run(filters_deck(bench.header), "filters")
+    values = {}
+    for name, frequency in (("rp", 1e3), ("cp", 12.6e6), ("ci", 100e3)):
+        values[name] = admittance_rc(frequency, complex(figure(text, f"{name}_re"), figure(text, f"{name}_im")))
+    return {"r_p": values["rp"][0], "c_p": values["cp"][1], "c_i": values["ci"][1]}
+
+
+def measure_detector(bench, pumps):
+    """Charge each pump delivers per second of phase offset, against its static current; the reset pulse
+    and the detector's delay from its inputs to the pump switches."""
+    bench.run(detector_deck(bench.header, pumps["vcm"], pumps["vret"]), "detector")
+    t, v = read_wrdata(bench.folder / "detector.dat", ["ref", "fb", "up", "dn", "ihold", "iholdp"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    period = 1 / F_REF
+    gains = {}
+    for pump, current in (("int", "ihold"), ("prop", "iholdp")):
+        charges = []
+        for index in range(len(OFFSETS_PS)):
+            start = 2e-9 + (2 * index + 1) * period - 2e-9
+            inside = (t >= start) & (t <= start + period)
+            charges.append(np.trapezoid(v[current][inside], t[inside]))
+        gains[pump] = detector_gain(np.array(OFFSETS_PS) * 1e-12, charges)
+
+    # reset and delays in the zero-offset cycles
+    ref = edges(t, v["ref"], vdd / 2, "rise")
+    fb = edges(t, v["fb"], vdd / 2, "rise")
+    up_rise, up_fall = edges(t, v["up"], vdd / 2, "rise"), edges(t, v["up"], vdd / 2, "fall")
+    dn_rise, dn_fall = edges(t, v["dn"], vdd / 2, "rise"), edges(t, v["dn"], vdd / 2, "fall")
+    cycles = [2 * k + 1 for k, offset in enumerate(OFFSETS_PS) if offset == 0]
+    widths, delays = [], []
+    for cycle in cycles:
+        t0 = 2e-9 + cycle * period - 1e-9
+        t1 = t0 + period / 2
+        for rise, fall, edge in ((up_rise, up_fall, ref), (dn_rise, dn_fall, fb)):
+            rising = rise[(rise >= t0) & (rise < t1)]
+            falling = fall[(fall >= t0) & (fall < t1)]
+            clock = edge[(edge >= t0) & (edge < t1)]
+            if not (rising.size and falling.size and clock.size):
+                raise MeasureError(f"cycle {cycle}: no detector pulse at zero offset")
+            widths.append(falling[0] - rising[0])
+            delays.append(rising[0] - clock[0])
+    figures = {"reset": float(np.mean(widths)), "detector_delay": float(np.mean(delays))}
+    for pump in ("int", "prop"):
+        near, wide = gains[pump]
+        figures[f"pd_gain_{pump}_ratio"] = wide / pumps[f"cp_{pump}"][CODE_NOMINAL]
+        figures[f"pd_gain_{pump}_zero_ratio"] = near / wide
+    return figures
+
+
+def sweep_bands(bench, vcm, vret):
+    body = f"Vctl ctl 0 {vcm:.6f}\nVctlp ctlp 0 {vret:.6f}\n"
+    for bit in range(4):
+        period = SWEEP_WIDTH * 2 ** (bit + 1)
+        body += (f"Vb{bit} b{bit}_s 0 pulse(0 {{vdd}} {SWEEP_START + SWEEP_WIDTH * 2 ** bit} 500p 500p "
+                 f"{period / 2 - 500e-12} {period})\nRb{bit} b{bit}_s b{bit} 1k\n")
+    stop = SWEEP_START + BANDS * SWEEP_WIDTH
+    bench.run(oscillator_deck(bench.header, None, 20, body, stop, "10p", "v(ramp1) v(ramp3)", "sweep.dat",
+                              (vcm, vret)), "sweep")
+    t, v = read_wrdata(bench.folder / "sweep.dat", ["ramp1", "ramp3"])
+    falls = edges(t, v["ramp1"] - v["ramp3"], 0.0, "fall", hysteresis=0.05)
+    return [window_frequency(falls, SWEEP_START + (k + 1) * SWEEP_WIDTH - SWEEP_COUNTED,
+                             SWEEP_START + (k + 1) * SWEEP_WIDTH) for k in range(BANDS)]
+
+
+def tune_windows(pumps):
+    """(vint, vprop) in each window: centre, the two presets, vprop above vret."""
+    vcm, vret = pumps["vcm"], pumps["vret"]
+    return [(vcm, vret), (pumps["vpreset_low"], vret), (pumps["vpreset_high"], vret), (vcm, vret + PROP_STEP)]
+
+
+def tune_deck(bench, band, divide, pumps):
+    windows = tune_windows(pumps)
+    body = (f"Vctl ctl 0 {steps([w[0] for w in windows], TUNE_START, TUNE_WIDTH)}\n"
+            f"Vctlp ctlp 0 {steps([w[1] for w in windows], TUNE_START, TUNE_WIDTH)}\n")
+    stop = TUNE_START + len(windows) * TUNE_WIDTH
+    saved = "v(ramp1) v(ramp3) v(ramp2) v(ramp4) v(half_p) v(half_n) v(clk) v(fb)"
+    return (oscillator_deck(bench.header, band, divide, body, stop, "2.5p", saved, f"tune{divide}.dat",
+                            (pumps["vcm"], pumps["vret"])),
+            f"tune{divide}")
+
+
+def read_tuning(bench, divide, pumps):
+    t, v = read_wrdata(bench.folder / f"tune{divide}.dat",
+                       ["ramp1", "ramp3", "ramp2", "ramp4", "half_p", "half_n", "clk", "fb"])
+    falls = edges(t, v["ramp1"] - v["ramp3"], 0.0, "fall", hysteresis=0.05)
+    windows = tune_windows(pumps)
+    f = [window_frequency(falls, TUNE_START + (k + 1) * TUNE_WIDTH - TUNE_COUNTED, TUNE_START + (k + 1) * TUNE_WIDTH)
+         for k in range(len(windows))]
+    kv_int = (f[2] - f[1]) / (windows[2][0] - windows[1][0])
+    kv_prop = (f[3] - f[0]) / (windows[3][1] - windows[0][1])
+    if not kv_int > 0 or not kv_prop > 0:
+        raise MeasureError(f"N = {divide}: the frequency does not rise with vint or vprop "
+                           f"({kv_int:.4g}, {kv_prop:.4g} Hz/V)")
+
+    # divider delays over the settled part of the centre window
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    inside = t >= TUNE_START
+    t, v = t[inside], {name: values[inside] for name, values in v.items()}
+    ring = crossings(t, v["ramp2"] - v["ramp4"], 0.05)
+    half = crossings(t, v["half_p"] - v["half_n"], 0.05)
+    clk = crossings(t, v["clk"] - vdd / 2, 0.1)
+    # the TSPC cells take the rising clock edge, and take longer than half a clock period
+    clocked = edges(t, v["clk"], vdd / 2, "rise", 0.1)
+    fb = edges(t, v["fb"], vdd / 2, "rise", 0.1)
+    delays = stage_delay(ring, half), stage_delay(half, clk), stage_delay(clocked, fb)
+    return {"f_centre": f[0], "f_low": f[1], "f_high": f[2], "kv_int": kv_int, "kv_prop": kv_prop,
+            "divider_delay": sum(delays), "delay_div2": delays[0], "delay_cml2cmos": delays[1],
+            "delay_tspc": delays[2]}
+
+
+def measure_ripple(bench, band, vint, tuning, frequencies=RIPPLE_HZ):
+    """df/f per volt of vdd12 at each frequency: the itune path through gm_int's measured slope and the
+    oscillator's Kv, and bias_osc, which sets dV1, as a share of its own current."""
+    text = bench.run(ripple_deck(bench.header, band, vint, frequencies), "ripple")
+    tune = np.array([complex(figure(text, f"tune{k}_re"), figure(text, f"tune{k}_im")) for k in range(len(frequencies))])
+    bosc = np.array([complex(figure(text, f"bosc{k}_re"), figure(text, f"bosc{k}_im")) for k in range(len(frequencies))])
+    gm = complex(figure(text, "gm0_re"), figure(text, "gm0_im"))
+    bias = figure(text, "bosc_dc")
+    if not abs(gm) > 0 or bias == 0:
+        raise MeasureError("gm_int or bias_osc carries no signal")
+    return tune / gm * tuning["kv_int"] / tuning["f_centre"] - bosc / bias
+
+
+def measure(folder, header):
+    """Every block figure at the corner the header names."""
+    bench = Bench(folder, header)
+    pumps = measure_pumps(bench)
+    filters = measure_filters(bench)
+    detector = measure_detector(bench, pumps)
+    middle = sweep_bands(bench, pumps["vcm"], pumps["vret"])
+    bands = {divide: nearest_band(middle, divide * F_REF, n=divide) for divide in DIVIDES}
+    bench.run_all([tune_deck(bench, bands[divide], divide, pumps) for divide in DIVIDES])
+    tuning = {divide: read_tuning(bench, divide, pumps) for divide in DIVIDES}
+    blocks = {"f_ref": F_REF, "band_frequencies": middle, "bands": bands, "tuning": tuning, **pumps,
+              **filters, **detector}
+    vint = lock_control(blocks, DIVIDES[-1])
+    blocks["ripple_hz"] = np.array(RIPPLE_HZ)
+    blocks["ripple_df_per_v"] = measure_ripple(bench, bands[DIVIDES[-1]], vint, tuning[DIVIDES[-1]])
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    blocks["cpu_s"] = used.ru_utime + used.ru_stime
+    return blocks
+
+
+# trim and model
+
+def counts(blocks, n):
+    tuning = blocks["tuning"][n]
+    return count(tuning["f_low"], n, blocks["f_ref"]), count(tuning["f_high"], n, blocks["f_ref"])
+
+
+def trim(blocks, n):
+    """Trim code and target factor at N; raises TrimError when the code saturates."""
+    low, high = counts(blocks, n)
+    return trim_code(low, high, nominal_difference(blocks["f_ref"]), blocks["cp_prop"])
+
+
+def lock_control(blocks, n):
+    """The vint that reaches n f_ref at the band calibration picks for N."""
+    tuning = blocks["tuning"][n]
+    controls = [blocks["vpreset_low"], blocks["vcm"], blocks["vpreset_high"]]
+    frequencies = [tuning["f_low"], tuning["f_centre"], tuning["f_high"]]
+    return control_for(controls, frequencies, n * blocks["f_ref"])
+
+
+def presets(blocks, n):
+    """Band, trim code and the vint that reaches n f_ref at that band; raises TrimError as calibration
+    would fail."""
+    code, _ = trim(blocks, n)
+    return {"band": blocks["bands"][n], "code": code, "vint": lock_control(blocks, n)}
+
+
+def loop_params(blocks, n, code):
+    """The loop at N and pump code; each pump's current is scaled by the charge per phase it delivered
+    behind the detector against its static current."""
+    tuning = blocks["tuning"][n]
+    return LoopParams(f_ref=blocks["f_ref"], n=n, kv_prop=tuning["kv_prop"], kv_int=tuning["kv_int"],
+                      icp_prop=float(code_transfer(blocks["cp_prop"])[code]) * blocks["pd_gain_prop_ratio"],
+                      icp_int=float(code_transfer(blocks["cp_int"])[code]) * blocks["pd_gain_int_ratio"],
+                      r_p=blocks["r_p"], c_p=blocks["c_p"], c_i=blocks["c_i"],
+                      delay=tuning["divider_delay"] + blocks["detector_delay"], reset=blocks["reset"])
+
+
+def loop_figures(blocks):
+    """Untrimmed and trimmed K over N, the codes, and the model's bandwidth and peaking after trim."""
+    figures = {}
+    untrimmed, trimmed, codes, failed = {}, {}, {}, None
+    for n in DIVIDES:
+        untrimmed[n] = loop_params(blocks, n, CODE_NOMINAL).crossover / CROSSOVER
+        try:
+            codes[n], figures[f"trim_factor_n{n}"] = trim(blocks, n)
+        except TrimError as error:
+            failed = failed or f"N = {n}: {error}"
+            codes[n], figures[f"trim_factor_n{n}"] = error.code, error.factor
+        trimmed[n] = loop_params(blocks, n, codes[n]).crossover / CROSSOVER
+        low, high = counts(blocks, n)
+        figures[f"count_low_n{n}"], figures[f"count_high_n{n}"] = low, high
+        figures[f"trim_code_n{n}"] = codes[n]
+    figures["k_untrimmed_ratio"] = worst_ratio(untrimmed.values())
+    figures["k_trimmed_ratio"] = worst_ratio(trimmed.values())
+    figures["trim_code"] = max(codes.values(), key=lambda code: abs(code - CODE_NOMINAL))
+    results = [bandwidth_peaking(loop_params(blocks, n, codes[n])) for n in DIVIDES]
+    model = {"bw_min_mhz": min(r[0] for r in results) / 1e6, "bw_max_mhz": max(r[0] for r in results) / 1e6,
+             "peaking_db": max(r[1] for r in results)}
+    if failed:
+        # calibration fails, so the loop never closes: the model's figures are printed under other names
+        figures.update({f"saturated_{name}": value for name, value in model.items()})
+    else:
+        figures.update(model)
+    return figures, failed
+
+
+def ripple_figures(blocks):
+    p = loop_params(blocks, DIVIDES[-1], presets(blocks, DIVIDES[-1])["code"])
+    jitter = ripple_jitter_pp(p, blocks["ripple_hz"], blocks["ripple_df_per_v"], RIPPLE_V)
+    worst = int(np.argmax(jitter))
+    return {"vdd12_ripple_pp_ps": jitter[worst] * 1e12, "vdd12_ripple_worst_mhz": blocks["ripple_hz"][worst] / 1e6,
+            **{f"vdd12_df_ppm_per_mv_{f / 1e3:g}k": abs(s) * 1e3 for f, s in
+               zip(blocks["ripple_hz"], blocks["ripple_df_per_v"])}}
+
+
+def block_figures(blocks):
+    figures = {"vcm_v": blocks["vcm"], "vret_v": blocks["vret"], "vpreset_low_v": blocks["vpreset_low"],
+               "vpreset_high_v": blocks["vpreset_high"], "r_p_kohm": blocks["r_p"] / 1e3,
+               "c_p_pf": blocks["c_p"] * 1e12, "c_i_pf": blocks["c_i"] * 1e12,
+               "icp_rp_v": (blocks["icp_rp_up"] + blocks["icp_rp_down"]) / 2,
+               "reset_ps": blocks["reset"] * 1e12, "detector_delay_ps": blocks["detector_delay"] * 1e12,
+               **{name: blocks[name] for name in ("pd_gain_int_ratio", "pd_gain_int_zero_ratio",
+                                                  "pd_gain_prop_ratio", "pd_gain_prop_zero_ratio")}}
+    for pump in ("cp_prop", "cp_int"):
+        for code, current in blocks[pump].items():
+            figures[f"{pump}_code{code}_ua"] = current * 1e6
+    for band, frequency in enumerate(blocks["band_frequencies"]):
+        figures[f"band{band}_ghz"] = frequency / 1e9
+    for n, tuning in blocks["tuning"].items():
+        figures[f"band_n{n}"] = blocks["bands"][n]
+        figures[f"f0_n{n}_ghz"] = tuning["f_centre"] / 1e9
+        figures[f"kv_int_n{n}_ghz_per_v"] = tuning["kv_int"] / 1e9
+        figures[f"kv_prop_n{n}_ghz_per_v"] = tuning["kv_prop"] / 1e9
+        figures[f"divider_delay_n{n}_ps"] = tuning["divider_delay"] * 1e12
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--models", default="", help="blocks to run as bench models, comma-separated")
+    models = [block for block in parser.parse_args().models.split(",") if block]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    blocks = measure(folder, deck_header(models, folder))
+    figures = block_figures(blocks)
+    loop, failed = loop_figures(blocks)
+    figures.update(loop)
+    if not failed:
+        figures.update(ripple_figures(blocks))
+    figures["cpu_s"] = blocks["cpu_s"]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if failed:
+        print(f"blocks: calibration fails, {failed}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, ValueError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        sys.exit(1)
