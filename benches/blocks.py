@@ -29,13 +29,14 @@ CROSSOVER = 2 * math.pi * 1.55e6
 SEARCH_WINDOW = 256
 PROP_STEP = 0.05
 OFFSETS_PS = (0.0, -20.0, -5.0, 5.0, 20.0, 0.0)
-RIPPLE_HZ = (10e3, 30e3, 100e3, 300e3, 1e6, 2e6, 4e6, 10e6, 30e6, 100e6)
+RIPPLE_HZ = (10e3, 100e3, 400e3, 1e6, 2e6, 4e6, 10e6, 100e6)
 RIPPLE_V = 1e-3
 PARALLEL = 2
 
-# band sweep: 3 ns a band at 10 ps; tuning: 1.5 ns to settle and 3 ns counted a window at 2.5 ps
+# band sweep: 3 ns a band at 10 ps; tuning: 3 ns to settle and 2 ns counted a window at 2.5 ps, since
+# the tune input settles with a time constant near 0.8 ns after a step of vint
 SWEEP_START, SWEEP_WIDTH, SWEEP_COUNTED = 2e-9, 3e-9, 2e-9
-TUNE_START, TUNE_WIDTH, TUNE_COUNTED = 2e-9, 4.5e-9, 3e-9
+TUNE_START, TUNE_WIDTH, TUNE_COUNTED = 4e-9, 5e-9, 2e-9
 
 
 # pure measurements
@@ -216,7 +217,8 @@ set num_threads=1
 
 def detector_deck(header, vint, vret):
     """Reference at 100 MHz and feedback stepped through the offsets, two cycles each, into the detector
-    and both pumps at the nominal code; vint and vprop are held by sources that take the pumps' charge."""
+    and both pumps at the nominal code; vint, vprop and vret are held by sources that take the pumps' charge,
+so that none of it returns through R_p within the cycle."""
     period = 1 / F_REF
     points = ["0 0"]
     for index, offset in enumerate(OFFSETS_PS):
@@ -252,6 +254,8 @@ Vhold vint_s 0 {vint}
 Rhold vint_s vint 1
 Vholdp vprop_s 0 {vret}
 Rholdp vprop_s vprop 1
+Vholdr vret_s 0 {vret}
+Rholdr vret_s vret 1
 * quiet between the edges, so the step may grow to 50 ps there
 .ic v(vint)={vint}
 .tran 5p {stop} 0 50p
@@ -380,6 +384,11 @@ class Bench:
     def run(self, text, name):
         return run(text, name, self.folder)
 
+    @staticmethod
+    def cpu():
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return used.ru_utime + used.ru_stime
+
     def run_all(self, jobs):
         with ThreadPoolExecutor(PARALLEL) as pool:
             return list(pool.map(lambda job: self.run(*job), jobs))
@@ -463,9 +472,12 @@ def sweep_bands(bench, vcm, vret):
 
 
 def tune_windows(pumps):
-    """(vint, vprop) in each window: centre, the two presets, vprop above vret."""
+    """(vint, vprop) in each window: centre, vprop above vret, the two presets.
+
+    vprop's small step comes straight after the centre, so the settling tail of a large vint step does
+    not fall into its difference."""
     vcm, vret = pumps["vcm"], pumps["vret"]
-    return [(vcm, vret), (pumps["vpreset_low"], vret), (pumps["vpreset_high"], vret), (vcm, vret + PROP_STEP)]
+    return [(vcm, vret), (vcm, vret + PROP_STEP), (pumps["vpreset_low"], vret), (pumps["vpreset_high"], vret)]
 
 
 def tune_deck(bench, band, divide, pumps):
@@ -486,8 +498,8 @@ def read_tuning(bench, divide, pumps):
     windows = tune_windows(pumps)
     f = [window_frequency(falls, TUNE_START + (k + 1) * TUNE_WIDTH - TUNE_COUNTED, TUNE_START + (k + 1) * TUNE_WIDTH)
          for k in range(len(windows))]
-    kv_int = (f[2] - f[1]) / (windows[2][0] - windows[1][0])
-    kv_prop = (f[3] - f[0]) / (windows[3][1] - windows[0][1])
+    kv_int = (f[3] - f[2]) / (windows[3][0] - windows[2][0])
+    kv_prop = (f[1] - f[0]) / (windows[1][1] - windows[0][1])
     if not kv_int > 0 or not kv_prop > 0:
         raise MeasureError(f"N = {divide}: the frequency does not rise with vint or vprop "
                            f"({kv_int:.4g}, {kv_prop:.4g} Hz/V)")
@@ -503,7 +515,7 @@ def read_tuning(bench, divide, pumps):
     clocked = edges(t, v["clk"], vdd / 2, "rise", 0.1)
     fb = edges(t, v["fb"], vdd / 2, "rise", 0.1)
     delays = stage_delay(ring, half), stage_delay(half, clk), stage_delay(clocked, fb)
-    return {"f_centre": f[0], "f_low": f[1], "f_high": f[2], "kv_int": kv_int, "kv_prop": kv_prop,
+    return {"f_centre": f[0], "f_low": f[2], "f_high": f[3], "kv_int": kv_int, "kv_prop": kv_prop,
             "divider_delay": sum(delays), "delay_div2": delays[0], "delay_cml2cmos": delays[1],
             "delay_tspc": delays[2]}
 
@@ -526,18 +538,25 @@ def measure(folder, header):
     bench = Bench(folder, header)
     pumps = measure_pumps(bench)
     filters = measure_filters(bench)
+    used = bench.cpu()
     detector = measure_detector(bench, pumps)
+    detector["cpu_detector_s"] = bench.cpu() - used
+    used = bench.cpu()
     middle = sweep_bands(bench, pumps["vcm"], pumps["vret"])
+    detector["cpu_sweep_s"] = bench.cpu() - used
     bands = {divide: nearest_band(middle, divide * F_REF, n=divide) for divide in DIVIDES}
+    used = bench.cpu()
     bench.run_all([tune_deck(bench, bands[divide], divide, pumps) for divide in DIVIDES])
+    detector["cpu_tuning_s"] = bench.cpu() - used
+    used = bench.cpu()
     tuning = {divide: read_tuning(bench, divide, pumps) for divide in DIVIDES}
     blocks = {"f_ref": F_REF, "band_frequencies": middle, "bands": bands, "tuning": tuning, **pumps,
               **filters, **detector}
     vint = lock_control(blocks, DIVIDES[-1])
     blocks["ripple_hz"] = np.array(RIPPLE_HZ)
     blocks["ripple_df_per_v"] = measure_ripple(bench, bands[DIVIDES[-1]], vint, tuning[DIVIDES[-1]])
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    blocks["cpu_s"] = used.ru_utime + used.ru_stime
+    blocks["cpu_ripple_s"] = bench.cpu() - used
+    blocks["cpu_s"] = bench.cpu()
     return blocks
 
 
@@ -651,7 +670,8 @@ def main():
     figures.update(loop)
     if not failed:
         figures.update(ripple_figures(blocks))
-    figures["cpu_s"] = blocks["cpu_s"]
+    figures.update({name: blocks[name] for name in ("cpu_detector_s", "cpu_sweep_s", "cpu_tuning_s",
+                                                     "cpu_ripple_s", "cpu_s")})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if failed:
