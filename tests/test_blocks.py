@@ -1,4 +1,3 @@
-import cmath
 import math
 import sys
 from pathlib import Path
@@ -120,5 +119,58 @@ def test_steps_hold_each_level_for_its_window():
     assert "1.600000e-08 0.450000 1.605000e-08 0.750000" in text
 
 
-def test_ripple_admittance_helper_is_complex_safe():
-    assert cmath.isclose(complex(*admittance_rc(1e5, complex(1e-9, 3.78e-5))), complex(1e9, 3.78e-5 / (2 * math.pi * 1e5)))
+def test_c_i_from_its_admittance():
+    r, c = admittance_rc(1e5, complex(1e-9, 3.78e-5))
+    assert r == pytest.approx(1e9)
+    assert c == pytest.approx(60.16e-12, rel=1e-3)
+
+
+def write_tuning(folder, frequencies, delays):
+    """Ring, divide-by-2, clock and feedback with known frequencies per window and stage delays."""
+    from blocks import TUNE_START, TUNE_WIDTH
+    t = np.arange(0, TUNE_START + len(frequencies) * TUNE_WIDTH, 2.5e-12)
+    window = np.clip(((t - TUNE_START) // TUNE_WIDTH).astype(int), 0, len(frequencies) - 1)
+    phase = np.concatenate(([0], np.cumsum(np.array(frequencies)[window][:-1] * np.diff(t))))
+    ring = np.sin(2 * np.pi * phase)
+
+    def toggles(times, delay, t):
+        return np.searchsorted(np.sort(times) + delay, t)
+
+    ring_rises = np.interp(np.arange(1, int(phase[-1]) + 1), phase, t)
+    half = np.where(toggles(ring_rises, delays[0], t) % 2, 0.3, -0.3)
+    half_edges = ring_rises + delays[0]
+    clock_count = toggles(half_edges, delays[1], t)
+    clk = np.where(clock_count % 2, 1.2, 0.0)
+    clock_rises = (half_edges + delays[1])[::2]
+    fb = np.where(toggles(clock_rises, delays[2], t) // 5 % 2, 1.2, 0.0)
+    columns = [ring, np.zeros_like(t), ring, np.zeros_like(t), half / 2, -half / 2, clk, fb]
+    data = np.column_stack([x for column in columns for x in (t, column)])
+    np.savetxt(folder / "tune20.dat", data)
+
+
+def test_read_tuning_on_known_waveforms(tmp_path, monkeypatch):
+    from blocks import Bench, read_tuning
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    pumps = {"vcm": 0.6, "vret": 0.5946, "vpreset_low": 0.45, "vpreset_high": 0.75}
+    write_tuning(tmp_path, [2.0e9, 2.05e9, 1.85e9, 2.15e9], (80e-12, 200e-12, 540e-12))
+    tuning = read_tuning(Bench(tmp_path, ""), 20, pumps)
+    assert tuning["f_centre"] == pytest.approx(2.0e9, rel=1e-4)
+    assert tuning["f_low"] == pytest.approx(1.85e9, rel=1e-4)
+    assert tuning["kv_int"] == pytest.approx(1e9, rel=2e-3)
+    assert tuning["kv_prop"] == pytest.approx(1e9, rel=5e-3)
+    assert tuning["delay_div2"] == pytest.approx(80e-12, abs=3e-12)
+    assert tuning["delay_cml2cmos"] == pytest.approx(200e-12, abs=3e-12)
+    assert tuning["delay_tspc"] == pytest.approx(540e-12, abs=3e-12)
+    assert tuning["divider_delay"] == pytest.approx(820e-12, abs=6e-12)
+
+
+def test_read_tuning_rejects_a_falling_gain(tmp_path, monkeypatch):
+    from blocks import Bench, read_tuning
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    pumps = {"vcm": 0.6, "vret": 0.5946, "vpreset_low": 0.45, "vpreset_high": 0.75}
+    write_tuning(tmp_path, [2.0e9, 2.05e9, 2.15e9, 1.85e9], (80e-12, 200e-12, 540e-12))
+    with pytest.raises(MeasureError):
+        read_tuning(Bench(tmp_path, ""), 20, pumps)
+    (tmp_path / "tune20.dat").write_text("")
+    with pytest.raises(MeasureError):
+        read_tuning(Bench(tmp_path, ""), 20, pumps)
