@@ -33,10 +33,10 @@ RIPPLE_HZ = (10e3, 100e3, 400e3, 1e6, 2e6, 4e6, 10e6, 100e6)
 RIPPLE_V = 1e-3
 PARALLEL = 2
 
-# band sweep: 3 ns a band at 10 ps; tuning: 3 ns to settle and 2 ns counted a window at 2.5 ps, since
-# the tune input settles with a time constant near 0.8 ns after a step of vint
+# band sweep: 3 ns a band at 10 ps; tuning: 5 ns to settle and 1.5 ns counted a window at 2.5 ps, since
+# after a step of vint the frequency is still 13 % of the step away 3 ns later and 0.2 % after 5 ns
 SWEEP_START, SWEEP_WIDTH, SWEEP_COUNTED = 2e-9, 3e-9, 2e-9
-TUNE_START, TUNE_WIDTH, TUNE_COUNTED = 4e-9, 5e-9, 2e-9
+TUNE_START, TUNE_WIDTH, TUNE_COUNTED = 4e-9, 6.5e-9, 1.5e-9
 
 
 # pure measurements
@@ -494,10 +494,11 @@ def tune_deck(bench, band, divide, pumps):
 def read_tuning(bench, divide, pumps):
     t, v = read_wrdata(bench.folder / f"tune{divide}.dat",
                        ["ramp1", "ramp3", "ramp2", "ramp4", "half_p", "half_n", "clk", "fb"])
-    falls = edges(t, v["ramp1"] - v["ramp3"], 0.0, "fall", hysteresis=0.05)
+    # ramp3 is ramp1 half a period later, so ramp1 - ramp3 crosses zero every half period either way
+    halves = crossings(t, v["ramp1"] - v["ramp3"], 0.05)
     windows = tune_windows(pumps)
-    f = [window_frequency(falls, TUNE_START + (k + 1) * TUNE_WIDTH - TUNE_COUNTED, TUNE_START + (k + 1) * TUNE_WIDTH)
-         for k in range(len(windows))]
+    f = [window_frequency(halves, TUNE_START + (k + 1) * TUNE_WIDTH - TUNE_COUNTED,
+                          TUNE_START + (k + 1) * TUNE_WIDTH) / 2 for k in range(len(windows))]
     kv_int = (f[3] - f[2]) / (windows[3][0] - windows[2][0])
     kv_prop = (f[1] - f[0]) / (windows[1][1] - windows[0][1])
     if not kv_int > 0 or not kv_prop > 0:
