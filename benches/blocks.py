@@ -33,9 +33,9 @@ RIPPLE_HZ = (10e3, 100e3, 400e3, 1e6, 2e6, 4e6, 10e6, 100e6)
 RIPPLE_V = 1e-3
 PARALLEL = 2
 
-# band sweep: 3 ns a band at 10 ps; tuning: 5 ns to settle and 1.5 ns counted a window at 2.5 ps, since
+# band sweep: 2.5 ns a band at 10 ps; tuning: 5 ns to settle and 1.5 ns counted a window at 2.5 ps, since
 # after a step of vint the frequency is still 13 % of the step away 3 ns later and 0.2 % after 5 ns
-SWEEP_START, SWEEP_WIDTH, SWEEP_COUNTED = 2e-9, 3e-9, 2e-9
+SWEEP_START, SWEEP_WIDTH, SWEEP_COUNTED = 2e-9, 2.5e-9, 1.5e-9
 TUNE_START, TUNE_WIDTH, TUNE_COUNTED = 4e-9, 6.5e-9, 1.5e-9
 
 
@@ -466,9 +466,9 @@ def sweep_bands(bench, vcm, vret):
     bench.run(oscillator_deck(bench.header, None, 20, body, stop, "10p", "v(ramp1) v(ramp3)", "sweep.dat",
                               (vcm, vret)), "sweep")
     t, v = read_wrdata(bench.folder / "sweep.dat", ["ramp1", "ramp3"])
-    falls = edges(t, v["ramp1"] - v["ramp3"], 0.0, "fall", hysteresis=0.05)
-    return [window_frequency(falls, SWEEP_START + (k + 1) * SWEEP_WIDTH - SWEEP_COUNTED,
-                             SWEEP_START + (k + 1) * SWEEP_WIDTH) for k in range(BANDS)]
+    halves = crossings(t, v["ramp1"] - v["ramp3"], 0.05)
+    return [window_frequency(halves, SWEEP_START + (k + 1) * SWEEP_WIDTH - SWEEP_COUNTED,
+                             SWEEP_START + (k + 1) * SWEEP_WIDTH) / 2 for k in range(BANDS)]
 
 
 def tune_windows(pumps):
