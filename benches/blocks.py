@@ -268,13 +268,15 @@ wrdata detector.dat v(ref) v(fb) v(up) v(dn) i(vhold) i(vholdp)
 """
 
 
-def oscillator_deck(header, band, divide, body, stop, step, saved, data, references):
+def oscillator_deck(header, band, divide, body, stop, step, saved, data, references, attempt=(0.0, False)):
     """The oscillator with its loads, its dividers and the buffer; vcm and vret at the pumps' own levels
-    through 1k, vint and vprop driven as `body` says."""
+    through 1k, vint and vprop driven as `body` says. `attempt` moves vint at the operating point by a
+    little, gone after 0.2 ns, and chooses a plain first iteration."""
     nsel = divide // 2 - 8
     vcm, vret = references
+    nudge, first = attempt
     return f"""* oscillator tuning
-{header}.options klu
+{header}.options klu{"" if first else " noopiter"}
 {SUPPLIES}{band_levels(band) if band is not None else ""}{LEVEL.format(name="ns1", value="{vdd}" if nsel >> 1 & 1 else 0)}{LEVEL.format(name="ns0", value="{vdd}" if nsel & 1 else 0)}
 Xbias vdd25 vdd12 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
 Vcm vcm_s 0 {vcm:.6f}
@@ -283,7 +285,8 @@ Cw_vcm vcm 0 16f
 Vret vret_s 0 {vret:.6f}
 Rret vret_s vret 1k
 Cw_vret vret 0 12f
-Rint ctl vint 1k
+Vnudge ctl ctl_n pwl(0 {nudge} 0.2n 0)
+Rint ctl_n vint 1k
 Cw_vint vint 0 16f
 Rprop ctlp vprop 1k
 Cw_vprop vprop 0 12f
@@ -374,6 +377,14 @@ set num_threads=1
 
 # runs
 
+# With the ring held by start, the operating point at 125 C fails for some controls and not for others
+# a fraction of a millivolt away (NaN in an HBT's temperature function). A failed operating point is
+# retried in this fixed order: gmin stepping, then a plain first iteration, at the control and then with
+# vint moved 0.3 mV either way until 0.2 ns.
+ATTEMPTS = [(nudge, first) for nudge in (0.0, 0.3e-3, -0.3e-3) for first in (False, True)]
+OP_FAILED = ("operating point could not be simulated", "Transient op failed")
+
+
 class Bench:
     """Runs decks in a folder, two at a time."""
 
@@ -382,7 +393,20 @@ class Bench:
         self.header = header
 
     def run(self, text, name):
+        if callable(text):
+            return self.retry(text, name)
         return run(text, name, self.folder)
+
+    def retry(self, deck, name):
+        """Run deck(attempt) until its operating point holds."""
+        for attempt in ATTEMPTS:
+            try:
+                return run(deck(attempt), name, self.folder)
+            except MeasureError as error:
+                if not any(sign in (self.folder / f"{name}.log").read_text(errors="replace") for sign in OP_FAILED):
+                    raise
+                last = error
+        raise MeasureError(f"{name}: no operating point in {len(ATTEMPTS)} attempts: {last}")
 
     @staticmethod
     def cpu():
@@ -463,8 +487,8 @@ def sweep_bands(bench, vcm, vret):
         body += (f"Vb{bit} b{bit}_s 0 pulse(0 {{vdd}} {SWEEP_START + SWEEP_WIDTH * 2 ** bit} 500p 500p "
                  f"{period / 2 - 500e-12} {period})\nRb{bit} b{bit}_s b{bit} 1k\n")
     stop = SWEEP_START + BANDS * SWEEP_WIDTH
-    bench.run(oscillator_deck(bench.header, None, 20, body, stop, "10p", "v(ramp1) v(ramp3)", "sweep.dat",
-                              (vcm, vret)), "sweep")
+    bench.run(lambda attempt: oscillator_deck(bench.header, None, 20, body, stop, "10p", "v(ramp1) v(ramp3)",
+                                              "sweep.dat", (vcm, vret), attempt), "sweep")
     t, v = read_wrdata(bench.folder / "sweep.dat", ["ramp1", "ramp3"])
     halves = crossings(t, v["ramp1"] - v["ramp3"], 0.05)
     return [window_frequency(halves, SWEEP_START + (k + 1) * SWEEP_WIDTH - SWEEP_COUNTED,
@@ -486,8 +510,8 @@ def tune_deck(bench, band, divide, pumps):
             f"Vctlp ctlp 0 {steps([w[1] for w in windows], TUNE_START, TUNE_WIDTH)}\n")
     stop = TUNE_START + len(windows) * TUNE_WIDTH
     saved = "v(ramp1) v(ramp3) v(ramp2) v(ramp4) v(half_p) v(half_n) v(clk) v(fb)"
-    return (oscillator_deck(bench.header, band, divide, body, stop, "2.5p", saved, f"tune{divide}.dat",
-                            (pumps["vcm"], pumps["vret"])),
+    return (lambda attempt: oscillator_deck(bench.header, band, divide, body, stop, "2.5p", saved,
+                                            f"tune{divide}.dat", (pumps["vcm"], pumps["vret"]), attempt),
             f"tune{divide}")
 
 
