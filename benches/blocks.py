@@ -29,14 +29,14 @@ CROSSOVER = 2 * math.pi * 1.55e6
 SEARCH_WINDOW = 256
 PROP_STEP = 0.05
 OFFSETS_PS = (0.0, -20.0, -5.0, 5.0, 20.0, 0.0)
-RIPPLE_HZ = (10e3, 100e3, 400e3, 1e6, 2e6, 4e6, 10e6, 100e6)
+RIPPLE_HZ = (10e3, 300e3, 1e6, 3e6, 10e6, 100e6)
 RIPPLE_V = 1e-3
 PARALLEL = 2
 
-# band sweep: 2.5 ns a band at 10 ps; tuning: 5 ns to settle and 1.5 ns counted a window at 2.5 ps, since
-# after a step of vint the frequency is still 13 % of the step away 3 ns later and 0.2 % after 5 ns
+# band sweep: 2.5 ns a band at 10 ps; tuning: 4.5 ns to settle and 1.5 ns counted a window at 2.5 ps,
+# since after a step of vint the frequency is still 13 % of the step away 3 ns later and 0.5 % after 4.5 ns
 SWEEP_START, SWEEP_WIDTH, SWEEP_COUNTED = 2e-9, 2.5e-9, 1.5e-9
-TUNE_START, TUNE_WIDTH, TUNE_COUNTED = 4e-9, 6.5e-9, 1.5e-9
+TUNE_START, TUNE_WIDTH, TUNE_COUNTED = 3e-9, 6e-9, 1.5e-9
 
 
 # pure measurements
@@ -268,15 +268,16 @@ wrdata detector.dat v(ref) v(fb) v(up) v(dn) i(vhold) i(vholdp)
 """
 
 
-def oscillator_deck(header, band, divide, body, stop, step, saved, data, references, attempt=(0.0, False)):
+def oscillator_deck(header, band, divide, body, stop, step, saved, data, references, attempt=(0.0, False, True)):
     """The oscillator with its loads, its dividers and the buffer; vcm and vret at the pumps' own levels
     through 1k, vint and vprop driven as `body` says. `attempt` moves vint at the operating point by a
-    little, gone after 0.2 ns, and chooses a plain first iteration."""
+    little, gone after 0.2 ns, and chooses a plain first iteration and the solver."""
     nsel = divide // 2 - 8
     vcm, vret = references
-    nudge, first = attempt
+    nudge, first, klu = attempt
+    options = " ".join(option for option, chosen in (("klu", klu), ("noopiter", not first)) if chosen)
     return f"""* oscillator tuning
-{header}.options klu{"" if first else " noopiter"}
+{header}{".options " + options if options else ""}
 {SUPPLIES}{band_levels(band) if band is not None else ""}{LEVEL.format(name="ns1", value="{vdd}" if nsel >> 1 & 1 else 0)}{LEVEL.format(name="ns0", value="{vdd}" if nsel & 1 else 0)}
 Xbias vdd25 vdd12 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
 Vcm vcm_s 0 {vcm:.6f}
@@ -377,11 +378,12 @@ set num_threads=1
 
 # runs
 
-# With the ring held by start, the operating point at 125 C fails for some controls and not for others
-# a fraction of a millivolt away (NaN in an HBT's temperature function). A failed operating point is
-# retried in this fixed order: gmin stepping, then a plain first iteration, at the control and then with
-# vint moved 0.3 mV either way until 0.2 ns.
-ATTEMPTS = [(nudge, first) for nudge in (0.0, 0.3e-3, -0.3e-3) for first in (False, True)]
+# With the ring held by start, the operating point at 125 C fails for some bands and controls and not
+# for others (NaN in an HBT's temperature function), and fails more often with KLU. A failed operating
+# point is retried in this fixed order: gmin stepping, then a plain first iteration, with KLU and then
+# with the sparse solver, and last with vint moved 0.3 mV either way until 0.2 ns.
+ATTEMPTS = [(0.0, first, klu) for klu in (True, False) for first in (False, True)]
+ATTEMPTS += [(0.3e-3, False, False), (-0.3e-3, False, False)]
 OP_FAILED = ("operating point could not be simulated", "Transient op failed")
 
 
@@ -496,12 +498,13 @@ def sweep_bands(bench, vcm, vret):
 
 
 def tune_windows(pumps):
-    """(vint, vprop) in each window: centre, vprop above vret, the two presets.
+    """(vint, vprop) in each window: centre, vprop above vret, centre again, the two presets.
 
-    vprop's small step comes straight after the centre, so the settling tail of a large vint step does
-    not fall into its difference."""
+    vprop's small step stands between two centre windows, so that neither the settling tail of a large
+    vint step nor the slow drift after start (3 % over 8 ns at slow) falls into its difference."""
     vcm, vret = pumps["vcm"], pumps["vret"]
-    return [(vcm, vret), (vcm, vret + PROP_STEP), (pumps["vpreset_low"], vret), (pumps["vpreset_high"], vret)]
+    return [(vcm, vret), (vcm, vret + PROP_STEP), (vcm, vret), (pumps["vpreset_low"], vret),
+            (pumps["vpreset_high"], vret)]
 
 
 def tune_deck(bench, band, divide, pumps):
@@ -523,8 +526,8 @@ def read_tuning(bench, divide, pumps):
     windows = tune_windows(pumps)
     f = [window_frequency(halves, TUNE_START + (k + 1) * TUNE_WIDTH - TUNE_COUNTED,
                           TUNE_START + (k + 1) * TUNE_WIDTH) / 2 for k in range(len(windows))]
-    kv_int = (f[3] - f[2]) / (windows[3][0] - windows[2][0])
-    kv_prop = (f[1] - f[0]) / (windows[1][1] - windows[0][1])
+    kv_int = (f[4] - f[3]) / (windows[4][0] - windows[3][0])
+    kv_prop = (f[1] - (f[0] + f[2]) / 2) / (windows[1][1] - windows[0][1])
     if not kv_int > 0 or not kv_prop > 0:
         raise MeasureError(f"N = {divide}: the frequency does not rise with vint or vprop "
                            f"({kv_int:.4g}, {kv_prop:.4g} Hz/V)")
@@ -540,7 +543,7 @@ def read_tuning(bench, divide, pumps):
     clocked = edges(t, v["clk"], vdd / 2, "rise", 0.1)
     fb = edges(t, v["fb"], vdd / 2, "rise", 0.1)
     delays = stage_delay(ring, half), stage_delay(half, clk), stage_delay(clocked, fb)
-    return {"f_centre": f[0], "f_low": f[2], "f_high": f[3], "kv_int": kv_int, "kv_prop": kv_prop,
+    return {"f_centre": f[2], "f_low": f[3], "f_high": f[4], "kv_int": kv_int, "kv_prop": kv_prop,
             "divider_delay": sum(delays), "delay_div2": delays[0], "delay_cml2cmos": delays[1],
             "delay_tspc": delays[2]}
 
