@@ -268,7 +268,7 @@ wrdata detector.dat v(ref) v(fb) v(up) v(dn) i(vhold) i(vholdp)
 """
 
 
-def oscillator_deck(header, band, divide, body, stop, step, saved, data, references, attempt=(0.0, False, True)):
+def oscillator_deck(header, band, divide, body, stop, step, saved, data, references, attempt=(0.0, False, False)):
     """The oscillator with its loads, its dividers and the buffer; vcm and vret at the pumps' own levels
     through 1k, vint and vprop driven as `body` says. `attempt` moves vint at the operating point by a
     little, gone after 0.2 ns, and chooses a plain first iteration and the solver."""
@@ -378,11 +378,12 @@ set num_threads=1
 
 # runs
 
-# With the ring held by start, the operating point at 125 C fails for some bands and controls and not
-# for others (NaN in an HBT's temperature function), and fails more often with KLU. A failed operating
-# point is retried in this fixed order: gmin stepping, then a plain first iteration, with KLU and then
-# with the sparse solver, and last with vint moved 0.3 mV either way until 0.2 ns.
-ATTEMPTS = [(0.0, first, klu) for klu in (True, False) for first in (False, True)]
+# With the ring held by start, the operating point at the slow and fast corners fails for some bands
+# and controls and not for others (NaN in an HBT's temperature function), and fails more often with KLU,
+# whose failed attempts cost more than it saves. A failed operating point is retried in this fixed
+# order: gmin stepping, then a plain first iteration, with the sparse solver and then with KLU, and last
+# with vint moved 0.3 mV either way until 0.2 ns.
+ATTEMPTS = [(0.0, first, klu) for klu in (False, True) for first in (False, True)]
 ATTEMPTS += [(0.3e-3, False, False), (-0.3e-3, False, False)]
 OP_FAILED = ("operating point could not be simulated", "Transient op failed")
 
