@@ -34,3 +34,22 @@ Divider delay longer than half a clock period
    period at 2.0 GHz (490 ps), so timing the feedback edge from the latest clock crossing of
    either sense read 51 ps at N = 20 and 542 ps at N = 16. The bench now times it from the latest
    rising clock edge, and reads 813 ps for the whole divider at every N.
+
+Gain trim out of reach at slow
+   At slow (schematic) the bands calibration picks for 1.6, 1.8 and 2.0 GHz are 4, 2 and 1, with
+   Kv from vint of 0.50 to 0.58 GHz/V and from vprop of 0.39 to 0.45 GHz/V. The counts at the presets
+   differ by 84 to 91 against the nominal 153, so the trim asks for 1.69 to 1.83 times the nominal
+   pump current, and the code reaches 1.45: calibration fails, and the bench exits with the
+   untrimmed K at 0.49 of nominal. At fast the trim asks for 0.64 to 0.69 and reaches it (code 4 to
+   6), with untrimmed K at 1.87. Both follow from the tune path's currents, which still come from the
+   delta-Vbe core, and close with the ratio design.
+
+Operating point of the held ring
+   At slow and fast the oscillator's operating point with the ring held by `start` fails for some
+   bands (NaN in an HBT's temperature function), more often with KLU. The bench retries in a fixed
+   order (sparse solver first, then KLU, then vint moved by 0.3 mV at the operating point).
+
+Slow drift after start
+   At slow the ring's frequency falls by 3 % over the first 8 ns after start, so a gain taken from
+   one window against the one before it read vprop's gain 36 % low. vprop's window now stands
+   between two centre windows and its gain is taken against their mean.
