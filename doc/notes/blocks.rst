@@ -5,8 +5,8 @@ Supply ripple reaches the tune input
    The blocks bench drives vdd12 with a small signal through bias, both pumps idle, both
    transconductors and the oscillator's tune input, and turns itune into a fractional frequency
    change with gm_int's slope and the measured Kv. At typical (schematic) vdd12 moves the 2.0 GHz
-   band by 237 ppm per mV up to 400 kHz (0.48 MHz per mV), falling to 85 ppm at 10 MHz and 13 ppm
-   at 100 MHz. Through the loop model this gives 44 ps peak-to-peak for a 1 mV sine at 400 kHz
+   band by 252 ppm per mV up to 300 kHz (0.51 MHz per mV), falling to 91 ppm at 10 MHz and 13 ppm
+   at 100 MHz. Through the loop model this gives 44 ps peak-to-peak for a 1 mV sine at 1 MHz
    against the 2 ps of the architecture's budget (row vdd12_ripple). The path is vcm: C_i holds
    vint against vss while the ladder passes ripple into vcm. The fix is the one of the
    architecture's section "Ratio design of the tune path" (vcm and vret filtered below 10 kHz, or
@@ -18,9 +18,9 @@ Detector charge above the static pump current
    current at the nominal code (blocks bench, typical, schematic). The reset pulse is 310 ps, so
    the extra charge comes from the pumps' current at the end of a short pulse, not from a dead
    zone (gain within 2 % of its wide value at 5 ps). The gain trim counts Kv only and cannot see
-   it, so the model carries each pump at its measured charge per phase, and after trim the loop
-   gain K stands at 1.20 of nominal and the bandwidth at 2.49 to 2.65 MHz over N = 16 to 20,
-   just above the 2.6 MHz limit of row bandwidth_high.
+   it, so the model carries each pump at its measured charge per phase. After trim the loop gain K
+   stands at 1.17 of nominal and the bandwidth at 2.40 to 2.58 MHz over N = 16 to 20 at typical,
+   close to the 2.6 MHz limit of row bandwidth_high.
 
 Tuning windows read short gains
    After a step of vint the oscillator's frequency settles with a time constant near 0.7 ns
@@ -41,7 +41,7 @@ Gain trim out of reach at slow
    differ by 84 to 91 against the nominal 153, so the trim asks for 1.69 to 1.83 times the nominal
    pump current, and the code reaches 1.45: calibration fails, and the bench exits with the
    untrimmed K at 0.49 of nominal. At fast the trim asks for 0.64 to 0.69 and reaches it (code 4 to
-   6), with untrimmed K at 1.87. Both follow from the tune path's currents, which still come from the
+   6), with untrimmed K at 1.87 and trimmed K at 1.24, so the bandwidth reaches 2.67 MHz. Both follow from the tune path's currents, which still come from the
    delta-Vbe core, and close with the ratio design.
 
 Operating point of the held ring
