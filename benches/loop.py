@@ -1,28 +1,37 @@
 #!/usr/bin/env python3
-"""Closed loop at one corner: tuning fit, phase reference, then the lock run from the corner's lock state."""
+"""Closed loop at one corner: the corner's presets, the whole transistor loop after a phase step from its
+lock state, and the loop model's answer to the same start."""
 
 import argparse
 import os
 import re
+import resource
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from decks import LEVEL, ROOT, SUPPLIES, band_levels, header, run, tuning_fit  # noqa: E402
+from agreement import vint_changes  # noqa: E402
 from measure import MeasureError, edges, lock_drift, phase_errors, read_wrdata, tie_pp  # noqa: E402
 from tuning import window_frequency  # noqa: E402
 
 F_REF = 100e6
 N = 20
 CYCLES = 40
-LATE_S = 100e-12
+# vint's peak change is about 0.53 mV for this step, some ten times what reltol leaves on vint, while
+# the slow pole's tail over cycles 31 to 40 (about 1.4 % of the step) stays well inside lock_drift_ps
+LATE_S = 300e-12
 CODE_NOMINAL = 16
-SETTLED_S = 40e-9
+# the ring's frequency still creeps up some 100 ppm between 40 and 80 ns after start
+SETTLED_S = 70e-9
+WINDOW_S = 10e-9
 
 # The reference is aligned in the run itself, because the divider's phase after start is not the same
 # from one run to the next: enable rises on the first falling feedback edge after the oscillator has
-# settled, and the reference's first rising edge comes 100 ps after the next rising feedback edge.
+# settled, and the reference's first rising edge comes LATE_S after the next rising feedback edge.
 # `held` integrates time in ns until that feedback edge; it carries no current at the operating point,
 # where the node shunts alone would set it near 1e10 V and leave the reference's phase to the tolerances.
 ALIGNED = """Barm arm 0 v=time > {settled} ? 1 : 0
@@ -43,9 +52,9 @@ Rrf ref_s ref 200
 """
 
 
-def core_deck(models, folder, band, vint, stop, reference="", saved="v(fb)", first_iteration=False):
-    """The whole core at N = 20 and the nominal pump code, started by `start` with vint preset."""
-    code = "".join(LEVEL.format(name=f"c{bit}", value="{vdd}" if CODE_NOMINAL >> bit & 1 else 0) for bit in range(5))
+def core_deck(models, folder, band, code, vint, stop, reference="", saved="v(fb)", first_iteration=False):
+    """The whole core at N = 20 and the given pump code, started by `start` with vint preset."""
+    code = "".join(LEVEL.format(name=f"c{bit}", value="{vdd}" if code >> bit & 1 else 0) for bit in range(5))
     fixed = LEVEL.format(name="ns1", value="{vdd}") + LEVEL.format(name="ns0", value=0)
     fixed += LEVEL.format(name="pre", value=0) + LEVEL.format(name="cs1", value=0) + LEVEL.format(name="cs0", value=0)
     enable = reference or "Ven en_s 0 0\nRen en_s en 1k\nVrf ref_s 0 0\nRrf ref_s ref 200\n"
@@ -60,11 +69,14 @@ Con outn 0 100f
 * vint is forced, and given as a node set as well; with the detector disabled vprop sits at vret by
 * itself and is not forced
 {"" if first_iteration else ".option noopiter"}
+.option klu
 .nodeset v(xcore.vint)={vint}
 .ic v(xcore.vint)={vint}
 .tran 2.5p {stop}
 .control
 set num_threads=1
+* the XSPICE devices drop trtol to 1, which rejects thousands of steps
+set xtrtol=7
 save {saved}
 run
 wrdata core.dat {saved}
@@ -89,11 +101,14 @@ RETRIES = [(offset, first) for offset in (0.0, 0.2e-3, -0.2e-3, 0.4e-3, -0.4e-3)
 OP_FAILED = ("operating point could not be simulated", "Transient op failed")
 
 
-def run_core(models, folder, band, vint, stop, name, reference="", saved="v(fb)"):
-    """Run the core deck, retrying a failed operating point; returns the log, the vint used and the tries."""
+def run_core(models, folder, band, code, vint, stop, name, reference=None, saved="v(fb)"):
+    """Run the core deck, retrying a failed operating point; returns the log, the vint used and the tries.
+
+    reference, where given, makes the reference's netlist for the vint tried."""
     for tries, (offset, first) in enumerate(RETRIES, start=1):
         try:
-            deck = core_deck(models, folder, band, vint + offset, stop, reference, saved, first)
+            source = reference(vint + offset) if reference else ""
+            deck = core_deck(models, folder, band, code, vint + offset, stop, source, saved, first)
             return run(deck, name, folder), vint + offset, tries
         except MeasureError as error:
             if not any(sign in (folder / f"{name}.log").read_text(errors="replace") for sign in OP_FAILED):
@@ -102,64 +117,94 @@ def run_core(models, folder, band, vint, stop, name, reference="", saved="v(fb)"
     raise MeasureError(f"{name}: no operating point in {len(RETRIES)} tries: {last}")
 
 
+def presets(models, folder, target):
+    """Band, pump code, preset vint and the oscillator's gain at the corner."""
+    band, vint, gain, _ = tuning_fit(models, folder, target)
+    return band, CODE_NOMINAL, vint, gain
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def output_edges(t, v):
+    return edges(t, v["outp"] - v["outn"], 0.0, "rise", hysteresis=0.05)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--models", default="", help="blocks to run as bench models, comma-separated")
-    models = [block for block in parser.parse_args().models.split(",") if block]
+    parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles of the lock run")
+    args = parser.parse_args()
+    models = [block for block in args.models.split(",") if block]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     target = N * F_REF
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # tuning fit on the oscillator and its loads
-    band, vint, gain, middle = tuning_fit(models, folder, target)
+    band, code, vint, gain = presets(models, folder, target)
     print(f"lock_band = {band}")
+    print(f"lock_code = {code}")
     print(f"fit_kv_ghz_per_v = {gain / 1e9:.4f}")
 
-    # phase reference: the core runs open, and one refinement of the preset control
-    for attempt in range(2):
-        stop = 50e-9
-        _, vint, _ = run_core(models, folder, band, vint, stop, "open", saved="v(fb) v(outp) v(outn)")
-        t, v = read_wrdata(folder / "core.dat", ["fb", "outp", "outn"])
-        out = edges(t, v["outp"] - v["outn"], 0.0, "rise", hysteresis=0.05)
-        frequency = window_frequency(out, stop - 10e-9, stop)
-        if attempt == 0:
-            vint += (target - frequency) / gain
+    # The open run measures the settled frequency at the preset control, and the reference runs at that
+    # over N. Correcting vint through the fitted gain instead left 0.4 mV, as much as the step moves it.
+    _, vint, _ = run_core(models, folder, band, code, vint, SETTLED_S, "open", saved="v(outp) v(outn)")
+    t, v = read_wrdata(folder / "core.dat", ["outp", "outn"])
+    frequency = window_frequency(output_edges(t, v), SETTLED_S - WINDOW_S, SETTLED_S)
     print(f"open_frequency_ghz = {frequency / 1e9:.5f}")
+    print(f"reference_offset_ppm = {(frequency / target - 1) * 1e6:.1f}")
 
-    # lock run: the reference starts 100 ps late on an edge of the settled feedback clock
-    # the first reference edge comes at most two periods after SETTLED_S, and the last needs half a period
-    stop = SETTLED_S + (CYCLES + 2.5) / F_REF
-    reference = ALIGNED.format(settled=SETTLED_S, late=LATE_S, period=1 / F_REF)
-    saved = "v(ref) v(fb) v(outp) v(outn) v(xcore.vint) v(xcore.vprop) i(v25) i(v12)"
-    text, vint, lock_tries = run_core(models, folder, band, vint, stop, "lock", reference, saved)
-    print(f"lock_vint_v = {vint:.5f}")
+    # lock run: the reference starts LATE_S late on an edge of the settled feedback clock
+    # its first edge comes at most 1.5 periods and LATE_S after SETTLED_S, and the last needs half a period
+    stop = SETTLED_S + (args.cycles + 1) * N / frequency + 2 * LATE_S
+    saved = "v(ref) v(fb) v(outp) v(outn) v(xcore.vint) i(v25) i(v12)"
+
+    # an operating point found off the open run's vint moves the lock frequency along the fitted gain
+    def reference(used):
+        return ALIGNED.format(settled=SETTLED_S, late=LATE_S, period=N / (frequency + gain * (used - vint)))
+
+    text, lock_vint, lock_tries = run_core(models, folder, band, code, vint, stop, "lock", reference, saved)
+    reference_period = N / (frequency + gain * (lock_vint - vint))
+    seconds = figure(text, "Transient analysis time")
+    steps = figure(text, "Accepted timepoints")
+    print(f"lock_vint_v = {lock_vint:.5f}")
     print(f"lock_op_tries = {lock_tries}")
-    t, v = read_wrdata(folder / "core.dat", ["ref", "fb", "outp", "outn", "vint", "vprop", "i25", "i12"])
+    print(f"lock_cpu_s = {seconds:.1f}")
+    print(f"lock_steps = {steps:.0f}")
+    print(f"ms_per_step = {seconds / steps * 1e3:.3f}")
+
+    t, v = read_wrdata(folder / "core.dat", ["ref", "fb", "outp", "outn", "vint", "i25", "i12"])
+    out = output_edges(t, v)
+    start = window_frequency(out, SETTLED_S - WINDOW_S, SETTLED_S)
+    print(f"start_offset_ppm = {(start * reference_period / N - 1) * 1e6:.2f}")
     ref = edges(t, v["ref"], vdd / 2, "rise", hysteresis=vdd / 10)
     # a reference edge is judged only with half a period of record after it
-    ref = ref[ref <= t[-1] - 0.5 / F_REF]
+    ref = ref[ref <= t[-1] - reference_period / 2]
     fb = edges(t, v["fb"], vdd / 2, "rise", hysteresis=vdd / 10)
-    errors = phase_errors(ref, fb, period=1 / F_REF)
-    if len(errors) < CYCLES:
-        raise MeasureError(f"{len(errors)} reference cycles measured, {CYCLES} expected")
+    errors = phase_errors(ref, fb, period=reference_period)
+    if len(errors) < args.cycles:
+        raise MeasureError(f"{len(errors)} reference cycles measured, {args.cycles} expected")
+    changes = vint_changes(t, v["vint"], ref, reference_period)
+    np.savetxt(folder / "trajectory.csv", np.column_stack([np.arange(len(errors)), -errors * 1e12, changes * 1e6]),
+               fmt=["%d", "%.4f", "%.3f"], delimiter=",", header="cycle,late_ps,vint_change_uv", comments="")
+
     last = (t >= ref[-10] - 1e-9)
-    out = edges(t, v["outp"] - v["outn"], 0.0, "rise", hysteresis=0.05)
-    jitter, period = tie_pp(out[(out >= ref[-10]) & (out <= ref[-1] + 1 / F_REF)])
+    jitter, period = tie_pp(out[(out >= ref[-10]) & (out <= ref[-1] + reference_period)])
     # the 2.5 V domain counted at the 3.3 V supply that will feed it through the regulator
     vdd33 = float(os.environ["SIGNOFF_VDD33"])
     power = (-v["i25"][last].mean() * vdd33 - v["i12"][last].mean() * vdd) * 1e3
-    seconds = figure(text, "Transient analysis time")
-    steps = figure(text, "Accepted timepoints")
+    peak = changes[np.argmax(np.abs(changes))]
 
     for cycle, error in enumerate(errors, start=1):
         print(f"phase_error_{cycle}_ps = {error * 1e12:.3f}")
     print(f"lock_drift_ps = {lock_drift(errors) * 1e12:.3f}")
     print(f"dj_pp_ps = {jitter * 1e12:.3f}")
     print(f"output_period_ps = {period * 1e12:.4f}")
-    print(f"vint_drift_mv = {(v['vint'][last][-1] - v['vint'][0]) * 1e3:.3f}")
+    print(f"vint_peak_change_mv = {peak * 1e3:.4f}")
     print(f"power_without_ldo_mw = {power:.3f}")
-    print(f"loop_cpu_s = {seconds:.1f}")
-    print(f"loop_ms_per_step = {seconds / steps * 1e3:.3f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
