@@ -70,3 +70,20 @@ def vint_changes(t, vint, ref_edges, period):
         raise MeasureError("the record does not cover half a period before every reference edge")
     sampled = np.interp(moments, t, vint)
     return sampled - sampled[0]
+
+
+def settled_offset(late, respond, cycles=10, rounds=4):
+    """Static offset of the transistor loop: the mean of its last cycles less what the model still has
+    left of the step there.
+
+    respond(step) gives the model's phase errors for a step from the first edge; the step is the first
+    error less the offset, so the estimate is refined a few rounds."""
+    late = _trajectory(late, "phase errors")
+    if late.size < cycles + 1:
+        raise MeasureError(f"{late.size} phase errors, more than {cycles} needed")
+    settled = float(np.mean(late[-cycles:]))
+    offset = settled
+    for _ in range(rounds):
+        model = _trajectory(respond(late[0] - offset), "model phase errors", late.size)
+        offset = settled - float(np.mean(model[-cycles:]))
+    return offset

@@ -3,6 +3,7 @@
 lock state, and the loop model's answer to the same start."""
 
 import argparse
+import dataclasses
 import os
 import re
 import resource
@@ -13,9 +14,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from decks import LEVEL, ROOT, SUPPLIES, band_levels, header, run, tuning_fit  # noqa: E402
-from agreement import vint_changes  # noqa: E402
+from decks import LEVEL, ROOT, SUPPLIES, band_levels, header, run  # noqa: E402
+import blocks as block_bench  # noqa: E402
+from agreement import model_gap, settled_offset, vint_changes  # noqa: E402
 from measure import MeasureError, edges, lock_drift, phase_errors, read_wrdata, tie_pp  # noqa: E402
+from model.loop import step_response  # noqa: E402
+from model.trim import TrimError  # noqa: E402
 from tuning import window_frequency  # noqa: E402
 
 F_REF = 100e6
@@ -24,7 +28,6 @@ CYCLES = 40
 # vint's peak change is about 0.53 mV for this step, some ten times what reltol leaves on vint, while
 # the slow pole's tail over cycles 31 to 40 (about 1.4 % of the step) stays well inside lock_drift_ps
 LATE_S = 300e-12
-CODE_NOMINAL = 16
 # the ring's frequency still creeps up some 100 ppm between 40 and 80 ns after start
 SETTLED_S = 70e-9
 WINDOW_S = 10e-9
@@ -117,10 +120,22 @@ def run_core(models, folder, band, code, vint, stop, name, reference=None, saved
     raise MeasureError(f"{name}: no operating point in {len(RETRIES)} tries: {last}")
 
 
-def presets(models, folder, target):
-    """Band, pump code, preset vint and the oscillator's gain at the corner."""
-    band, vint, gain, _ = tuning_fit(models, folder, target)
-    return band, CODE_NOMINAL, vint, gain
+def presets(models, folder):
+    """The blocks measured at the corner, and the band, pump code and vint that calibration gives at N.
+
+    A saturated trim is reported and its end code used, so that the loop is still run as calibration
+    leaves it."""
+    # one simulation at a time, since sign-off gives each run one core
+    block_bench.PARALLEL = 1
+    blocks = block_bench.measure(folder, header(models, folder))
+    try:
+        preset = block_bench.presets(blocks, N)
+        saturated = 0
+    except TrimError as error:
+        preset = {"band": blocks["bands"][N], "code": error.code, "vint": block_bench.lock_control(blocks, N)}
+        saturated = 1
+    print(f"trim_saturated = {saturated}")
+    return blocks, preset["band"], preset["code"], preset["vint"]
 
 
 def cpu_seconds():
@@ -143,10 +158,13 @@ def main():
     target = N * F_REF
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    band, code, vint, gain = presets(models, folder, target)
+    blocks, band, code, vint = presets(models, folder)
+    gain = blocks["tuning"][N]["kv_int"]
+    print(f"blocks_cpu_s = {blocks['cpu_s']:.1f}")
     print(f"lock_band = {band}")
     print(f"lock_code = {code}")
-    print(f"fit_kv_ghz_per_v = {gain / 1e9:.4f}")
+    print(f"preset_vint_v = {vint:.5f}")
+    print(f"kv_int_ghz_per_v = {gain / 1e9:.4f}")
 
     # The open run measures the settled frequency at the preset control, and the reference runs at that
     # over N. Correcting vint through the fitted gain instead left 0.4 mV, as much as the step moves it.
@@ -204,12 +222,31 @@ def main():
     print(f"output_period_ps = {period * 1e12:.4f}")
     print(f"vint_peak_change_mv = {peak * 1e3:.4f}")
     print(f"power_without_ldo_mw = {power:.3f}")
+
+    # the model from the same start, at the reference's own frequency
+    late = -errors
+    params = dataclasses.replace(block_bench.loop_params(blocks, N, code), f_ref=1 / reference_period)
+
+    def respond(step):
+        return step_response(params, step, len(late))["phase_error"]
+
+    offset = settled_offset(late, respond)
+    model = step_response(params, late[0] - offset, len(late))
+    gap = model_gap(late, changes, model["phase_error"], model["vint"], offset)
+    print(f"static_offset_ps = {offset * 1e12:.3f}")
+    print(f"model_step_ps = {(late[0] - offset) * 1e12:.3f}")
+    print(f"model_vint_peak_change_mv = {model['vint'][np.argmax(np.abs(model['vint']))] * 1e3:.4f}")
+    print(f"model_phase_gap_pct = {gap['phase'] * 100:.2f}")
+    print(f"model_phase_gap_cycle = {gap['phase_cycle']}")
+    print(f"model_vint_gap_pct = {gap['vint'] * 100:.2f}")
+    print(f"model_vint_gap_cycle = {gap['vint_cycle']}")
+    print(f"model_error_pct = {gap['worse'] * 100:.2f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except MeasureError as error:
+    except (MeasureError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

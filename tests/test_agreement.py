@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from agreement import model_gap, vint_changes
+from agreement import model_gap, settled_offset, vint_changes
 from measure import MeasureError
 
 PS = 1e-12
@@ -126,3 +126,31 @@ def test_vint_record_too_short_fails():
         vint_changes(t, np.zeros_like(t), [20e-9, 60e-9], 10e-9)
     with pytest.raises(MeasureError):
         vint_changes(t, np.zeros(5), [20e-9, 30e-9], 10e-9)
+
+
+def linear_model(step):
+    return step * np.exp(-CYCLES / 15.0)
+
+
+def test_settled_offset_removes_the_model_tail():
+    offset = -35 * PS
+    late = offset + linear_model(320 * PS)
+    # the tail left over the last ten cycles is about 8 % of the step
+    assert np.mean(late[-10:]) - offset > 20 * PS
+    assert settled_offset(late, linear_model) == pytest.approx(offset, abs=0.01 * PS)
+
+
+def test_settled_offset_of_either_sign():
+    for offset in (-50 * PS, 50 * PS):
+        late = offset + linear_model(-280 * PS)
+        assert settled_offset(late, linear_model) == pytest.approx(offset, abs=0.01 * PS)
+
+
+def test_settled_offset_needs_enough_cycles_and_a_whole_model():
+    with pytest.raises(MeasureError):
+        settled_offset(np.ones(8) * PS, linear_model)
+    late = linear_model(300 * PS)
+    with pytest.raises(MeasureError):
+        settled_offset(late, lambda step: linear_model(step)[:-1])
+    with pytest.raises(MeasureError):
+        settled_offset(late, lambda step: np.full(CYCLES.size, np.nan))
