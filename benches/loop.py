@@ -4,6 +4,7 @@ lock state, and the loop model's answer to the same start."""
 
 import argparse
 import dataclasses
+import json
 import os
 import re
 import resource
@@ -226,6 +227,7 @@ def main():
     # the model from the same start, at the reference's own frequency
     late = -errors
     params = dataclasses.replace(block_bench.loop_params(blocks, N, code), f_ref=1 / reference_period)
+    (folder / "loop_params.json").write_text(json.dumps(dataclasses.asdict(params), indent=1) + "\n")
 
     def respond(step):
         return step_response(params, step, len(late))["phase_error"]
