@@ -14,10 +14,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from decks import LEVEL, ROOT, SUPPLIES, band_levels, header, run  # noqa: E402
 import blocks as block_bench  # noqa: E402
 from agreement import model_gap, settled_offset, vint_changes  # noqa: E402
+from decks import LEVEL, ROOT, SUPPLIES, band_levels, header, run  # noqa: E402
 from measure import MeasureError, edges, lock_drift, phase_errors, read_wrdata, tie_pp  # noqa: E402
 from model.loop import step_response  # noqa: E402
 from model.trim import TrimError  # noqa: E402
