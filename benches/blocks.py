@@ -17,10 +17,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from decks import BANDS, LEVEL, SUPPLIES, band_levels, header as deck_header, run  # noqa: E402
 from measure import MeasureError, edges, read_wrdata  # noqa: E402
-from model.loop import LoopParams, bandwidth_peaking  # noqa: E402
+from model.loop import LoopParams, bandwidth_peaking, closed_loop, error_transfer  # noqa: E402
+from model.noise import budget, by_block  # noqa: E402
 from model.supply import ripple_jitter_pp  # noqa: E402
 from model.trim import CODE_NOMINAL, TrimError, code_transfer, count, nominal_difference, trim_code  # noqa: E402
 from tuning import window_frequency  # noqa: E402
+import noise  # noqa: E402
 
 F_REF = 100e6
 DIVIDES = (16, 18, 20)
@@ -33,10 +35,10 @@ RIPPLE_HZ = (10e3, 300e3, 1e6, 3e6, 10e6, 100e6)
 RIPPLE_V = 1e-3
 PARALLEL = 2
 
-# band sweep: 2.5 ns a band at 10 ps; tuning: 4.5 ns to settle and 1.5 ns counted a window at 2.5 ps,
-# since after a step of vint the frequency is still 13 % of the step away 3 ns later and 0.5 % after 4.5 ns
+# band sweep: 2.5 ns a band at 10 ps; tuning: 7.5 ns to settle and 1.5 ns counted a window at 2.5 ps,
+# since the tune path settles with a time constant near 2.5 ns behind about 1 ns of delay
 SWEEP_START, SWEEP_WIDTH, SWEEP_COUNTED = 2e-9, 2.5e-9, 1.5e-9
-TUNE_START, TUNE_WIDTH, TUNE_COUNTED = 3e-9, 6e-9, 1.5e-9
+TUNE_START, TUNE_WIDTH, TUNE_COUNTED = 3e-9, 9e-9, 1.5e-9
 
 
 # pure measurements
@@ -499,12 +501,15 @@ def sweep_bands(bench, vcm, vret):
 
 
 def tune_windows(pumps):
-    """(vint, vprop) in each window: centre, vprop above vret, centre again, the two presets.
+    """(vint, vprop) in each window: the low preset, centre, vprop above vret, centre again, the high
+    preset.
 
-    vprop's small step stands between two centre windows, so that neither the settling tail of a large
-    vint step nor the slow drift after start (3 % over 8 ns at slow) falls into its difference."""
+    The run starts at the low preset and steps vint by 0.15 V at most, since the tune path settles
+    with a time constant near 2.5 ns. vprop's small step stands between two centre windows, so that
+    neither the settling tail of a vint step nor the slow drift after start falls into its
+    difference."""
     vcm, vret = pumps["vcm"], pumps["vret"]
-    return [(vcm, vret), (vcm, vret + PROP_STEP), (vcm, vret), (pumps["vpreset_low"], vret),
+    return [(pumps["vpreset_low"], vret), (vcm, vret), (vcm, vret + PROP_STEP), (vcm, vret),
             (pumps["vpreset_high"], vret)]
 
 
@@ -527,8 +532,8 @@ def read_tuning(bench, divide, pumps):
     windows = tune_windows(pumps)
     f = [window_frequency(halves, TUNE_START + (k + 1) * TUNE_WIDTH - TUNE_COUNTED,
                           TUNE_START + (k + 1) * TUNE_WIDTH) / 2 for k in range(len(windows))]
-    kv_int = (f[4] - f[3]) / (windows[4][0] - windows[3][0])
-    kv_prop = (f[1] - (f[0] + f[2]) / 2) / (windows[1][1] - windows[0][1])
+    kv_int = (f[4] - f[0]) / (windows[4][0] - windows[0][0])
+    kv_prop = (f[2] - (f[1] + f[3]) / 2) / (windows[2][1] - windows[1][1])
     if not kv_int > 0 or not kv_prop > 0:
         raise MeasureError(f"N = {divide}: the frequency does not rise with vint or vprop "
                            f"({kv_int:.4g}, {kv_prop:.4g} Hz/V)")
@@ -544,7 +549,7 @@ def read_tuning(bench, divide, pumps):
     clocked = edges(t, v["clk"], vdd / 2, "rise", 0.1)
     fb = edges(t, v["fb"], vdd / 2, "rise", 0.1)
     delays = stage_delay(ring, half), stage_delay(half, clk), stage_delay(clocked, fb)
-    return {"f_centre": f[2], "f_low": f[3], "f_high": f[4], "kv_int": kv_int, "kv_prop": kv_prop,
+    return {"f_centre": f[3], "f_low": f[0], "f_high": f[4], "kv_int": kv_int, "kv_prop": kv_prop,
             "divider_delay": sum(delays), "delay_div2": delays[0], "delay_cml2cmos": delays[1],
             "delay_tspc": delays[2]}
 
@@ -562,8 +567,8 @@ def measure_ripple(bench, band, vint, tuning, frequencies=RIPPLE_HZ):
     return tune / gm * tuning["kv_int"] / tuning["f_centre"] - bosc / bias
 
 
-def measure(folder, header):
-    """Every block figure at the corner the header names."""
+def measure(folder, header, divides=DIVIDES, ripple=True):
+    """Every block figure at the corner the header names, tuned at the bands for `divides`."""
     bench = Bench(folder, header)
     pumps = measure_pumps(bench)
     filters = measure_filters(bench)
@@ -573,17 +578,18 @@ def measure(folder, header):
     used = bench.cpu()
     middle = sweep_bands(bench, pumps["vcm"], pumps["vret"])
     detector["cpu_sweep_s"] = bench.cpu() - used
-    bands = {divide: nearest_band(middle, divide * F_REF, n=divide) for divide in DIVIDES}
+    bands = {divide: nearest_band(middle, divide * F_REF, n=divide) for divide in divides}
     used = bench.cpu()
-    bench.run_all([tune_deck(bench, bands[divide], divide, pumps) for divide in DIVIDES])
+    bench.run_all([tune_deck(bench, bands[divide], divide, pumps) for divide in divides])
     detector["cpu_tuning_s"] = bench.cpu() - used
     used = bench.cpu()
-    tuning = {divide: read_tuning(bench, divide, pumps) for divide in DIVIDES}
+    tuning = {divide: read_tuning(bench, divide, pumps) for divide in divides}
     blocks = {"f_ref": F_REF, "band_frequencies": middle, "bands": bands, "tuning": tuning, **pumps,
               **filters, **detector}
-    vint = lock_control(blocks, DIVIDES[-1])
-    blocks["ripple_hz"] = np.array(RIPPLE_HZ)
-    blocks["ripple_df_per_v"] = measure_ripple(bench, bands[DIVIDES[-1]], vint, tuning[DIVIDES[-1]])
+    if ripple:
+        vint = lock_control(blocks, DIVIDES[-1])
+        blocks["ripple_hz"] = np.array(RIPPLE_HZ)
+        blocks["ripple_df_per_v"] = measure_ripple(bench, bands[DIVIDES[-1]], vint, tuning[DIVIDES[-1]])
     blocks["cpu_ripple_s"] = bench.cpu() - used
     blocks["cpu_s"] = bench.cpu()
     return blocks
@@ -666,6 +672,19 @@ def ripple_figures(blocks):
                zip(blocks["ripple_hz"], blocks["ripple_df_per_v"])}}
 
 
+def noise_figures(folder, header, blocks):
+    """Random jitter at N = 20 after trim: each source's phase noise through the loop (an estimate)."""
+    n = DIVIDES[-1]
+    p = loop_params(blocks, n, presets(blocks, n)["code"])
+    table, figures = noise.sources(folder, header, blocks["bands"][n], lock_control(blocks, n),
+                                   blocks["tuning"][n]["kv_int"], f_out=n * F_REF, n=n)
+    rj, shares = budget(table, lambda f: error_transfer(p, f), lambda f: n * closed_loop(p, f), n * F_REF)
+    for block, value in by_block(table, shares).items():
+        figures[f"rj_{block.replace(' ', '_')}_ps"] = value
+    figures["rj_ps"] = rj
+    return figures
+
+
 def block_figures(blocks):
     figures = {"vcm_v": blocks["vcm"], "vret_v": blocks["vret"], "vpreset_low_v": blocks["vpreset_low"],
                "vpreset_high_v": blocks["vpreset_high"], "r_p_kohm": blocks["r_p"] / 1e3,
@@ -693,12 +712,17 @@ def main():
     parser.add_argument("--models", default="", help="blocks to run as bench models, comma-separated")
     models = [block for block in parser.parse_args().models.split(",") if block]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    blocks = measure(folder, deck_header(models, folder))
+    header = deck_header(models, folder)
+    blocks = measure(folder, header)
     figures = block_figures(blocks)
     loop, failed = loop_figures(blocks)
     figures.update(loop)
     if not failed:
         figures.update(ripple_figures(blocks))
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figures.update(noise_figures(folder, header, blocks))
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figures["cpu_noise_s"] = after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime
     figures.update({name: blocks[name] for name in ("cpu_detector_s", "cpu_sweep_s", "cpu_tuning_s",
                                                      "cpu_ripple_s", "cpu_s")})
     for name, value in figures.items():

@@ -129,7 +129,8 @@ def presets(models, folder):
     leaves it."""
     # one simulation at a time, since sign-off gives each run one core
     block_bench.PARALLEL = 1
-    blocks = block_bench.measure(folder, header(models, folder))
+    # the loop needs the blocks at its own N only, and not their supply ripple
+    blocks = block_bench.measure(folder, header(models, folder), divides=(N,), ripple=False)
     try:
         preset = block_bench.presets(blocks, N)
         saturated = 0

@@ -152,14 +152,14 @@ def test_read_tuning_on_known_waveforms(tmp_path, monkeypatch):
     from blocks import Bench, read_tuning
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     pumps = {"vcm": 0.6, "vret": 0.5946, "vpreset_low": 0.45, "vpreset_high": 0.75}
-    write_tuning(tmp_path, [2.0e9, 2.05e9, 2.0e9, 1.85e9, 2.15e9], (80e-12, 200e-12, 540e-12))
+    write_tuning(tmp_path, [1.85e9, 2.0e9, 2.05e9, 2.0e9, 2.15e9], (80e-12, 200e-12, 540e-12))
     tuning = read_tuning(Bench(tmp_path, ""), 20, pumps)
     assert tuning["f_centre"] == pytest.approx(2.0e9, rel=1e-4)
     assert tuning["f_low"] == pytest.approx(1.85e9, rel=1e-4)
     assert tuning["kv_int"] == pytest.approx(1e9, rel=2e-3)
     assert tuning["kv_prop"] == pytest.approx(1e9, rel=5e-3)
-    # a linear drift through the three first windows leaves vprop's gain alone
-    write_tuning(tmp_path, [2.0e9, 2.045e9, 1.99e9, 1.85e9, 2.15e9], (80e-12, 200e-12, 540e-12))
+    # a linear drift through the three middle windows leaves vprop's gain alone
+    write_tuning(tmp_path, [1.85e9, 2.0e9, 2.045e9, 1.99e9, 2.15e9], (80e-12, 200e-12, 540e-12))
     assert read_tuning(Bench(tmp_path, ""), 20, pumps)["kv_prop"] == pytest.approx(1e9, rel=5e-3)
     assert tuning["delay_div2"] == pytest.approx(80e-12, abs=3e-12)
     assert tuning["delay_cml2cmos"] == pytest.approx(200e-12, abs=3e-12)
@@ -171,7 +171,7 @@ def test_read_tuning_rejects_a_falling_gain(tmp_path, monkeypatch):
     from blocks import Bench, read_tuning
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     pumps = {"vcm": 0.6, "vret": 0.5946, "vpreset_low": 0.45, "vpreset_high": 0.75}
-    write_tuning(tmp_path, [2.0e9, 2.05e9, 2.0e9, 2.15e9, 1.85e9], (80e-12, 200e-12, 540e-12))
+    write_tuning(tmp_path, [2.15e9, 2.0e9, 2.05e9, 2.0e9, 1.85e9], (80e-12, 200e-12, 540e-12))
     with pytest.raises(MeasureError):
         read_tuning(Bench(tmp_path, ""), 20, pumps)
     (tmp_path / "tune20.dat").write_text("")
