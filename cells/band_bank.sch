@@ -15,21 +15,21 @@ C {ipin.sym} -400 210 0 0 {name=p8 lab=band2}
 C {ipin.sym} -400 240 0 0 {name=p9 lab=band1}
 C {ipin.sym} -400 270 0 0 {name=p10 lab=band0}
 T {ramp1 switched capacitors} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C10 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C10 model=cap_cmim w=3.75u l=3.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=ramp1}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=p10}
-T {14 fF step keeps adjacent bands well overlapped} 130 -20 0 0 0.2 0.2 {}
+T {22 fF step puts the lowest band near 1.4 GHz at fast 125 C and keeps 40 % overlap at slow} 130 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l3 sig_type=std_logic lab=p10}
 C {lab_pin.sym} -20 140 0 0 {name=l4 sig_type=std_logic lab=band0}
 C {lab_pin.sym} 20 170 0 1 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 140 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {on-resistance times its capacitor near 3 ps, scaled with the bit} 130 120 0 0 0.2 0.2 {}
+T {switches kept at their width: the drain junction sets band 0, on-resistance times the capacitor near 5 ps} 130 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 280 0 0 {name=R10 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 250 0 0 {name=l7 sig_type=std_logic lab=p10}
 C {lab_pin.sym} 0 310 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {plate held at ground through the resistor while the switch is off, so its level never drifts} 130 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 420 0 0 {name=C11 model=cap_cmim w=3u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 420 0 0 {name=C11 model=cap_cmim w=3.75u l=7.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 390 0 0 {name=l9 sig_type=std_logic lab=ramp1}
 C {lab_pin.sym} 0 450 0 1 {name=l10 sig_type=std_logic lab=p11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 560 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=R11 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 670 0 0 {name=l15 sig_type=std_logic lab=p11}
 C {lab_pin.sym} 0 730 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 840 0 0 {name=C12 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 840 0 0 {name=C12 model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 810 0 0 {name=l17 sig_type=std_logic lab=ramp1}
 C {lab_pin.sym} 0 870 0 1 {name=l18 sig_type=std_logic lab=p12}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 980 0 0 {name=M12 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 20 980 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 0 1120 0 0 {name=R12 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1090 0 0 {name=l23 sig_type=std_logic lab=p12}
 C {lab_pin.sym} 0 1150 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 1260 0 0 {name=C13 model=cap_cmim w=6u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1260 0 0 {name=C13 model=cap_cmim w=7.5u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1230 0 0 {name=l25 sig_type=std_logic lab=ramp1}
 C {lab_pin.sym} 0 1290 0 1 {name=l26 sig_type=std_logic lab=p13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=M13 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -63,7 +63,7 @@ C {sg13g2_pr/rppd.sym} 0 1540 0 0 {name=R13 w=0.5u l=38u model=rppd body=vss spi
 C {lab_pin.sym} 0 1510 0 0 {name=l31 sig_type=std_logic lab=p13}
 C {lab_pin.sym} 0 1570 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {ramp2 switched capacitors} 520 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=C20 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=C20 model=cap_cmim w=3.75u l=3.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l33 sig_type=std_logic lab=ramp2}
 C {lab_pin.sym} 520 30 0 1 {name=l34 sig_type=std_logic lab=p20}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 140 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 540 140 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 520 280 0 0 {name=R20 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 250 0 0 {name=l39 sig_type=std_logic lab=p20}
 C {lab_pin.sym} 520 310 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 420 0 0 {name=C21 model=cap_cmim w=3u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 420 0 0 {name=C21 model=cap_cmim w=3.75u l=7.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 390 0 0 {name=l41 sig_type=std_logic lab=ramp2}
 C {lab_pin.sym} 520 450 0 1 {name=l42 sig_type=std_logic lab=p21}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 560 0 0 {name=M21 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 540 560 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 520 700 0 0 {name=R21 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 670 0 0 {name=l47 sig_type=std_logic lab=p21}
 C {lab_pin.sym} 520 730 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 840 0 0 {name=C22 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 840 0 0 {name=C22 model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 810 0 0 {name=l49 sig_type=std_logic lab=ramp2}
 C {lab_pin.sym} 520 870 0 1 {name=l50 sig_type=std_logic lab=p22}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 980 0 0 {name=M22 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 540 980 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 520 1120 0 0 {name=R22 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1090 0 0 {name=l55 sig_type=std_logic lab=p22}
 C {lab_pin.sym} 520 1150 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 1260 0 0 {name=C23 model=cap_cmim w=6u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 1260 0 0 {name=C23 model=cap_cmim w=7.5u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1230 0 0 {name=l57 sig_type=std_logic lab=ramp2}
 C {lab_pin.sym} 520 1290 0 1 {name=l58 sig_type=std_logic lab=p23}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=M23 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -108,7 +108,7 @@ C {sg13g2_pr/rppd.sym} 520 1540 0 0 {name=R23 w=0.5u l=38u model=rppd body=vss s
 C {lab_pin.sym} 520 1510 0 0 {name=l63 sig_type=std_logic lab=p23}
 C {lab_pin.sym} 520 1570 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {ramp3 switched capacitors} 1040 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C30 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C30 model=cap_cmim w=3.75u l=3.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 0 {name=l65 sig_type=std_logic lab=ramp3}
 C {lab_pin.sym} 1040 30 0 1 {name=l66 sig_type=std_logic lab=p30}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 140 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 1060 140 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1040 280 0 0 {name=R30 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 250 0 0 {name=l71 sig_type=std_logic lab=p30}
 C {lab_pin.sym} 1040 310 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1040 420 0 0 {name=C31 model=cap_cmim w=3u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 420 0 0 {name=C31 model=cap_cmim w=3.75u l=7.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 390 0 0 {name=l73 sig_type=std_logic lab=ramp3}
 C {lab_pin.sym} 1040 450 0 1 {name=l74 sig_type=std_logic lab=p31}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 560 0 0 {name=M31 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 1060 560 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1040 700 0 0 {name=R31 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 670 0 0 {name=l79 sig_type=std_logic lab=p31}
 C {lab_pin.sym} 1040 730 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1040 840 0 0 {name=C32 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 840 0 0 {name=C32 model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 810 0 0 {name=l81 sig_type=std_logic lab=ramp3}
 C {lab_pin.sym} 1040 870 0 1 {name=l82 sig_type=std_logic lab=p32}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 980 0 0 {name=M32 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 1060 980 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1040 1120 0 0 {name=R32 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1090 0 0 {name=l87 sig_type=std_logic lab=p32}
 C {lab_pin.sym} 1040 1150 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1040 1260 0 0 {name=C33 model=cap_cmim w=6u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 1260 0 0 {name=C33 model=cap_cmim w=7.5u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1230 0 0 {name=l89 sig_type=std_logic lab=ramp3}
 C {lab_pin.sym} 1040 1290 0 1 {name=l90 sig_type=std_logic lab=p33}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=M33 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -153,7 +153,7 @@ C {sg13g2_pr/rppd.sym} 1040 1540 0 0 {name=R33 w=0.5u l=38u model=rppd body=vss 
 C {lab_pin.sym} 1040 1510 0 0 {name=l95 sig_type=std_logic lab=p33}
 C {lab_pin.sym} 1040 1570 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {ramp4 switched capacitors} 1560 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C40 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C40 model=cap_cmim w=3.75u l=3.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 -30 0 0 {name=l97 sig_type=std_logic lab=ramp4}
 C {lab_pin.sym} 1560 30 0 1 {name=l98 sig_type=std_logic lab=p40}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 140 0 0 {name=M40 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 1580 140 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1560 280 0 0 {name=R40 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 250 0 0 {name=l103 sig_type=std_logic lab=p40}
 C {lab_pin.sym} 1560 310 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 420 0 0 {name=C41 model=cap_cmim w=3u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 420 0 0 {name=C41 model=cap_cmim w=3.75u l=7.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 390 0 0 {name=l105 sig_type=std_logic lab=ramp4}
 C {lab_pin.sym} 1560 450 0 1 {name=l106 sig_type=std_logic lab=p41}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 560 0 0 {name=M41 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 1580 560 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1560 700 0 0 {name=R41 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 670 0 0 {name=l111 sig_type=std_logic lab=p41}
 C {lab_pin.sym} 1560 730 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 840 0 0 {name=C42 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 840 0 0 {name=C42 model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 810 0 0 {name=l113 sig_type=std_logic lab=ramp4}
 C {lab_pin.sym} 1560 870 0 1 {name=l114 sig_type=std_logic lab=p42}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 980 0 0 {name=M42 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 1580 980 0 1 {name=l118 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1560 1120 0 0 {name=R42 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1090 0 0 {name=l119 sig_type=std_logic lab=p42}
 C {lab_pin.sym} 1560 1150 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 1260 0 0 {name=C43 model=cap_cmim w=6u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 1260 0 0 {name=C43 model=cap_cmim w=7.5u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 1230 0 0 {name=l121 sig_type=std_logic lab=ramp4}
 C {lab_pin.sym} 1560 1290 0 1 {name=l122 sig_type=std_logic lab=p43}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1400 0 0 {name=M43 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
