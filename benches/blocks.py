@@ -17,12 +17,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from decks import BANDS, LEVEL, SUPPLIES, band_levels, header as deck_header, run  # noqa: E402
 from measure import MeasureError, edges, read_wrdata  # noqa: E402
-from model.loop import LoopParams, bandwidth_peaking, closed_loop, error_transfer  # noqa: E402
-from model.noise import budget, by_block  # noqa: E402
+from model.loop import LoopParams, bandwidth_peaking  # noqa: E402
 from model.supply import ripple_jitter_pp  # noqa: E402
 from model.trim import CODE_NOMINAL, TrimError, code_transfer, count, nominal_difference, trim_code  # noqa: E402
 from tuning import window_frequency  # noqa: E402
-import noise  # noqa: E402
 
 F_REF = 100e6
 DIVIDES = (16, 18, 20)
@@ -672,19 +670,6 @@ def ripple_figures(blocks):
                zip(blocks["ripple_hz"], blocks["ripple_df_per_v"])}}
 
 
-def noise_figures(folder, header, blocks):
-    """Random jitter at N = 20 after trim: each source's phase noise through the loop (an estimate)."""
-    n = DIVIDES[-1]
-    p = loop_params(blocks, n, presets(blocks, n)["code"])
-    table, figures = noise.sources(folder, header, blocks["bands"][n], lock_control(blocks, n),
-                                   blocks["tuning"][n]["kv_int"], f_out=n * F_REF, n=n)
-    rj, shares = budget(table, lambda f: error_transfer(p, f), lambda f: n * closed_loop(p, f), n * F_REF)
-    for block, value in by_block(table, shares).items():
-        figures[f"rj_{block.replace(' ', '_')}_ps"] = value
-    figures["rj_ps"] = rj
-    return figures
-
-
 def block_figures(blocks):
     figures = {"vcm_v": blocks["vcm"], "vret_v": blocks["vret"], "vpreset_low_v": blocks["vpreset_low"],
                "vpreset_high_v": blocks["vpreset_high"], "r_p_kohm": blocks["r_p"] / 1e3,
@@ -719,10 +704,6 @@ def main():
     figures.update(loop)
     if not failed:
         figures.update(ripple_figures(blocks))
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        figures.update(noise_figures(folder, header, blocks))
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        figures["cpu_noise_s"] = after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime
     figures.update({name: blocks[name] for name in ("cpu_detector_s", "cpu_sweep_s", "cpu_tuning_s",
                                                      "cpu_ripple_s", "cpu_s")})
     for name, value in figures.items():

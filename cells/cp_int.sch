@@ -89,11 +89,11 @@ C {lab_pin.sym} 1560 730 0 1 {name=l46 sig_type=std_logic lab=pg}
 C {sg13g2_pr/cap_cmim.sym} 1560 840 0 0 {name=C3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 810 0 0 {name=l47 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1560 870 0 1 {name=l48 sig_type=std_logic lab=r}
-T {pole splitting for the 190 kOhm node} 1690 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 980 0 0 {name=R4 w=0.5u l=380.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {pole splitting for the 232 kOhm node} 1690 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 980 0 0 {name=R4 w=0.5u l=463.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 950 0 0 {name=l49 sig_type=std_logic lab=r}
 C {lab_pin.sym} 1560 1010 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {sets Icp_i to 12.6 uA at code 16} 1690 960 0 0 0.2 0.2 {}
+T {sets Icp_i to 10.3 uA at code 16, 12.6 uA of charge per phase behind the detector} 1690 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1120 0 0 {name=M8 l=2u w=8u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1150 0 1 {name=l51 sig_type=std_logic lab=r}
 C {lab_pin.sym} 1540 1120 0 0 {name=l52 sig_type=std_logic lab=pg}

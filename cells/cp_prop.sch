@@ -85,10 +85,10 @@ C {lab_pin.sym} 2100 560 0 1 {name=l44 sig_type=std_logic lab=vdd12}
 C {sg13g2_pr/cap_cmim.sym} 2080 700 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 2080 670 0 0 {name=l45 sig_type=std_logic lab=vdd12}
 C {lab_pin.sym} 2080 730 0 1 {name=l46 sig_type=std_logic lab=pg}
-C {sg13g2_pr/rppd.sym} 2080 840 0 0 {name=R6 w=1u l=302.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2080 840 0 0 {name=R6 w=1u l=345.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2080 810 0 0 {name=l47 sig_type=std_logic lab=r}
 C {lab_pin.sym} 2080 870 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {about 40 R_p, so Icp R_p is 0.1625 vdd12 at code 16} 2210 820 0 0 0.2 0.2 {}
+T {about 46 R_p, so Icp R_p is 0.142 vdd12 at code 16, 0.1625 with the detector's extra charge} 2210 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 980 0 0 {name=M8 l=4u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 1010 0 1 {name=l49 sig_type=std_logic lab=r}
 C {lab_pin.sym} 2060 980 0 0 {name=l50 sig_type=std_logic lab=pg}
