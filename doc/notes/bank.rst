@@ -6,8 +6,9 @@ bit (about 23 fF) up to 7.8 um by 15.6 um. Each bottom plate is switched to grou
 NMOS gated from the 1.2 V band code and is held at ground through a 100 kOhm rhigh while its switch
 is off. The switches keep their widths of 2, 4, 8 and 16 um, so on-resistance times capacitor is
 near 5 ps, and the two larger switches are drawn in two fingers. Figures are from schematic
-simulations with the osc bench's deck. Hand-run copies of the deck at fast, 125 C, vdd12 = 1.14 V,
-vdd25 = 2.375 V and vdd33 = 3.135 V carry `.option gmin=1e-11` (see below).
+simulations with the osc bench. The "before" figures at fast, 125 C, vdd12 = 1.14 V, vdd25 = 2.375 V
+and vdd33 = 3.135 V come from a hand-run copy of the bench's deck with `.option gmin=1e-11` (see
+below). After the change the bench itself runs at that crossing.
 
 .. table:: Osc bench, schematic
 
@@ -16,7 +17,8 @@ vdd25 = 2.375 V and vdd33 = 3.135 V carry `.option gmin=1e-11` (see below).
    ============================================  ======  ======  ========  ==========  ===========
    before, fast, 125 C, low supplies (hand run)  1.804   4.646   75.2 %    3.595       4.646
    before, typical (hand run)                    1.287   3.695   72.4 %    2.775       3.695
-   after, fast, 125 C, low supplies (hand run)   1.410   4.608   65.4 %    3.517       4.608
+   after, fast, 125 C, low supplies              1.410   4.607   65.5 %    3.517       4.607
+   after, fast                                   1.126   4.314   60.1 %    3.241       4.314
    after, typical                                0.936   3.562   58.4 %    2.674       3.562
    after, typical, 125 C, low supplies           1.061           60.8 %
    after, slow                                   0.799   2.836   57.7 %    2.133       2.836
@@ -30,8 +32,8 @@ which is the lowest step the divider range bench has divided correctly.
 Osc bench stops at fast, 125 C and low supplies
    Before any change to the band bank the osc bench stopped at this crossing at 1.58 ns on a time
    step too small, in the bias core's Q1 (osc bench, schematic). With `.option gmin=1e-11` added to
-   a copy of the deck the same circuit ran, and every fast-hot figure above comes from such copies.
-   The stop lies outside the band bank and is left open here.
+   a copy of the deck the same circuit ran. With the band bank described here the bench runs through
+   at this crossing without the option, but the stop lies outside the band bank and may return.
 
 Larger capacitors entered the two-low stall
    With the capacitors scaled by 1.69 (3.9 um unit) and the plates held through rppd (about 20 kOhm),
@@ -53,6 +55,8 @@ rhigh hold moved band 0
    and band 0 at that crossing is within 2.2 % (low control) and 0.8 % (high control) of its value
    before.
 
-The osc bench's device_stress row is missed at typical (-0.197 V) and slow (-0.029 V), both at the
-reset follower Qf4 of osc_core's fourth stage. The same follower misses by -0.190 V at typical
-before the change. The band switches keep at least 0.136 V of margin at every run above.
+The osc bench's device_stress row is missed at typical (-0.197 V), slow (-0.029 V) and fast
+(-0.299 V), each at the reset follower Qf4 of osc_core's fourth stage. The same follower misses by
+-0.190 V at typical before the change. The lowest-bit switches keep 0.135 V or more of drain-to-gate
+margin at every run above except fast (-40 C, vdd12 = 1.26 V), where they keep only 0.025 V. No
+figure for the switches at fast before the change was taken.
