@@ -16,7 +16,8 @@ below). After the change the bench itself runs at that crossing.
    run                                           fmin    fmax    overlap   band 0 low  band 0 high
    ============================================  ======  ======  ========  ==========  ===========
    before, fast, 125 C, low supplies (hand run)  1.804   4.646   75.2 %    3.595       4.646
-   before, typical (hand run)                    1.287   3.695   72.4 %    2.775       3.695
+   before, typical (hand run)                    1.276   3.622   71.7 %    2.749       3.622
+   before, fast (hand run)                       1.560   4.380   72.8 %    3.327       4.380
    after, fast, 125 C, low supplies              1.410   4.607   65.5 %    3.517       4.607
    after, fast                                   1.126   4.314   60.1 %    3.241       4.314
    after, typical                                0.936   3.562   58.4 %    2.674       3.562
@@ -26,7 +27,8 @@ below). After the change the bench itself runs at that crossing.
 
 Frequencies are in GHz. Band 0 is the code with every switch off and sets fmax. The switched capacitor
 area is 1.69 times its value before, which lowers the lowest band at fast, 125 C and low
-supplies by 22 % while band 0 moves by 0.8 to 3.6 % at that crossing and at typical. The lowest band at slow now runs at 0.80 GHz,
+supplies by 22 % while band 0 falls by 0.8 to 2.8 % at that crossing, typical and fast. The fast corner, which missed range_low
+before (1.560 GHz), now meets it. The lowest band at slow now runs at 0.80 GHz,
 which is the lowest step the divider range bench has divided correctly.
 
 Osc bench stops at fast, 125 C and low supplies
@@ -48,7 +50,7 @@ Larger capacitors entered the two-low stall
 
 rhigh hold moved band 0
    With the rhigh hold and single-finger switches band 0 fell by 5.8 % at the bottom of its control
-   range at fast, 125 C and low supplies and by 6.4 % at typical, although a small-signal analysis at
+   range at fast, 125 C and low supplies and by 6.4 % with typical models at 27 C and low supplies, although a small-signal analysis at
    2 GHz showed the off branches adding only 1 fF. A floating plate follows most of the ramp's
    swing, so the drain junction of the off switch carries the capacitance that the rppd hold had
    partly shunted. The 8 and 16 um switches are now two fingers each, which shares their drains,
@@ -57,6 +59,6 @@ rhigh hold moved band 0
 
 The osc bench's device_stress row is missed at typical (-0.197 V), slow (-0.029 V) and fast
 (-0.299 V), each at the reset follower Qf4 of osc_core's fourth stage. The same follower misses by
--0.190 V at typical before the change. The lowest-bit switches keep 0.135 V or more of drain-to-gate
-margin at every run above except fast (-40 C, vdd12 = 1.26 V), where they keep only 0.025 V. No
-figure for the switches at fast before the change was taken.
+-0.197 V at typical and -0.299 V at fast before the change. The lowest-bit switches keep 0.135 V or
+more of drain-to-gate margin at every run above except fast (-40 C, vdd12 = 1.26 V), where they keep
+0.025 V against 0.038 V before.
