@@ -33,9 +33,9 @@ RIPPLE_HZ = (10e3, 300e3, 1e6, 3e6, 10e6, 100e6)
 RIPPLE_V = 1e-3
 PARALLEL = 2
 
-# band sweep: 2.5 ns a band at 10 ps; tuning: 7.5 ns to settle and 1.5 ns counted a window at 2.5 ps,
+# band sweep: 3.5 ns a band at 10 ps, two counted, since the lowest band runs near 0.8 GHz at slow; tuning: 7.5 ns to settle and 1.5 ns counted a window at 2.5 ps,
 # since the tune path settles with a time constant near 2.5 ns behind about 1 ns of delay
-SWEEP_START, SWEEP_WIDTH, SWEEP_COUNTED = 2e-9, 2.5e-9, 1.5e-9
+SWEEP_START, SWEEP_WIDTH, SWEEP_COUNTED = 2e-9, 3.5e-9, 2e-9
 TUNE_START, TUNE_WIDTH, TUNE_COUNTED = 3e-9, 9e-9, 1.5e-9
 
 

@@ -29,8 +29,8 @@ START_S = 12e-9
 LEVEL_S = 8e-9
 BAND_SETTLE_S = 1e-9
 # bounds on the period of band 0 and band 15 at vcm over the corners, so that every band window holds
-# two whole periods after its settling time (slow at -40 C: 0.42 and 0.89 ns)
-PERIOD_BOUNDS_S = (0.5e-9, 1.05e-9)
+# two whole periods after its settling time (band 15 near 0.8 GHz at slow)
+PERIOD_BOUNDS_S = (0.5e-9, 1.35e-9)
 EDGE_S = 50e-12
 
 
@@ -186,7 +186,13 @@ def measure_windows(folder, name, temperature, windows, vdd):
     deck = schedule_deck(folder, temperature, windows, vdd)
     rated = devices(deck, Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     deck = deck.replace("\n.tran ", "\n" + save_lines(rated) + ".tran ", 1)
-    text = run(deck, name, folder)
+    try:
+        text = run(deck, name, folder)
+    except MeasureError as error:
+        # KLU misses the held ring's operating point at some corners, where the sparse solver finds it
+        if "operating point" not in str(error):
+            raise
+        text = run(deck.replace("\n.options klu\n", "\n", 1), name, folder)
     t, v = read_wrdata(folder / "drift.dat", ["ramp1", "ramp3"])
     crossings = edges(t, v["ramp1"] - v["ramp3"], 0.0, "fall", hysteresis=0.05)
     ends = np.cumsum([width for _, _, width, _ in windows])

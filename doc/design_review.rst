@@ -46,7 +46,7 @@ name their bench and corner (typical 27 C, slow 125 C, fast -40 C).
      - high
      - The pumps' unit current is vdd12/2 across rppd, so Icp R_p and the preset step are both
        shares of vdd12; the trim code is computed through the pumps' code transfer.
-     - ``pump`` bench: Icp R_p is 0.1935, 0.1820 and 0.2062 V at typical, slow and fast, 0.161, 0.160 and 0.164 of vdd12. The bandwidth rows need the blocks bench (milestone 2).
+     - ``pump`` bench: Icp R_p was 0.1935, 0.1820 and 0.2062 V at typical, slow and fast, 0.161, 0.160 and 0.164 of vdd12. The ``blocks`` bench measures the pumps' code transfer and trims through it: @DR4@
    * - DR-5
      - Started from the calibration preset, the loop is up to half a band off frequency and drifts
        80 to 110 ps over cycles 31 to 40.
@@ -75,7 +75,7 @@ name their bench and corner (typical 27 C, slow 125 C, fast -40 C).
      - Budget -90 dBc/Hz and 4.5 ps; tail and tune mirrors degenerated, flicker corner below
        500 kHz. The tails are npn with 0.1 V of rppd degeneration, not 0.4 V, because the pair
        emitters sit 0.45 V above ground under the ramp levels; npn flicker is far below MOS flicker.
-     - Noise budget of the blocks bench (milestone 2); not run yet.
+     - Noise bench and budget (``benches/noise.py`` with the loop of the architecture's table), hand run at typical on the first loop's cells: 40.5 ps rms, an estimate, of which 33 ps come from the level generator's bias_osc mirror (1 um by 1 um lv PMOS, flicker corner above 10 MHz) and 21 ps from the delta-Vbe core, against the 4.5 ps budget. On the revised cells its divider-crossing deck finds no operating point, so the ``blocks`` bench does not print rj_ps yet
    * - DR-9
      - Logic clocked only by ref cannot count fb near 100 MHz.
      - medium
@@ -155,3 +155,115 @@ checked against the design with the shortest simulation that shows it, where the
        that comparison.
      - Not built yet: the model comes in milestone 2; the rule stands in the pending row of
        model_agreement.
+
+Review of the first loop
+------------------------
+
+After the first closed loop, its schematics, netlists, benches and waveforms were read again, and
+short benches were run at typical, at the slow corner and at the crossings of the specification's
+ranges. Each finding below was shown with its failing case. The fixes are the ratio design of the
+tune path and the benches and model that measure it. Results name the run that gave them; "design
+run" is a single bench run at one corner, made with ``signoff sim`` on the schematics of this
+revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by, and result
+   * - R3-1
+     - At fixed band and control the band centres moved 13 to 20 % from -40 to 125 C with slow
+       models, because the centre current and dV1 came from the delta-Vbe core. Calibrated cold for
+       2.0 GHz, the band's top lay 8.6 % below the target hot.
+     - high
+     - I0 is a third of vdd12 over rppd, low-passed at about 5 kHz before it branches, and
+       bias_osc and bias_gm are mirrored from it (bias_osc 20.44, 20.30 and 19.96 uA at -40, 27 and
+       125 C with typical models).
+     - Row calibration_held (``drift`` bench): @CAL@
+   * - R3-2
+     - Kv at the 2 GHz band fell from 1.42 to 0.70 GHz/V over temperature, and the loop gain at
+       slow was 0.42 of typical, beyond the trim's reach.
+     - high
+     - Ratio design: Kv is proportional to f0 (Kv/f0 is 0.477, 0.473 and 0.474 per volt at the
+       bands for 1.6, 1.8 and 2.0 GHz, ``blocks`` bench, typical, design run). The pumps' static
+       current is set 1/1.14 (proportional) and 1/1.22 (integral) below the charge per phase that
+       they deliver behind the detector, which the trim cannot see.
+     - ``blocks`` bench: @TRIM@
+   * - R3-3
+     - At fast transistors, 125 C and low supplies the ring ran one cycle after start and then sat
+       still, in a state with two ramps held at the reset level by their followers against their
+       own pairs and the other two released but not discharged.
+     - high
+     - Not removed. The state follows from the reset rule and can be forced by initial conditions
+       at any corner. A keeper that also holds reset4 while ramp2 is below the threshold and ramp3
+       above it removed the state that the start sequence enters (hand runs at typical and at the
+       crossing), but not the other parity, and a second keeper broke the oscillator bench's
+       operating point, so neither is in the circuit. The band bank's plates are now held through
+       rhigh, with which the ring starts at the crossing in every start time tried.
+     - Rows range_low_fast_hot and band_overlap_fast_hot (``osc`` bench at the crossing): @FASTHOT@.
+       The stall stands in the pending list as ``ring_static_state``, and the logic's re-pulse of
+       ``start`` comes with the logic bench.
+   * - R3-4
+     - Devices over their ratings in osc_core: the level npn Ql, the pull-up bias npn Qpd and the lv
+       PMOS Mb2.
+     - medium
+     - An rppd in Ql's collector, an npn diode in Qpd's collector, an hv cascode under Mb2. The
+       stress margin found a fourth device: the reset follower Qf4, whose emitter ``start`` holds
+       low while its collector sits at vdd25. Qf4 has no fix yet.
+     - Project rows device_stress (``osc`` bench) and device_stress_ends (``drift`` bench): @STRESS@
+   * - R3-5
+     - The transistor loop run took 2000 to 2400 s of CPU a corner, and CI took 62 minutes on
+       8 cores.
+     - medium
+     - KLU and ``xtrtol``; one open run; the pump bench's mismatch samples skip the tuning fit and
+       the spur run (28 minutes of CPU less); the loop bench measures the blocks at its own N only.
+       The two-run route is not built.
+     - Loop bench's CPU figures: @LOOPCPU@; CI prints its wall time and total CPU.
+   * - R3-6
+     - Pending reasons claimed what the trim would do and missed the band-centre drift.
+     - low
+     - Every reason in the pending list states what was measured.
+     - Read at each review.
+   * - R3-7
+     - A model with its integral path cut would still agree on phase.
+     - low
+     - model_agreement judges the worse of the phase gap and the gap in vint's change; the loop's
+       phase step is 300 ps, which moves vint by about 0.5 mV.
+     - Row model_agreement (``loop`` bench): @MODEL@
+   * - R3-8
+     - vcm from a ladder passed ripple on vdd12 into (vint - vcm): 3.9 ps peak-to-peak for 1 mV at
+       10 MHz and 35 to 50 ps between 0.4 and 1.6 MHz.
+     - high
+     - vcm passes an rhigh and cap_cmim low-pass near 5 kHz after its ladder. vret is not filtered,
+       since it also takes the proportional pump's dummy currents; its ripple reaches gm_prop as
+       common mode.
+     - Project row vdd12_ripple (``blocks`` bench): @RIPPLE@
+   * - R3-9
+     - I0 taken straight from vdd12 cancels in f0 only at DC.
+     - high
+     - I0's reference voltage passes one low-pass (3.6 MOhm of rhigh and 8 pF) before it branches.
+     - The same row.
+   * - R3-10
+     - The ratio rule alone leaves second-order drift terms.
+     - high
+     - Measured with temperature-flat currents (``osc_drift_terms.sp``, typical models, band 4, -40
+       to 125 C): rppd's slope -2.0 %, the reset and threshold followers' Vbe gap +7.7 %, h and the
+       reset delay -2.9 %, +2.75 % in all. A threshold follower sunk at a third of the tail with 7 %
+       of dV1's resistance in rhigh gave +1.6 %, but stopped the oscillator bench's transient at
+       fast, so it is not in the circuit.
+     - Row calibration_held, as under R3-1.
+   * - R3-11
+     - gm_int's degeneration held 3.4 kOhm of the pair's own 1/gm, so Kv/f0 fell with temperature.
+     - medium
+     - 23 kOhm of degeneration, 11 to 16 times the wider pair's 2/gm, 15 % of it rhigh.
+     - Project row gain_drift (``drift`` bench): @GAIN@
+   * - R3-12
+     - Band search started before the ring or the bias is up would end at band 0 for good.
+     - medium
+     - Band search waits for fb edges at about the expected rate, and a window in which a watchdog
+       fired is counted again.
+     - The logic bench's case of a late ring and a mid-search stall, which comes with the logic.
