@@ -223,3 +223,523 @@ Drift at the slow corner (open)
    at nominal until the gain trim exists, so the slow loop has less than half the gain it is
    designed for. The row stays pending; the gain trim comes with the logic, and the Kv spread over
    temperature is an open finding of the second review.
+
+Revision after the first loop
+=============================
+
+Entries met while the tune path was rebuilt on ratios and the blocks bench, the loop model, the noise
+budget and the drift and stress measurements were added. Figures are from schematic simulations at
+the corner and bench named.
+
+Tune path
+---------
+
+Quiescent current and slope tied together
+   In the transconductors the output mirror copies the sense-side pair current, so the quiescent
+   itune is k It and the slope is k / (R_D + 2/gm). Keeping both at their values (226 uA and
+   0.245 mA/V a cell) fixes It (R_D + 2/gm) near 0.9 V, while R_D of ten times 2/gm needs
+   It R_D of at least ten times 2 n Vt, about 0.9 V at 125 C even in weak inversion. No pair
+   size meets both. The fix is a 25 uA source into the output mirror's input (MS1, a copy of the
+   bias_gm diode), so only 34 uA of the 60 uA tail is mirrored, and the mirror rises to 1:6.6. With
+   a 160 um pair and 23 kOhm, R_D is 11.3 times 2/gm at 125 C and 16.4 times at -40 C (DC sweep of
+   the cell with R_D doubled, typical models).
+
+Offset sink out of headroom
+   The first offset current was an NMOS sink on the sense node. The sense node sits near 0.45 V at
+   125 C, the sink's degeneration took 0.2 V, and the sink left saturation: 6.3 % of the signal
+   current went into its drain instead of the mirror, and the slope fell 10 % from -40 to 125 C.
+   A sink on the PMOS mirror's input was tried next and has the wrong sign: it adds to the diode
+   current, and pgate fell to 0.24 V. The offset is now a PMOS source into pgate, with 0.55 V
+   across it at vdd25 = 2.375 V.
+
+Mirror gain drift
+   The 20 um by 0.5 um sense mirror lost 4 % of its small-signal gain, because the diode side
+   carries its own gds and the copy is held by the cascode, and the loss grew with temperature
+   (0.93 at -40 C, 0.91 at 125 C with the offset sink still in place). At 1 um length the NMOS
+   mirror's gain is 0.96 to 0.94. A 4 um length would give 0.97 to 0.96 but puts about 8 pF on the
+   sense node, a pole near 3 MHz, so 1 um stays. The slope still fell 8.1 % from -40 to 125 C
+   against 2.4 % for I0 (bias_gm bench, typical): R_D's rppd gives 3.0 %, the pair's 2/gm 2.5 % and
+   the two mirrors 2.9 %. 15 % of R_D (3.5 kOhm) is now rhigh, whose negative slope cancels the
+   rest, and the slope falls 2.6 % (0.246, 0.245 and 0.240 mA/V at -40, 27 and 125 C). The price
+   is a wider process spread of the slope, about 2 % more at the resistor corners, which the gain
+   trim absorbs, while a drift over temperature is never trimmed.
+
+vret left unfiltered
+   vret also takes the proportional pump's dummy currents, whose idle mismatch and full 100 uA steps
+   during a pulse need a low impedance. A series resistor of the size that puts a pole below 10 kHz
+   would move vret by volts, so the filter of vcm was not repeated on vret. With idle pumps 1 V on
+   vdd12 reaches vprop - vret as 5 uV at 10 kHz, 0.5 mV at 1 MHz and 2.8 mV at 10 MHz, but vret
+   itself carries 0.56 V at 1 MHz and 0.39 V at 10 MHz, and the pair turns that common-mode step
+   into output current through its tail capacitance: 2.4 uA/V of itune at 1 MHz and 6.6 uA/V at
+   10 MHz (AC run of cp_prop, cp_int, gm_prop, gm_int and bias, typical). A filtered vret needs a
+   buffer that sinks and sources the dummy currents.
+
+Oscillator bench without its vdd33
+   The corners now set vdd33, and signoff rejects a deck that never uses a parameter its rows set,
+   so the oscillator bench failed before simulating. The bench names its vdd33 supply.
+
+Time-step floor at 125 C and low supplies
+   With the rhigh share in R_D placed on the tail_ref side, the oscillator bench stopped on the
+   time-step floor at 1.75 ns (typical models, 125 C, vdd12 = 1.14 V, vdd25 = 2.375 V) and at
+   1.92 ns (slow corner), naming the bias core's Q1. Every bias node sat at its operating point
+   until the stop, the same decks ended at 1.75 ns ran through, and with the rhigh replaced by an
+   rppd of equal value the slow deck ran, so the r3_cmc rhigh in that position upset the step
+   sequence and not the circuit. A wider rhigh (4 um by 10.1 um) failed the same way. With the rhigh
+   on the tail_in side of R_D the slow corner runs, but typical models at 125 C and low supplies
+   (a crossing no row runs at typical) still stop at 1.75 ns. This is a simulator hazard, not a
+   fix, and it is open.
+
+Oscillator core: stall, ratings and drift
+-----------------------------------------
+
+Figures are from schematic simulations of osc_core and band_bank with the osc bench's loads, at the
+corner named. Hand-run decks were copied from the osc bench's run folder, with the transient cut short
+and more nodes written.
+
+Two-low stall at fast, 125 C and low supplies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At fast, 125 C, vdd25 = 2.375 V and vdd12 = 1.14 V the ring ran one cycle after `start` and stopped
+with ramp1 at 1.40 V, ramp3 at 1.53 V, ramp2 and ramp4 at 1.07 to 1.12 V and the threshold at 1.20 V
+(osc bench deck, first 8 ns, schematic at the commit before this note). The state is a property of the
+reset rule, not of one corner. The reset of stage n is held high while ramp n+1 is below the threshold,
+and ramp n falls only while ramp n-1 is below it. With ramp2 and ramp4 low, ramp1 and ramp3 are held by
+their followers against their own pairs, which carry the whole tail current through the followers,
+while ramp2 and ramp4 are released but not discharged, and nothing lifts them until their successors
+fall. Forced into this state by initial conditions with `start` low, the ring stays there at the same
+crossing, so the state exists and the start sequence only decides whether it is entered. The first
+cycle after `start` runs at about 4 GHz in band 0 at this crossing: one reset aborted before ramp2
+had passed the threshold, which left two ramps low.
+
+Tried and not kept:
+
+- A reservoir per follower (1 pF cap_cmim fed with 0.4 of the tail) so that a follower that must
+  carry the tail current for long lets its node fall. The ring then fell into a state with all four
+  ramps at 0.57 V, every pair saturated and every follower starved, which is as static as the first.
+- hv NMOS keepers with a replica gate. The gate must sit 1.07 V above the threshold at 125 C, within
+  0.12 V of vdd25, and the replica's current source starved.
+- npn diode keepers on ramp1 and ramp2 sharing about 30 uA with a replica 0.1 V above the threshold.
+  In the stall the held ramp1 sits only 150 mV above the threshold, so pair 2 is partly switched and
+  draws as much from ramp2 as the keeper gives. The state held.
+- Reset pull-ups at half the tail (stalled from `start`) and at a sixth of the tail. At a sixth the
+  ring started at this crossing, but the forced state still held, the ramps undershot the threshold by
+  up to 0.25 V, and the osc bench's transient stopped on a time step too small at typical, 125 C.
+
+Removing the state needs a change of the reset rule. A low ramp whose successor is held high must be
+reset too: the reset of stage n must also be held while ramp n+2 is below the threshold, for at least
+one stage, so that the two parities of the stall are not symmetric. This needs a steering pair on a
+dump current and was not built. Until then the stall is left to the logic, which pulses `start` again
+when fb stops; the ring does not meet "no static state".
+
+Device ratings
+~~~~~~~~~~~~~~
+
+The level npn Ql had 1.72 to 2.26 V across it and the pull-up bias npn Qpd 1.66 V at fast. An rppd
+of 34 um by 0.5 um (0.9 V at the level current) now sits in Ql's collector and a diode-connected npn
+in Qpd's collector. The lv PMOS Mb2 of the level mirror saw 1.53 to 1.79 V. It keeps its lv twin Mb
+for matching and drives the level npn through an hv PMOS cascode whose gate is the diode's lower node,
+so that Mb2 sees less than 1 V. The PMOS pull-ups Mp1 to Mp4 and Mpd stay lv: every pair of their
+terminals stays within one Vsg or one reset swing, below 1.1 V.
+
+With `start` held at fast models, 27 C and vdd25 = 2.625 V the least margins are: Qf4 1.686 V
+(over the 1.5 V rating), Ql 1.388 V, Qths 1.313 V, Mb and Mb2 1.019 V of 1.32 V. Qf4 is over because
+the start switch pulls ramp4 to 0.9 V while reset4 sits one Vbe below vdd25. In the running ring at
+fast, 125 C and vdd25 = 2.375 V, Qf2 reached 1.35 V. A weak start pull (an rppd in the switch's
+source) raised ramp4 by 70 mV only and was not kept. Holding ramp4 one follower floor down, or
+holding reset4 instead of the ramp, remains to be done.
+
+Drift terms at fixed codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The testbench `benches/osc_drift_terms.sp` (diagnostic, ideal and temperature-flat currents: 400 uA
+into itune and 20.3 uA out of bias_osc) runs band 4 at typical models at -40, 27 and 125 C. It reads
+the reset level (top of ramp1), the threshold, and the resistor product vdd25 - nlev, which carries
+the level current times Rc and Rthr. The follower gap is dV1 minus that product, and the remainder
+of the frequency change is the pair's switching half-width h with the reset delay.
+
+.. table:: Drift terms from -40 to 125 C, typical, band 4, ratings schematic
+
+   ===========================================  ==========  ==========
+   term                                         -40 C       125 C
+   ===========================================  ==========  ==========
+   frequency                                    2.186 GHz   2.246 GHz
+   dV1 (reset level minus threshold)            326.4 mV    309.2 mV
+   resistor product (flat current)              327.9 mV    334.5 mV
+   follower Vbe gap                             -1.5 mV     -25.3 mV
+   h (3 kT/q)                                   60 mV       103 mV
+   ===========================================  ==========  ==========
+
+At 125 C dV1 is 309.2 mV against 2h = 206 mV (typical, band 4). In frequency, from -40 to 125 C: the resistor product (rppd's slope) gives -2.0 %, the follower
+gap +7.7 %, h and the reset delay -2.9 %, together +2.75 %. The gap comes from the threshold follower
+running at an eighth of the tail, well below the density of a reset follower at release.
+
+Budget and fix
+~~~~~~~~~~~~~~
+
+In the ratio design the level current is a share of vdd12 over rppd, so dV1 follows R'/R and the
+frequency follows 1/R'. An rhigh of 3 um by 0.96 um (about 7 % of R') now sits in series with Rthr,
+and Rc and Rthr were shortened to keep dV1. The threshold follower's sink was raised from an eighth
+to a third of the tail (Rths 7.8 um to 2.9 um), so the follower gap falls with temperature by about as
+much as h takes, and the two cancel instead of adding. Three sizes were run in the same testbench:
+
+.. table:: Frequency at fixed codes with flat currents, typical, band 4
+
+   ==========================  ==========  ==========  ==========  ========
+   threshold follower sink     -40 C       27 C        125 C       change
+   ==========================  ==========  ==========  ==========  ========
+   1/8 of the tail, no rhigh   2.186 GHz   2.183 GHz   2.246 GHz   +2.8 %
+   1/5 of the tail, rhigh      2.156 GHz   2.167 GHz   2.242 GHz   +4.0 %
+   1/3 of the tail, rhigh      2.176 GHz   2.168 GHz   2.212 GHz   +1.6 %
+   2/3 of the tail, rhigh      2.021 GHz   1.947 GHz   1.890 GHz   -6.5 %
+   ==========================  ==========  ==========  ==========  ========
+
+The schematic keeps the eighth and no rhigh for now. With the third and the rhigh the osc bench met
+its rows at typical and slow, but its transient stopped on a time step too small at fast (in the bias
+core's npn at 62 ns) and at fast, 125 C and low supplies (in a charging pair at 1.6 ns); the same
+bench ran at both crossings without the change. The sizes wait for the bias revision, whose
+temperature-flat currents change both the resistor term and the currents at every corner.
+
+With a third of the tail the terms from -40 to 125 C are: the resistor product +0.5 % (dV1_R 310.8 to
+309.3 mV), the follower gap +3.9 % (16.9 to 4.5 mV), h and the reset delay -2.8 %. At 125 C dV1 is
+313.8 mV against 2h = 206 mV. The drift of the tune path's own currents (bias and transconductors)
+comes on top of these figures and is not part of this testbench.
+
+Osc bench with the changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. table:: Osc bench, schematic, this revision (bias still the constant-gm core)
+
+   ==============================================  ========  ========  =========  =============
+   corner                                          fmin      fmax      overlap    reset margin
+   ==============================================  ========  ========  =========  =============
+   typical                                         1.240     3.570     78.8 %     -20.3 ps
+   slow                                            1.053     2.618     56.4 %     7.8 ps
+   fast                                            1.422     4.516     85.1 %
+   fast, 125 C, vdd25 2.375 V, vdd12 1.14 V        1.850               65.1 %
+   slow, -40 C, vdd25 2.375 V, vdd12 1.14 V        0.971     3.114     85.1 %
+   ==============================================  ========  ========  =========  =============
+
+The last row misses range_low_fast_hot (at most 1.5 GHz). The ring did not stall in that run, but the
+two-low state is still there. The bands sit high at the hot end because the constant-gm core's
+currents rise with temperature; the bias revision with temperature-flat currents is expected to
+bring the lowest band down by the tail current's drift, which this run cannot show.
+With the threshold follower at a third of the tail and the rhigh in (not kept):
+
+.. table:: Osc bench, schematic, drift change (not kept)
+
+   ==============================================  ========  ========  =========  =============
+   corner                                          fmin      fmax      overlap    reset margin
+   ==============================================  ========  ========  =========  =============
+   typical                                         1.232     3.530     78.0 %
+   typical, 125 C, vdd25 2.375 V, vdd12 1.14 V     1.398               61.5 %
+   slow                                            1.050     2.591     56.3 %     9.1 ps
+   fast                                            stopped
+   ==============================================  ========  ========  =========  =============
+
+Frequencies are in GHz; the reset margin is the osc bench's own figure (release of the reset before
+the pair takes current). The reset's restoring error at the top of the range was read from the slow
+run of the drift change as the reset level of band 0 at the highest control against that of band 15 at the lowest
+control: 6.6 mV short, 1.45 % of dV1 (452 mV), so the 1 % rule is not met at slow. At typical the same
+reading is 11.3 mV, 3.4 % of dV1.
+
+Reset keeper not kept
+---------------------
+
+Keeper on reset4
+   A window comparator (two npn pairs on a third of a tail each, cascoded from vcas) held reset4 high
+   while ramp2 was below the threshold and ramp3 above it, by steering dump2 away from reset4. With
+   ramp2 and ramp4 forced low for 1 ns after start, the ring left that state within one cycle at
+   typical (3.44 GHz, band 0 at the highest control) and at fast, 125 C and low supplies (4.38 GHz),
+   where it had stayed static for 4 ns without the keeper (hand-run decks, schematic). The other
+   parity, with ramp1 and ramp3 low, still held, and a second keeper of the same form on reset3 made
+   the oscillator bench's operating point fail at typical and fast in about ten variants, naming
+   the bias core's Q1. With the keeper alone, range_low was missed at fast (1.546 GHz) on the band
+   bank of that time. Neither keeper is in the circuit, and the stall stays on the pending list.
+
+Measurement benches
+-------------------
+
+Slow settling of the tune path
+   The first drift bench stepped vint every 3 ns and read the frequency in the last 2 ns, and the
+   readings were still moving by 1 to 2 % at the end of each window. After a control step the ring
+   settles in two stages: a few nanoseconds for the transconductor and the tail, then a tail of
+   about 10 ns at -40 C (3 ns at 125 C) from the self-heating of the HBTs (their thermal nodes rise
+   by 3 to 3.5 K and the kit's thermal time constant is about 5 ns) and from the cascode bias of
+   gm_int, whose pcas node drifts by 16 mV over 30 ns. A band step settles in two or three cycles.
+   The bench therefore holds each control level while the bands are stepped under it: 12 ns of
+   start-up, 8 ns after each level change, and for each band 1 ns to settle and two periods of the
+   longest period that band can have (band 15 runs at 1.12 GHz at slow and -40 C). The residual
+   error is estimated at 0.3 % of frequency at -40 C, about 6 mV of vint at 1 GHz/V (drift bench,
+   typical, schematic; single 40 ns steps at 2.5 ps). Two schedules with different band windows
+   gave vint_margin_v of 0.116 and 0.113 V at typical.
+
+Oscillator bench rejected for vdd33
+   The locked rows range_low_fast_hot and band_overlap_fast_hot set vdd33, which no block of the
+   oscillator bench uses, and signoff refused the deck. The deck now states the 3.3 V supply, which
+   feeds only the regulator, with nothing on it until the regulator is in the bench.
+
+Kv/f0 falls by half over temperature
+   The drift bench at typical (schematic) gives Kv/f0 of 0.709 per volt at -40 C and 0.351 at
+   125 C in band 6, a ratio of 0.495 against the 0.85 to 1.15 of row gain_drift, and 0.424 at slow. The transconductors'
+   reference currents and the oscillator's centre current still come from the delta-Vbe core. The
+   fix is the ratio design of the tune path.
+
+Devices over their ratings
+   The stress margin (the rating less the largest collector-to-emitter voltage of each npn13G2, or
+   the largest voltage across any two terminals of each MOS, over the whole run) is -0.519 V at
+   typical and -0.756 V at fast (osc bench, schematic), and -0.632 V over the drift bench's runs at
+   -40 and 125 C with typical process and supplies. Over their ratings are osc_core's level npn Ql
+   (Vce 2.02 V at typical, 2.26 V at fast), the lv PMOS Mb2 (1.60 and 1.70 V drain to source), at
+   fast the pull-up npn Qpd (1.75 V), and the reset follower of ramp4, Qf4 (1.70 V at typical, 1.79 V
+   at fast), whose emitter `start` holds low while its collector sits at vdd25. The fixes of Ql, Qpd
+   and Mb2 are those of the review of the first loop. Qf4 needs its own.
+
+Mismatch samples of the pump bench
+   Each sample of the pump bench repeated the tuning fit and the spur run, which its row does not
+   judge. At typical these cost 73 s (fit) and 96 s (spur run) of the 290 s of a nominal run, so the
+   ten samples now skip them and hold vint at vcm, which saves about 28 minutes of CPU per sign-off
+   run (pump bench, typical, schematic).
+
+Band bank: range at the hot end
+-------------------------------
+
+Each ramp node carries four binary-weighted cap_cmim capacitors, 3.9 um by 3.9 um for the lowest
+bit (about 23 fF) up to 7.8 um by 15.6 um. Each bottom plate is switched to ground by an sg13_lv
+NMOS gated from the 1.2 V band code and is held at ground through a 100 kOhm rhigh while its switch
+is off. The switches keep their widths of 2, 4, 8 and 16 um, so on-resistance times capacitor is
+near 5 ps, and the two larger switches are drawn in two fingers. Figures are from schematic
+simulations with the osc bench. The "before" figures at fast, 125 C, vdd12 = 1.14 V, vdd25 = 2.375 V
+and vdd33 = 3.135 V come from a hand-run copy of the bench's deck with `.option gmin=1e-11` (see
+below). After the change the bench itself runs at that crossing.
+
+.. table:: Osc bench, schematic
+
+   ============================================  ======  ======  ========  ==========  ===========
+   run                                           fmin    fmax    overlap   band 0 low  band 0 high
+   ============================================  ======  ======  ========  ==========  ===========
+   before, fast, 125 C, low supplies (hand run)  1.804   4.646   75.2 %    3.595       4.646
+   before, typical (hand run)                    1.276   3.622   71.7 %    2.749       3.622
+   before, fast (hand run)                       1.560   4.380   72.8 %    3.327       4.380
+   after, fast, 125 C, low supplies              1.410   4.607   65.5 %    3.517       4.607
+   after, fast                                   1.126   4.314   60.1 %    3.241       4.314
+   after, typical                                0.936   3.562   58.4 %    2.674       3.562
+   after, typical, 125 C, low supplies           1.061           60.8 %
+   after, slow                                   0.799   2.836   57.7 %    2.133       2.836
+   ============================================  ======  ======  ========  ==========  ===========
+
+Frequencies are in GHz. Band 0 is the code with every switch off and sets fmax. The switched capacitor
+area is 1.69 times its value before, which lowers the lowest band at fast, 125 C and low
+supplies by 22 % while band 0 falls by 0.8 to 2.8 % at that crossing, typical and fast. The fast corner, which missed range_low
+before (1.560 GHz), now meets it. The lowest band at slow now runs at 0.80 GHz,
+which is the lowest step the divider range bench has divided correctly.
+
+Osc bench stops at fast, 125 C and low supplies
+   Before any change to the band bank the osc bench stopped at this crossing at 1.58 ns on a time
+   step too small, in the bias core's Q1 (osc bench, schematic). With `.option gmin=1e-11` added to
+   a copy of the deck the same circuit ran. With the band bank described here the bench runs through
+   at this crossing without the option, but the stop lies outside the band bank and may return.
+
+Larger capacitors entered the two-low stall
+   With the capacitors scaled by 1.69 (3.9 um unit) and the plates held through rppd (about 20 kOhm),
+   the ring stalled in the two-low state at fast, 125 C and low supplies for every start release
+   tried (0.3, 0.5 and 1.5 ns), and so did a 1.56 scale with wider, fingered switches. The
+   same 1.56 scale with the original switches ran but left the lowest band at 1.459 GHz. The rppd
+   hold returns an off plate to ground within about 0.45 ns, so over the first cycles after `start`
+   an off capacitor loads its ramp with nearly its whole value, and the slower first resets end in
+   the stall. The hold is now rhigh of 0.5 um by 38 um, a time constant near 2.5 ns, so the off
+   plates float through the start, and the ring ran at 0.5 and 1.5 ns releases (8 ns hand runs)
+   and through the whole bench.
+
+rhigh hold moved band 0
+   With the rhigh hold and single-finger switches band 0 fell by 5.8 % at the bottom of its control
+   range at fast, 125 C and low supplies and by 6.4 % with typical models at 27 C and low supplies, although a small-signal analysis at
+   2 GHz showed the off branches adding only 1 fF. A floating plate follows most of the ramp's
+   swing, so the drain junction of the off switch carries the capacitance that the rppd hold had
+   partly shunted. The 8 and 16 um switches are now two fingers each, which shares their drains,
+   and band 0 at that crossing is within 2.2 % (low control) and 0.8 % (high control) of its value
+   before.
+
+The osc bench's device_stress row is missed at typical (-0.197 V), slow (-0.029 V) and fast
+(-0.299 V), each at the reset follower Qf4 of osc_core's fourth stage. The same follower misses by
+-0.197 V at typical and -0.299 V at fast before the change. The lowest-bit switches keep 0.135 V or
+more of drain-to-gate margin at every run above except fast (-40 C, vdd12 = 1.26 V), where they keep
+0.025 V against 0.038 V before.
+
+Blocks bench and loop model
+---------------------------
+
+Supply ripple reaches the tune input
+   The blocks bench drives vdd12 with a small signal through bias, both pumps idle, both
+   transconductors and the oscillator's tune input, and turns itune into a fractional frequency
+   change with gm_int's slope and the measured Kv. At typical (schematic) vdd12 moves the 2.0 GHz
+   band by 252 ppm per mV up to 300 kHz (0.51 MHz per mV), falling to 91 ppm at 10 MHz and 13 ppm
+   at 100 MHz. Through the loop model this gives 44 ps peak-to-peak for a 1 mV sine at 1 MHz
+   against the 2 ps of the architecture's budget (row vdd12_ripple). The path is vcm: C_i holds
+   vint against vss while the ladder passes ripple into vcm. The fix is the one of the
+   architecture's section "Ratio design of the tune path" (vcm and vret filtered below 10 kHz, or
+   C_i returned to vcm), which belongs to the pumps.
+
+Detector charge above the static pump current
+   With vint, vprop and vret held by sources, the charge the pumps deliver per second of phase
+   offset behind the real detector is 1.22 (integral) and 1.14 (proportional) times the static
+   current at the nominal code (blocks bench, typical, schematic). The reset pulse is 310 ps, so
+   the extra charge comes from the pumps' current at the end of a short pulse, not from a dead
+   zone (gain within 2 % of its wide value at 5 ps). The gain trim counts Kv only and cannot see
+   it, so the model carries each pump at its measured charge per phase. After trim the loop gain K
+   stands at 1.17 of nominal and the bandwidth at 2.40 to 2.58 MHz over N = 16 to 20 at typical,
+   close to the 2.6 MHz limit of row bandwidth_high.
+
+Tuning windows read short gains
+   After a step of vint the oscillator's frequency settles with a time constant near 0.7 ns
+   behind a delay of about 1 ns, and is still 13 % of the step away after 3 ns. With 3 ns of
+   settling the bench read Kv at the 2.0 GHz band 7 % low from the presets and vprop's gain 9 %
+   high, since vprop's window followed a large vint step. The windows now settle for 5 ns, and
+   vprop's small step follows the centre window directly (typical: 1.05 GHz/V from both paths).
+
+Divider delay longer than half a clock period
+   The TSPC chain answers a rising clock edge 540 ps later (typical), more than half the clock
+   period at 2.0 GHz (490 ps), so timing the feedback edge from the latest clock crossing of
+   either sense read 51 ps at N = 20 and 542 ps at N = 16. The bench now times it from the latest
+   rising clock edge, and reads 813 ps for the whole divider at every N.
+
+Gain trim out of reach at slow
+   At slow (schematic) the bands calibration picks for 1.6, 1.8 and 2.0 GHz are 4, 2 and 1, with
+   Kv from vint of 0.50 to 0.58 GHz/V and from vprop of 0.39 to 0.45 GHz/V. The counts at the presets
+   differ by 84 to 91 against the nominal 153, so the trim asks for 1.69 to 1.83 times the nominal
+   pump current, and the code reaches 1.45: calibration fails, and the bench exits with the
+   untrimmed K at 0.49 of nominal. At fast the trim asks for 0.64 to 0.69 and reaches it (code 4 to
+   6), with untrimmed K at 1.87 and trimmed K at 1.24, so the bandwidth reaches 2.67 MHz. Both follow from the tune path's currents, which still come from the
+   delta-Vbe core, and close with the ratio design.
+
+Operating point of the held ring
+   At slow and fast the oscillator's operating point with the ring held by `start` fails for some
+   bands (NaN in an HBT's temperature function), more often with KLU. The bench retries in a fixed
+   order (sparse solver first, then KLU, then vint moved by 0.3 mV at the operating point).
+
+Slow drift after start
+   At slow the ring's frequency falls by 3 % over the first 8 ns after start, so a gain taken from
+   one window against the one before it read vprop's gain 36 % low. vprop's window now stands
+   between two centre windows and its gain is taken against their mean.
+
+Random jitter
+-------------
+
+The random-jitter figure is an estimate from simulated sensitivities and device noise. ngspice has
+no periodic noise analysis and its devices are silent in transient, so the jitter of a noiseless run
+is never given as random jitter. The reference's own noise is excluded.
+
+The noise bench (``benches/noise.py``) builds a table of sources at one corner and
+``model/noise.py`` shapes each by the loop and integrates it from 10 kHz to 50 MHz:
+
+- Impulse sensitivity. One transient of the oscillator with its loads (bias, transconductors, band
+  bank, divider, level shifter, buffer) takes 20 charge kicks of 2 fC on ramp1 and 20 on ramp2,
+  three periods apart and stepping across the cycle. One least-squares fit of every ramp crossing
+  gives the time shift each kick leaves. ramp3 and ramp4 carry the loads of ramp1 and ramp2 and are
+  taken as those nodes half a cycle later.
+- Device noise. At 20 points of one clean cycle the ramp and reset nodes are held at their
+  transient voltages through noiseless 10 ohm resistors. At each point the share of an injected
+  current that reaches each hold is read by AC, and ``.noise`` of the held currents, each weighted
+  by its node's phase per charge, gives every device's contribution in rad/s per root Hz at 1 kHz
+  and 10 MHz. White noise is the cycle's mean square, flicker the square of the cycle's mean root.
+- Pumps. Each pump's current noise with up and down on, referred to the detector's input through
+  its own current and scaled by the reset pulse's share of the reference period, and the idle loop
+  filter's voltage noise (R_p, the vcm ladder) through the oscillator's gain.
+- Dividers. ``.noise`` of the divider's limiter and of the level shifter at their crossing, over
+  their slew in the transient. The TSPC divider's last stage is not simulated and is taken as one
+  more level-shifter edge.
+
+The gain read through the same weights from vint must agree with the tuning fit's within 30 %, or
+the bench fails.
+
+Simplifications, each of which errs high or is small: the sign of a device's sensitivity is not
+read, so flicker adds by magnitude; noise near the carrier's harmonics is taken as at 10 MHz; each
+pump's noise is referred through its own current; the reset pull-ups and dump cascodes reach a ramp
+only through a follower and are absorbed by the reset holds, so they are not counted.
+
+Estimate at typical (noise bench, schematic, band 5, vint 0.577 V, N = 20, the loop of the
+architecture's table until the loop model is in place):
+
+====================  ==========  ==========================================================
+block                 rj (ps)     main devices
+====================  ==========  ==========================================================
+threshold             33.2        Mb, Mb2 (bias_osc mirror, flicker), Rl, Rbn, Rc
+bias                  20.6        delta-Vbe core: R1, the RN and RP mirror resistors, Q1, Q2
+transconductors       8.7         gm_int and gm_prop output stages
+tails                 4.5         tail npn and rppd, itune mirror
+reset                 3.9         followers
+pairs                 1.8
+pumps                 1.6         cp_prop current
+total                 40.5        against 8 ps (row random_jitter) and 6 ps (stretch)
+====================  ==========  ==========================================================
+
+The free-running oscillator reads about -70 dBc/Hz at 1 MHz, against the -90 dBc/Hz of the
+architecture's budget. The checks of the run: period 496.4 ps, fit residual 0.10 ps against shifts
+of 0.5 to 3.7 ps, ramp swing 0.55 V, the gain through the weights 1.065 GHz/V against 1.06 GHz/V from
+the tuning fit, pump currents 99.7 uA and 12.6 uA, detector reset pulse 314 ps. The run takes 194 s of CPU at typical
+(the tuning fit not counted); with 24 kicks and 24 points it read 41.4 ps.
+
+Tune-path bias noise far above the budget
+   The threshold level and the oscillator's bias reach the frequency directly: dV1 is a bias
+   current times rppd, and bias_osc comes from the delta-Vbe core through a 1 um by 1 um sg13_lv
+   mirror (Mb, Mb2) whose flicker corner lies above 10 MHz. Together they give 39 ps of the 40.5 ps.
+   The architecture's section "Ratio design of the tune path" calls for I0 to pass one low-pass below
+   10 kHz before it branches; the cells do not have it yet, and the tails carry 0.1 V of
+   degeneration against the 0.4 V the budget assumed. The row stays open until that revision lands
+   (noise bench, typical, schematic).
+
+Held operating points would not converge
+   With the ramp nodes held hard at a cycle point, or held through a resistor with the reset nodes
+   free, the operating point failed on every path (gmin and source stepping, the transient operating
+   point), at cycle points and even at the ring's balanced point, with NaN in the npn self-heating.
+   A reset node left free sees a follower forced on against a held ramp. Holding the ramp and reset
+   nodes together through noiseless 10 ohm resistors converges in one Newton run; the share each
+   hold takes (0.85 at least) is read by AC and divided out (noise bench, typical).
+
+Ring at rest is no operating point for noise
+   The first device noise was read at the ring's balanced point (start released, every ramp at one
+   level), which converges. There every reset node sits between its pull-up and its dump current with
+   a gain of 0.39 V per volt of vint, and the gain read through the weights came to 18.6 GHz/V against
+   1.06 GHz/V from the tuning fit. The frozen points replaced it, and the comparison of the two gains
+   stays in the bench as a check (noise bench, typical).
+
+Pump current read with vret free
+   With only vprop held, the pump's other branch pulled vret off its ladder and the current through
+   R_p entered the hold: the proportional pump read 16.6 uA instead of 99.7 uA. vret is now held as
+   well (noise bench, typical).
+
+Loop bench
+----------
+
+Preset vint corrected through the fitted gain
+   The loop bench set vint from the tuning fit and corrected it once by the frequency of an open run
+   of the core, divided by the fitted gain. The fit runs at a 10 ps step and reads the ring about
+   0.75 % slow against the core at 2.5 ps, so the correction was 14 mV, and the gain's error of a few
+   per cent left the lock run 214 ppm off frequency at its start (loop bench at typical, schematic, a
+   two-cycle run). That is 0.4 mV of vint, as much as the 300 ps phase step moves it, so the loop
+   would have settled a frequency step as well. The open run now measures the frequency at the
+   preset vint, and the reference runs at that frequency over N: the preset is then the lock value,
+   and the bench locks within the fit's error of 2 GHz.
+
+Frequency still settling when the loop closed
+   In the first 80 ns after start the ring's frequency creeps up by about 0.3 %, the last 100 ppm of
+   it between 40 and 80 ns (oscillator with its loads at typical, schematic, band 5 at a fixed
+   control, 10 ps step); the bias nodes stay within 10 uV meanwhile. The loop closed at 40 ns and
+   the open run measured 40 to 50 ns, so the loop took the rest of that creep as a frequency step.
+   The loop now closes at 70 ns, and the open run measures the same window, 60 to 70 ns, as the lock
+   run's open part. The cause of the creep is open.
+
+Transistor run over 30 minutes a corner
+   With KLU and `xtrtol` the lock run takes every step at the 2.5 ps limit (400 steps a nanosecond,
+   none rejected), so its CPU is set by its length: 192.6k steps and 2103 s at typical at 10.9 ms a
+   step, 2005 s at slow at 10.4 ms (loop bench, schematic; a two-cycle run at typical measured 9.3 ms
+   a step on a less loaded machine). Closing the loop at 70 ns rather than 40 ns costs 12k steps, and
+   the open run is 70 ns. The corners are over the 30 minutes of the architecture's budget, so the
+   two-run route is due; it is not built yet.
+
+Model agreement at typical
+   The first comparison at typical gave 66 % (vint's change -0.58 mV in the transistors, -1.48 mV in
+   the model). The model's oscillator gain came from a tuning read-out that gave 0.68 GHz/V, which
+   also pushed the trim to code 31. With the corrected read-out (1.05 GHz/V) the model at the same
+   code follows the same transistor trajectory within 5.6 % of the step in phase and 8.8 % of its
+   largest vint change, with a static offset of 8.4 ps. The bench at typical is yet to be rerun with
+   the presets of the corrected read-out (code 14).

@@ -19,41 +19,63 @@ ref ──► pfd ──up/dn──► cp_prop ─vprop/vret─► gm_prop ─�
 bias ─► analog blocks
 ```
 
-Milestone 1 is in place: every analog block is a transistor-level xschem cell, and the whole loop
-locks in ngspice at the typical corner. The logic, the loop model, the regulator and the layout follow.
+Milestone 1 is in place, and the tune path is built on ratios: every current in it is a share of
+a filtered third of vdd12 over rppd, so the bands hold over temperature and Kv follows the band's
+frequency. The blocks bench measures every block at the corner and runs the gain trim and the
+phase-domain loop model (`model/`). The logic, the regulator and the layout follow.
 
 ## Results
 
-Figures from the schematics (no layout exists yet), simulated in ngspice with the kit's models. Each
-names the bench that made it. Jitter here is deterministic: the simulations are noiseless, and no
-random jitter is claimed.
+Figures from the schematics (no layout exists yet), simulated in ngspice with the kit's models.
+Unless a row says otherwise they come from single bench runs of this revision made with `signoff
+sim` at each corner ("design runs"); the sign-off run of CI repeats them. Model figures come from
+the loop model with the blocks bench's measurements of the same run. Jitter from the transistor
+loop is deterministic: the simulations are noiseless.
 
 | row | limit | typical | slow | fast | run | from |
 |---|---|---|---|---|---|---|
-| range_low: lowest frequency (GHz) | at most 1.5 | 1.134 | 0.939 | 1.320 | `osc` bench, sign-off run of 2026-12-22 (`.ci/run` on a clean clone) | schematic |
-| range_high: highest frequency (GHz) | at least 2.1 | 3.323 | 2.375 | 4.295 | `osc` bench, same run | schematic |
-| band_overlap: least overlap (%) | at least 10 | 79.6 | 62.0 | 85.0 | `osc` bench, same run | schematic |
-| Kv at the band used for 2.0 GHz (GHz/V) | none | 1.040 | 0.592 | 1.431 | `osc` bench, same run | schematic |
-| static_phase_error (ps) | at most 150 | 0.009 | 3.113 | 4.889 | `pump` bench, same run | schematic |
-| static_phase_error_mismatch: worst of 10 seeds at typical (ps) | at most 150 | 35.7 | | | `pump` bench, same run | schematic |
-| ref_spur (dBc) | at most -35 (stretch -40) | -78.5 | -74.9 | -83.4 | `pump` bench, same run | schematic |
-| Icp R_p (V) | none | 0.1935 | 0.1820 | 0.2062 | `pump` bench, same run | schematic |
-| lock_typical, lock_corners: phase drift over the last ten cycles (ps) | at most 10 | 0.49 | 12.4 (pending) | 2.19 | `loop` bench, same sign-off run | schematic, all transistors |
-| deterministic_jitter: output TIE, peak to peak (ps) | at most 6 | 0.41 | 0.89 | 0.12 | `loop` bench, same runs | schematic, all transistors |
-| power without the regulator (mW) | 24 with it (pending) | 17.0 | | | `loop` bench, same run | schematic, all transistors |
-| CPU time of the lock run (s), ms a step | | 2061, 10.6 | 2013, 10.3 | 2361, 12.0 | `loop` bench, same runs | |
+| range_low: lowest frequency (GHz) | at most 1.5 | 0.936 | 0.799 | 1.126 | `osc` bench | schematic |
+| range_high: highest frequency (GHz) | at least 2.1 | 3.562 | 2.836 | 4.314 | `osc` bench | schematic |
+| band_overlap: least overlap (%) | at least 10 | 58.4 | 57.7 | 60.1 | `osc` bench | schematic |
+| range_low_fast_hot, band_overlap_fast_hot: fast, 125 C, low supplies | 1.5 GHz, 10 % | | | 1.410 GHz, 65.5 % | `osc` bench | schematic |
+| device_stress: least margin to the ratings (V) | at least 0 (project row) | -0.197 | -0.029 | -0.299 (pending) | `osc` bench | schematic |
+| calibration_held: vint margin at the other temperature end (V) | at least 0.05 | 0.066 | 0.203 | -0.144 (pending) | `drift` bench | schematic |
+| gain_drift: Kv/f0 at 125 C over -40 C | 0.85 to 1.15 (project row) | 0.860 | 0.864 | 0.882 | `drift` bench | schematic |
+| untrimmed and trimmed K over nominal | trim to within 8 % | 0.97, 1.03 | 0.83, 1.11 | 1.08, 1.01 | `blocks` bench | model from schematic |
+| bandwidth_low, bandwidth_high: over N = 16 to 20 (MHz) | 1.4 to 2.6 | 2.17 to 2.20 | 2.38 to 2.45 | 2.10 to 2.14 | `blocks` bench | model from schematic |
+| peaking (dB) | at most 1.5 | 0.69 | 0.51 | 0.81 | `blocks` bench | model from schematic |
+| vdd12_ripple: 1 mV sine on vdd12, peak to peak (ps) | at most 2 (project row) | 1.86 | 2.71 (pending) | 1.55 | `blocks` bench | model from schematic |
+| static_phase_error (ps) | at most 150 | 2.6 | | | `pump` bench | schematic |
+| static_phase_error_mismatch: worst of 10 seeds (ps) | at most 150 | 29.2 | | | `pump` bench | schematic |
+| ref_spur (dBc) | at most -35 (stretch -40) | -77.2 | | | `pump` bench | schematic |
+| lock_typical, lock_corners: drift over the last ten cycles (ps) | at most 10 | 4.79 | | | `loop` bench, one design run with the band bank's first resize and the earlier pump current | schematic, all transistors |
+| deterministic_jitter: output TIE, peak to peak (ps) | at most 6 | 1.36 | | | the same run | schematic, all transistors |
+| model_agreement (%) | at most 20 | 7.1 | | | the same run and its model | model and schematic |
+| CPU of the loop bench (s) | | 2390 (lock run 1975) | | | the same run | |
+| random_jitter (ps rms, estimate) | at most 8 | 40.5 (pending) | | | noise bench, hand run on the first loop's cells | estimate from schematic sensitivities |
 
-Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`.
+Empty cells were not run at that corner in the design runs; CI's sign-off run gives every corner.
+The random-jitter figure is an estimate from the oscillator's impulse sensitivity (charge kicks in one
+transient) and `.noise` at frozen points of its cycle, taken through the loop of the architecture's
+table; ngspice has no periodic noise analysis and its devices are silent in transient. The
+reference's own noise is excluded. Rows not yet met, and parts not yet built, are listed with their
+reasons in `signoff/pending`.
 
 ![Tuning curves](doc/img/tuning.png)
 
-Tuning curves of the 16 bands at each corner, from the `osc` bench of the sign-off run of 2026-12-22
-(schematic).
+Tuning curves of the 16 bands at each corner, from the `osc` bench of the first loop's sign-off run
+(schematic). They have not been redrawn for this revision, whose band bank reaches lower (see the
+table).
 
 ![Lock transient](doc/img/lock.png)
 
-The lock transient at typical from its 100 ps phase step, from the `loop` bench of the same sign-off
-run (all transistors, schematic). `make plots` draws both from the last sign-off run.
+The lock transient at typical from its 100 ps phase step, from the `loop` bench of the first loop's
+sign-off run (all transistors, schematic). `make plots` draws both from the last sign-off run.
+
+![Phase noise by source](doc/img/phase_noise.png)
+
+Phase noise by source at typical, an estimate from the noise bench's hand run on the first loop's
+cells (schematic), before the tune path's reference was filtered.
 
 ## Use
 
@@ -62,6 +84,7 @@ Two commands, from the repository's root:
 | command | does |
 |---|---|
 | `make loop` | netlists every cell and runs the closed loop at the typical corner, printing its figures |
+| `make crossings` | runs the osc, pump, dividers and buffer benches at the crossings of the specification's ranges, outside CI |
 | `make test` | netlists every cell, runs the tests and the whole sign-off (what CI runs through `.ci/run`) |
 
 The project needs ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and
@@ -75,6 +98,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pend
 | `cells/` | one xschem schematic and symbol per leaf cell |
 | `spice/` | `yucsaw_core.spice`, the cells and the wires between them |
 | `benches/` | ngspice decks, the bench scripts and the measurement code; `benches/models/` holds bench models of some blocks, which are never part of the IP |
+| `model/` | the phase-domain loop model, the gain trim, the supply-ripple conversion and the noise budget |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their inputs, and the planted faults |
 | `doc/` | the design review, the design notes and the plots |
