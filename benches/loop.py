@@ -57,7 +57,7 @@ Rrf ref_s ref 200
 """
 
 
-def core_deck(models, folder, band, code, vint, stop, reference="", saved="v(fb)", first_iteration=False):
+def core_deck(models, folder, band, code, vint, stop, reference="", saved="v(fb)", first_iteration=False, klu=True):
     """The whole core at N = 20 and the given pump code, started by `start` with vint preset."""
     code = "".join(LEVEL.format(name=f"c{bit}", value="{vdd}" if code >> bit & 1 else 0) for bit in range(5))
     fixed = LEVEL.format(name="ns1", value="{vdd}") + LEVEL.format(name="ns0", value=0)
@@ -74,7 +74,7 @@ Con outn 0 100f
 * vint is forced, and given as a node set as well; with the detector disabled vprop sits at vret by
 * itself and is not forced
 {"" if first_iteration else ".option noopiter"}
-.option klu
+{".option klu" if klu else ""}
 .nodeset v(xcore.vint)={vint}
 .ic v(xcore.vint)={vint}
 .tran 2.5p {stop}
@@ -100,9 +100,11 @@ def figure(text, name):
 
 # With vint forced, the operating point of the whole core converges for some values and not for others
 # a fraction of a millivolt away (at the fast corner a plain Newton iteration or gmin stepping runs into
-# NaN in an HBT's temperature function). A failed operating point is retried in this fixed order:
-# gmin stepping first, then a plain first iteration, at vint, then 0.2 mV and 0.4 mV either side.
-RETRIES = [(offset, first) for offset in (0.0, 0.2e-3, -0.2e-3, 0.4e-3, -0.4e-3) for first in (False, True)]
+# NaN in an HBT's temperature function, and with KLU the fast corner's fails at every vint tried).
+# A failed operating point is retried in this fixed order: gmin stepping, then a plain first
+# iteration, with KLU and then with the sparse solver, at vint, then 0.2 mV and 0.4 mV either side.
+RETRIES = [(offset, first, klu) for offset in (0.0, 0.2e-3, -0.2e-3, 0.4e-3, -0.4e-3)
+           for klu in (True, False) for first in (False, True)]
 OP_FAILED = ("operating point could not be simulated", "Transient op failed")
 
 
@@ -110,10 +112,10 @@ def run_core(models, folder, band, code, vint, stop, name, reference=None, saved
     """Run the core deck, retrying a failed operating point; returns the log, the vint used and the tries.
 
     reference, where given, makes the reference's netlist for the vint tried."""
-    for tries, (offset, first) in enumerate(RETRIES, start=1):
+    for tries, (offset, first, klu) in enumerate(RETRIES, start=1):
         try:
             source = reference(vint + offset) if reference else ""
-            deck = core_deck(models, folder, band, code, vint + offset, stop, source, saved, first)
+            deck = core_deck(models, folder, band, code, vint + offset, stop, source, saved, first, klu)
             return run(deck, name, folder), vint + offset, tries
         except MeasureError as error:
             if not any(sign in (folder / f"{name}.log").read_text(errors="replace") for sign in OP_FAILED):
