@@ -388,6 +388,18 @@ ATTEMPTS += [(0.3e-3, False, False), (-0.3e-3, False, False)]
 OP_FAILED = ("operating point could not be simulated", "Transient op failed")
 
 
+def with_solver(text, attempt):
+    """A deck without a vint to move: the attempt chooses a plain first iteration and the solver, in
+    place of the deck's own choice of KLU."""
+    _, first, klu = attempt
+    text = re.sub(r"(?m)^\.options? klu\n", "", text)
+    options = " ".join(option for option, chosen in (("klu", klu), ("noopiter", not first)) if chosen)
+    if not options:
+        return text
+    return re.sub(r"(?m)^(\.option[^\n]*\n)(?!.*^\.option)", lambda line: line[1] + f".options {options}\n",
+                  text, count=1, flags=re.S)
+
+
 class Bench:
     """Runs decks in a folder, two at a time."""
 
@@ -398,7 +410,12 @@ class Bench:
     def run(self, text, name):
         if callable(text):
             return self.retry(text, name)
-        return run(text, name, self.folder)
+        try:
+            return run(text, name, self.folder)
+        except MeasureError:
+            if not any(sign in (self.folder / f"{name}.log").read_text(errors="replace") for sign in OP_FAILED):
+                raise
+        return self.retry(lambda attempt: with_solver(text, attempt), name)
 
     def retry(self, deck, name):
         """Run deck(attempt) until its operating point holds."""
