@@ -743,3 +743,19 @@ Model agreement at typical
    code follows the same transistor trajectory within 5.6 % of the step in phase and 8.8 % of its
    largest vint change, with a static offset of 8.4 ps. The bench at typical is yet to be rerun with
    the presets of the corrected read-out (code 14).
+
+Sign-off run
+------------
+
+Operating point with KLU at the fast corner
+   In the sign-off run of 2026-12-22 the loop bench at fast found no operating point of the whole
+   core in ten tries (gmin stepping and a plain first iteration, vint moved by up to 0.4 mV), each
+   with KLU, naming the bias core's Q1. The same deck without KLU converged at once. The loop bench
+   now tries the sparse solver after KLU at each vint, and the blocks bench retries any deck whose
+   operating point fails, first without KLU (the detector deck with the planted gm_prop fault failed
+   the same way and converged without KLU in a hand run).
+
+Planted band-bit fault stalls the ring
+   With the band bank's code bus reversed, the ring did not run in the osc bench's first window at
+   typical, so the post script stopped instead of printing an overlap. The stall is the two-low state
+   of the oscillator core, which this revision does not remove.

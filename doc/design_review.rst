@@ -46,7 +46,7 @@ name their bench and corner (typical 27 C, slow 125 C, fast -40 C).
      - high
      - The pumps' unit current is vdd12/2 across rppd, so Icp R_p and the preset step are both
        shares of vdd12; the trim code is computed through the pumps' code transfer.
-     - ``pump`` bench: Icp R_p was 0.1935, 0.1820 and 0.2062 V at typical, slow and fast, 0.161, 0.160 and 0.164 of vdd12. The ``blocks`` bench measures the pumps' code transfer and trims through it: the pumps deliver 1.14 (proportional) and 1.22 (integral) times their static current per second of phase behind the detector, so their static current is set that much lower, and after trim K is 1.03, 1.11 and 1.01 of nominal at typical, slow and fast (design runs).
+     - ``pump`` bench: Icp R_p was 0.1935, 0.1820 and 0.2062 V at typical, slow and fast, 0.161, 0.160 and 0.164 of vdd12. The ``blocks`` bench measures the pumps' code transfer and trims through it: the pumps deliver 1.14 (proportional) and 1.22 (integral) times their static current per second of phase behind the detector, so their static current is set that much lower, and after trim K is 1.05, 1.11 and 1.01 of nominal at typical, slow and fast (sign-off run of 2026-12-22).
    * - DR-5
      - Started from the calibration preset, the loop is up to half a band off frequency and drifts
        80 to 110 ps over cycles 31 to 40.
@@ -162,9 +162,9 @@ Review of the first loop
 After the first closed loop, its schematics, netlists, benches and waveforms were read again, and
 short benches were run at typical, at the slow corner and at the crossings of the specification's
 ranges. Each finding below was shown with its failing case. The fixes are the ratio design of the
-tune path and the benches and model that measure it. Results name the run that gave them; "design
-run" is a single bench run at one corner, made with ``signoff sim`` on the schematics of this
-revision.
+tune path and the benches and model that measure it. Results name the run that gave them: "sign-off run" is the CI run of
+this revision on a clean clone, and "design run" a single bench run at one corner made with
+``signoff sim`` on the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +183,7 @@ revision.
      - I0 is a third of vdd12 over rppd, low-passed at about 5 kHz before it branches, and
        bias_osc and bias_gm are mirrored from it (bias_osc 20.44, 20.30 and 19.96 uA at -40, 27 and
        125 C with typical models).
-     - Row calibration_held (``drift`` bench): 0.066 V at typical and 0.203 V at slow, met; -0.144 V at fast, missed and listed as pending (design runs).
+     - Row calibration_held (``drift`` bench): 0.065 V at typical and 0.203 V at slow, met; -0.144 V at fast, missed and listed as pending (sign-off run of 2026-12-22).
    * - R3-2
      - Kv at the 2 GHz band fell from 1.42 to 0.70 GHz/V over temperature, and the loop gain at
        slow was 0.42 of typical, beyond the trim's reach.
@@ -192,7 +192,7 @@ revision.
        bands for 1.6, 1.8 and 2.0 GHz, ``blocks`` bench, typical, design run). The pumps' static
        current is set 1/1.14 (proportional) and 1/1.22 (integral) below the charge per phase that
        they deliver behind the detector, which the trim cannot see.
-     - ``blocks`` bench: untrimmed K is 0.97, 0.83 and 1.08 of nominal at typical, slow and fast, the trim codes 17 to 18, 24 to 26 and 14 to 15, and trimmed K 1.03, 1.11 and 1.01; bandwidth 2.17 to 2.20, 2.38 to 2.45 and 2.10 to 2.14 MHz, peaking 0.69, 0.51 and 0.81 dB (model from schematic measurements, design runs).
+     - ``blocks`` bench: untrimmed K is 1.04, 0.83 and 1.08 of nominal at typical, slow and fast, the trim codes 16 to 18, 24 to 26 and 14 to 15, and trimmed K 1.05, 1.11 and 1.01; bandwidth 2.24, 2.38 to 2.45 and 2.10 to 2.14 MHz, peaking 0.66, 0.51 and 0.81 dB (model from schematic measurements, sign-off run of 2026-12-22).
    * - R3-3
      - At fast transistors, 125 C and low supplies the ring ran one cycle after start and then sat
        still, in a state with two ramps held at the reset level by their followers against their
@@ -204,7 +204,7 @@ revision.
        crossing), but not the other parity, and a second keeper broke the oscillator bench's
        operating point, so neither is in the circuit. The band bank's plates are now held through
        rhigh, with which the ring starts at the crossing in every start time tried.
-     - Rows range_low_fast_hot and band_overlap_fast_hot (``osc`` bench at the crossing): 1.410 GHz and 65.5 % at fast, 125 C and low supplies (design run), met.
+     - Rows range_low_fast_hot and band_overlap_fast_hot (``osc`` bench at the crossing): 1.410 GHz and 65.5 % at fast, 125 C and low supplies (sign-off run of 2026-12-22), met.
        The stall stands in the pending list as ``ring_static_state``, and the logic's re-pulse of
        ``start`` comes with the logic bench.
    * - R3-4
@@ -222,7 +222,7 @@ revision.
      - KLU and ``xtrtol``; one open run; the pump bench's mismatch samples skip the tuning fit and
        the spur run (28 minutes of CPU less); the loop bench measures the blocks at its own N only.
        The two-run route is not built.
-     - Loop bench's CPU figures: 1975 s of CPU for the lock run at typical at 10.3 ms a step, 2390 s for the whole bench (design run); CI prints its wall time and total CPU.
+     - Loop bench's CPU figures: 1724 and 1630 s of CPU for the lock run at typical and slow at 9.0 and 8.5 ms a step, 2242 and 2138 s for the whole bench (sign-off run of 2026-12-22, in which the fast corner's run stopped at its operating point); CI prints its wall time and total CPU.
    * - R3-6
      - Pending reasons claimed what the trim would do and missed the band-centre drift.
      - low
@@ -233,7 +233,7 @@ revision.
      - low
      - model_agreement judges the worse of the phase gap and the gap in vint's change; the loop's
        phase step is 300 ps, which moves vint by about 0.5 mV.
-     - Row model_agreement (``loop`` bench): 7.1 % at typical (phase gap 7.1 % of the step, vint gap 7.0 %; vint's peak change -0.656 mV in the transistors against -0.645 mV in the model), with lock_drift_ps 4.79 and dj_pp_ps 1.36 (design run with the band bank's first resize and the earlier pump current).
+     - Row model_agreement (``loop`` bench): 17.4 % at typical and 13.0 % at slow (phase gaps 5.5 and 5.8 % of the step, vint gaps 17.4 and 13.0 %), with lock_drift_ps 6.82 and 5.51 and dj_pp_ps 1.82 and 1.38 (sign-off run of 2026-12-22); the fast corner is not measured yet.
    * - R3-8
      - vcm from a ladder passed ripple on vdd12 into (vint - vcm): 3.9 ps peak-to-peak for 1 mV at
        10 MHz and 35 to 50 ps between 0.4 and 1.6 MHz.
@@ -241,7 +241,7 @@ revision.
      - vcm passes an rhigh and cap_cmim low-pass near 5 kHz after its ladder. vret is not filtered,
        since it also takes the proportional pump's dummy currents; its ripple reaches gm_prop as
        common mode.
-     - Project row vdd12_ripple (``blocks`` bench): 1.86 ps at typical and 1.55 ps at fast, met; 2.71 ps at slow, missed and listed as pending (design runs).
+     - Project row vdd12_ripple (``blocks`` bench): 1.77 ps at typical and 1.55 ps at fast, met; 2.71 ps at slow, missed and listed as pending (sign-off run of 2026-12-22).
    * - R3-9
      - I0 taken straight from vdd12 cancels in f0 only at DC.
      - high
@@ -260,7 +260,7 @@ revision.
      - gm_int's degeneration held 3.4 kOhm of the pair's own 1/gm, so Kv/f0 fell with temperature.
      - medium
      - 23 kOhm of degeneration, 11 to 16 times the wider pair's 2/gm, 15 % of it rhigh.
-     - Project row gain_drift (``drift`` bench): 0.860, 0.864 and 0.882 at typical, slow and fast, met within 0.85 to 1.15 (design runs).
+     - Project row gain_drift (``drift`` bench): 0.856, 0.864 and 0.882 at typical, slow and fast, met within 0.85 to 1.15 (sign-off run of 2026-12-22).
    * - R3-12
      - Band search started before the ring or the bias is up would end at band 0 for good.
      - medium

@@ -26,11 +26,12 @@ phase-domain loop model (`model/`). The logic, the regulator and the layout foll
 
 ## Results
 
-Figures from the schematics (no layout exists yet), simulated in ngspice with the kit's models.
-Unless a row says otherwise they come from single bench runs of this revision made with `signoff
-sim` at each corner ("design runs"); the sign-off run of CI repeats them. Model figures come from
-the loop model with the blocks bench's measurements of the same run. Jitter from the transistor
-loop is deterministic: the simulations are noiseless.
+Figures from the schematics (no layout exists yet), simulated in ngspice with the kit's models, from
+the sign-off run of 2026-12-22 (`.ci/run` on a clean clone), made before the loop and blocks
+benches learned to retry a failed operating point without KLU. That run stopped with an error at the
+fast corner's loop bench, whose operating point with KLU failed at every vint tried, so the fast loop
+figures are not measured yet, and neither planted fault was caught (see `signoff/pending`). Model figures come from the loop model with the blocks bench's measurements of the
+same run. Jitter from the transistor loop is deterministic: the simulations are noiseless.
 
 | row | limit | typical | slow | fast | run | from |
 |---|---|---|---|---|---|---|
@@ -39,22 +40,21 @@ loop is deterministic: the simulations are noiseless.
 | band_overlap: least overlap (%) | at least 10 | 58.4 | 57.7 | 60.1 | `osc` bench | schematic |
 | range_low_fast_hot, band_overlap_fast_hot: fast, 125 C, low supplies | 1.5 GHz, 10 % | | | 1.410 GHz, 65.5 % | `osc` bench | schematic |
 | device_stress: least margin to the ratings (V) | at least 0 (project row) | -0.197 | -0.029 | -0.299 (pending) | `osc` bench | schematic |
-| calibration_held: vint margin at the other temperature end (V) | at least 0.05 | 0.066 | 0.203 | -0.144 (pending) | `drift` bench | schematic |
-| gain_drift: Kv/f0 at 125 C over -40 C | 0.85 to 1.15 (project row) | 0.860 | 0.864 | 0.882 | `drift` bench | schematic |
-| untrimmed and trimmed K over nominal | trim to within 8 % | 0.97, 1.03 | 0.83, 1.11 | 1.08, 1.01 | `blocks` bench | model from schematic |
-| bandwidth_low, bandwidth_high: over N = 16 to 20 (MHz) | 1.4 to 2.6 | 2.17 to 2.20 | 2.38 to 2.45 | 2.10 to 2.14 | `blocks` bench | model from schematic |
-| peaking (dB) | at most 1.5 | 0.69 | 0.51 | 0.81 | `blocks` bench | model from schematic |
-| vdd12_ripple: 1 mV sine on vdd12, peak to peak (ps) | at most 2 (project row) | 1.86 | 2.71 (pending) | 1.55 | `blocks` bench | model from schematic |
-| static_phase_error (ps) | at most 150 | 2.6 | | | `pump` bench | schematic |
+| calibration_held: vint margin at the other temperature end (V) | at least 0.05 | 0.065 | 0.203 | -0.144 (pending) | `drift` bench | schematic |
+| gain_drift: Kv/f0 at 125 C over -40 C | 0.85 to 1.15 (project row) | 0.856 | 0.864 | 0.882 | `drift` bench | schematic |
+| untrimmed and trimmed K over nominal | trim to within 8 % | 1.04, 1.05 | 0.83, 1.11 | 1.08, 1.01 | `blocks` bench | model from schematic |
+| bandwidth_low, bandwidth_high: over N = 16 to 20 (MHz) | 1.4 to 2.6 | 2.24 to 2.24 | 2.38 to 2.45 | 2.10 to 2.14 | `blocks` bench | model from schematic |
+| peaking (dB) | at most 1.5 | 0.66 | 0.51 | 0.81 | `blocks` bench | model from schematic |
+| vdd12_ripple: 1 mV sine on vdd12, peak to peak (ps) | at most 2 (project row) | 1.77 | 2.71 (pending) | 1.55 | `blocks` bench | model from schematic |
+| static_phase_error (ps) | at most 150 | 1.2 | 2.7 | 4.7 | `pump` bench | schematic |
 | static_phase_error_mismatch: worst of 10 seeds (ps) | at most 150 | 29.2 | | | `pump` bench | schematic |
-| ref_spur (dBc) | at most -35 (stretch -40) | -77.2 | | | `pump` bench | schematic |
-| lock_typical, lock_corners: drift over the last ten cycles (ps) | at most 10 | 4.79 | | | `loop` bench, one design run with the band bank's first resize and the earlier pump current | schematic, all transistors |
-| deterministic_jitter: output TIE, peak to peak (ps) | at most 6 | 1.36 | | | the same run | schematic, all transistors |
-| model_agreement (%) | at most 20 | 7.1 | | | the same run and its model | model and schematic |
-| CPU of the loop bench (s) | | 2390 (lock run 1975) | | | the same run | |
+| ref_spur (dBc) | at most -35 (stretch -40) | -78.6 | -76.4 | -85.1 | `pump` bench | schematic |
+| lock_typical, lock_corners: drift over the last ten cycles after a 300 ps step (ps) | at most 10 | 6.82 | 5.51 | not measured | `loop` bench | schematic, all transistors |
+| deterministic_jitter: output TIE, peak to peak (ps) | at most 6 | 1.82 | 1.38 | not measured | `loop` bench | schematic, all transistors |
+| model_agreement (%) | at most 20 | 17.4 | 13.0 | not measured | `loop` bench and its model | model and schematic |
+| CPU of the loop bench (s), lock run, ms a step | | 2242, 1724, 9.0 | 2138, 1630, 8.5 | | `loop` bench | |
 | random_jitter (ps rms, estimate) | at most 8 | 40.5 (pending) | | | noise bench, hand run on the first loop's cells | estimate from schematic sensitivities |
 
-Empty cells were not run at that corner in the design runs; CI's sign-off run gives every corner.
 The random-jitter figure is an estimate from the oscillator's impulse sensitivity (charge kicks in one
 transient) and `.noise` at frozen points of its cycle, taken through the loop of the architecture's
 table; ngspice has no periodic noise analysis and its devices are silent in transient. The
