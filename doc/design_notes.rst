@@ -753,7 +753,8 @@ Operating point with KLU at the fast corner
    with KLU, naming the bias core's Q1. The same deck without KLU converged at once. The loop bench
    now tries the sparse solver after KLU at each vint, and the blocks bench retries any deck whose
    operating point fails, first without KLU (the detector deck with the planted gm_prop fault failed
-   the same way and converged without KLU in a hand run).
+   the same way; with the retry the faulted blocks bench ran at typical and gave bandwidth_high
+   4.05 MHz against 2.24 MHz without the fault).
 
 Planted band-bit fault stalls the ring
    With the band bank's code bus reversed, the ring did not run in the osc bench's first window at

@@ -30,7 +30,9 @@ Figures from the schematics (no layout exists yet), simulated in ngspice with th
 the sign-off run of 2026-12-22 (`.ci/run` on a clean clone), made before the loop and blocks
 benches learned to retry a failed operating point without KLU. That run stopped with an error at the
 fast corner's loop bench, whose operating point with KLU failed at every vint tried, so the fast loop
-figures are not measured yet, and neither planted fault was caught (see `signoff/pending`). Model figures come from the loop model with the blocks bench's measurements of the
+figures are not measured yet, and neither planted fault was caught. With the retries in place, the blocks bench with the planted
+gm_prop fault ran at typical and gave bandwidth_high 4.05 MHz against 2.24 MHz without it (design run);
+the band-bit fault stays on the pending list. Model figures come from the loop model with the blocks bench's measurements of the
 same run. Jitter from the transistor loop is deterministic: the simulations are noiseless.
 
 | row | limit | typical | slow | fast | run | from |
