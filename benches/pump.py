@@ -18,6 +18,9 @@ TARGET_HZ = 2.0e9
 CODE_NOMINAL = 16
 SETTLE = 2
 CYCLES = 6
+# a held run's net charge repeats from cycle to cycle once R_p C_p has settled, so three cycles at a
+# 20 ps step give the static phase error within 0.2 ps of six at 10 ps (sample 1 at typical), at 40 % of the CPU
+HELD_CYCLES = 3
 OFFSETS_PS = (-40.0, 40.0)
 
 
@@ -63,10 +66,10 @@ wrdata pump.dat v(vprop) v(vret) v(vint) {"i(vhold)" if held else "v(vcm)"}
 def net_current(models, folder, offset, vint):
     """Mean current the integral pump puts into a held vint over whole reference cycles after settling,
     and the mean of vprop over those cycles."""
-    stop = 2e-9 + (SETTLE + CYCLES) / F_REF
-    run(lock_deck(models, folder, offset, vint, True, stop, "10p"), "held", folder)
+    stop = 2e-9 + (SETTLE + HELD_CYCLES) / F_REF
+    run(lock_deck(models, folder, offset, vint, True, stop, "20p"), "held", folder)
     t, v = read_wrdata(folder / "pump.dat", ["vprop", "vret", "vint", "ihold"])
-    window = t >= stop - CYCLES / F_REF
+    window = t >= stop - HELD_CYCLES / F_REF
     inside = t[window]
     # the holding source takes all that the pump delivers
     charge = np.trapezoid(v["ihold"][window], inside)
