@@ -15,7 +15,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from decks import BANDS, LEVEL, SUPPLIES, band_levels, header as deck_header, run  # noqa: E402
+from decks import (BANDS, LEVEL, SUPPLIES, band_levels, header as deck_header, oscillator, run_attempts,  # noqa: E402
+                   solver_options)
 from measure import MeasureError, edges, read_wrdata  # noqa: E402
 from model.loop import LoopParams, bandwidth_peaking  # noqa: E402
 from model.supply import ripple_jitter_pp  # noqa: E402
@@ -268,51 +269,25 @@ wrdata detector.dat v(ref) v(fb) v(up) v(dn) i(vhold) i(vholdp)
 """
 
 
+# the divide by N after the level shifter, as the feedback clock's load
+FEEDBACK = """Cw_clk clk 0 4f
+Xdivn vdd12 0 clk ns1 ns0 fb div_tspc
+Cw_fb fb 0 20f
+"""
+
+
 def oscillator_deck(header, band, divide, body, stop, step, saved, data, references, attempt=(0.0, False, False)):
     """The oscillator with its loads, its dividers and the buffer; vcm and vret at the pumps' own levels
     through 1k, vint and vprop driven as `body` says. `attempt` moves vint at the operating point by a
     little, gone after 0.2 ns, and chooses a plain first iteration and the solver."""
     nsel = divide // 2 - 8
-    vcm, vret = references
     nudge, first, klu = attempt
-    options = " ".join(option for option, chosen in (("klu", klu), ("noopiter", not first)) if chosen)
+    netlist = oscillator(references=references, proportional=True, nudge=nudge, wires=True,
+                         half=("half_p", "half_n"), clock=FEEDBACK)
     return f"""* oscillator tuning
-{header}{".options " + options if options else ""}
+{header}{solver_options(first, klu)}
 {SUPPLIES}{band_levels(band) if band is not None else ""}{LEVEL.format(name="ns1", value="{vdd}" if nsel >> 1 & 1 else 0)}{LEVEL.format(name="ns0", value="{vdd}" if nsel & 1 else 0)}
-Xbias vdd25 vdd12 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
-Vcm vcm_s 0 {vcm:.6f}
-Rcm vcm_s vcm 1k
-Cw_vcm vcm 0 16f
-Vret vret_s 0 {vret:.6f}
-Rret vret_s vret 1k
-Cw_vret vret 0 12f
-Vnudge ctl ctl_n pwl(0 {nudge} 0.2n 0)
-Rint ctl_n vint 1k
-Cw_vint vint 0 16f
-Rprop ctlp vprop 1k
-Cw_vprop vprop 0 12f
-Xgmp vdd25 0 vprop vret bias_gm itune gm_prop
-Xgmi vdd25 0 vint vcm bias_gm itune gm_int
-Cw_itune itune 0 12f
-Vst st 0 pwl 0 {{vdd}} 0.5n {{vdd}} 0.55n 0
-Rst st start 1k
-Xosc vdd25 0 itune bias_osc start ramp1 ramp2 ramp3 ramp4 osc_core
-Xbank vdd25 0 ramp1 ramp2 ramp3 ramp4 b3 b2 b1 b0 band_bank
-Cw1 ramp1 0 8f
-Cw2 ramp2 0 8f
-Cw3 ramp3 0 8f
-Cw4 ramp4 0 8f
-Xdiv vdd25 0 ramp2 ramp4 bias_divider half_p half_n div2_cml
-Cw_half_p half_p 0 6f
-Cw_half_n half_n 0 6f
-Xc2c vdd12 0 half_p half_n clk cml2cmos
-Cw_clk clk 0 4f
-Xdivn vdd12 0 clk ns1 ns0 fb div_tspc
-Cw_fb fb 0 20f
-Xbuf vdd25 0 ramp1 ramp3 bias_buffer outp outn buf_cml
-Cop outp 0 100f
-Con outn 0 100f
-{body}
+{netlist}{body}
 .tran {step} {stop}
 .control
 set num_threads=1
@@ -385,7 +360,6 @@ set num_threads=1
 # with vint moved 0.3 mV either way until 0.2 ns.
 ATTEMPTS = [(0.0, first, klu) for klu in (False, True) for first in (False, True)]
 ATTEMPTS += [(0.3e-3, False, False), (-0.3e-3, False, False)]
-OP_FAILED = ("operating point could not be simulated", "Transient op failed")
 
 
 def with_solver(text, attempt):
@@ -393,10 +367,10 @@ def with_solver(text, attempt):
     place of the deck's own choice of KLU."""
     _, first, klu = attempt
     text = re.sub(r"(?m)^\.options? klu\n", "", text)
-    options = " ".join(option for option, chosen in (("klu", klu), ("noopiter", not first)) if chosen)
+    options = solver_options(first, klu)
     if not options:
         return text
-    return re.sub(r"(?m)^(\.option[^\n]*\n)(?!.*^\.option)", lambda line: line[1] + f".options {options}\n",
+    return re.sub(r"(?m)^(\.option[^\n]*\n)(?!.*^\.option)", lambda line: line[1] + options + "\n",
                   text, count=1, flags=re.S)
 
 
@@ -407,26 +381,14 @@ class Bench:
         self.folder = Path(folder)
         self.header = header
 
-    def run(self, text, name):
-        if callable(text):
-            return self.retry(text, name)
-        try:
-            return run(text, name, self.folder)
-        except MeasureError:
-            if not any(sign in (self.folder / f"{name}.log").read_text(errors="replace") for sign in OP_FAILED):
-                raise
-        return self.retry(lambda attempt: with_solver(text, attempt), name)
-
-    def retry(self, deck, name):
-        """Run deck(attempt) until its operating point holds."""
-        for attempt in ATTEMPTS:
-            try:
-                return run(deck(attempt), name, self.folder)
-            except MeasureError as error:
-                if not any(sign in (self.folder / f"{name}.log").read_text(errors="replace") for sign in OP_FAILED):
-                    raise
-                last = error
-        raise MeasureError(f"{name}: no operating point in {len(ATTEMPTS)} attempts: {last}")
+    def run(self, deck, name):
+        """Run a deck text as written and then through the attempts, or deck(attempt) for a deck that
+        moves vint itself."""
+        if callable(deck):
+            return run_attempts(deck, ATTEMPTS, name, self.folder)[0]
+        return run_attempts(lambda attempt: deck if attempt is None else with_solver(deck, attempt),
+                            [None, *ATTEMPTS],
+                            name, self.folder)[0]
 
     @staticmethod
     def cpu():

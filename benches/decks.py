@@ -1,4 +1,5 @@
-"""Decks shared by the loop and pump benches: kit header, cell netlists, the oscillator with its loads."""
+"""Decks shared by the benches: kit header, cell netlists, the oscillator with its loads, and runs that
+retry a failed operating point."""
 
 import os
 import re
@@ -34,6 +35,31 @@ def run(deck_text, name, folder):
     return text
 
 
+# ngspice's words for a failed operating point, looked for in the whole log
+OP_FAILED = ("operating point could not be simulated", "Transient op failed")
+
+
+def run_attempts(deck, attempts, name, folder, runner=run):
+    """Run deck(attempt) for each attempt in turn until one finds its operating point; any other failure
+    ends the run. Returns the log, the attempt that held and how many were run."""
+    last = None
+    for tries, attempt in enumerate(attempts, start=1):
+        try:
+            return runner(deck(attempt), name, folder), attempt, tries
+        except MeasureError as error:
+            if not any(sign in (folder / f"{name}.log").read_text(errors="replace") for sign in OP_FAILED):
+                raise
+            last = error
+    raise MeasureError(f"{name}: no operating point in {len(attempts)} attempts: {last}")
+
+
+def solver_options(first, klu):
+    """The .options card for a plain first iteration or gmin stepping straight away, and KLU or the
+    sparse solver; empty where ngspice's defaults do."""
+    chosen = [option for option, wanted in (("klu", klu), ("noopiter", not first)) if wanted]
+    return ".options " + " ".join(chosen) if chosen else ""
+
+
 def header(models, folder):
     """Kit models and corner, cell netlists, and bench models that stand in for cells where asked.
 
@@ -56,36 +82,81 @@ def band_levels(code):
     return "".join(LEVEL.format(name=f"b{bit}", value="{vdd}" if code >> bit & 1 else 0) for bit in range(4))
 
 
-def oscillator_deck(models, folder, windows, body):
-    """The oscillator with its loads, the control input stepping as `body` says."""
-    return f"""* tuning fit
-{header(models, folder)}{SUPPLIES}
-Xbias vdd25 vdd12 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
-Rvr1 vdd12 vret 10k
+LADDERS = """Rvr1 vdd12 vret 10k
 Rvr2 vret 0 10k
 Cvr vret 0 10p
 Rvc1 vdd12 vcm 10k
 Rvc2 vcm 0 10k
 Cvc vcm 0 10p
-Rctl ctl vint 1k
-Cint vint 0 50f
-Xgp vdd25 0 vret vret bias_gm itune gm_prop
-Xgi vdd25 0 vint vcm bias_gm itune gm_int
-Vst st 0 pwl 0 {{vdd}} 0.5n {{vdd}} 0.55n 0
-Rst st start 1k
-Xosc vdd25 0 itune bias_osc start ramp1 ramp2 ramp3 ramp4 osc_core
+"""
+
+BIAS_WIRES = """Cw_bosc bias_osc 0 20f
+Cw_bgm bias_gm 0 20f
+Cw_bdiv bias_divider 0 20f
+Cw_bbuf bias_buffer 0 20f
+"""
+
+
+def oscillator(control="", bands="", references=None, proportional=False, nudge=None, start=True, wires=False,
+               bias_wires=False, half=("dp", "dn"), clock="Cclk clk 0 5f\n"):
+    """The oscillator with its loads: bias, both transconductors, the ring and its band bank, the divide
+    by 2 and its level shifter into `clock`, and the buffer into 100f.
+
+    `control` drives ctl, which reaches vint through 1k, and `nudge`, where given, moves vint by that
+    much until 0.2 ns. vcm and vret come from ladders off vdd12, or from sources at `references`
+    (vcm, vret) through 1k. vprop is tied to vret, or with `proportional` driven from ctlp through 1k.
+    `bands` and the start pulse come before the ring, and `wires` adds the estimated wire loads."""
+    def wire(node, value):
+        return f"Cw_{node} {node} 0 {value}\n" if wires else ""
+
+    text = "Xbias vdd25 vdd12 0 bias_osc bias_gm bias_divider bias_buffer vbg bias\n"
+    text += BIAS_WIRES if bias_wires else ""
+
+    # references
+    if references is None:
+        text += LADDERS + wire("vret", "12f") + wire("vcm", "16f")
+    else:
+        vcm, vret = references
+        text += (f"Vcm vcm_s 0 {vcm:.6f}\nRcm vcm_s vcm 1k\n{wire('vcm', '16f')}"
+                 f"Vret vret_s 0 {vret:.6f}\nRret vret_s vret 1k\n{wire('vret', '12f')}")
+
+    # tune path
+    text += control
+    if nudge is None:
+        text += "Rctl ctl vint 1k\n"
+    else:
+        text += f"Vnudge ctl ctl_n pwl(0 {nudge} 0.2n 0)\nRint ctl_n vint 1k\n"
+    text += wire("vint", "16f") if wires else "Cint vint 0 50f\n"
+    if proportional:
+        text += (f"Rprop ctlp vprop 1k\n{wire('vprop', '12f')}Xgmp vdd25 0 vprop vret bias_gm itune gm_prop\n"
+                 "Xgmi vdd25 0 vint vcm bias_gm itune gm_int\n")
+    else:
+        text += "Xgp vdd25 0 vret vret bias_gm itune gm_prop\nXgi vdd25 0 vint vcm bias_gm itune gm_int\n"
+    text += wire("itune", "12f") + bands
+    if start:
+        text += "Vst st 0 pwl 0 {vdd} 0.5n {vdd} 0.55n 0\nRst st start 1k\n"
+
+    # ring and loads
+    p, n = half
+    return text + f"""Xosc vdd25 0 itune bias_osc start ramp1 ramp2 ramp3 ramp4 osc_core
 Xbank vdd25 0 ramp1 ramp2 ramp3 ramp4 b3 b2 b1 b0 band_bank
 Cw1 ramp1 0 8f
 Cw2 ramp2 0 8f
 Cw3 ramp3 0 8f
 Cw4 ramp4 0 8f
-Xdiv vdd25 0 ramp2 ramp4 bias_divider dp dn div2_cml
-Xc2c vdd12 0 dp dn clk cml2cmos
-Cclk clk 0 5f
-Xbuf vdd25 0 ramp1 ramp3 bias_buffer outp outn buf_cml
+Xdiv vdd25 0 ramp2 ramp4 bias_divider {p} {n} div2_cml
+{wire(p, "6f")}{wire(n, "6f")}Xc2c vdd12 0 {p} {n} clk cml2cmos
+{clock}Xbuf vdd25 0 ramp1 ramp3 bias_buffer outp outn buf_cml
 Cop outp 0 100f
 Con outn 0 100f
-{body}
+"""
+
+
+def oscillator_deck(models, folder, windows, body):
+    """The oscillator with its loads, the control input stepping as `body` says."""
+    return f"""* tuning fit
+{header(models, folder)}{SUPPLIES}
+{oscillator()}{body}
 .tran 10p {windows}
 .control
 set num_threads=1

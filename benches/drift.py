@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from decks import SUPPLIES, header, run  # noqa: E402
+from decks import SUPPLIES, header, oscillator, run_attempts, solver_options  # noqa: E402
 from measure import MeasureError, edges, read_wrdata  # noqa: E402
 from stress import devices, margins, read_raw, report, save_lines  # noqa: E402
 from tuning import window_frequency  # noqa: E402
@@ -32,6 +32,8 @@ BAND_SETTLE_S = 1e-9
 # two whole periods after its settling time (band 15 near 0.8 GHz at slow)
 PERIOD_BOUNDS_S = (0.5e-9, 1.35e-9)
 EDGE_S = 50e-12
+# KLU misses the held ring's operating point at some corners, where the sparse solver finds it
+SOLVERS = (True, False)
 
 
 # measurements
@@ -120,53 +122,19 @@ def steps(levels, widths):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
-def schedule_deck(folder, temperature, windows, vdd):
+def schedule_deck(folder, temperature, windows, vdd, klu=True):
     """The oscillator with its loads at one temperature, one window for each (band, vint, width, settle) in turn."""
     widths = [width for _, _, width, _ in windows]
     bands = "".join(f"Vb{bit} b{bit}_s 0 {steps([vdd if band >> bit & 1 else 0.0 for band, *_ in windows], widths)}\n"
                     f"Rb{bit} b{bit}_s b{bit} 1k\n" for bit in range(4))
     control = steps([vint for _, vint, *_ in windows], widths)
     stop = sum(widths)
+    settings = "".join(f"{card}\n" for card in (f".temp {temperature}", solver_options(True, klu)) if card)
+    netlist = oscillator(f"Vctl ctl 0 {control}\n", bands, wires=True, bias_wires=True, half=("hp", "hn"),
+                         clock="Cclk clk 0 9f\n")
     return f"""* drift over temperature
-{header([], folder)}.temp {temperature}
-.options klu
-{SUPPLIES}
-Xbias vdd25 vdd12 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
-Cw_bosc bias_osc 0 20f
-Cw_bgm bias_gm 0 20f
-Cw_bdiv bias_divider 0 20f
-Cw_bbuf bias_buffer 0 20f
-Rvr1 vdd12 vret 10k
-Rvr2 vret 0 10k
-Cvr vret 0 10p
-Rvc1 vdd12 vcm 10k
-Rvc2 vcm 0 10k
-Cvc vcm 0 10p
-Cw_vret vret 0 12f
-Cw_vcm vcm 0 16f
-Vctl ctl 0 {control}
-Rctl ctl vint 1k
-Cw_vint vint 0 16f
-Xgp vdd25 0 vret vret bias_gm itune gm_prop
-Xgi vdd25 0 vint vcm bias_gm itune gm_int
-Cw_itune itune 0 12f
-{bands}Vst st 0 pwl 0 {{vdd}} 0.5n {{vdd}} 0.55n 0
-Rst st start 1k
-Xosc vdd25 0 itune bias_osc start ramp1 ramp2 ramp3 ramp4 osc_core
-Xbank vdd25 0 ramp1 ramp2 ramp3 ramp4 b3 b2 b1 b0 band_bank
-Cw1 ramp1 0 8f
-Cw2 ramp2 0 8f
-Cw3 ramp3 0 8f
-Cw4 ramp4 0 8f
-Xdiv vdd25 0 ramp2 ramp4 bias_divider hp hn div2_cml
-Cw_hp hp 0 6f
-Cw_hn hn 0 6f
-Xc2c vdd12 0 hp hn clk cml2cmos
-Cclk clk 0 9f
-Xbuf vdd25 0 ramp1 ramp3 bias_buffer outp outn buf_cml
-Cop outp 0 100f
-Con outn 0 100f
-.tran 2.5p {stop:.6g}
+{header([], folder)}{settings}{SUPPLIES}
+{netlist}.tran 2.5p {stop:.6g}
 .control
 set num_threads=1
 save v(ramp1) v(ramp3)
@@ -183,16 +151,14 @@ rusage everything
 def measure_windows(folder, name, temperature, windows, vdd):
     """Frequency of the ring in each window after its settling time, the analysis's CPU seconds, and
     the devices' margins to their ratings over the run."""
-    deck = schedule_deck(folder, temperature, windows, vdd)
-    rated = devices(deck, Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    deck = deck.replace("\n.tran ", "\n" + save_lines(rated) + ".tran ", 1)
-    try:
-        text = run(deck, name, folder)
-    except MeasureError as error:
-        # KLU misses the held ring's operating point at some corners, where the sparse solver finds it
-        if "operating point" not in str(error):
-            raise
-        text = run(deck.replace("\n.options klu\n", "\n", 1), name, folder)
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    rated = devices(schedule_deck(folder, temperature, windows, vdd), cells)
+    saves = save_lines(rated)
+
+    def deck(klu):
+        return schedule_deck(folder, temperature, windows, vdd, klu).replace("\n.tran ", "\n" + saves + ".tran ", 1)
+
+    text = run_attempts(deck, SOLVERS, name, folder)[0]
     t, v = read_wrdata(folder / "drift.dat", ["ramp1", "ramp3"])
     crossings = edges(t, v["ramp1"] - v["ramp3"], 0.0, "fall", hysteresis=0.05)
     ends = np.cumsum([width for _, _, width, _ in windows])

@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import blocks as block_bench  # noqa: E402
 from agreement import model_gap, settled_offset, vint_changes  # noqa: E402
-from decks import LEVEL, ROOT, SUPPLIES, band_levels, header, run  # noqa: E402
+from decks import LEVEL, ROOT, SUPPLIES, band_levels, header, run_attempts  # noqa: E402
 from measure import MeasureError, edges, lock_drift, phase_errors, read_wrdata, tie_pp  # noqa: E402
 from model.loop import step_response  # noqa: E402
 from model.trim import TrimError  # noqa: E402
@@ -105,23 +105,19 @@ def figure(text, name):
 # iteration, with KLU and then with the sparse solver, at vint, then 0.2 mV and 0.4 mV either side.
 RETRIES = [(offset, first, klu) for offset in (0.0, 0.2e-3, -0.2e-3, 0.4e-3, -0.4e-3)
            for klu in (True, False) for first in (False, True)]
-OP_FAILED = ("operating point could not be simulated", "Transient op failed")
 
 
 def run_core(models, folder, band, code, vint, stop, name, reference=None, saved="v(fb)"):
     """Run the core deck, retrying a failed operating point; returns the log, the vint used and the tries.
 
     reference, where given, makes the reference's netlist for the vint tried."""
-    for tries, (offset, first, klu) in enumerate(RETRIES, start=1):
-        try:
-            source = reference(vint + offset) if reference else ""
-            deck = core_deck(models, folder, band, code, vint + offset, stop, source, saved, first, klu)
-            return run(deck, name, folder), vint + offset, tries
-        except MeasureError as error:
-            if not any(sign in (folder / f"{name}.log").read_text(errors="replace") for sign in OP_FAILED):
-                raise
-            last = error
-    raise MeasureError(f"{name}: no operating point in {len(RETRIES)} tries: {last}")
+    def deck(attempt):
+        offset, first, klu = attempt
+        source = reference(vint + offset) if reference else ""
+        return core_deck(models, folder, band, code, vint + offset, stop, source, saved, first, klu)
+
+    text, (offset, _, _), tries = run_attempts(deck, RETRIES, name, folder)
+    return text, vint + offset, tries
 
 
 def presets(models, folder):

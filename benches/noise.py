@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from decks import LEVEL, SUPPLIES, band_levels, run  # noqa: E402
+from decks import LEVEL, SUPPLIES, band_levels, oscillator, run  # noqa: E402
 from measure import MeasureError, edges, read_wrdata  # noqa: E402
 
 RAMPS = ("ramp1", "ramp2", "ramp3", "ramp4")
@@ -32,31 +32,7 @@ F_LOW = 1e3
 F_HIGH = 10e6
 
 # oscillator and its loads, the control held at the lock value
-OSCILLATOR = """Xbias vdd25 vdd12 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
-Rvr1 vdd12 vret 10k
-Rvr2 vret 0 10k
-Cvr vret 0 10p
-Rvc1 vdd12 vcm 10k
-Rvc2 vcm 0 10k
-Cvc vcm 0 10p
-Vctl ctl 0 dc {vint} ac 1
-Rctl ctl vint 1k
-Cint vint 0 50f
-Xgp vdd25 0 vret vret bias_gm itune gm_prop
-Xgi vdd25 0 vint vcm bias_gm itune gm_int
-Xosc vdd25 0 itune bias_osc start ramp1 ramp2 ramp3 ramp4 osc_core
-Xbank vdd25 0 ramp1 ramp2 ramp3 ramp4 b3 b2 b1 b0 band_bank
-Cw1 ramp1 0 8f
-Cw2 ramp2 0 8f
-Cw3 ramp3 0 8f
-Cw4 ramp4 0 8f
-Xdiv vdd25 0 ramp2 ramp4 bias_divider dp dn div2_cml
-Xc2c vdd12 0 dp dn clk cml2cmos
-Cclk clk 0 5f
-Xbuf vdd25 0 ramp1 ramp3 bias_buffer outp outn buf_cml
-Cop outp 0 100f
-Con outn 0 100f
-"""
+OSCILLATOR = oscillator("Vctl ctl 0 dc {vint} ac 1\n", start=False)
 
 RESETS = ("xosc.reset1", "xosc.reset2", "xosc.reset3", "xosc.reset4")
 SAVED = ["xdiv.ck", "xdiv.ckb", "clk", *RESETS]

@@ -1,0 +1,100 @@
+import pytest
+
+import blocks
+import decks
+from decks import oscillator, run_attempts, solver_options
+from measure import MeasureError
+
+OP_LOG = "Error: Transient op failed, timestep too small\n"
+
+
+def stand_in(outcomes):
+    """A runner that passes or fails each run in turn, writing the log as ngspice would."""
+    runs = []
+
+    def runner(text, name, folder):
+        runs.append(text)
+        outcome = outcomes[len(runs) - 1]
+        log = folder / f"{name}.log"
+        if outcome == "pass":
+            log.write_text("Transient analysis time = 1.0\n")
+            return f"log of {text}"
+        log.write_text(OP_LOG if outcome == "op" else "Error: unknown subckt: osc_core\n")
+        raise MeasureError(f"{name}.sp: failed")
+
+    return runner, runs
+
+
+def test_second_attempt_passes(tmp_path):
+    runner, runs = stand_in(["op", "pass", "pass"])
+    text, attempt, tries = run_attempts(lambda klu: f"deck klu={klu}", (True, False, None), "held", tmp_path, runner)
+    assert runs == ["deck klu=True", "deck klu=False"]
+    assert (text, attempt, tries) == ("log of deck klu=False", False, 2)
+
+
+def test_first_attempt_passing_runs_once(tmp_path):
+    runner, runs = stand_in(["pass", "pass"])
+    assert run_attempts(str, ("a", "b"), "held", tmp_path, runner) == ("log of a", "a", 1)
+    assert runs == ["a"]
+
+
+def test_every_attempt_failing_raises(tmp_path):
+    runner, runs = stand_in(["op"] * 3)
+    with pytest.raises(MeasureError, match="held: no operating point in 3 attempts"):
+        run_attempts(str, ("a", "b", "c"), "held", tmp_path, runner)
+    assert runs == ["a", "b", "c"]
+
+
+def test_other_failure_is_not_retried(tmp_path):
+    runner, runs = stand_in(["other", "pass"])
+    with pytest.raises(MeasureError, match="held.sp: failed"):
+        run_attempts(str, ("a", "b"), "held", tmp_path, runner)
+    assert runs == ["a"]
+
+
+def test_the_operating_point_message_is_retried(tmp_path):
+    runs = []
+
+    def runner(text, name, folder):
+        runs.append(text)
+        if len(runs) == 1:
+            (folder / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise MeasureError("failed")
+        return "passed"
+
+    assert run_attempts(str, ("a", "b"), "held", tmp_path, runner)[0] == "passed"
+    assert runs == ["a", "b"]
+
+
+def test_solver_options():
+    assert solver_options(True, False) == ""
+    assert solver_options(True, True) == ".options klu"
+    assert solver_options(False, False) == ".options noopiter"
+    assert solver_options(False, True) == ".options klu noopiter"
+
+
+def test_blocks_runs_a_deck_as_written_before_its_attempts(tmp_path, monkeypatch):
+    runner, runs = stand_in(["op", "op", "pass"])
+    monkeypatch.setattr(blocks, "run_attempts", lambda *args: decks.run_attempts(*args, runner=runner))
+    deck = "* pumps\n.option rshunt=1e10\n.options klu\nV1 a 0 1\n.end\n"
+    blocks.Bench(tmp_path, "").run(deck, "pumps")
+    assert runs[0] == deck
+    assert runs[1] == "* pumps\n.option rshunt=1e10\n.options noopiter\nV1 a 0 1\n.end\n"
+    assert runs[2] == "* pumps\n.option rshunt=1e10\nV1 a 0 1\n.end\n"
+
+
+def test_oscillator_loads():
+    bare = oscillator("Vctl ctl 0 0.6\n")
+    assert "Xgp vdd25 0 vret vret bias_gm itune gm_prop\n" in bare
+    assert "Rvr1 vdd12 vret 10k\n" in bare and "Cint vint 0 50f\n" in bare and "Cw_" not in bare
+    assert bare.index("Vctl ctl") < bare.index("Rctl ctl vint") < bare.index("Vst st") < bare.index("Xosc")
+
+    driven = oscillator(references=(0.6, 0.59), proportional=True, nudge=0.0003, wires=True, half=("hp", "hn"),
+                        clock="Cclk clk 0 9f\n")
+    assert "Vcm vcm_s 0 0.600000\n" in driven and "Vret vret_s 0 0.590000\n" in driven and "Rvr1" not in driven
+    assert "Vnudge ctl ctl_n pwl(0 0.0003 0.2n 0)\nRint ctl_n vint 1k\nCw_vint vint 0 16f\n" in driven
+    assert "Xgmp vdd25 0 vprop vret bias_gm itune gm_prop\n" in driven
+    assert "Cw_hp hp 0 6f\nCw_hn hn 0 6f\nXc2c vdd12 0 hp hn clk cml2cmos\nCclk clk 0 9f\n" in driven
+
+    held = oscillator(start=False)
+    assert "start" in held and "Vst" not in held
