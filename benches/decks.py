@@ -55,7 +55,7 @@ def run_attempts(deck, attempts, name, folder, runner=run):
 
 def solver_options(first, klu):
     """The .options card for a plain first iteration or gmin stepping straight away, and KLU or the
-    sparse solver; empty where ngspice's defaults do."""
+    sparse solver; empty for ngspice's defaults."""
     chosen = [option for option, wanted in (("klu", klu), ("noopiter", not first)) if wanted]
     return ".options " + " ".join(chosen) if chosen else ""
 
