@@ -34,8 +34,10 @@ RIPPLE_HZ = (10e3, 300e3, 1e6, 3e6, 10e6, 100e6)
 RIPPLE_V = 1e-3
 PARALLEL = 2
 
-# band sweep: 3.5 ns a band at 10 ps, two counted, since the lowest band runs near 0.8 GHz at slow; tuning: 7.5 ns to settle and 1.5 ns counted a window at 2.5 ps,
+# band sweep: 3.5 ns a band at 10 ps, two counted, since the lowest band runs near 0.8 GHz at slow; tuning: 7.5 ns to settle and 1.5 ns counted a window,
 # since the tune path settles with a time constant near 2.5 ns behind about 1 ns of delay
+# tuning at a 5 ps step moved f0 by -0.03 %, Kv by 0.6 % and the bandwidths by 0.4 % from 2.5 ps at typical, for 60 % of the CPU
+TUNE_STEP = "5p"
 SWEEP_START, SWEEP_WIDTH, SWEEP_COUNTED = 2e-9, 3.5e-9, 2e-9
 TUNE_START, TUNE_WIDTH, TUNE_COUNTED = 3e-9, 9e-9, 1.5e-9
 
@@ -496,7 +498,7 @@ def tune_deck(bench, band, divide, pumps):
             f"Vctlp ctlp 0 {steps([w[1] for w in windows], TUNE_START, TUNE_WIDTH)}\n")
     stop = TUNE_START + len(windows) * TUNE_WIDTH
     saved = "v(ramp1) v(ramp3) v(ramp2) v(ramp4) v(half_p) v(half_n) v(clk) v(fb)"
-    return (lambda attempt: oscillator_deck(bench.header, band, divide, body, stop, "2.5p", saved,
+    return (lambda attempt: oscillator_deck(bench.header, band, divide, body, stop, TUNE_STEP, saved,
                                             f"tune{divide}.dat", (pumps["vcm"], pumps["vret"]), attempt),
             f"tune{divide}")
 

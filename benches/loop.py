@@ -33,13 +33,21 @@ LATE_S = 300e-12
 # the ring's frequency still creeps up some 100 ppm between 40 and 80 ns after start
 SETTLED_S = 70e-9
 WINDOW_S = 10e-9
+PAUSE_AFTER_S = 1e-9
+SPAN = 3e-3
+# the deck's period covers 18 periods from the window's first edge, the bench's every edge in it, and the
+# ring still creeps; they differed by 2.9 ppm at typical
+START_GAP_PPM = 10.0
 
 # The reference is aligned in the run itself, because the divider's phase after start is not the same
 # from one run to the next: enable rises on the first falling feedback edge after the oscillator has
 # settled, and the reference's first rising edge comes LATE_S after the next rising feedback edge.
 # `held` integrates time in ns until that feedback edge; it carries no current at the operating point,
 # where the node shunts alone would set it near 1e10 V and leave the reference's phase to the tolerances.
-ALIGNED = """Barm arm 0 v=time > {settled} ? 1 : 0
+# The reference's period is the settled ring's, measured in the same run (see PAUSE) and set on Vper.
+ALIGNED = """Vper period_ns 0 {guess}
+Bod od 0 v=v(outp)-v(outn)
+Barm arm 0 v=time > {settled} ? 1 : 0
 Aadc [fb arm] [fbd armd] adc_ref
 Ainv fbd fbdn inv_ref
 Aen armd fbdn null null end endn dff_ref
@@ -48,7 +56,7 @@ Adac [end firstd] [en_s first] dac_ref
 Ren en_s en 1k
 Bheld 0 held i=time > 0 && v(first) < {{vdd/2}} ? 1 : 0
 Cheld held 0 1n
-Brf ref_s 0 v=v(first) > {{vdd/2}} ? {{vdd}}*(0.5+0.5*tanh(50*sin(2*pi*(time-v(held)*1e-9-{late})/{period}))) : 0
+Brf ref_s 0 v=v(first) > {{vdd/2}} ? {{vdd}}*(0.5+0.5*tanh(50*sin(2*pi*(time-v(held)*1e-9-{late})/(v(period_ns)*1e-9)))) : 0
 Rrf ref_s ref 200
 .model adc_ref adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1e-12 fall_delay=1e-12)
 .model inv_ref d_inverter(rise_delay=1e-12 fall_delay=1e-12)
@@ -56,8 +64,25 @@ Rrf ref_s ref 200
 .model dac_ref dac_bridge(out_low=0 out_high={{vdd}} t_rise=20e-12 t_fall=20e-12)
 """
 
+# The run pauses just after the ring has settled, takes the output's period over the last WINDOW_S
+# from PERIODS rising edges, and sets the reference to N of them before the reference starts. A
+# separate open run for this frequency cost some 250 s of CPU a corner.
+PERIODS = 18
+PAUSE = """stop when time > {pause}
+run
+meas tran window_first when v(od)=0 rise=1 td={start}
+meas tran window_last when v(od)=0 rise={last} td={start}
+let reference_ns = {divide} * (window_last - window_first) / {periods} * 1e9
+set numdgt=12
+print reference_ns
+alter vper dc = reference_ns
+delete all
+resume
+"""
 
-def core_deck(models, folder, band, code, vint, stop, reference="", saved="v(fb)", first_iteration=False, klu=True):
+
+def core_deck(models, folder, band, code, vint, stop, reference="", saved="v(fb)", first_iteration=False, klu=True,
+              pause=""):
     """The whole core at N = 20 and the given pump code, started by `start` with vint preset."""
     code = "".join(LEVEL.format(name=f"c{bit}", value="{vdd}" if code >> bit & 1 else 0) for bit in range(5))
     fixed = LEVEL.format(name="ns1", value="{vdd}") + LEVEL.format(name="ns0", value=0)
@@ -83,7 +108,7 @@ set num_threads=1
 * the XSPICE devices drop trtol to 1, which rejects thousands of steps
 set xtrtol=7
 save {saved}
-run
+{pause or "run"}
 wrdata core.dat {saved}
 rusage everything
 .endc
@@ -107,14 +132,11 @@ RETRIES = [(offset, first, klu) for offset in (0.0, 0.2e-3, -0.2e-3, 0.4e-3, -0.
            for klu in (True, False) for first in (False, True)]
 
 
-def run_core(models, folder, band, code, vint, stop, name, reference=None, saved="v(fb)"):
-    """Run the core deck, retrying a failed operating point; returns the log, the vint used and the tries.
-
-    reference, where given, makes the reference's netlist for the vint tried."""
+def run_core(models, folder, band, code, vint, stop, name, reference="", saved="v(fb)", pause=""):
+    """Run the core deck, retrying a failed operating point; returns the log, the vint used and the tries."""
     def deck(attempt):
         offset, first, klu = attempt
-        source = reference(vint + offset) if reference else ""
-        return core_deck(models, folder, band, code, vint + offset, stop, source, saved, first, klu)
+        return core_deck(models, folder, band, code, vint + offset, stop, reference, saved, first, klu, pause)
 
     text, (offset, _, _), tries = run_attempts(deck, RETRIES, name, folder)
     return text, vint + offset, tries
@@ -167,25 +189,16 @@ def main():
     print(f"preset_vint_v = {vint:.5f}")
     print(f"kv_int_ghz_per_v = {gain / 1e9:.4f}")
 
-    # The open run measures the settled frequency at the preset control, and the reference runs at that
-    # over N. Correcting vint through the fitted gain instead left 0.4 mV, as much as the step moves it.
-    _, vint, _ = run_core(models, folder, band, code, vint, SETTLED_S, "open", saved="v(outp) v(outn)")
-    t, v = read_wrdata(folder / "core.dat", ["outp", "outn"])
-    frequency = window_frequency(output_edges(t, v), SETTLED_S - WINDOW_S, SETTLED_S)
-    print(f"open_frequency_ghz = {frequency / 1e9:.5f}")
-    print(f"reference_offset_ppm = {(frequency / target - 1) * 1e6:.1f}")
-
     # lock run: the reference starts LATE_S late on an edge of the settled feedback clock
-    # its first edge comes at most 1.5 periods and LATE_S after SETTLED_S, and the last needs half a period
-    stop = SETTLED_S + (args.cycles + 1) * N / frequency + 2 * LATE_S
-    saved = "v(ref) v(fb) v(outp) v(outn) v(xcore.vint) i(v25) i(v12)"
-
-    # an operating point found off the open run's vint moves the lock frequency along the fitted gain
-    def reference(used):
-        return ALIGNED.format(settled=SETTLED_S, late=LATE_S, period=N / (frequency + gain * (used - vint)))
-
-    text, lock_vint, lock_tries = run_core(models, folder, band, code, vint, stop, "lock", reference, saved)
-    reference_period = N / (frequency + gain * (lock_vint - vint))
+    # its first edge comes at most 1.5 periods and LATE_S after SETTLED_S, and the last needs half a period;
+    # the reference's own period is measured in the run and may lie some 0.2 % from the target's
+    stop = SETTLED_S + (args.cycles + 1) * N / (target * (1 - SPAN)) + 2 * LATE_S
+    saved = "v(ref) v(fb) v(outp) v(outn) v(xcore.vint) i(v25) i(v12) v(od)"
+    reference = ALIGNED.format(guess=N / target * 1e9, settled=SETTLED_S, late=LATE_S)
+    pause = PAUSE.format(pause=SETTLED_S + PAUSE_AFTER_S, start=SETTLED_S - WINDOW_S, last=PERIODS + 1, divide=N,
+                         periods=PERIODS)
+    text, lock_vint, lock_tries = run_core(models, folder, band, code, vint, stop, "lock", reference, saved, pause)
+    reference_period = figure(text, "reference_ns") * 1e-9
     seconds = figure(text, "Transient analysis time")
     steps = figure(text, "Accepted timepoints")
     print(f"lock_vint_v = {lock_vint:.5f}")
@@ -194,10 +207,15 @@ def main():
     print(f"lock_steps = {steps:.0f}")
     print(f"ms_per_step = {seconds / steps * 1e3:.3f}")
 
-    t, v = read_wrdata(folder / "core.dat", ["ref", "fb", "outp", "outn", "vint", "i25", "i12"])
+    t, v = read_wrdata(folder / "core.dat", ["ref", "fb", "outp", "outn", "vint", "i25", "i12", "od"])
     out = output_edges(t, v)
-    start = window_frequency(out, SETTLED_S - WINDOW_S, SETTLED_S)
-    print(f"start_offset_ppm = {(start * reference_period / N - 1) * 1e6:.2f}")
+    frequency = window_frequency(out, SETTLED_S - WINDOW_S, SETTLED_S)
+    gap = (frequency * reference_period / N - 1) * 1e6
+    print(f"open_frequency_ghz = {frequency / 1e9:.5f}")
+    print(f"reference_offset_ppm = {(N / reference_period / target - 1) * 1e6:.1f}")
+    print(f"start_offset_ppm = {gap:.2f}")
+    if abs(gap) > START_GAP_PPM:
+        raise MeasureError(f"the reference's period, set in the run, is {gap:.1f} ppm off the ring's settled period")
     ref = edges(t, v["ref"], vdd / 2, "rise", hysteresis=vdd / 10)
     # a reference edge is judged only with half a period of record after it
     ref = ref[ref <= t[-1] - reference_period / 2]
