@@ -28,6 +28,8 @@ TRIM_V = 0.15
 START_S = 12e-9
 LEVEL_S = 8e-9
 BAND_SETTLE_S = 1e-9
+# 5 ps moved vint_margin_v by 0.4 mV and the gain ratio by 0.4 % from 2.5 ps at typical, for 60 % of the CPU
+STEP = "5p"
 # bounds on the period of band 0 and band 15 at vcm over the corners, so that every band window holds
 # two whole periods after its settling time (band 15 near 0.8 GHz at slow)
 PERIOD_BOUNDS_S = (0.5e-9, 1.35e-9)
@@ -134,7 +136,7 @@ def schedule_deck(folder, temperature, windows, vdd, klu=True):
                          clock="Cclk clk 0 9f\n")
     return f"""* drift over temperature
 {header([], folder)}{settings}{SUPPLIES}
-{netlist}.tran 2.5p {stop:.6g}
+{netlist}.tran {STEP} {stop:.6g}
 .control
 set num_threads=1
 save v(ramp1) v(ramp3)
