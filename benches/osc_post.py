@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, edges, read_wrdata  # noqa: E402
 from stress import devices, margins, read_raw, report  # noqa: E402
-from tuning import band_overlap_pct, gain_at, reset_margins, window_frequency  # noqa: E402
+from tuning import band_overlap_pct, gain_at, reset_margins, stalled_window, window_frequency  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "osc.sp"
 BANDS = 16
@@ -40,15 +40,29 @@ def main():
 
     # window 16 carries the control step and is not measured
     low, high = [0.0] * BANDS, [0.0] * BANDS
+    stalled = set()
     for window in [*range(BANDS), *range(BANDS + 1, 2 * BANDS + 1)]:
         end = values["tfirst"] + (window + 1) * values["twin"]
-        frequency = window_frequency(crossings, end - MEASURED_NS * 1e-9, end)
+        start = end - MEASURED_NS * 1e-9
+        if stalled_window(crossings, start, end, t[-1]):
+            stalled.add(window % BANDS)
+            print(f"stalled: no oscillation in band {window % BANDS} at the "
+                  f"{'high' if window < BANDS else 'low'} control, {start * 1e9:.1f} to {end * 1e9:.1f} ns")
+            continue
+        frequency = window_frequency(crossings, start, end)
         if window < BANDS:
             high[window] = frequency
         else:
             low[window % BANDS] = frequency
 
-    overlap, worst = band_overlap_pct(low, high)
+    overlap, worst = band_overlap_pct(low, high, stalled)
+    print(f"overlap_pct = {overlap:.2f}")
+    print(f"overlap_worst_band = {worst}")
+    if stalled:
+        # the range and the gain need every band running
+        print(f"stalled_bands = {len(stalled)}")
+        return
+
     band, gain = gain_at(low, high, values["vlow"], values["vhigh"], TARGET_HZ)
     gain0 = (high[0] - low[0]) / (values["vhigh"] - values["vlow"])
     end = values["tfirst"] + values["twin"]
@@ -59,8 +73,6 @@ def main():
         print(f"band{code}_high_ghz = {high[code] / 1e9:.4f}")
     print(f"fmin_ghz = {min(low) / 1e9:.4f}")
     print(f"fmax_ghz = {max(high) / 1e9:.4f}")
-    print(f"overlap_pct = {overlap:.2f}")
-    print(f"overlap_worst_band = {worst}")
     print(f"band_2ghz = {band}")
     print(f"kv_ghz_per_v = {gain / 1e9:.4f}")
     print(f"kv_band0_ghz_per_v = {gain0 / 1e9:.4f}")

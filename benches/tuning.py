@@ -14,27 +14,47 @@ def window_frequency(edge_times, t0, t1, least=3):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
-def band_overlap_pct(low, high):
+def band_overlap_pct(low, high, stalled=()):
     """Least overlap of adjacent bands as a share of the narrower span, and the band pair it occurs at.
 
     low[b] and high[b] are band b's frequencies at the lowest and highest control. Band b + 1 may lie
-    above or below band b; the overlap is measured whichever way the code runs."""
+    above or below band b; the overlap is measured whichever way the code runs. A band listed in
+    `stalled` did not oscillate at one of its controls, so it covers no range and overlaps nothing."""
     low = np.asarray(low, dtype=float)
     high = np.asarray(high, dtype=float)
     if low.shape != high.shape or low.ndim != 1 or len(low) < 2:
         raise MeasureError("band overlap needs two equal lists of at least two bands")
-    if np.any(high <= low):
-        worst = int(np.argmax(high <= low))
+    stalled = set(stalled)
+    if any(band not in range(len(low)) for band in stalled):
+        raise MeasureError(f"stalled bands {sorted(stalled)} outside bands 0 to {len(low) - 1}")
+    running = np.array([band not in stalled for band in range(len(low))])
+    if np.any(running & (high <= low)):
+        worst = int(np.argmax(running & (high <= low)))
         raise MeasureError(f"band {worst} does not rise with its control ({low[worst]:.4g} to {high[worst]:.4g})")
     worst, least = None, None
     for band in range(len(low) - 1):
-        top = min(high[band], high[band + 1])
-        bottom = max(low[band], low[band + 1])
-        span = min(high[band] - low[band], high[band + 1] - low[band + 1])
-        share = 100.0 * (top - bottom) / span
+        if band in stalled or band + 1 in stalled:
+            share = 0.0
+        else:
+            top = min(high[band], high[band + 1])
+            bottom = max(low[band], low[band + 1])
+            span = min(high[band] - low[band], high[band + 1] - low[band + 1])
+            share = 100.0 * (top - bottom) / span
         if least is None or share < least:
             worst, least = band, share
     return least, worst
+
+
+def stalled_window(edge_times, t0, t1, record_end):
+    """True when the ring gave no edge at all in [t0, t1] of a record that covers it; a window with one
+    or two edges, or beyond the record, is no measurement and fails."""
+    times = np.asarray(edge_times, dtype=float)
+    if record_end < t1:
+        raise MeasureError(f"the record ends at {record_end:.4g} s, before the window's end at {t1:.4g} s")
+    inside = int(np.count_nonzero((times >= t0) & (times <= t1)))
+    if inside in (1, 2):
+        raise MeasureError(f"{inside} edges between {t0:.4g} s and {t1:.4g} s: neither running nor stalled")
+    return inside == 0
 
 
 def gain_at(low, high, control_low, control_high, target):

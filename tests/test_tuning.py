@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from tuning import band_overlap_pct, gain_at, reset_margins, window_frequency
+from tuning import band_overlap_pct, gain_at, reset_margins, stalled_window, window_frequency
 
 
 def test_window_frequency_counts_only_edges_inside():
@@ -81,3 +81,37 @@ def test_reset_margin_needs_releases():
     t, reset, previous, threshold, supply = ramps(0.0)
     with pytest.raises(MeasureError):
         reset_margins(t, np.full_like(t, 2.5), previous, threshold, supply, 2e-9, 8e-9)
+
+
+def test_stalled_band_overlaps_nothing():
+    low, high = [3.0, 2.0, 1.5], [4.0, 3.5, 2.1]
+    least, worst = band_overlap_pct(low, high, stalled={2})
+    assert least == 0.0
+    assert worst == 1
+    # a worse pair elsewhere still wins, in either order
+    least, worst = band_overlap_pct([3.0, 1.0, 0.0], [4.0, 2.0, 0.0], stalled={2})
+    assert least < 0
+    assert worst == 0
+    least, worst = band_overlap_pct([0.0, 1.0, 3.0], [0.0, 2.0, 4.0], stalled={0})
+    assert least < 0
+    assert worst == 1
+
+
+def test_stalled_band_outside_the_list_fails():
+    with pytest.raises(MeasureError):
+        band_overlap_pct([2.0, 1.0], [3.0, 1.5], stalled={2})
+
+
+def test_running_band_must_still_rise():
+    with pytest.raises(MeasureError):
+        band_overlap_pct([2.0, 1.0, 0.0], [1.9, 1.5, 0.0], stalled={2})
+
+
+def test_stalled_window_needs_no_edges_in_a_covered_window():
+    running = np.arange(0, 100) * 0.5e-9
+    assert not stalled_window(running, 10e-9, 20e-9, 50e-9)
+    assert stalled_window(running[running < 8e-9], 10e-9, 20e-9, 50e-9)
+    with pytest.raises(MeasureError):
+        stalled_window([11e-9, 12e-9], 10e-9, 20e-9, 50e-9)
+    with pytest.raises(MeasureError):
+        stalled_window([], 10e-9, 20e-9, 15e-9)
