@@ -759,4 +759,30 @@ Operating point with KLU at the fast corner
 Planted band-bit fault stalls the ring
    With the band bank's code bus reversed, the ring did not run in the osc bench's first window at
    typical, so the post script stopped instead of printing an overlap. The stall is the two-low state
-   of the oscillator core, which this revision does not remove.
+   of the oscillator core, which this revision does not remove. The osc bench now tells a window with
+   no edge at all (the ring at rest) from one with one or two (no measurement, which still fails).
+   A band that stalls covers no range, so its overlap with either neighbour is 0 %, and the range and
+   gain are not printed, since they need every band running. With the fault applied the ring ran to
+   7.5 ns and then rested in every band at typical (osc bench, schematic), and the bench printed
+   band_overlap 0 %, which misses its row.
+
+CPU of the sign-off run
+   The sign-off run of 2026-12-22 took 201.4 minutes of CPU without the fast corner's loop run, which
+   stopped at its operating point; with it the total would have been near 235 minutes, against the
+   200 minutes that keep a two-core machine within CI's time. The runs were cut without moving a
+   figure beyond what its row can see, each change checked by one run at typical against that sign-off
+   run's figures:
+
+   - The loop bench measured the ring's settled frequency in a separate 70 ns run (about 290 s of CPU
+     a corner) before its lock run. The lock run now pauses at 71 ns, measures the period over 18
+     output periods, sets the reference's period on a source and resumes. Phase errors of the first
+     five cycles agreed with the separate-run method within 0.15 ps, and the period with the bench's
+     own window measurement within 2.9 ppm.
+   - The blocks bench's tuning decks run at a 5 ps step in place of 2.5 ps: f0 moved by -0.03 %, the
+     gains by at most 0.6 %, the bandwidths by 0.4 % and the peaking by 0.005 dB, and the tuning CPU
+     fell from 350 to 206 s.
+   - The drift bench runs at 5 ps: vint_margin_v 0.0650 against 0.0654 V and the gain ratio 0.859
+     against 0.856, for 240 s of CPU against 406 s.
+   - The pump bench's held runs count three cycles at a 20 ps step in place of six at 10 ps: the
+     static phase error of mismatch sample 1 moved from 16.88 to 17.05 ps and the corner's from
+     1.23 to 1.01 ps, the spur from -78.57 to -78.86 dBc, and a sample took 52 s against 134 s.
