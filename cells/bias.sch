@@ -137,8 +137,8 @@ C {lab_pin.sym} 2600 310 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 2600 420 0 0 {name=RF w=0.5u l=1100u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 390 0 0 {name=l95 sig_type=std_logic lab=ltap}
 C {lab_pin.sym} 2600 450 0 1 {name=l96 sig_type=std_logic lab=vref}
-T {4 Mohm with CF puts the pole near 5 kHz} 2730 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 560 0 0 {name=CF model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+T {4 Mohm with CF puts the pole near 2.5 kHz} 2730 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 560 0 0 {name=CF model=cap_cmim w=103u l=103u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 530 0 0 {name=l97 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 2600 590 0 1 {name=l98 sig_type=std_logic lab=vss}
 T {reference amplifier} 3120 -80 0 0 0.3 0.3 {}

@@ -40,7 +40,7 @@ C {lab_pin.sym} 520 30 0 1 {name=l10 sig_type=std_logic lab=ladder}
 C {sg13g2_pr/rppd.sym} 520 140 0 0 {name=R2 w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 110 0 0 {name=l11 sig_type=std_logic lab=ladder}
 C {lab_pin.sym} 520 170 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 280 0 0 {name=C1 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 280 0 0 {name=C1 model=cap_cmim w=103u l=103u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 250 0 0 {name=l13 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 520 310 0 1 {name=l14 sig_type=std_logic lab=vss}
 T {amplifier bias} 1040 -80 0 0 0.3 0.3 {}
@@ -560,4 +560,4 @@ C {lab_pin.sym} 6260 700 0 1 {name=l420 sig_type=std_logic lab=vdd12}
 C {sg13g2_pr/rhigh.sym} 520 420 0 0 {name=RF w=0.5u l=1100u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 390 0 0 {name=l421 sig_type=std_logic lab=ladder}
 C {lab_pin.sym} 520 450 0 1 {name=l422 sig_type=std_logic lab=vcm}
-T {with C1 a pole near 5 kHz, so vdd12 ripple stays out of vint - vcm} 650 400 0 0 0.2 0.2 {}
+T {with C1 a pole near 2.5 kHz, so vdd12 ripple at 10 kHz stays out of vint - vcm} 650 400 0 0 0.2 0.2 {}

@@ -766,6 +766,16 @@ Planted band-bit fault stalls the ring
    7.5 ns and then rested in every band at typical (osc bench, schematic), and the bench printed
    band_overlap 0 %, which misses its row.
 
+Supply ripple at 10 kHz at slow
+   In the sign-off run of 2026-12-22 the blocks bench gave vdd12_ripple 2.71 ps at slow against
+   the 2 ps of its row, the worst at 10 kHz (180 ppm per mV), where the loop no longer suppresses
+   the tune input's disturbance and the 5 kHz poles of vcm's filter in cp_int and of I0's filter in
+   bias pass about half of it. With cp_int's C1 doubled to 103 um by 103 um (pole near 2.5 kHz) the
+   bench gave 2.07 ps (138 ppm per mV), and with bias's CF doubled as well 1.46 ps (98 ppm per mV;
+   blocks bench, slow, schematic, the bandwidths and peaking unchanged). Both filters now sit near
+   2.5 kHz, so I0 and vcm settle with a 64 us time constant after power-up, which the start-up
+   sequence must wait out before band search.
+
 CPU of the sign-off run
    The sign-off run of 2026-12-22 took 201.4 minutes of CPU without the fast corner's loop run, which
    stopped at its operating point; with it the total would have been near 235 minutes, against the
