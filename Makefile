@@ -38,14 +38,15 @@ signoff: netlist
 test: netlist pytest signoff
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI;
-# a bench runs its corners one after another, since a bench's run folder is reused
+# a bench runs its corners one after another, since a bench's run folder is reused, each run on one
+# core and without the mismatch samples, which would start ten more pump runs a corner
 CROSSING_BENCHES := osc pump dividers buffer
 CROSSING_CORNERS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 crossings: netlist
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  ( for corner in $(CROSSING_CORNERS); do \
-	      signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 \
+	      signoff sim -j 1 --samples 0 benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 \
 	        || echo "$$bench $$corner: run failed (build/crossings/$$bench.$$corner.log)"; \
 	    done ) & \
 	done; wait
