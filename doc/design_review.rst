@@ -38,8 +38,8 @@ name their bench and corner (typical 27 C, slow 125 C, fast -40 C).
        misses 1.5 GHz; slow leaves little above 2.1 GHz.
      - high
      - Nominal span widened, band-bank capacitance ratio above 1.8.
-     - ``osc`` bench: fmin_ghz 1.320 at fast (at most 1.5) and fmax_ghz 2.375 at slow (at least 2.1), both met. With typical models the range is 1.097 to 3.610 GHz at -40 C and vdd25 = 2.375 V, and 1.202 to 3.031 GHz at 125 C. The slow-cold and fast-hot-low crossings have not been run on
-       the oscillator yet.
+     - ``osc`` bench: fmin_ghz 1.320 at fast (at most 1.5) and fmax_ghz 2.375 at slow (at least 2.1), both met. With typical models the range is 1.097 to 3.610 GHz at -40 C and vdd25 = 2.375 V, and 1.202 to 3.031 GHz at 125 C. The crossings are given under "Crossings of the specification's
+       ranges" below.
    * - DR-4
      - The gain trim sees Kv times the preset step over N but not Icp R_p, which was PTAT; after
        trim the bandwidth leaves 1.4 to 2.6 MHz at slow and fast.
@@ -267,3 +267,392 @@ this revision on a clean clone, and "design run" a single bench run at one corne
      - Band search waits for fb edges at about the expected rate, and a window in which a watchdog
        fired is counted again.
      - The logic bench's case of a late ring and a mid-search stall, which comes with the logic.
+
+Crossings of the specification's ranges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The benches and corners of ``make crossings`` were run once on 2026-12-23 on the schematics of
+main at 6a0c51d, one ``signoff sim`` run per bench and corner: the ``osc``, ``pump``, ``dividers``
+and ``buffer`` benches at the four crossings below. A crossing is not a sign-off corner, so a figure
+that misses a row of the limits file is recorded here and not gated. Every figure comes from the
+schematics (design runs of 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - temperature
+     - vdd12, vdd25, vdd33
+     - resistors and capacitors
+     - npn13G2
+   * - slow_cold
+     - ss
+     - -40 C
+     - 1.14, 2.375, 3.135 V
+     - wcs
+     - wcs
+   * - fast_hot_low
+     - ff
+     - 125 C
+     - 1.14, 2.375, 3.135 V
+     - bcs
+     - bcs
+   * - slow_fast_passives
+     - ss
+     - 125 C
+     - 1.14, 2.375, 3.135 V
+     - bcs
+     - wcs
+   * - fast_slow_passives
+     - ff
+     - -40 C
+     - 1.26, 2.625, 3.465 V
+     - wcs
+     - bcs
+
+Oscillator bench
+   Kv is taken at the band that reaches 2.0 GHz. The reset margin is measured in band 0 at the
+   highest control, so at fmax, and is negative where a reset lets go after its pair starts. The
+   stress margin is least at the reset follower Qf4 at every crossing (R3-4).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - crossing
+        - fmin (GHz)
+        - fmax (GHz)
+        - overlap (%)
+        - band for 2.0 GHz
+        - Kv (GHz/V)
+        - reset margin (ps)
+        - stress margin (V)
+      * - slow_cold
+        - 0.7413
+        - 3.017
+        - 60.17
+        - 3
+        - 1.010
+        - -28.54
+        - -0.315
+      * - fast_hot_low
+        - 1.410
+        - 4.607
+        - 65.46
+        - 11
+        - 1.000
+        - -17.58
+        - 0.002
+      * - slow_fast_passives
+        - 1.163
+        - 3.994
+        - 64.76
+        - 7
+        - 0.958
+        - -25.39
+        - -0.038
+      * - fast_slow_passives
+        - 0.7751
+        - 3.009
+        - 53.09
+        - 3
+        - 0.916
+        - -3.87
+        - -0.293
+
+   Rows range_low (at most 1.5 GHz), range_high (at least 2.1 GHz) and band_overlap (at least
+   10 %) are met at all four crossings. Row device_stress (at least 0 V) is met at fast_hot_low and
+   missed at the other three. Because rows range_low_fast_hot and band_overlap_fast_hot carry their
+   own temperature and supplies, the bench also ran each crossing's process and passives at 125 C
+   and low supplies. For fast_hot_low and slow_fast_passives that run is the crossing itself. For
+   slow_cold it is the slow corner, with fmin 0.7985 GHz, fmax 2.836 GHz, 57.70 % overlap, Kv
+   0.945 GHz/V at band 2, a reset margin of -27.21 ps and a stress margin of -0.029 V, all rows met
+   but device_stress. For fast_slow_passives it stopped at 1.71 ns on a time step too small in
+   osc_core's dump transistor Qdu1, while the ring starts. The same deck with a largest step of
+   2.5 ps in place of 10 ps ran its first 12 ns with band 0 at 3.01 GHz, so the stop is the
+   simulator's step control at 125 C and low supplies, which the design notes describe, and not a
+   stall of the ring.
+
+Pump bench
+   Only fast_hot_low gave figures. There the pumps balance with the feedback 15.29 ps early, the
+   lock band is 10 with the tuning fit's Kv of 0.801 GHz/V, and the reference ripple is 10.6 uV on
+   vprop and 0.43 uV on vint.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - crossing
+        - spe (ps)
+        - spur (dBc)
+        - Icp R_p (V)
+        - result
+      * - slow_cold
+        - not measured
+        - not measured
+        - not measured
+        - stopped in the tuning fit's band sweep
+      * - fast_hot_low
+        - 15.29
+        - -87.09
+        - 0.1655
+        - static_phase_error, ref_spur and ref_spur_stretch met
+      * - slow_fast_passives
+        - not measured
+        - not measured
+        - not measured
+        - stopped in the tuning fit's control run
+      * - fast_slow_passives
+        - not measured
+        - not measured
+        - not measured
+        - stopped in the tuning fit's band sweep
+
+   At slow_cold the band sweep measures every band at mid control in a 3 ns window and needs three
+   edges in it. Band 13 runs at 0.94 GHz there and gives two, so the bench stopped before any
+   figure. A hand run of the same sweep deck shows the ring running in every band, from 2.44 GHz in
+   band 0 to 0.86 GHz in band 15, and band 2 (2.01 GHz) is the one the fit would pick. At
+   fast_slow_passives the sweep stopped the same way at band 15, which runs at 0.91 GHz. At
+   slow_fast_passives the control run in band 6 stopped at 1.93 ns on a time step too small in
+   Qdu1 during the ring's start. With a largest step of 2.5 ps in place of 10 ps the same deck ran
+   through, at 1.974 and 2.109 GHz at the two control points. The three stops are the bench's and
+   not the circuit's. The pump figures at those crossings are not measured.
+
+Divider bench
+   The chain divides by exactly 16, 18 and 20 at 1.5, 2.0 and 2.8 GHz at every crossing. The fb
+   edges are at N = 20, from 10 to 90 % of vdd12, and the currents are per instance. The bias is a
+   stand-in of 20 uA at 27 C going with absolute temperature, so the div2_cml current follows
+   temperature and the rppd corner. No row of the limits file reads this bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - crossing
+        - input (GHz)
+        - ratio at N = 16, 18, 20
+        - fb rise (ps)
+        - fb fall (ps)
+        - clk duty at N = 16 (%)
+        - div2_cml, vdd25 (uA)
+        - cml2cmos, vdd12 (uA)
+        - div_tspc, vdd12 (uA)
+      * - slow_cold
+        - 1.5
+        - 16, 18, 20
+        - 80.4
+        - 70.5
+        - 51.5
+        - 314
+        - 77.5
+        - 32.7
+      * - slow_cold
+        - 2.0
+        - 16, 18, 20
+        - 80.2
+        - 70.4
+        - 52.0
+        - 314
+        - 94.8
+        - 43.6
+      * - slow_cold
+        - 2.8
+        - 16, 18, 20
+        - 80.1
+        - 70.4
+        - 56.6
+        - 314
+        - 107.7
+        - 60.7
+      * - fast_hot_low
+        - 1.5
+        - 16, 18, 20
+        - 64.6
+        - 59.9
+        - 50.5
+        - 652
+        - 151.2
+        - 44.5
+      * - fast_hot_low
+        - 2.0
+        - 16, 18, 20
+        - 64.3
+        - 59.5
+        - 50.5
+        - 652
+        - 180.9
+        - 49.2
+      * - fast_hot_low
+        - 2.8
+        - 16, 18, 20
+        - 63.7
+        - 59.1
+        - 50.4
+        - 651
+        - 228.3
+        - 67.0
+      * - slow_fast_passives
+        - 1.5
+        - 16, 18, 20
+        - 90.5
+        - 80.3
+        - 50.2
+        - 638
+        - 92.0
+        - 33.4
+      * - slow_fast_passives
+        - 2.0
+        - 16, 18, 20
+        - 89.8
+        - 80.2
+        - 50.0
+        - 638
+        - 117.6
+        - 44.4
+      * - slow_fast_passives
+        - 2.8
+        - 16, 18, 20
+        - 89.6
+        - 80.1
+        - 49.8
+        - 637
+        - 158.1
+        - 61.7
+      * - fast_slow_passives
+        - 1.5
+        - 16, 18, 20
+        - 48.5
+        - 44.3
+        - 51.9
+        - 340
+        - 184.2
+        - 38.4
+      * - fast_slow_passives
+        - 2.0
+        - 16, 18, 20
+        - 48.0
+        - 43.7
+        - 52.5
+        - 340
+        - 211.7
+        - 51.5
+      * - fast_slow_passives
+        - 2.8
+        - 16, 18, 20
+        - 47.7
+        - 43.3
+        - 52.0
+        - 340
+        - 255.5
+        - 71.9
+
+Buffer bench
+   The buffer is driven by ramp stand-ins and loaded with 100 fF per side. Swing is the peak of
+   the differential output, rise and fall are 20 to 80 % of it, and the current is per buffer. No
+   row of the limits file reads this bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - crossing
+        - input (GHz)
+        - swing (mV)
+        - rise (ps)
+        - fall (ps)
+        - duty (%)
+        - vdd25 (mA)
+        - largest npn Vce at 2.1 GHz (V)
+      * - slow_cold
+        - 1.5
+        - 578
+        - 169.9
+        - 170.2
+        - 49.83
+        - 0.568
+        - 
+      * - slow_cold
+        - 2.1
+        - 436
+        - 126.4
+        - 126.7
+        - 49.77
+        - 0.568
+        - 1.287
+      * - slow_cold
+        - 2.8
+        - 335
+        - 96.2
+        - 96.5
+        - 49.70
+        - 0.568
+        - 
+      * - fast_hot_low
+        - 1.5
+        - 774
+        - 152.4
+        - 152.5
+        - 49.98
+        - 0.750
+        - 
+      * - fast_hot_low
+        - 2.1
+        - 613
+        - 118.0
+        - 118.0
+        - 49.98
+        - 0.750
+        - 1.231
+      * - fast_hot_low
+        - 2.8
+        - 482
+        - 91.6
+        - 91.6
+        - 49.98
+        - 0.750
+        - 
+      * - slow_fast_passives
+        - 1.5
+        - 746
+        - 150.2
+        - 150.2
+        - 49.98
+        - 0.750
+        - 
+      * - slow_fast_passives
+        - 2.1
+        - 587
+        - 115.9
+        - 115.9
+        - 49.97
+        - 0.750
+        - 1.349
+      * - slow_fast_passives
+        - 2.8
+        - 460
+        - 89.9
+        - 89.9
+        - 49.98
+        - 0.750
+        - 
+      * - fast_slow_passives
+        - 1.5
+        - 592
+        - 171.2
+        - 171.4
+        - 49.86
+        - 0.574
+        - 
+      * - fast_slow_passives
+        - 2.1
+        - 449
+        - 127.6
+        - 127.8
+        - 49.81
+        - 0.574
+        - 1.307
+      * - fast_slow_passives
+        - 2.8
+        - 345
+        - 97.2
+        - 97.4
+        - 49.75
+        - 0.574
+        - 
