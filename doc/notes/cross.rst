@@ -20,5 +20,5 @@ Time-step floor at 125 C and low supplies, at Qdu1
 
 Qf4 over its rating at the cold crossings
    The osc bench's stress margin at Qf4 is -0.315 V at slow_cold, -0.293 V at fast_slow_passives
-   and -0.038 V at slow_fast_passives, beyond the -0.299 V of the fast corner at slow_cold. Qf4
-   has no fix yet (R3-4).
+   and -0.038 V at slow_fast_passives. The slow_cold margin is below the fast corner's -0.299 V,
+   the least of the sign-off corners. Qf4 has no fix yet (R3-4).
