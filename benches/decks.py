@@ -6,6 +6,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from measure import MeasureError, edges, read_wrdata
 from tuning import window_frequency
 
@@ -152,12 +154,12 @@ Con outn 0 100f
 """
 
 
-def oscillator_deck(models, folder, windows, body):
+def oscillator_deck(models, folder, windows, body, step="10p"):
     """The oscillator with its loads, the control input stepping as `body` says."""
     return f"""* tuning fit
 {header(models, folder)}{SUPPLIES}
 {oscillator()}{body}
-.tran 10p {windows}
+.tran {step} {windows}
 .control
 set num_threads=1
 run
@@ -168,9 +170,24 @@ wrdata fit.dat v(ramp1) v(ramp3)
 
 
 def window_frequencies(folder, starts, width, measured):
+    """Frequency in the last `measured` seconds of each window; ramp3 is ramp1 half a period later, so
+    ramp1 - ramp3 crosses zero every half period, which keeps three crossings in a window down to 1 GHz."""
     t, v = read_wrdata(folder / "fit.dat", ["ramp1", "ramp3"])
-    crossings = edges(t, v["ramp1"] - v["ramp3"], 0.0, "fall", hysteresis=0.05)
-    return [window_frequency(crossings, start + width - measured, start + width) for start in starts]
+    difference = v["ramp1"] - v["ramp3"]
+    halves = np.sort(np.concatenate([edges(t, difference, 0.0, direction, hysteresis=0.05)
+                                     for direction in ("rise", "fall")]))
+    return [window_frequency(halves, start + width - measured, start + width) / 2 for start in starts]
+
+
+def run_fit(deck, name, folder):
+    """A fit deck at a 10 ps largest step, and again at 2.5 ps where the ring's start meets the
+    time-step floor (osc_core's Qdu1 at 125 C and low supplies)."""
+    try:
+        return run(deck("10p"), name, folder)
+    except MeasureError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        return run(deck("2.5p"), name, folder)
 
 
 def tuning_fit(models, folder, target):
@@ -181,7 +198,7 @@ def tuning_fit(models, folder, target):
         period = width * 2 ** (bit + 1)
         body += (f"Vb{bit} b{bit}_s 0 pulse(0 {{vdd}} {first + width * 2 ** bit} 500p 500p "
                  f"{period / 2 - 500e-12} {period})\nRb{bit} b{bit}_s b{bit} 1k\n")
-    run(oscillator_deck(models, folder, f"{first + BANDS * width}", body), "fit_bands", folder)
+    run_fit(lambda step: oscillator_deck(models, folder, f"{first + BANDS * width}", body, step), "fit_bands", folder)
     middle = window_frequencies(folder, [first + k * width for k in range(BANDS)], width, 3e-9)
     band = min(range(BANDS), key=lambda code: abs(middle[code] - target))
 
@@ -190,7 +207,7 @@ def tuning_fit(models, folder, target):
     width = 8e-9
     body = band_levels(band) + (f"Vctl ctl 0 pwl 0 {{{controls[0]}*vdd}} {first + width} {{{controls[0]}*vdd}} "
                                 f"{first + width + 50e-12} {{{controls[1]}*vdd}}\n")
-    run(oscillator_deck(models, folder, f"{first + 2 * width}", body), "fit_control", folder)
+    run_fit(lambda step: oscillator_deck(models, folder, f"{first + 2 * width}", body, step), "fit_control", folder)
     low, high = window_frequencies(folder, [first, first + width], width, 4e-9)
     vdd = float(os.environ["SIGNOFF_VDD"])
     gain = (high - low) / ((controls[1] - controls[0]) * vdd)

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 import blocks
@@ -98,3 +99,51 @@ def test_oscillator_loads():
 
     held = oscillator(start=False)
     assert "start" in held and "Vst" not in held
+
+
+def write_fit(folder, frequency, stop=40e-9, points=40001):
+    t = np.linspace(0.0, stop, points)
+    ramp1 = np.sin(2 * np.pi * frequency * t)
+    ramp3 = -ramp1
+    rows = np.column_stack([t, ramp1, t, ramp3])
+    np.savetxt(folder / "fit.dat", rows)
+
+
+def test_window_frequencies_reads_a_known_ring(tmp_path):
+    write_fit(tmp_path, 0.86e9)
+    # 0.86 GHz gives only two falling edges in 3 ns, but five half-period crossings
+    found = decks.window_frequencies(tmp_path, [0.0, 4e-9], 4e-9, 3e-9)
+    assert found == pytest.approx([0.86e9, 0.86e9], rel=1e-4)
+    write_fit(tmp_path, 2.0e9)
+    assert decks.window_frequencies(tmp_path, [10e-9], 4e-9, 3e-9)[0] == pytest.approx(2.0e9, rel=1e-4)
+
+
+def test_window_frequencies_fails_without_edges_or_record(tmp_path):
+    write_fit(tmp_path, 0.2e9)
+    with pytest.raises(MeasureError):
+        decks.window_frequencies(tmp_path, [0.0], 4e-9, 3e-9)
+    with pytest.raises(MeasureError):
+        decks.window_frequencies(tmp_path / "missing", [0.0], 4e-9, 3e-9)
+
+
+def test_fit_retries_a_time_step_floor_at_a_finer_step(tmp_path, monkeypatch):
+    steps = []
+
+    def runner(text, name, folder):
+        steps.append(text)
+        if text == "10p":
+            raise MeasureError("fit_control.sp: doAnalyses: TRAN: Timestep too small; time = 1.93e-09")
+        return "ran"
+
+    monkeypatch.setattr(decks, "run", runner)
+    assert decks.run_fit(lambda step: step, "fit_control", tmp_path) == "ran"
+    assert steps == ["10p", "2.5p"]
+
+
+def test_fit_does_not_retry_other_failures(tmp_path, monkeypatch):
+    def runner(text, name, folder):
+        raise MeasureError("fit_bands.sp: Error: unknown subckt: osc_core")
+
+    monkeypatch.setattr(decks, "run", runner)
+    with pytest.raises(MeasureError):
+        decks.run_fit(lambda step: step, "fit_bands", tmp_path)
