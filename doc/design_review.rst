@@ -374,9 +374,14 @@ Oscillator bench
    stall of the ring.
 
 Pump bench
-   Only fast_hot_low gave figures. There the pumps balance with the feedback 15.29 ps early, the
-   lock band is 10 with the tuning fit's Kv of 0.801 GHz/V, and the reference ripple is 10.6 uV on
-   vprop and 0.43 uV on vint.
+   In the first pass only fast_hot_low gave figures. At slow_cold the tuning fit's band sweep
+   measured each band at mid control in a 3 ns window that had to hold three falling edges, and
+   band 13 at 0.94 GHz gave two; at fast_slow_passives band 15 at 0.91 GHz stopped it the same way.
+   At slow_fast_passives the control run in band 6 stopped at 1.93 ns on a time step too small in
+   osc_core's Qdu1 during the ring's start, and ran through with a largest step of 2.5 ps. The fit
+   now counts the half-period crossings of ramp1 - ramp3 and repeats a run that meets the time-step
+   floor at 2.5 ps, and the three crossings were run again with it (design runs of 2026-12-23, on
+   main at 41c9c65, whose cells differ from 6a0c51d only in the 2.5 kHz filters of vcm and I0).
 
    .. list-table::
       :header-rows: 1
@@ -385,37 +390,30 @@ Pump bench
         - spe (ps)
         - spur (dBc)
         - Icp R_p (V)
-        - result
+        - lock band, Kv (GHz/V)
       * - slow_cold
-        - not measured
-        - not measured
-        - not measured
-        - stopped in the tuning fit's band sweep
+        - 0.53
+        - -80.25
+        - 0.1580
+        - 2, 0.864
       * - fast_hot_low
         - 15.29
         - -87.09
         - 0.1655
-        - static_phase_error, ref_spur and ref_spur_stretch met
+        - 10, 0.801
       * - slow_fast_passives
-        - not measured
-        - not measured
-        - not measured
-        - stopped in the tuning fit's control run
+        - 7.68
+        - -74.20
+        - 0.1602
+        - 6, 0.739
       * - fast_slow_passives
-        - not measured
-        - not measured
-        - not measured
-        - stopped in the tuning fit's band sweep
+        - 0.33
+        - -81.61
+        - 0.1811
+        - 3, 0.700
 
-   At slow_cold the band sweep measures every band at mid control in a 3 ns window and needs three
-   edges in it. Band 13 runs at 0.94 GHz there and gives two, so the bench stopped before any
-   figure. A hand run of the same sweep deck shows the ring running in every band, from 2.44 GHz in
-   band 0 to 0.86 GHz in band 15, and band 2 (2.01 GHz) is the one the fit would pick. At
-   fast_slow_passives the sweep stopped the same way at band 15, which runs at 0.91 GHz. At
-   slow_fast_passives the control run in band 6 stopped at 1.93 ns on a time step too small in
-   Qdu1 during the ring's start. With a largest step of 2.5 ps in place of 10 ps the same deck ran
-   through, at 1.974 and 2.109 GHz at the two control points. The three stops are the bench's and
-   not the circuit's. The pump figures at those crossings are not measured.
+   Rows static_phase_error (at most 150 ps), ref_spur (at most -35 dBc) and ref_spur_stretch (at
+   most -40 dBc) are met at every crossing.
 
 Divider bench
    The chain divides by exactly 16, 18 and 20 at 1.5, 2.0 and 2.8 GHz at every crossing. The fb
