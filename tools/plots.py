@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Plots for the documents: tuning curves and the lock transient, from a sign-off run's bench folders."""
 
+import json
 import re
 import sys
 from pathlib import Path
@@ -12,8 +13,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import edges, phase_errors, read_wrdata  # noqa: E402
+from model.loop import LoopParams, step_response  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
 
@@ -44,22 +46,23 @@ def tuning(run, out):
 
 def lock(run, out):
     folder = run / "spec" / "loop" / "typical"
-    t, v = read_wrdata(folder / "core.dat", ["ref", "fb", "outp", "outn", "vint", "vprop", "i25", "i12"])
-    vdd = float(v["ref"].max())
-    ref = edges(t, v["ref"], vdd / 2, "rise", hysteresis=vdd / 10)
-    fb = edges(t, v["fb"], vdd / 2, "rise", hysteresis=vdd / 10)
-    errors = phase_errors(ref, fb, period=1e-8)
+    cycle, late, change = np.loadtxt(folder / "trajectory.csv", delimiter=",", skiprows=1, unpack=True)
+    values = figures(folder / "command.log")
+    params = LoopParams(**json.loads((folder / "loop_params.json").read_text()))
+    model = step_response(params, values["model_step_ps"] * 1e-12, len(cycle))
     fig, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    upper.plot(ref * 1e9, errors * 1e12, ".-")
-    upper.set_ylabel("fb - ref (ps)")
+    upper.plot(cycle, late, ".-", label="transistors")
+    upper.plot(cycle, model["phase_error"] * 1e12 + values["static_offset_ps"], label="model")
+    upper.set_ylabel("ref late (ps)")
+    upper.legend(fontsize=8)
     upper.grid(True)
-    lower.plot(t * 1e9, (v["vint"] - v["vint"][0]) * 1e3, label="vint")
-    lower.plot(t * 1e9, (v["vprop"] - np.median(v["vprop"])) * 1e3, label="vprop", linewidth=0.5)
-    lower.set_ylabel("change (mV)")
-    lower.set_xlabel("time (ns)")
-    lower.legend(fontsize=8)
+    lower.plot(cycle, change / 1e3, ".-", label="transistors")
+    lower.plot(cycle, model["vint"] * 1e3, label="model")
+    lower.set_ylabel("vint change (mV)")
+    lower.set_xlabel("reference cycle")
     lower.grid(True)
-    fig.suptitle("Lock transient at typical, all transistors, schematic", fontsize=9)
+    fig.suptitle(f"Lock at typical after the reference steps {late[0]:.0f} ps late: all transistors "
+                 f"(schematic) and the loop model, gap {values['model_error_pct']:.1f} %", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "lock.png", dpi=80)
 
@@ -67,9 +70,12 @@ def lock(run, out):
 def main():
     run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/yucsaw")
     out = Path(sys.argv[2] if len(sys.argv) > 2 else "doc/img")
+    what = sys.argv[3:] or ["tuning", "lock"]
     out.mkdir(parents=True, exist_ok=True)
-    tuning(run, out)
-    lock(run, out)
+    if "tuning" in what:
+        tuning(run, out)
+    if "lock" in what:
+        lock(run, out)
 
 
 if __name__ == "__main__":
