@@ -105,8 +105,8 @@ def main():
     models = [block for block in parser.parse_args().models.split(",") if block]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
-    # a mismatch sample judges only the static phase error, so it skips the tuning fit and the spur
-    # and holds vint at vcm, the middle of its range
+    # a mismatch sample judges only the static phase error, so it skips the tuning fit, the check of
+    # the interpolated offset and the spur, and holds vint at vcm, the middle of its range
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     if sample:
         vint = float(os.environ["SIGNOFF_VDD"]) / 2
@@ -120,16 +120,18 @@ def main():
     if slope == 0:
         raise MeasureError("the integral pump does not respond to the phase offset")
     offset = OFFSETS_PS[0] - currents[0] / slope
-    residual, vprop = net_current(models, folder, offset * 1e-12, vint)
 
     # the static phase error is the detector's: fb late by `offset` balances the pumps
     print(f"spe_signed_ps = {offset:.3f}")
     print(f"spe_ps = {abs(offset):.3f}")
     print(f"net_current_slope_na_per_ps = {slope * 1e9:.4f}")
-    print(f"residual_current_na = {residual * 1e9:.4f}")
     print(f"icp_rp_v = {icp_rp(models, folder):.5f}")
     if sample:
         return
+
+    # the pumps at that offset, which also gives vprop's start for the free run
+    residual, vprop = net_current(models, folder, offset * 1e-12, vint)
+    print(f"residual_current_na = {residual * 1e9:.4f}")
 
     # ripple on the control nodes at that offset, vint free
     stop = 2e-9 + (SETTLE + CYCLES) / F_REF
