@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlist loop test pytest signoff crossings plots clean
+.PHONY: all netlist loop test pytest signoff crossings plots phase-noise clean
 
 all: netlist
 
@@ -57,3 +57,14 @@ clean:
 # plots from the last sign-off run; needs matplotlib, which CI does not install
 plots:
 	$(PYTHON) tools/plots.py build/signoff/yucsaw doc/img
+
+# phase noise by source at typical: the noise bench through a configuration of its own in build/, so
+# that CI's never lists it; needs matplotlib
+NOISE_CELLS := "bias", "pfd", "cp_prop", "cp_int", "gm_prop", "gm_int", "osc_core", "band_bank", \
+  "div2_cml", "cml2cmos", "div_tspc", "buf_cml"
+phase-noise: netlist
+	printf '%s\n' 'include = "signoff/yucsaw.toml"' 'name = "yucsaw_noise"' '[[bench]]' 'name = "noise"' \
+	  'command = "python3 benches/noise.py"' 'cell = [$(NOISE_CELLS)]' 'minutes = 30' > build/noise.toml
+	signoff sim build/noise.toml noise --corner typical
+	$(PYTHON) tools/plot_noise.py build/signoff/yucsaw_noise.sim.noise/spec/noise/typical/noise_table.json \
+	  doc/img/phase_noise_typical.png --run "noise bench, typical, schematic"

@@ -8,15 +8,19 @@ device noise from .noise at operating points frozen across one cycle of that tra
 import math
 import os
 import re
+import resource
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from decks import LEVEL, SUPPLIES, band_levels, run  # noqa: E402
 from measure import MeasureError, edges, read_wrdata  # noqa: E402
+from model.loop import LoopParams, closed_loop, error_transfer  # noqa: E402
 
 RAMPS = ("ramp1", "ramp2", "ramp3", "ramp4")
 KICKED = ("ramp1", "ramp2")
@@ -223,15 +227,35 @@ def frozen_points(t, v, reference, first_kick):
                     for phase in phases]
 
 
+def holds(point):
+    """Ramp and reset nodes held at one point of the cycle through noiseless resistors."""
+    return "".join(f"Vh{k} h{k} 0 dc {point[ramp]:.6f}\nRh{k} h{k} {ramp} {HOLD_OHMS} noisy=0\n"
+                   f"Vr{k} r{k} 0 dc {point[reset]:.6f}\nRr{k} r{k} {reset} {HOLD_OHMS} noisy=0\n"
+                   for k, (ramp, reset) in enumerate(zip(RAMPS, RESETS), start=1))
+
+
+def limiter_point(t, v, first_kick):
+    """Ramp and reset voltages where ramp2 crosses ramp4 last before a rising edge of the limiter's
+    output, in the clean cycles before the kicks."""
+    outputs = edges(t, v["xdiv.ck"] - v["xdiv.ckb"], 0.0, "rise", hysteresis=0.05)
+    outputs = outputs[(outputs > SETTLE_S) & (outputs < first_kick)]
+    inputs = np.sort(np.concatenate([edges(t, v["ramp2"] - v["ramp4"], 0.0, way, hysteresis=0.05)
+                                     for way in ("rise", "fall")]))
+    for output in outputs[::-1]:
+        before = inputs[(inputs < output) & (inputs > SETTLE_S)]
+        if len(before):
+            moment = before[-1]
+            return {node: float(np.interp(moment, t, v[node])) for node in RAMPS + RESETS}
+    raise MeasureError("no crossing of ramp2 and ramp4 before a rising limiter edge in the clean cycles")
+
+
 def frozen_deck(header, band, vint, points, weights):
     """At each point: the share of a current injected at each ramp that its hold takes (two AC runs, the
     second pair of nodes in quadrature), the weights divided by those shares, then .noise of the weighted
     held currents, so every device reads in rad/s per root Hz."""
-    held = ""
-    for k, (ramp, reset) in enumerate(zip(RAMPS, RESETS), start=1):
-        held += (f"Vh{k} h{k} 0 dc {points[0][ramp]:.6f}\nRh{k} h{k} {ramp} {HOLD_OHMS} noisy=0\n"
-                 f"Vr{k} r{k} 0 dc {points[0][reset]:.6f}\nRr{k} r{k} {reset} {HOLD_OHMS} noisy=0\n"
-                 f"It{k} 0 {ramp} dc 0 ac 0 {0 if k % 2 else 90}\nVw{k} w{k} 0 dc 0\n")
+    held = holds(points[0])
+    for k, ramp in enumerate(RAMPS, start=1):
+        held += f"It{k} 0 {ramp} dc 0 ac 0 {0 if k % 2 else 90}\nVw{k} w{k} 0 dc 0\n"
     sense = " + ".join(f"v(w{k})*i(Vh{k})" for k in range(1, 5))
     steps = []
     for index, (point, weight) in enumerate(zip(points, weights)):
@@ -258,13 +282,13 @@ set filetype=ascii
 """
 
 
-def crossing_deck(header, band, vint, f_out):
-    """The ring at rest with start released: every ramp at one level, so the divider's limiter and the
-    level shifter sit at their crossing."""
+def crossing_deck(header, band, vint, f_out, point):
+    """The ring frozen where ramp2 crosses ramp4, so the divider's limiter sits at its crossing; the
+    level shifter is AC-coupled and self-biased, so it sits at its own at any point."""
     return f"""* divider input stages at their crossing
 {header}{SUPPLIES}{band_levels(band)}{OSCILLATOR.format(vint=vint)}
 Vst start 0 0
-.control
+{holds(point)}.control
 set num_threads=1
 noise v(xdiv.ck,xdiv.ckb) vctl dec 10 1e6 {10 * f_out:g}
 print onoise_total
@@ -377,7 +401,7 @@ setplot previous
 write filter_int.raw""").replace("set num_threads=1", "set num_threads=1\nset filetype=ascii")
     run(states(False, False, "pumps idle") + idle, "pump_idle", folder)
 
-    width = reset_width(folder, header)
+    width, delay = reset_width(folder, header)
     duty = width * F_REF
     rows = []
     for path in ("prop", "int"):
@@ -389,12 +413,13 @@ write filter_int.raw""").replace("set num_threads=1", "set num_threads=1\nset fi
         node = "R_p" if path == "prop" else "vcm ladder"
         rows.append(row(f"cp_{path} {node}", "pumps", "oscillator", white=kv ** 2 * white / 2,
                         flicker=kv ** 2 * flicker / 2))
-    figures = {"icp_prop_ua": icp["prop"] * 1e6, "icp_int_ua": icp["int"] * 1e6, "reset_width_ps": width * 1e12}
+    figures = {"icp_prop_ua": icp["prop"] * 1e6, "icp_int_ua": icp["int"] * 1e6, "reset_width_ps": width * 1e12,
+               "detector_delay_ps": delay * 1e12}
     return rows, figures
 
 
 def reset_width(folder, header):
-    """Width of the up pulse when reference and feedback arrive together (the detector's reset)."""
+    """Reset width and delay of the detector when reference and feedback arrive together."""
     period = 1 / F_REF
     deck = f"""* detector reset width
 {header}{SUPPLIES}{pump_levels(False, False).split("Vup")[0]}Vref ref_s 0 pulse(0 {{vdd}} 2n 50p 50p {period / 2 - 50e-12} {period})
@@ -410,25 +435,35 @@ Xcpi vdd12 0 up upb dn dnb c4 c3 c2 c1 c0 pre cs1 cs0 vcm vint cp_int
 .control
 set num_threads=1
 run
-wrdata reset.dat v(up) v(dn)
+wrdata reset.dat v(ref) v(up) v(dn)
 .endc
 .end
 """
     run(deck, "reset_width", folder)
-    t, v = read_wrdata(folder / "reset.dat", ["up", "dn"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    widths = []
+    t, v = read_wrdata(folder / "reset.dat", ["ref", "up", "dn"])
+    return detector_timing(t, v, float(os.environ["SIGNOFF_VDD"]), 2e-9 + period / 2)
+
+
+def detector_timing(t, v, vdd, after):
+    """Reset width (the wider of the up and dn pulses) and delay from the reference edge to the first
+    pulse's start, at the first reference edge after `after`, all at vdd / 2."""
+    starts, widths = [], []
+    references = edges(t, v["ref"], vdd / 2, "rise", hysteresis=vdd / 10)
+    references = references[references > after]
+    if not len(references):
+        raise MeasureError("no reference edge after the first cycle")
     for node in ("up", "dn"):
         rises = edges(t, v[node], vdd / 2, "rise", hysteresis=vdd / 10)
         falls = edges(t, v[node], vdd / 2, "fall", hysteresis=vdd / 10)
-        rises = rises[rises > 2e-9 + period / 2]
+        rises = rises[rises > references[0]]
         if not len(rises):
-            raise MeasureError(f"no {node} pulse in the second reference cycle")
-        after = falls[falls > rises[0]]
-        if not len(after):
+            raise MeasureError(f"no {node} pulse after the reference edge")
+        ends = falls[falls > rises[0]]
+        if not len(ends):
             raise MeasureError(f"the {node} pulse does not end")
-        widths.append(after[0] - rises[0])
-    return max(widths)
+        starts.append(rises[0])
+        widths.append(ends[0] - rises[0])
+    return max(widths), min(starts) - references[0]
 
 
 def split(density):
@@ -493,7 +528,7 @@ def oscillator_sources(folder, header, band, vint, period_guess, f_out):
                "hold_share_min": float(shares.min())}
 
     # divider edges: noise at the crossing over the slew there
-    text = run(crossing_deck(header, band, vint, f_out), "crossing", folder)
+    text = run(crossing_deck(header, band, vint, f_out, limiter_point(t, v, times[0])), "crossing", folder)
     jitters = {}
     integrated = printed(text, "onoise_total", 2)
     for (name, node), sigma in zip((("limiter", ("xdiv.ck", "xdiv.ckb")), ("shifter", ("clk", None))), integrated):
@@ -546,21 +581,30 @@ def sources(folder, header, band, vint, kv=None, f_out=2e9, n=20):
     return rows + pumps, figures
 
 
-def architecture_loop(n):
-    """The loop of the architecture's table (crossover 2 pi 1.55 MHz, zero at K/9, pole at 12.6 MHz),
-    for hand runs until the loop model is in place."""
-    crossover, zero, pole = 2 * math.pi * 1.55e6, 2 * math.pi * 1.55e6 / 9, 2 * math.pi * 12.6e6
+# the architecture's loop filter and crossover; the gain trim scales both pumps together to meet K
+R_P = 1.95e3
+C_P = 6.5e-12
+C_I = 60e-12
+CROSSOVER = 2 * math.pi * 1.55e6
 
-    def gain(f):
-        s = 2j * math.pi * np.asarray(f, dtype=float)
-        return crossover / s * (1 + zero / s) / (1 + s / pole)
-    return (lambda f: 1 / (1 + gain(f))), (lambda f: n * gain(f) / (1 + gain(f)))
+
+def trimmed_loop(figures, kv, n):
+    """Oscillator and input transfers of the loop model at N, with the pumps' measured currents, reset
+    and delay scaled together as the trim does, so that K meets the crossover."""
+    try:
+        measured = LoopParams(f_ref=F_REF, n=n, kv_prop=kv, kv_int=kv, icp_prop=figures["icp_prop_ua"] * 1e-6,
+                              icp_int=figures["icp_int_ua"] * 1e-6, r_p=R_P, c_p=C_P, c_i=C_I,
+                              delay=figures["detector_delay_ps"] * 1e-12, reset=figures["reset_width_ps"] * 1e-12)
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"no loop from the noise figures: {error!r}") from None
+    scale = CROSSOVER / measured.crossover
+    p = replace(measured, icp_prop=measured.icp_prop * scale, icp_int=measured.icp_int * scale)
+    return (lambda f: error_transfer(p, f)), (lambda f: n * closed_loop(p, f))
 
 
 def main():
     import argparse
     import json
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
     from decks import header, tuning_fit
     from model.noise import budget, by_block
 
@@ -577,8 +621,10 @@ def main():
     else:
         band, vint = args.band, args.vint
     table, figures = sources(folder, header([], folder), band, vint, kv, f_out, n)
-    h_osc, h_in = architecture_loop(n)
+    h_osc, h_in = trimmed_loop(figures, kv if kv else figures["isf_kv_ghz_per_v"] * 1e9, n)
     rj, shares = budget(table, h_osc, h_in, f_out)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = used.ru_utime + used.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for block, value in sorted(by_block(table, shares).items(), key=lambda item: -item[1]):

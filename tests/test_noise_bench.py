@@ -108,3 +108,101 @@ def test_crossing_slew():
     t = np.arange(0, 20e-9, 1e-12)
     signal = np.sin(2 * math.pi * 1e9 * t)
     assert noise.crossing_slew(t, signal, 0.0) == pytest.approx(2 * math.pi * 1e9, rel=1e-3)
+
+
+def frozen_ring(delay):
+    """ramp2 and ramp4 in antiphase, the limiter's output following their difference `delay` later."""
+    t = np.arange(0, noise.SETTLE_S + 4e-9, 1e-12)
+    phase = 2 * math.pi * t / PERIOD
+    v = {"ramp1": 0.5 + 0.2 * np.sin(phase), "ramp3": 0.5 - 0.2 * np.sin(phase),
+         "ramp2": 0.5 + 0.2 * np.cos(phase), "ramp4": 0.5 - 0.2 * np.cos(phase)}
+    late = 2 * math.pi * (t - delay) / PERIOD
+    v["xdiv.ck"], v["xdiv.ckb"] = 0.1 * np.cos(late), -0.1 * np.cos(late)
+    for k, reset in enumerate(noise.RESETS, start=1):
+        v[reset] = np.full_like(t, 1.0 + 0.1 * k)
+    return t, v
+
+
+def test_limiter_point_at_the_input_crossing():
+    t, v = frozen_ring(60e-12)
+    point = noise.limiter_point(t, v, t[-1])
+    assert point["ramp2"] == pytest.approx(point["ramp4"], abs=2e-3)
+    # ramp2 rises through ramp4 before the rising limiter edge, where ramp1 sits at its low peak
+    assert point["ramp1"] == pytest.approx(0.3, abs=2e-3)
+    assert point["xosc.reset3"] == pytest.approx(1.3)
+
+
+def test_limiter_point_needs_clean_edges():
+    t, v = frozen_ring(60e-12)
+    with pytest.raises(MeasureError):
+        noise.limiter_point(t, v, noise.SETTLE_S)
+    del v["xdiv.ckb"]
+    with pytest.raises(KeyError):
+        noise.limiter_point(t, v, t[-1])
+
+
+def test_holds_every_ramp_and_reset():
+    point = {node: 0.1 * index for index, node in enumerate(noise.RAMPS + noise.RESETS)}
+    text = noise.holds(point)
+    assert text.count("noisy=0") == 8
+    assert f"Vr3 r3 0 dc {point['xosc.reset3']:.6f}" in text
+    assert "Rh2 h2 ramp2" in text
+
+
+def detector_pulses(ref_at, up_at, up_width, dn_at, dn_width, vdd=1.2):
+    t = np.arange(0, 20e-9, 1e-12)
+
+    def pulse(start, width):
+        return vdd * ((t > start) & (t < start + width)).astype(float)
+    return t, {"ref": pulse(ref_at, 5e-9), "up": pulse(up_at, up_width), "dn": pulse(dn_at, dn_width)}
+
+
+def test_detector_timing_known_answer():
+    t, v = detector_pulses(12e-9, 12.30e-9, 310e-12, 12.32e-9, 290e-12)
+    width, delay = noise.detector_timing(t, v, 1.2, 7e-9)
+    assert width == pytest.approx(310e-12, abs=2e-12)
+    assert delay == pytest.approx(300e-12, abs=2e-12)
+    # the wider pulse wins in either order
+    t, v = detector_pulses(12e-9, 12.30e-9, 290e-12, 12.32e-9, 310e-12)
+    assert noise.detector_timing(t, v, 1.2, 7e-9)[0] == pytest.approx(310e-12, abs=2e-12)
+
+
+def test_detector_timing_fails_without_a_pulse():
+    t, v = detector_pulses(12e-9, 12.30e-9, 310e-12, 12.32e-9, 290e-12)
+    v["dn"] = np.zeros_like(t)
+    with pytest.raises(MeasureError):
+        noise.detector_timing(t, v, 1.2, 7e-9)
+    t, v = detector_pulses(12e-9, 12.30e-9, 310e-12, 12.32e-9, 290e-12)
+    with pytest.raises(MeasureError):
+        noise.detector_timing(t, v, 1.2, 18e-9)
+
+
+LOOP_FIGURES = {"icp_prop_ua": 100.0, "icp_int_ua": 12.6, "detector_delay_ps": 300.0, "reset_width_ps": 310.0}
+
+
+def test_trimmed_loop_meets_the_crossover():
+    # half the pump current or twice Kv give the same trimmed loop
+    for figures, kv in ((LOOP_FIGURES, 1e9), ({**LOOP_FIGURES, "icp_prop_ua": 50.0, "icp_int_ua": 6.3}, 1e9),
+                        (LOOP_FIGURES, 2e9)):
+        h_osc, h_in = noise.trimmed_loop(figures, kv, 20)
+        well_inside = np.array([1e4])
+        assert abs(h_in(well_inside)[0]) == pytest.approx(20, rel=0.01)
+        assert abs(h_osc(well_inside)[0]) < 0.01
+        assert abs(h_osc(np.array([40e6]))[0]) == pytest.approx(1, abs=0.1)
+        # |G| is about K / w near the crossover, so |1 + G| there is near sqrt(2) or more
+        assert 0.5 < abs(h_osc(np.array([1.55e6]))[0]) < 1.0
+
+
+def test_trimmed_loop_keeps_the_zero():
+    low = noise.trimmed_loop({**LOOP_FIGURES, "icp_int_ua": 6.3}, 1e9, 20)[0]
+    nominal = noise.trimmed_loop(LOOP_FIGURES, 1e9, 20)[0]
+    # half the integral current lets twice as much oscillator noise through at 50 kHz
+    ratio = abs(low(np.array([50e3]))[0]) / abs(nominal(np.array([50e3]))[0])
+    assert 1.6 < ratio < 2.2
+
+
+def test_trimmed_loop_needs_its_figures():
+    for broken in ({k: v for k, v in LOOP_FIGURES.items() if k != "reset_width_ps"},
+                   {**LOOP_FIGURES, "icp_prop_ua": "n/a"}, {**LOOP_FIGURES, "detector_delay_ps": -5.0}):
+        with pytest.raises(MeasureError):
+            noise.trimmed_loop(broken, 1e9, 20)
