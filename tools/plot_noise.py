@@ -20,24 +20,28 @@ from model.noise import budget, by_block, check, phase_noise, shaped  # noqa: E4
 from noise import trimmed_loop  # noqa: E402
 
 
-def by_block_density(table, density, f):
+# blocks under this share of the total jitter are drawn as one line
+MINOR_PS = 1.0
+
+
+def by_block_density(table, density, f, named):
     blocks = {}
     for row in table:
-        blocks[row["block"]] = blocks.get(row["block"], np.zeros_like(f)) + density(row)
+        block = row["block"] if row["block"] in named else "others"
+        blocks[block] = blocks.get(block, np.zeros_like(f)) + density(row)
     return blocks
 
 
-def draw(axes, blocks, order, colours, labels, total_label):
+def draw(axes, f, blocks, order, colours, labels, total_label, place, span):
     for block in order:
         if block in blocks:
-            axes.semilogx(blocks[block][0], 10 * np.log10(blocks[block][1]), color=colours[block], label=labels[block])
-    f = next(iter(blocks.values()))[0]
-    total = 10 * np.log10(sum(density for _, density in blocks.values()))
+            axes.semilogx(f, 10 * np.log10(blocks[block]), color=colours[block], label=labels[block])
+    total = 10 * np.log10(sum(blocks.values()))
     axes.semilogx(f, total, "k", linewidth=2, label=total_label)
-    axes.set_ylim(total.max() - 80, total.max() + 10)
+    axes.set_ylim(total.max() - span, total.max() + 5)
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=6.5, loc="lower left", ncol=2)
+    axes.grid(True, which="major", alpha=0.3)
+    axes.legend(fontsize=7, loc=place)
 
 
 def main():
@@ -56,31 +60,34 @@ def main():
     h_osc, h_in = trimmed_loop(data["figures"], kv, args.n)
     rj, shares = budget(table, h_osc, h_in, args.f_out)
     jitter = by_block(table, shares)
-    f = np.geomspace(1e4, 50e6, 400)
+    f = np.geomspace(1e4, 50e6, 200)
 
-    order = sorted(jitter, key=lambda block: -jitter[block])
+    named = [block for block in sorted(jitter, key=lambda block: -jitter[block]) if jitter[block] >= MINOR_PS]
+    minor = [block for block in jitter if block not in named]
+    order = named + ["others"]
     palette = plt.get_cmap("tab10").colors
     colours = {block: palette[number % len(palette)] for number, block in enumerate(order)}
+    colours["others"] = "grey"
+    labels = {block: f"{block} ({jitter[block]:.1f} ps)" for block in named}
+    labels["others"] = f"{len(minor)} others ({np.sqrt(sum(jitter[block] ** 2 for block in minor)):.1f} ps)"
 
     # free-running: the oscillator and its tune path, without the loop filter
     free = [row for row in table if row["path"] == "oscillator" and row["block"] != "pumps"]
-    free_blocks = {block: (f, density) for block, density in by_block_density(free, lambda row: phase_noise(row, f), f).items()}
-    looped = {block: (f, density) for block, density in
-              by_block_density(table, lambda row: shaped(row, h_osc, h_in, f), f).items()}
+    free_blocks = by_block_density(free, lambda row: phase_noise(row, f), f, named)
+    looped = by_block_density(table, lambda row: shaped(row, h_osc, h_in, f), f, named)
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 7.0), dpi=72, sharex=True)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 6.6), dpi=72, sharex=True)
     at_1mhz = 10 * np.log10(sum(phase_noise(row, 1e6) for row in free))
-    draw(top, free_blocks, order, colours, {block: block for block in order},
-         f"oscillator ({at_1mhz:.1f} dBc/Hz at 1 MHz)")
-    top.set_title(f"Phase noise at {args.f_out / 1e9:g} GHz by source, estimate\n{args.run}", fontsize=9)
-    top.text(0.98, 0.95, "free-running oscillator", transform=top.transAxes, ha="right", va="top", fontsize=8)
-    draw(bottom, looped, order, colours, {block: f"{block} ({jitter[block]:.2f} ps)" for block in order},
-         f"total ({rj:.2f} ps rms, 10 kHz to 50 MHz)")
-    bottom.text(0.98, 0.95, f"after the loop, N = {args.n}; reference excluded", transform=bottom.transAxes,
+    draw(top, f, free_blocks, order, colours, {block: block for block in order},
+         f"total ({at_1mhz:.1f} dBc/Hz at 1 MHz)", "upper right", 110)
+    top.set_title(f"Phase noise at {args.f_out / 1e9:g} GHz by source, estimate ({args.run})", fontsize=9)
+    top.text(0.02, 0.04, "free-running oscillator with its tune path", transform=top.transAxes, fontsize=8)
+    draw(bottom, f, looped, order, colours, labels, f"total ({rj:.1f} ps rms, 10 kHz to 50 MHz)", "lower left", 60)
+    bottom.text(0.98, 0.95, f"after the loop, N = {args.n}, reference excluded", transform=bottom.transAxes,
                 ha="right", va="top", fontsize=8)
     bottom.set_xlabel("offset from the carrier (Hz)")
     figure.tight_layout()
-    figure.savefig(args.output)
+    figure.savefig(args.output, pil_kwargs={"optimize": True})
 
 
 if __name__ == "__main__":
