@@ -26,7 +26,9 @@ def run(deck_text, name, folder):
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        # line-buffered, or a note on stderr can land inside a printed number
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     bad = re.findall(r"(?m)^(?:Error|ERROR)\b.*|.*\b(?:aborted|Timestep too small)\b.*", text)
     if done.returncode or bad:

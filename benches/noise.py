@@ -300,8 +300,13 @@ print onoise_total
 
 
 def printed(text, name, count=None):
-    """Values ngspice printed as `name = value`, in order."""
-    values = [float(match) for match in re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)]
+    """Values ngspice printed as `name = value`, in order; a line of that name with anything else fails."""
+    values = []
+    for line in re.findall(rf"(?m)^{re.escape(name)}\s*=.*$", text):
+        try:
+            values.append(float(line.split("=", 1)[1]))
+        except ValueError:
+            raise MeasureError(f"ngspice printed a garbled line: {line[:80]}") from None
     if not values or (count is not None and len(values) != count):
         raise MeasureError(f"ngspice printed {len(values)} values of {name}")
     return values

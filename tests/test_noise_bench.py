@@ -206,3 +206,15 @@ def test_trimmed_loop_needs_its_figures():
                    {**LOOP_FIGURES, "icp_prop_ua": "n/a"}, {**LOOP_FIGURES, "detector_delay_ps": -5.0}):
         with pytest.raises(MeasureError):
             noise.trimmed_loop(broken, 1e9, 20)
+
+
+def test_printed_values():
+    text = "share1 = 9.9e-01\nother = 3\nshare1 = 8.5e-01\nshare10 = 2\n"
+    assert noise.printed(text, "share1") == [0.99, 0.85]
+    assert noise.printed(text, "share1", 2) == [0.99, 0.85]
+    with pytest.raises(MeasureError):
+        noise.printed(text, "share1", 3)
+    with pytest.raises(MeasureError):
+        noise.printed("share1 = Note: Starting dynamic gmin stepping\nshare1 = 0.9\n", "share1")
+    with pytest.raises(MeasureError):
+        noise.printed("sharNote: Starting dynamic gmin stepping\n", "share1")
