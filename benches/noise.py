@@ -18,8 +18,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from decks import LEVEL, SUPPLIES, band_levels, run  # noqa: E402
+from decks import LEVEL, SUPPLIES, band_levels, oscillator_deck, run  # noqa: E402
 from measure import MeasureError, edges, read_wrdata  # noqa: E402
+from tuning import window_frequency  # noqa: E402
 from model.loop import LoopParams, closed_loop, error_transfer  # noqa: E402
 
 RAMPS = ("ramp1", "ramp2", "ramp3", "ramp4")
@@ -586,6 +587,47 @@ def sources(folder, header, band, vint, kv=None, f_out=2e9, n=20):
     return rows + pumps, figures
 
 
+# The tune path settles over some 30 ns after a step of vint at slow (a 2 ns delay, then an overshoot),
+# and the ring creeps for 20 ns after start, so the gain is read at the end of 30 ns windows.
+GAIN_CONTROLS = (0.42, 0.58)
+GAIN_WINDOW = 30e-9
+GAIN_MEASURED = 6e-9
+SETTLED_SHARE = 0.02
+
+
+def settled_gain(crossings, starts, vdd, target):
+    """Control (V) that reaches the target and gain (Hz/V) from the ends of the two control windows;
+    each window's two last half-measures must agree within SETTLED_SHARE of the step."""
+    ends = [start + GAIN_WINDOW for start in starts]
+    halves = [(window_frequency(crossings, end - GAIN_MEASURED, end - GAIN_MEASURED / 2),
+               window_frequency(crossings, end - GAIN_MEASURED / 2, end)) for end in ends]
+    low, high = (window_frequency(crossings, end - GAIN_MEASURED, end) for end in ends)
+    step = high - low
+    if step <= 0:
+        raise MeasureError(f"the frequency does not rise with the control ({low / 1e9:.4g} to {high / 1e9:.4g} GHz)")
+    for (early, late), level in zip(halves, GAIN_CONTROLS):
+        if abs(late - early) > SETTLED_SHARE * step:
+            raise MeasureError(f"not settled at {level} vdd: {early / 1e9:.4g} then {late / 1e9:.4g} GHz")
+    gain = step / ((GAIN_CONTROLS[1] - GAIN_CONTROLS[0]) * vdd)
+    return GAIN_CONTROLS[0] * vdd + (target - low) / gain, gain
+
+
+def gain_deck(folder, band):
+    first = 2e-9
+    low, high = GAIN_CONTROLS
+    body = band_levels(band) + (f"Vctl ctl 0 pwl 0 {{{low}*vdd}} {first + GAIN_WINDOW} {{{low}*vdd}} "
+                                f"{first + GAIN_WINDOW + 50e-12} {{{high}*vdd}}\n")
+    return oscillator_deck([], folder, f"{first + 2 * GAIN_WINDOW}", body), [first, first + GAIN_WINDOW]
+
+
+def measured_gain(folder, band, target):
+    deck, starts = gain_deck(folder, band)
+    run(deck, "gain", folder)
+    t, v = read_wrdata(folder / "fit.dat", ["ramp1", "ramp3"])
+    crossings = edges(t, v["ramp1"] - v["ramp3"], 0.0, "fall", hysteresis=0.05)
+    return settled_gain(crossings, starts, float(os.environ["SIGNOFF_VDD"]), target)
+
+
 # the architecture's loop filter and crossover; the gain trim scales both pumps together to meet K
 R_P = 1.95e3
 C_P = 6.5e-12
@@ -622,7 +664,8 @@ def main():
     f_out, n = 2e9, 20
     kv = args.kv
     if args.band is None or args.vint is None:
-        band, vint, kv, _ = tuning_fit([], folder, f_out)
+        band, *_ = tuning_fit([], folder, f_out)
+        vint, kv = measured_gain(folder, band, f_out)
     else:
         band, vint = args.band, args.vint
     table, figures = sources(folder, header([], folder), band, vint, kv, f_out, n)

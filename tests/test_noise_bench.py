@@ -218,3 +218,37 @@ def test_printed_values():
         noise.printed("share1 = Note: Starting dynamic gmin stepping\nshare1 = 0.9\n", "share1")
     with pytest.raises(MeasureError):
         noise.printed("sharNote: Starting dynamic gmin stepping\n", "share1")
+
+
+def ring_edges(frequency, stop=62e-9, step=1e-12):
+    """Falling-edge times of a ring whose frequency follows frequency(t)."""
+    t = np.arange(0, stop, step)
+    cycles = np.cumsum(frequency(t)) * step
+    return np.interp(np.arange(1, int(cycles[-1])), cycles, t)
+
+
+STARTS = [2e-9, 32e-9]
+
+
+def test_settled_gain_known_answer():
+    def frequency(t):
+        return np.where(t < 32e-9, 1.9e9, 2.05e9 - 0.15e9 * np.exp(-(t - 32e-9) / 3e-9))
+    control, gain = noise.settled_gain(ring_edges(frequency), STARTS, 1.2, 2e9)
+    assert gain == pytest.approx(0.15e9 / (0.16 * 1.2), rel=0.01)
+    assert control == pytest.approx(0.42 * 1.2 + 0.1e9 / gain, abs=2e-3)
+
+
+def test_settled_gain_refuses_a_ring_still_moving():
+    def creeping(t):
+        return np.where(t < 32e-9, 1.9e9, 1.95e9 + 3e15 * (t - 32e-9))
+    with pytest.raises(MeasureError):
+        noise.settled_gain(ring_edges(creeping), STARTS, 1.2, 2e9)
+
+
+def test_settled_gain_needs_a_rising_step():
+    def falling(t):
+        return np.where(t < 32e-9, 2.05e9, 1.9e9)
+    with pytest.raises(MeasureError):
+        noise.settled_gain(ring_edges(falling), STARTS, 1.2, 2e9)
+    with pytest.raises(MeasureError):
+        noise.settled_gain(ring_edges(lambda t: np.full_like(t, 2e9), stop=40e-9), STARTS, 1.2, 2e9)
