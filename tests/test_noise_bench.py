@@ -252,3 +252,26 @@ def test_settled_gain_needs_a_rising_step():
         noise.settled_gain(ring_edges(falling), STARTS, 1.2, 2e9)
     with pytest.raises(MeasureError):
         noise.settled_gain(ring_edges(lambda t: np.full_like(t, 2e9), stop=40e-9), STARTS, 1.2, 2e9)
+
+
+def test_run_retries_a_failed_operating_point(tmp_path, monkeypatch):
+    decks = []
+
+    def fake(text, name, folder):
+        decks.append(text)
+        if len(decks) == 1:
+            (tmp_path / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise MeasureError("op")
+        return "done"
+    monkeypatch.setattr(noise, "run_once", fake)
+    assert noise.run("* t\n.option rshunt=1e10\nR1 a 0 1k\n.end\n", "frozen", tmp_path) == "done"
+    assert ".options noopiter" not in decks[0] and ".options noopiter" in decks[1]
+
+
+def test_run_does_not_retry_other_failures(tmp_path, monkeypatch):
+    def fake(text, name, folder):
+        (tmp_path / f"{name}.log").write_text("Error: unknown subckt: osc_core\n")
+        raise MeasureError("netlist")
+    monkeypatch.setattr(noise, "run_once", fake)
+    with pytest.raises(MeasureError):
+        noise.run("* t\n.option rshunt=1e10\n.end\n", "frozen", tmp_path)
