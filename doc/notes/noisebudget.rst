@@ -51,7 +51,35 @@ CPU, the band sweep and the gain windows included.
 Other corners
 -------------
 
-SLOW_FAST
+Noise bench, schematic, N = 20, the trimmed loop model:
+
+==================  ==================  ==================
+block               typical (ps)        fast (ps)
+==================  ==================  ==================
+threshold           33.4                28.9
+bias                13.6                13.2
+transconductors     11.7                11.3
+reset               5.9                 4.3
+tails               4.3                 4.2
+pumps               1.8                 1.8
+pairs               2.0                 1.5
+dividers            0.14                0.13
+total               38.7                34.3
+==================  ==================  ==================
+
+At fast (band 7, vint 0.611 V) the order of the devices is that of typical (Mb 20.6 ps, Mb2 13.9 ps,
+Rl and Rbn 8.7 ps each, Ri1 6.9 ps), the free-running oscillator reads -71.1 dBc/Hz at 1 MHz, the
+gain through the weights is 1.133 GHz/V against 0.981 GHz/V, and the run takes 555 s of CPU on a
+loaded machine.
+
+Slow has no estimate. Its run (band 2, vint 0.655 V) completes the kicks and the frozen points, one
+of which needs the retry below, and stops at the bench's gain check: 1.31 GHz/V through the weights
+against 0.84 GHz/V at the end of the control windows. The same run with 40 frozen points reads
+1.31 GHz/V again, so the points are not too sparse, and a 10 mV step of vint at that point settles
+to 0.74 GHz/V, so the small-signal gain is not the cause either (noise bench and oscillator with its
+loads, slow, schematic). Read through those weights the oscillator's sources alone give 64.5 ps,
+54.4 ps of it in the threshold block, and scaled by the gain ratio about 41 ps. Neither figure is an
+estimate of record, and why the frozen points overstate the gain at 125 C is open.
 
 Record of row random_jitter
 ---------------------------
