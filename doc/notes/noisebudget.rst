@@ -75,8 +75,8 @@ loaded machine.
 Slow has no estimate. Its run (band 2, vint 0.655 V) completes the kicks and the frozen points, one
 of which needs the retry below, and stops at the bench's gain check: 1.31 GHz/V through the weights
 against 0.84 GHz/V at the end of the control windows. The same run with 40 frozen points reads
-1.31 GHz/V again, so the points are not too sparse, and a 10 mV step of vint at that point settles
-to 0.74 GHz/V, so the small-signal gain is not the cause either (noise bench and oscillator with its
+1.31 GHz/V again, so the points are not too sparse, and a 10 mV step of vint at that point reads
+about 0.74 GHz/V, so the small-signal gain is not the cause either (noise bench and oscillator with its
 loads, slow, schematic). Read through those weights the oscillator's sources alone give 64.5 ps,
 54.4 ps of it in the threshold block, and scaled by the gain ratio about 41 ps. Neither figure is an
 estimate of record, and why the frozen points overstate the gain at 125 C is open.
@@ -155,16 +155,16 @@ Divider crossing without an operating point
    edge. The limiter gives 160 fs and the level shifter 393 fs an edge at typical.
 
 Held point without an operating point at slow
-   One of the 20 frozen points at slow (ramp1 to ramp4 at 1.46, 1.65, 1.24 and 1.17 V, reset2 at
-   vdd25) failed on every path from the plain first Newton run, again in bias's Q1, and the bench
+   One of the 20 frozen points at slow (ramp1 to ramp4 at 1.46, 1.65, 1.24 and 1.17 V, reset2 2 mV
+   below vdd25) failed on every path from the plain first Newton run, again in bias's Q1, and the bench
    stopped (noise bench, slow, schematic). The same deck with gmin stepping from the first
    iteration (``noopiter``) converges. The bench now runs a deck whose operating point fails once
    more that way, as the blocks bench does.
 
 Oscillator gain read before the tune path settled
    The tuning fit's 8 ns control windows read the gain at 0.79 GHz/V at typical and 0.55 GHz/V at
-   slow, against 0.99 and 0.84 GHz/V at the end of 30 ns windows. At slow the ring creeps 43 MHz
-   over 20 ns after start, and after a step of vint the frequency starts to move only after 2 ns,
+   slow, against 0.99 and 0.84 GHz/V at the end of 30 ns windows. At slow the ring creeps 44 MHz
+   over the first 30 ns after start, and after a step of vint the frequency starts to move only after 2 ns,
    overshoots 6 MHz at 12 ns and settles by 30 ns (oscillator with its loads, slow, schematic, band
    2). The slow run stopped at the bench's gain check (1.10 GHz/V through the weights against
    0.55 GHz/V). The bench now reads the gain and the lock control at the end of two 30 ns windows
