@@ -283,9 +283,9 @@ C {lab_pin.sym} 5200 -30 0 0 {name=l189 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 5200 30 0 1 {name=l190 sig_type=std_logic lab=vcas}
 T {0.3 V below vdd25 keeps the dump pairs and cascodes out of saturation} 5330 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 5200 140 0 0 {name=Rthr w=1u l=4.35u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5200 110 0 0 {name=l191 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 5200 110 0 0 {name=l191 sig_type=std_logic lab=nlev_top}
 C {lab_pin.sym} 5200 170 0 1 {name=l192 sig_type=std_logic lab=nlev}
-T {sets dv1 with the cascode drop, a share of the constant-gm current} 5330 120 0 0 0.2 0.2 {}
+T {sets dv1 with rlev, a share of the ratio current} 5330 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 5200 280 0 0 {name=Qthr model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 5220 250 0 1 {name=l193 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 5180 280 0 0 {name=l194 sig_type=std_logic lab=nlev}
@@ -296,8 +296,8 @@ C {lab_pin.sym} 5220 390 0 1 {name=l197 sig_type=std_logic lab=thr}
 C {lab_pin.sym} 5180 420 0 0 {name=l198 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 5220 450 0 1 {name=l199 sig_type=std_logic lab=ths}
 C {lab_pin.sym} 5220 420 0 1 {name=l200 sig_type=std_logic lab=vss}
-T {an eighth of the tail, near the reset followers' current at release} 5330 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 560 0 0 {name=Rths w=1u l=7.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {near the whole tail, tracks the reset followers' vbe} 5330 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5200 560 0 0 {name=Rths w=1u l=1.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 530 0 0 {name=l201 sig_type=std_logic lab=ths}
 C {lab_pin.sym} 5200 590 0 1 {name=l202 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 5200 700 0 0 {name=Cthr model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
@@ -385,9 +385,26 @@ C {sg13g2_pr/rppd.sym} 4680 840 0 0 {name=Rlc w=0.5u l=34u model=rppd body=vss s
 C {lab_pin.sym} 4680 810 0 1 {name=l261 sig_type=std_logic lab=nlev}
 C {lab_pin.sym} 4680 870 0 1 {name=l262 sig_type=std_logic lab=lcol}
 T {drops 0.9 V so ql stays within its vce rating} 4810 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4680 980 0 0 {name=Mbc l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4680 980 0 0 {name=Mbc l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4700 1010 0 1 {name=l263 sig_type=std_logic lab=nbn}
 C {lab_pin.sym} 4660 980 0 0 {name=l264 sig_type=std_logic lab=pcol}
 C {lab_pin.sym} 4700 950 0 1 {name=l265 sig_type=std_logic lab=nbm}
 C {lab_pin.sym} 4700 980 0 1 {name=l266 sig_type=std_logic lab=vdd25}
-T {hv cascode takes the drop, mb2 sees under 1 V} 4810 960 0 0 0.2 0.2 {}
+T {wide hv cascode takes the drop, mb2 saturated at 125 c and under 1 V} 4810 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5200 980 0 0 {name=Rlev w=1u l=19.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5200 950 0 0 {name=l267 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 5200 1010 0 1 {name=l268 sig_type=std_logic lab=nlev_top}
+T {level on its own branch, so the cascodes' base current stays out of dv1} 5330 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 4680 1120 0 0 {name=Qlb model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4700 1090 0 1 {name=l269 sig_type=std_logic lab=ccol}
+C {lab_pin.sym} 4660 1120 0 0 {name=l270 sig_type=std_logic lab=nbn}
+C {lab_pin.sym} 4700 1150 0 1 {name=l271 sig_type=std_logic lab=cbe}
+C {lab_pin.sym} 4700 1120 0 1 {name=l272 sig_type=std_logic lab=vss}
+T {twin of ql, carries rc's current} 4810 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4680 1260 0 0 {name=Rlb w=1u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4680 1230 0 0 {name=l273 sig_type=std_logic lab=cbe}
+C {lab_pin.sym} 4680 1290 0 1 {name=l274 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 4680 1400 0 0 {name=Rlbc w=0.5u l=34u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4680 1370 0 1 {name=l275 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 4680 1430 0 1 {name=l276 sig_type=std_logic lab=ccol}
+T {drops 0.9 V so qlb stays within its vce rating} 4810 1380 0 0 0.2 0.2 {}

@@ -796,3 +796,363 @@ CPU of the sign-off run
    - The pump bench's held runs count three cycles at a 20 ps step in place of six at 10 ps: the
      static phase error of mismatch sample 1 moved from 16.88 to 17.05 ps and the corner's from
      1.23 to 1.01 ps, the spur from -78.57 to -78.86 dBc, and a sample took 52 s against 134 s.
+
+Calibration held over temperature
+---------------------------------
+
+The row calibration_held asks that a band picked at one temperature end still reaches its target at
+the other end with vint at least 50 mV inside the 0.3 to 0.9 V range (drift bench). It follows the
+change of frequency at fixed codes from -40 to 125 C, which the architecture's section "Ratio design
+of the tune path" budgets at 4 %.
+
+Attempt 1: constant-gm bias
+   The first loop took the centre current, dV1 and the transconductors' reference currents from the
+   delta-Vbe core. At fixed codes the bands moved 13 to 20 % over temperature with slow models
+   (design review of the first loop), so a loop calibrated cold lost lock hot.
+
+Attempt 2: ratio design of the tune path
+   With I0 a filtered third of vdd12 over rppd, the sign-off run of 2026-12-22 (drift bench,
+   schematic) gave vint_margin_v of 0.065 V at typical, 0.203 V at slow and -0.144 V at fast, and
+   kv_over_f0_ratio of 0.856, 0.864 and 0.882. A rerun at fast on the same circuit gave the same
+   figures. At fast the frequency at fixed codes rises from cold to hot in every band, by 4.7 % in
+   band 0, 13.5 % in band 7 and 19.2 % in band 15. The band picked hot for 1.6 GHz (band 15,
+   1.578 GHz at vcm) runs at 1.323 GHz cold and needs vint = 1.044 V there. At typical the change
+   runs from -0.1 % (band 0) to 12.7 % (band 15), at slow from -6.1 % to 5.3 %.
+
+Terms at fixed codes
+~~~~~~~~~~~~~~~~~~~~
+
+The terms were separated in hand-run decks of the drift bench's circuit (bias, transconductors and
+oscillator with its loads, one band at vint = vcm, 20 ns, frequency and levels over the last 6 ns).
+The product is vdd25 - nlev, the level current times the resistors above the threshold follower, and
+the gap is dV1 minus the product.
+
+.. table:: Main's circuit, from -40 to 125 C (hand-run decks, schematic)
+
+   ==================  ==========  =========  ==============  ============  ===========
+   corner, band        frequency   dV1        product         gap           dV1 at 125 C
+   ==================  ==========  =========  ==============  ============  ===========
+   fast, band 8        +14.8 %     -13.7 %    345.9 to 341.5  3.6 to -40.0  301.5 mV
+   typical, band 4     +4.8 %      -7.3 %     334.8 to 340.3  2.6 to -27.5  312.9 mV
+   slow, band 2        -3.7 %      -1.6 %     324.0 to 341.0  0.0 to -22.3  318.8 mV
+   ==================  ==========  =========  ==============  ============  ===========
+
+Levels are in mV. Three terms were found, and two of them depend on the corner:
+
+- The gap. The threshold follower ran at an eighth of the tail, far below the reset followers'
+  current at release, so its Vbe falls faster with temperature. At fast the reset also ends short of
+  vdd25 at 125 C (reset node 10 mV below vdd25, against 12 mV above at -40 C), which adds to it.
+- Base current in the level string. The dump cascodes' bases hang on vcas, so their base current
+  flows through Rc and Rthr and lifts the product as beta falls with temperature. At slow this
+  was 9 mV at -40 C and 35 mV at 125 C, at fast about 2 mV.
+- The level mirror. At fast, 125 C the 2.5x lv PMOS mirror (Mb, Mb2) had 1.09 V of Vsg and 0.57 V
+  across Mb2, which left its saturation region, so the level current fell 4.7 % more than I0.
+
+A threshold sink raised alone moves every corner by about the same amount, so it cannot meet fast
+without losing slow. From an eighth to two thirds of the tail the change at fixed codes moved by
+-8.1 points at fast (band 8), -7.4 at typical (band 4) and -6.8 at slow (band 2). The rhigh of the
+earlier diagnostic in series with Rthr now works against fast: with I0 a share of vdd12 over rppd
+the product is already flat, so the rhigh makes dV1 fall by about 2.6 % more at 125 C and the
+frequency rise by as much. It was not fitted.
+
+Attempt 3
+~~~~~~~~~
+
+Attempt 3 changed osc_core as below. It meets calibration_held at every corner and every drift and
+osc row that was met before, and is in the circuit.
+
+.. table:: Sizes, attempt 3
+
+   ==========  =====================  =====================  ===========================================
+   device      before                 after                  reason
+   ==========  =====================  =====================  ===========================================
+   Rths        rppd 1 um by 7.8 um    rppd 1 um by 1.0 um    threshold sink near the whole tail
+   Rlev        none                   rppd 1 um by 19.8 um   level string on its own branch
+   Qlb, Rlb    none                   npn13G2, rppd 1 by 10  twin of Ql feeding Rc, so vcas carries the
+                                                             cascodes' base current alone
+   Rlbc        none                   rppd 0.5 um by 34 um   keeps Qlb within its Vce rating
+   Rthr        from vcas              from nlev_top (Rlev)   4.35 um kept
+   Mbc         hv PMOS 10 um          hv PMOS 40 um          lower Vsg, so Mb2 stays saturated hot
+   ==========  =====================  =====================  ===========================================
+
+Hand-run decks of the variants on the way (frequency change at fixed codes from -40 to 125 C,
+schematic):
+
+.. table:: Variants, hand-run decks
+
+   =========================================================  ==========  ============  ==========
+   variant                                                    fast, b8    typical, b4   slow, b2
+   =========================================================  ==========  ============  ==========
+   main                                                       +14.8 %     +4.8 %        -3.7 %
+   sink a third of the tail (Rths 2.9 um)                     +9.5 %                    -8.1 %
+   sink two thirds of the tail (Rths 1.5 um)                  +6.7 %      -2.6 %        -10.5 %
+   own level branch, Rths 1.5 um                              +9.9 %                    -2.9 %
+   own level branch, Rths 0.75 um                             +6.7 %                    -6.4 %
+   own level branch, Rths 0.75 um, Mb and Mb2 4x wide         +3.0 %      -3.5 %        -8.5 %
+   own level branch, Rths 1.0 um, Mbc 40 um (attempt 3)       +4.5 %                    -7.1 %
+   =========================================================  ==========  ============  ==========
+
+The own level branch moved slow by +7.6 points and fast by +3.2, and a sound level mirror moved fast
+by -3.7 and slow by -2.1, so the spread between the corners fell from 18.5 to about 11.6 points and
+the sink places it across zero. With the sink near the whole tail dV1 stays above 2h at 125 C: 308 mV
+at fast (band 8) and 302 mV at slow (band 2) against 206 mV (hand-run decks, Rlev 17.8 um). Rlev was
+then lengthened to 19.8 um to bring the bands back near their earlier frequencies.
+
+Wider level mirror not kept
+   Mb and Mb2 at 4 um and 10 um wide also kept Mb2 saturated and passed the drift bench at every
+   corner (vint_margin_v 0.083 V at fast, 0.234 V at typical, 0.112 V at slow, kv_over_f0_ratio
+   0.958, 0.925 and 0.909), and the osc bench at fast and at fast, 125 C, low supplies. At typical
+   the osc bench's transient stopped on a time step too small at 54.4 ns in the bias core's Q1
+   (schematic). Hand-run copies of that deck stopped the same way with the mirror at 2 and 5 um
+   (43.8 ns, charging pair Qch1), 3 and 7.5 um (69.0 ns, Qch1), with a 20 um by 20 um cap_cmim on
+   bias_osc (70.3 ns, Qch1) and with Rths at 0.9 um (58.7 ns, Q1). The ring ran normally up to each
+   stop. The narrow mirror with Mbc at 40 um ran through, so the headroom is taken at the cascode.
+
+Bench figures of attempt 3 (schematic), against the sign-off run of 2026-12-22:
+
+.. table:: Drift bench, attempt 3
+
+   =========  ==================  ==================  ========================  ==================
+   corner     vint_margin_v       kv_over_f0_ratio    fixed_code_pct (band)     stress_margin_v
+   =========  ==================  ==================  ========================  ==================
+   fast       0.0998 (-0.1443)    0.9377 (0.8824)     7.574 (12)                -0.2944 (-0.2944)
+   typical    0.2407 (0.0654)     0.9047 (0.8558)     1.924 (4)                 -0.3016 (-0.3017)
+   slow       0.0854 (0.2026)     0.8903 (0.8638)     8.097 (1)                 -0.3080 (-0.3080)
+   =========  ==================  ==================  ========================  ==================
+
+Figures in parentheses are those of the sign-off run. At fast the change at fixed codes now runs from
+-4.3 % (band 0) through +5.1 % (band 8) to +8.2 % (band 15), and the least margin is the band picked
+hot for 1.8 GHz (band 10, vint 0.800 V cold). At slow it runs from -9.1 % (band 0) to +2.3 %
+(band 15), and the least margin is the band picked hot for 1.8 GHz (band 2, vint 0.385 V cold).
+Slow gave up margin to fast, and a sink nearer the whole tail would take slow below the row.
+
+.. table:: Osc bench, attempt 3
+
+   ==========================================  ===============  ===============  =============  ================
+   run                                         fmin_ghz         fmax_ghz         overlap_pct    stress_margin_v
+   ==========================================  ===============  ===============  =============  ================
+   fast                                        1.1137 (1.1256)  4.2741 (4.3139)  59.48 (60.13)  -0.2989 (-0.2989)
+   fast, 125 C, low supplies                   1.2356 (1.4097)  4.1497           62.89 (65.46)  0.0023
+   typical                                     0.9047 (0.9355)  3.4375 (3.562)   56.52 (58.38)  -0.1973 (-0.1974)
+   slow                                        0.7642 (0.7985)  2.6861 (2.8364)  55.43 (57.7)   -0.0283 (-0.0286)
+   ==========================================  ===============  ===============  =============  ================
+
+The device_stress rows stay missed by the reset follower Qf4 alone, with the figures of the sign-off
+run. The threshold sink and the new branch draw about 0.4 mA more from vdd25 (hand-run decks).
+
+Blocks bench at fast
+   With attempt 3 the blocks bench at fast first exited with an error: in its supply-ripple deck a
+   later operating point needed dynamic gmin stepping, and ngspice wrote that note into the middle
+   of a printed figure (bosc3_im), which the bench could not read. The circuit ran. The benches now
+   run ngspice with its output line-buffered, so a note can no longer split a printed line, and the
+   blocks bench at fast then gave bandwidth 2.088 to 2.145 MHz, peaking 0.85 dB, untrimmed and
+   trimmed K 1.04 and 1.01 of nominal and vdd12_ripple 0.89 ps (design run, schematic, with the
+   2.5 kHz filters of vcm and I0). Attempt 3 is in the circuit. The loop bench on it gave lock drift
+   6.09 ps, deterministic jitter 1.72 ps and model gap 17.9 % at typical, and 8.33 ps, 1.96 ps and
+   7.9 % at fast, where its lock run took 2383 s of CPU (design runs, all transistors, schematic).
+
+Random jitter on the revised cells
+----------------------------------
+
+The random-jitter figures below are estimates from the noise bench (``benches/noise.py``) and the
+budget model (``model/noise.py``), on the schematics of the revision with the ratio-designed tune
+path. The reference's own noise is excluded. The method is the one of the design notes' section
+"Random jitter"; this revision changes how the bench finds its lock point, reads the divider
+crossing and shapes the sources.
+
+Each source now passes through the loop model (``model/loop.py``) in place of the architecture's
+table. The bench measures both pumps' currents at the nominal code, the detector's reset width and
+its delay, and scales both pump currents together so that K meets 2 pi 1.55 MHz, as the gain trim
+does. R_p, C_p and C_i take the architecture's values (1.95 kOhm, 6.5 pF, 60 pF) and the divider's
+delay is left out of the loop delay. On the same table at typical the loop model gives 38.7 ps and
+the architecture's loop 37.9 ps.
+
+``make phase-noise`` runs the bench at typical through a configuration of its own in ``build/``
+(CI's configuration does not list it) and draws ``doc/img/phase_noise_typical.png``.
+
+Estimate at typical
+~~~~~~~~~~~~~~~~~~~
+
+Noise bench, typical, schematic: band 4, vint 0.574 V, N = 20, the trimmed loop model.
+
+==================  ========  ==========================================================================
+block               rj (ps)   main devices (rj of each, ps)
+==================  ========  ==========================================================================
+threshold           33.4      Mb 23.8 and Mb2 16.4 (bias_osc mirror, flicker 20.8 and 13.9), Rl 9.7,
+                              Rbn 9.7, Rc 6.7, Ql 4.4, Qbn 4.1, Rthr 3.1
+bias                13.6      Ri1 7.8 (degeneration of the bias_osc copy), Rz 3.7, the error
+                              amplifier's loads Ma4 and Ma5 3.7 each and pair Ma2 and Ma3 3.6 each,
+                              R1 3.3, Ma7 3.2, Ri2 2.8
+transconductors     11.7      Rn1 and Rn2 of gm_prop and gm_int 3.5 to 3.7 each, Mp1 of each 2.9
+                              (flicker)
+reset               5.9       Mpd 3.9 (flicker)
+tails               4.3
+pairs               2.0
+pumps               1.8       cp_prop current
+dividers            0.14      limiter 160 fs and level shifter 393 fs an edge
+others              0.2       band bank, start, loads, timing capacitors
+total               38.7      against 8 ps (row random_jitter) and 6 ps (stretch)
+==================  ========  ==========================================================================
+
+Flicker alone gives 26.2 ps and white noise alone 28.4 ps. The free-running oscillator reads
+-70.0 dBc/Hz at 1 MHz against the -90 dBc/Hz of the architecture's budget. The checks of the run:
+period 498.3 ps, kick fit residual 0.12 ps, ramp swing 0.53 V, least hold share 0.85, the gain
+through the weights 0.973 GHz/V against 0.991 GHz/V at the end of the control windows, pump currents
+87.5 uA and 10.4 uA at code 16, detector reset pulse 314 ps and delay 301 ps. The run takes 335 s of
+CPU, the band sweep and the gain windows included.
+
+Other corners
+~~~~~~~~~~~~~
+
+Noise bench, schematic, N = 20, the trimmed loop model:
+
+==================  ==================  ==================
+block               typical (ps)        fast (ps)
+==================  ==================  ==================
+threshold           33.4                28.9
+bias                13.6                13.2
+transconductors     11.7                11.3
+reset               5.9                 4.3
+tails               4.3                 4.2
+pumps               1.8                 1.8
+pairs               2.0                 1.5
+dividers            0.14                0.13
+total               38.7                34.3
+==================  ==================  ==================
+
+At fast (band 7, vint 0.611 V) the order of the devices is that of typical (Mb 20.6 ps, Mb2 13.9 ps,
+Rl and Rbn 8.7 ps each, Ri1 6.9 ps), the free-running oscillator reads -71.1 dBc/Hz at 1 MHz, the
+gain through the weights is 1.133 GHz/V against 0.981 GHz/V, and the run takes 555 s of CPU on a
+loaded machine.
+
+Slow has no estimate. Its run (band 2, vint 0.655 V) completes the kicks and the frozen points, one
+of which needs the retry below, and stops at the bench's gain check: 1.31 GHz/V through the weights
+against 0.84 GHz/V at the end of the control windows. The same run with 40 frozen points reads
+1.31 GHz/V again, so the points are not too sparse, and a 10 mV step of vint at that point reads
+about 0.74 GHz/V, so the small-signal gain is not the cause either (noise bench and oscillator with its
+loads, slow, schematic). Read through those weights the oscillator's sources alone give 64.5 ps,
+54.4 ps of it in the threshold block, and scaled by the gain ratio about 41 ps. Neither figure is an
+estimate of record, and why the frozen points overstate the gain at 125 C is open.
+
+Record of row random_jitter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+=======  =========================================================  ===========  =========================
+attempt  cells and run                                              rj (ps)      largest sources
+=======  =========================================================  ===========  =========================
+1        first loop's cells; noise bench by hand at typical,        40.5         threshold 33.2, bias 20.6
+         schematic, the architecture's loop
+2        revised cells; noise bench at typical, schematic, the      38.7         threshold 33.4, bias 13.6,
+         trimmed loop model                                                      transconductors 11.7
+=======  =========================================================  ===========  =========================
+
+Both figures are estimates, and the row stays open. The filtered I0 took the bias block from 20.6 to
+13.6 ps, while the threshold path in osc_core is unchanged at 33.4 ps.
+
+Where the threshold noise comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+dV1 is the threshold current times rppd, so a relative noise of that current is the same relative
+noise of the frequency. The current passes bias's Mi1 copy (degenerated by Ri1), the sg13_lv mirror
+Mb, Mb2 (1 um by 1 um and 2.5 um by 1 um, not degenerated) and the npn mirror Qbn, Ql with Rbn and
+Rl, which carry only 0.12 V. Every stage after the filter on I0 adds its own noise unfiltered. At
+the crossing point of the typical run Mb carries 20.4 uA with gm 55 uS at a source-gate voltage of
+1.04 V, and Mb2 carries 45.5 uA.
+
+The following is an analysis from the per-device figures of the typical run, with each change
+applied to those figures and the total integrated again. No cell was changed.
+
+==================================================================  =============
+change                                                              rj (ps)
+==================================================================  =============
+none (the run)                                                      38.7
+Mb and Mb2 at the same W/L and 72 times the area (8.5 um by 8.5 um  29.6
+and 21 um by 8.5 um)
+gate low-pass between Mb and Mb2 (rhigh and cap_cmim below 10       29.5
+kHz), counted as removing Mb and Ri1 only
+the gate low-pass, and Mb2 at 72 times the area                     26.1
+Mb and Mb2 without any noise                                        25.8
+Rbn and Rl at four times their voltage                              36.8
+threshold block without any noise                                   19.5
+==================================================================  =============
+
+Mb and Mb2 together give 28.8 ps, flicker 25.0 ps and white 14.3 ps. A mirror's flicker current
+scales as 1/sqrt(W L) at a fixed W/L and current, and its white current as sqrt(gm), so an area
+change at the same W/L leaves the white part. Source degeneration at 0.4 V (about 20 kOhm for Mb)
+gives gm R_s of only 1.1, because Mb already runs far into strong inversion: it halves the flicker
+and takes about a fifth off the white part once the resistors' own noise is counted, so area and
+a gate filter are the levers. A resistor's current noise at a fixed current scales as
+1/sqrt(I R), so Rbn and Rl need four times their voltage to halve their part, for little gain.
+
+No single resize meets 8 ps. The threshold block alone gives 33.4 ps, and the other blocks together
+give 19.5 ps, with bias, the transconductors and the reset each above 5 ps. The threshold path needs
+its noise after the last mirror filtered or its mirror stages cut, and bias, gm_prop and gm_int each
+need several fold less, before the row can close.
+
+Design failures met
+~~~~~~~~~~~~~~~~~~~
+
+Divider crossing without an operating point
+   The crossing deck read the divider's limiter and the level shifter with the ring at rest (start
+   released, every ramp at one level). On the revised cells its operating point failed on every
+   path ngspice has (Newton, dynamic and true gmin stepping, source stepping, the transient
+   operating point) with a time step too small in bias's Q1, the diode of the delta-Vbe core, after
+   95 s of CPU (noise bench, typical, schematic). The ring's balanced point is a high-gain state of
+   the four stages (the design notes' entry "Ring at rest is no operating point for noise"), and
+   the bias core's start-up makes the first Newton run fragile, so small load changes flip its
+   convergence. The crossing is now read with the ring frozen at the instant ramp2 crosses ramp4
+   before a rising limiter edge of the transient, with the ramp and reset nodes held through
+   noiseless 10 ohm resistors as at the frozen points, which converges in one Newton run. The level
+   shifter is AC-coupled and self-biased, so it sits at its crossing at any point. The holds also
+   keep the oscillator's own noise, which the frozen points already count, out of the divider's
+   edge. The limiter gives 160 fs and the level shifter 393 fs an edge at typical.
+
+Held point without an operating point at slow
+   One of the 20 frozen points at slow (ramp1 to ramp4 at 1.46, 1.65, 1.24 and 1.17 V, reset2 2 mV
+   below vdd25) failed on every path from the plain first Newton run, again in bias's Q1, and the bench
+   stopped (noise bench, slow, schematic). The same deck with gmin stepping from the first
+   iteration (``noopiter``) converges. The bench now runs a deck whose operating point fails once
+   more that way, as the blocks bench does.
+
+Oscillator gain read before the tune path settled
+   The tuning fit's 8 ns control windows read the gain at 0.79 GHz/V at typical and 0.55 GHz/V at
+   slow, against 0.99 and 0.84 GHz/V at the end of 30 ns windows. At slow the ring creeps 44 MHz
+   over the first 30 ns after start, and after a step of vint the frequency starts to move only after 2 ns,
+   overshoots 6 MHz at 12 ns and settles by 30 ns (oscillator with its loads, slow, schematic, band
+   2). The slow run stopped at the bench's gain check (1.10 GHz/V through the weights against
+   0.55 GHz/V). The bench now reads the gain and the lock control at the end of two 30 ns windows
+   and fails if either window's last two 3 ns halves differ by more than 2 % of the step.
+
+Printed values broken by ngspice notes
+   At slow a "Note: Starting dynamic gmin stepping" on stderr landed inside a printed share
+   (``sharNote: ...``), and the bench stopped on an unreadable number. ngspice now runs line-buffered
+   (``stdbuf -oL``) in every deck the benches run, and a printed line that is not a number fails the
+   bench with its text.
+
+Crossings
+---------
+
+Figures are from the design runs of ``make crossings``'s benches on the schematics (2026-12-23).
+
+Pump bench's tuning fit at the cold crossings
+   The fit sweeps every band at mid control and measures each in a 3 ns window that must hold three
+   falling edges. At slow_cold band 13 runs at 0.94 GHz and at fast_slow_passives band 15 at
+   0.91 GHz, so each window holds two and the bench stops before the static phase error, the spur
+   and Icp R_p, although only the band nearest 2.0 GHz (band 2 at slow_cold) is used. A hand run
+   of the slow_cold sweep deck shows every band running. The fit now counts the half-period
+   crossings of ramp1 - ramp3, five in 3 ns at 0.86 GHz, and the pump bench ran at both crossings.
+
+Time-step floor at 125 C and low supplies, at Qdu1
+   The pump bench's control run at slow_fast_passives (band 6) stopped at 1.93 ns, and the osc
+   bench at fast_slow_passives's process and passives with 125 C and low supplies stopped at
+   1.71 ns, both on a time step too small in osc_core's dump transistor Qdu1 during the ring's
+   start. Both decks run with a 2.5 ps largest step in place of 10 ps, the ring oscillating (band 6
+   at 1.974 and 2.109 GHz, band 0 at 3.01 GHz). The tuning fit repeats such a run at 2.5 ps, and the
+   pump bench then ran at slow_fast_passives. The osc bench keeps its 10 ps step, since its run at
+   that process and passives with 125 C and low supplies is not a sign-off corner; the stop stays
+   listed.
+
+Qf4 over its rating at the cold crossings
+   The osc bench's stress margin at Qf4 is -0.315 V at slow_cold, -0.293 V at fast_slow_passives
+   and -0.038 V at slow_fast_passives. The slow_cold margin is below the fast corner's -0.299 V,
+   the least of the sign-off corners. Qf4 has no fix yet (R3-4).
