@@ -65,19 +65,19 @@ reasons in `signoff/pending`.
 
 ![Tuning curves](doc/img/tuning.png)
 
-Tuning curves of the 16 bands at each corner, from the `osc` bench of the first loop's sign-off run
-(schematic). They have not been redrawn for this revision, whose band bank reaches lower (see the
-table).
+Tuning curves of the 16 bands at typical, slow and fast, from design runs of the `osc` bench on this
+revision's schematics (2026-12-23).
 
 ![Lock transient](doc/img/lock.png)
 
-The lock transient at typical from its 100 ps phase step, from the `loop` bench of the first loop's
-sign-off run (all transistors, schematic). `make plots` draws both from the last sign-off run.
+The lock transient at typical after the reference's phase step, all transistors, against the loop
+model from the same start, from a design run of the `loop` bench on this revision's schematics
+(2026-12-23). `make plots` draws both from the folders of a sign-off run.
 
-![Phase noise by source](doc/img/phase_noise.png)
+![Phase noise by source](doc/img/phase_noise_typical.png)
 
-Phase noise by source at typical, an estimate from the noise bench's hand run on the first loop's
-cells (schematic), before the tune path's reference was filtered.
+Phase noise by source at typical, an estimate from the noise bench (`make phase-noise`, outside CI)
+on the schematics with the filtered I0, before the threshold path's change of this revision.
 
 ## Use
 
