@@ -797,6 +797,11 @@ CPU of the sign-off run
      static phase error of mismatch sample 1 moved from 16.88 to 17.05 ps and the corner's from
      1.23 to 1.01 ps, the spur from -78.57 to -78.86 dBc, and a sample took 52 s against 134 s.
 
+   The sign-off run of 2026-12-23, the first with the fast corner's loop run complete, still took
+   66.9 minutes of wall time and 241.9 minutes of CPU. Its fast lock run alone took 3026 s at
+   15.7 ms a step, against 11.4 ms in a design run on a half-loaded machine, so a step's CPU rises
+   with the machine's load. The loop at fast needs the two-run route, which is not in the bench yet.
+
 Calibration held over temperature
 ---------------------------------
 

@@ -25,7 +25,7 @@ name their bench and corner (typical 27 C, slow 125 C, fast -40 C).
      - No CMOS gate in the timing loop. The reset follower's base is held down by the dump
        current of the pair two stages ahead, through an npn cascode at CML levels, so the release
        of a stage follows the lift of the stage after it with npn delays only.
-     - ``osc`` bench at slow, band 0 at the highest control: band 0 reaches 2.375 GHz with Kv 0.70 GHz/V, and each reset lets go 20.0 ps before its pair starts. At the top of band 0 at typical (3.32 GHz) and fast (4.29 GHz) the release comes 14 and 28 ps after the start, far above the 2.1 GHz end of the range
+     - ``osc`` bench at slow, band 0 at the highest control: band 0 reaches 2.375 GHz with Kv 0.70 GHz/V, and each reset lets go 20.0 ps before its pair starts. At the top of band 0 at typical (3.32 GHz) and fast (4.29 GHz) the release comes 14 and 28 ps after the start, far above the 2.1 GHz end of the range (osc runs of the first design; the sign-off run of 2026-12-23 gives fmax 3.437, 2.686 and 4.274 GHz at typical, slow and fast)
    * - DR-2
      - R_p returned to vcm through a ladder tap: the proportional current reaches gm_int with the
        opposite sign and the loop has right-half-plane poles.
@@ -38,7 +38,7 @@ name their bench and corner (typical 27 C, slow 125 C, fast -40 C).
        misses 1.5 GHz; slow leaves little above 2.1 GHz.
      - high
      - Nominal span widened, band-bank capacitance ratio above 1.8.
-     - ``osc`` bench: fmin_ghz 1.320 at fast (at most 1.5) and fmax_ghz 2.375 at slow (at least 2.1), both met. With typical models the range is 1.097 to 3.610 GHz at -40 C and vdd25 = 2.375 V, and 1.202 to 3.031 GHz at 125 C. The crossings are given under "Crossings of the specification's
+     - ``osc`` bench: fmin_ghz 1.114 at fast (at most 1.5) and fmax_ghz 2.686 at slow (at least 2.1), both met (sign-off run of 2026-12-23). The first design's runs, with typical models, gave 1.097 to 3.610 GHz at -40 C and vdd25 = 2.375 V, and 1.202 to 3.031 GHz at 125 C. The crossings are given under "Crossings of the specification's
        ranges" below.
    * - DR-4
      - The gain trim sees Kv times the preset step over N but not Icp R_p, which was PTAT; after
@@ -46,7 +46,7 @@ name their bench and corner (typical 27 C, slow 125 C, fast -40 C).
      - high
      - The pumps' unit current is vdd12/2 across rppd, so Icp R_p and the preset step are both
        shares of vdd12; the trim code is computed through the pumps' code transfer.
-     - ``pump`` bench: Icp R_p was 0.1935, 0.1820 and 0.2062 V at typical, slow and fast, 0.161, 0.160 and 0.164 of vdd12. The ``blocks`` bench measures the pumps' code transfer and trims through it: the pumps deliver 1.14 (proportional) and 1.22 (integral) times their static current per second of phase behind the detector, so their static current is set that much lower, and after trim K is 1.05, 1.11 and 1.01 of nominal at typical, slow and fast (sign-off run of 2026-12-22).
+     - ``pump`` bench: Icp R_p was 0.1935, 0.1820 and 0.2062 V at typical, slow and fast, 0.161, 0.160 and 0.164 of vdd12. The ``blocks`` bench measures the pumps' code transfer and trims through it: the pumps deliver 1.14 (proportional) and 1.22 (integral) times their static current per second of phase behind the detector, so their static current is set that much lower, and after trim K is 1.06, 1.08 and 1.01 of nominal at typical, slow and fast (sign-off run of 2026-12-23).
    * - DR-5
      - Started from the calibration preset, the loop is up to half a band off frequency and drifts
        80 to 110 ps over cycles 31 to 40.
@@ -60,14 +60,14 @@ name their bench and corner (typical 27 C, slow 125 C, fast -40 C).
      - medium
      - Measure ms a step first, save only the measured nodes, and fall back to the two-run route if
        a corner exceeds 30 minutes.
-     - ``loop`` bench prints its CPU time and ms a step: 2061 s of CPU at 10.6 ms a step at typical, 2013 s at 10.3 ms at slow, 2361 s at 12.0 ms at fast (sign-off run of 2026-12-22): more than the 30 minutes aimed at, within the bench's 90-minute limit; the two-run route has not been taken
+     - ``loop`` bench prints its CPU time and ms a step: 2162 s of CPU at 11.2 ms a step at typical, 1992 s at 10.3 ms at slow and 3026 s at 15.7 ms at fast (sign-off run of 2026-12-23): over the 30 minutes aimed at at fast, within the bench's 90-minute limit; the two-run route is not in the bench yet (pending)
    * - DR-7
      - At the top band the ramp node is mostly device, switch and wire capacitance plus injected
        charge, so the top band follows parasitics and the drift budget is spent.
      - medium
      - cmim at least half of band 0's node; no MOS switch on the ramp node in operation (the reset
        is an npn follower).
-     - ``osc`` bench at typical and slow, band 0 at the highest control: band 0 at the highest control reaches 3.32 GHz at typical (Kv 1.45 GHz/V) and 2.375 GHz at slow (Kv 0.70 GHz/V), and the bands overlap by at least 80 % and 62 %
+     - ``osc`` bench at typical and slow, band 0 at the highest control: band 0 at the highest control reaches 3.32 GHz at typical (Kv 1.45 GHz/V) and 2.375 GHz at slow (Kv 0.70 GHz/V), and the bands overlap by at least 80 % and 62 % (osc runs of the first design; the sign-off run of 2026-12-23 gives fmax 3.437, 2.686 and 4.274 GHz at typical, slow and fast)
    * - DR-8
      - At 0.45 mA a tail the oscillator reaches about -90 dBc/Hz at 1 MHz; with a 2 MHz flicker
        corner random jitter comes close to 8 ps.
@@ -75,7 +75,7 @@ name their bench and corner (typical 27 C, slow 125 C, fast -40 C).
      - Budget -90 dBc/Hz and 4.5 ps; tail and tune mirrors degenerated, flicker corner below
        500 kHz. The tails are npn with 0.1 V of rppd degeneration, not 0.4 V, because the pair
        emitters sit 0.45 V above ground under the ramp levels; npn flicker is far below MOS flicker.
-     - Noise bench and budget (``benches/noise.py`` with the loop of the architecture's table), hand run at typical on the first loop's cells: 40.5 ps rms, an estimate, of which 33 ps come from the level generator's bias_osc mirror (1 um by 1 um lv PMOS, flicker corner above 10 MHz) and 21 ps from the delta-Vbe core, against the 4.5 ps budget. On the revised cells its divider-crossing deck finds no operating point, so the ``blocks`` bench does not print rj_ps yet
+     - Noise bench and budget (``benches/noise.py``, ``make phase-noise``, through the loop model), estimates: 40.5 ps rms at typical on the first loop's cells; on the cells with the filtered I0, before the threshold path's change, 38.7 ps at typical and 34.3 ps at fast, with no estimate at slow (design runs, schematic), against the 4.5 ps budget. 33.4 ps of typical's come from osc_core's threshold path (the bias_osc mirror Mb and Mb2), 13.6 ps from bias and 11.7 ps from the transconductors. The free-running oscillator reads -70 dBc/Hz at 1 MHz against the budget's -90. The blocks bench does not print rj_ps, which stays pending
    * - DR-9
      - Logic clocked only by ref cannot count fb near 100 MHz.
      - medium
@@ -180,10 +180,10 @@ this revision on a clean clone, and "design run" a single bench run at one corne
        models, because the centre current and dV1 came from the delta-Vbe core. Calibrated cold for
        2.0 GHz, the band's top lay 8.6 % below the target hot.
      - high
-     - I0 is a third of vdd12 over rppd, low-passed at about 5 kHz before it branches, and
+     - I0 is a third of vdd12 over rppd, low-passed at about 2.5 kHz before it branches, and
        bias_osc and bias_gm are mirrored from it (bias_osc 20.44, 20.30 and 19.96 uA at -40, 27 and
        125 C with typical models).
-     - Row calibration_held (``drift`` bench): 0.065 V at typical and 0.203 V at slow, met; -0.144 V at fast, missed and listed as pending (sign-off run of 2026-12-22).
+     - Row calibration_held (``drift`` bench): 0.241 V at typical, 0.086 V at slow and 0.099 V at fast, met (sign-off run of 2026-12-23). With the tune path on ratios alone the sign-off run of 2026-12-22 gave -0.144 V at fast; the threshold path's change of R3-10 met it.
    * - R3-2
      - Kv at the 2 GHz band fell from 1.42 to 0.70 GHz/V over temperature, and the loop gain at
        slow was 0.42 of typical, beyond the trim's reach.
@@ -192,7 +192,7 @@ this revision on a clean clone, and "design run" a single bench run at one corne
        bands for 1.6, 1.8 and 2.0 GHz, ``blocks`` bench, typical, design run). The pumps' static
        current is set 1/1.14 (proportional) and 1/1.22 (integral) below the charge per phase that
        they deliver behind the detector, which the trim cannot see.
-     - ``blocks`` bench: untrimmed K is 1.04, 0.83 and 1.08 of nominal at typical, slow and fast, the trim codes 16 to 18, 24 to 26 and 14 to 15, and trimmed K 1.05, 1.11 and 1.01; bandwidth 2.24, 2.38 to 2.45 and 2.10 to 2.14 MHz, peaking 0.66, 0.51 and 0.81 dB (model from schematic measurements, sign-off run of 2026-12-22).
+     - ``blocks`` bench: untrimmed K is 1.03, 0.90 and 1.04 of nominal at typical, slow and fast, the trim codes 17 to 18, 21 to 22 and 15 to 16, and trimmed K 1.06, 1.08 and 1.01; bandwidth 2.22 to 2.27, 2.32 to 2.36 and 2.09 to 2.14 MHz, peaking 0.66, 0.54 and 0.85 dB (model from schematic measurements, sign-off run of 2026-12-23).
    * - R3-3
      - At fast transistors, 125 C and low supplies the ring ran one cycle after start and then sat
        still, in a state with two ramps held at the reset level by their followers against their
@@ -204,7 +204,7 @@ this revision on a clean clone, and "design run" a single bench run at one corne
        crossing), but not the other parity, and a second keeper broke the oscillator bench's
        operating point, so neither is in the circuit. The band bank's plates are now held through
        rhigh, with which the ring starts at the crossing in every start time tried.
-     - Rows range_low_fast_hot and band_overlap_fast_hot (``osc`` bench at the crossing): 1.410 GHz and 65.5 % at fast, 125 C and low supplies (sign-off run of 2026-12-22), met.
+     - Rows range_low_fast_hot and band_overlap_fast_hot (``osc`` bench at the crossing): 1.236 GHz and 62.9 % at fast, 125 C and low supplies (sign-off run of 2026-12-23), met.
        The stall stands in the pending list as ``ring_static_state``, and the logic's re-pulse of
        ``start`` comes with the logic bench.
    * - R3-4
@@ -214,15 +214,18 @@ this revision on a clean clone, and "design run" a single bench run at one corne
      - An rppd in Ql's collector, an npn diode in Qpd's collector, an hv cascode under Mb2. The
        stress margin found a fourth device: the reset follower Qf4, whose emitter ``start`` holds
        low while its collector sits at vdd25. Qf4 has no fix yet.
-     - Project rows device_stress (``osc`` bench) and device_stress_ends (``drift`` bench): -0.197, -0.029 and -0.299 V at typical, slow and fast, all at Qf4, which stays on the pending list.
+     - Project rows device_stress (``osc`` bench) and device_stress_ends (``drift`` bench): -0.197, -0.028 and -0.299 V, and -0.302, -0.308 and -0.294 V, at typical, slow and fast, all at Qf4, which stays on the pending list (sign-off run of 2026-12-23).
    * - R3-5
      - The transistor loop run took 2000 to 2400 s of CPU a corner, and CI took 62 minutes on
        8 cores.
      - medium
-     - KLU and ``xtrtol``; one open run; the pump bench's mismatch samples skip the tuning fit and
-       the spur run (28 minutes of CPU less); the loop bench measures the blocks at its own N only.
-       The two-run route is not built.
-     - Loop bench's CPU figures: 1724 and 1630 s of CPU for the lock run at typical and slow at 9.0 and 8.5 ms a step, 2242 and 2138 s for the whole bench (sign-off run of 2026-12-22, in which the fast corner's run stopped at its operating point); CI prints its wall time and total CPU.
+     - KLU and ``xtrtol``; the lock run measures the ring's period itself and sets the reference,
+       in place of a separate open run; the pump bench's mismatch samples skip the tuning fit, the
+       residual and the spur runs, and its held runs count three cycles at 20 ps; the blocks
+       bench's tuning decks and the drift bench run at 5 ps; the loop bench measures the blocks at
+       its own N only. At fast the lock run still exceeds 30 minutes, and the two-run route is not
+       in CI yet.
+     - Loop bench's CPU figures (sign-off run of 2026-12-23): the lock run took 2162, 1992 and 3026 s of CPU at typical, slow and fast (11.2, 10.3 and 15.7 ms a step), the whole bench 2336, 2157 and 3417 s. The sign-off run took 66.9 minutes of wall time and 241.9 minutes of CPU on 8 cores, over the 45 and 200 aimed at; listed as pending.
    * - R3-6
      - Pending reasons claimed what the trim would do and missed the band-centre drift.
      - low
@@ -233,19 +236,20 @@ this revision on a clean clone, and "design run" a single bench run at one corne
      - low
      - model_agreement judges the worse of the phase gap and the gap in vint's change; the loop's
        phase step is 300 ps, which moves vint by about 0.5 mV.
-     - Row model_agreement (``loop`` bench): 17.4 % at typical and 13.0 % at slow (phase gaps 5.5 and 5.8 % of the step, vint gaps 17.4 and 13.0 %), with lock_drift_ps 6.82 and 5.51 and dj_pp_ps 1.82 and 1.38 (sign-off run of 2026-12-22); the fast corner is not measured yet.
+     - Row model_agreement (``loop`` bench): 17.9 %, 17.9 % and 7.9 % at typical, slow and fast (phase gaps 5.7, 4.8 and 4.9 % of the step, vint gaps 17.9, 17.9 and 7.9 %), with lock_drift_ps 6.09, 3.21 and 8.33 and dj_pp_ps 1.72, 1.11 and 1.96 (sign-off run of 2026-12-23).
    * - R3-8
      - vcm from a ladder passed ripple on vdd12 into (vint - vcm): 3.9 ps peak-to-peak for 1 mV at
        10 MHz and 35 to 50 ps between 0.4 and 1.6 MHz.
      - high
-     - vcm passes an rhigh and cap_cmim low-pass near 5 kHz after its ladder. vret is not filtered,
+     - vcm passes an rhigh and cap_cmim low-pass near 2.5 kHz after its ladder. vret is not filtered,
        since it also takes the proportional pump's dummy currents; its ripple reaches gm_prop as
        common mode.
-     - Project row vdd12_ripple (``blocks`` bench): 1.77 ps at typical and 1.55 ps at fast, met; 2.71 ps at slow, missed and listed as pending (sign-off run of 2026-12-22).
+     - Project row vdd12_ripple (``blocks`` bench): 0.99, 1.36 and 0.89 ps at typical, slow and fast, met (sign-off run of 2026-12-23). With the 5 kHz filters the sign-off run of 2026-12-22 gave 2.71 ps at slow.
    * - R3-9
      - I0 taken straight from vdd12 cancels in f0 only at DC.
      - high
-     - I0's reference voltage passes one low-pass (3.6 MOhm of rhigh and 8 pF) before it branches.
+     - I0's reference voltage passes one low-pass (3.6 MOhm of rhigh and 16 pF, near 2.5 kHz) before
+       it branches.
      - The same row.
    * - R3-10
      - The ratio rule alone leaves second-order drift terms.
@@ -254,13 +258,17 @@ this revision on a clean clone, and "design run" a single bench run at one corne
        to 125 C): rppd's slope -2.0 %, the reset and threshold followers' Vbe gap +7.7 %, h and the
        reset delay -2.9 %, +2.75 % in all. A threshold follower sunk at a third of the tail with 7 %
        of dV1's resistance in rhigh gave +1.6 %, but stopped the oscillator bench's transient at
-       fast, so it is not in the circuit.
+       fast. With the revised bias the terms depend on the corner (fast +14.8 %, typical +4.8 %,
+       slow -3.7 % at fixed codes): the threshold follower's gap, the dump cascodes' base current
+       in the level string and the level mirror's headroom at fast and 125 C. The threshold sink
+       now carries nearly the whole tail, the level string has its own branch and the level
+       cascode is wider (design notes, calibration held over temperature, attempt 3).
      - Row calibration_held, as under R3-1.
    * - R3-11
      - gm_int's degeneration held 3.4 kOhm of the pair's own 1/gm, so Kv/f0 fell with temperature.
      - medium
      - 23 kOhm of degeneration, 11 to 16 times the wider pair's 2/gm, 15 % of it rhigh.
-     - Project row gain_drift (``drift`` bench): 0.856, 0.864 and 0.882 at typical, slow and fast, met within 0.85 to 1.15 (sign-off run of 2026-12-22).
+     - Project row gain_drift (``drift`` bench): 0.909, 0.889 and 0.944 at typical, slow and fast, met within 0.85 to 1.15 (sign-off run of 2026-12-23).
    * - R3-12
      - Band search started before the ring or the bias is up would end at band 0 for good.
      - medium

@@ -27,41 +27,39 @@ phase-domain loop model (`model/`). The logic, the regulator and the layout foll
 ## Results
 
 Figures from the schematics (no layout exists yet), simulated in ngspice with the kit's models, from
-the sign-off run of 2026-12-22 (`.ci/run` on a clean clone), made before the loop and blocks
-benches learned to retry a failed operating point without KLU. That run stopped with an error at the
-fast corner's loop bench, whose operating point with KLU failed at every vint tried, so the fast loop
-figures are not measured yet, and neither planted fault was caught. With the retries in place, the blocks bench with the planted
-gm_prop fault ran at typical and gave bandwidth_high 4.05 MHz against 2.24 MHz without it (design run);
-the band-bit fault stays on the pending list. Model figures come from the loop model with the blocks bench's measurements of the
-same run. Jitter from the transistor loop is deterministic: the simulations are noiseless.
+the sign-off run of 2026-12-23 (`.ci/run` on a clean clone, commit b0b1578). Model figures come from
+the loop model with the blocks bench's measurements of the same run. Jitter from the transistor loop
+is deterministic: the simulations are noiseless. The sign-off run took 66.9 minutes of wall time and
+241.9 minutes of CPU on 8 cores, over the 45 and 200 minutes aimed at (see `signoff/pending`).
 
 | row | limit | typical | slow | fast | run | from |
 |---|---|---|---|---|---|---|
-| range_low: lowest frequency (GHz) | at most 1.5 | 0.936 | 0.799 | 1.126 | `osc` bench | schematic |
-| range_high: highest frequency (GHz) | at least 2.1 | 3.562 | 2.836 | 4.314 | `osc` bench | schematic |
-| band_overlap: least overlap (%) | at least 10 | 58.4 | 57.7 | 60.1 | `osc` bench | schematic |
-| range_low_fast_hot, band_overlap_fast_hot: fast, 125 C, low supplies | 1.5 GHz, 10 % | | | 1.410 GHz, 65.5 % | `osc` bench | schematic |
-| device_stress: least margin to the ratings (V) | at least 0 (project row) | -0.197 | -0.029 | -0.299 (pending) | `osc` bench | schematic |
-| calibration_held: vint margin at the other temperature end (V) | at least 0.05 | 0.065 | 0.203 | -0.144 (pending) | `drift` bench | schematic |
-| gain_drift: Kv/f0 at 125 C over -40 C | 0.85 to 1.15 (project row) | 0.856 | 0.864 | 0.882 | `drift` bench | schematic |
-| untrimmed and trimmed K over nominal | trim to within 8 % | 1.04, 1.05 | 0.83, 1.11 | 1.08, 1.01 | `blocks` bench | model from schematic |
-| bandwidth_low, bandwidth_high: over N = 16 to 20 (MHz) | 1.4 to 2.6 | 2.24 to 2.24 | 2.38 to 2.45 | 2.10 to 2.14 | `blocks` bench | model from schematic |
-| peaking (dB) | at most 1.5 | 0.66 | 0.51 | 0.81 | `blocks` bench | model from schematic |
-| vdd12_ripple: 1 mV sine on vdd12, peak to peak (ps) | at most 2 (project row) | 1.77 | 2.71 (pending) | 1.55 | `blocks` bench | model from schematic |
-| static_phase_error (ps) | at most 150 | 1.2 | 2.7 | 4.7 | `pump` bench | schematic |
-| static_phase_error_mismatch: worst of 10 seeds (ps) | at most 150 | 29.2 | | | `pump` bench | schematic |
-| ref_spur (dBc) | at most -35 (stretch -40) | -78.6 | -76.4 | -85.1 | `pump` bench | schematic |
-| lock_typical, lock_corners: drift over the last ten cycles after a 300 ps step (ps) | at most 10 | 6.82 | 5.51 | not measured | `loop` bench | schematic, all transistors |
-| deterministic_jitter: output TIE, peak to peak (ps) | at most 6 | 1.82 | 1.38 | not measured | `loop` bench | schematic, all transistors |
-| model_agreement (%) | at most 20 | 17.4 | 13.0 | not measured | `loop` bench and its model | model and schematic |
-| CPU of the loop bench (s), lock run, ms a step | | 2242, 1724, 9.0 | 2138, 1630, 8.5 | | `loop` bench | |
-| random_jitter (ps rms, estimate) | at most 8 | 40.5 (pending) | | | noise bench, hand run on the first loop's cells | estimate from schematic sensitivities |
+| range_low: lowest frequency (GHz) | at most 1.5 | 0.905 | 0.764 | 1.114 | `osc` bench | schematic |
+| range_high: highest frequency (GHz) | at least 2.1 | 3.437 | 2.686 | 4.274 | `osc` bench | schematic |
+| band_overlap: least overlap (%) | at least 10 | 56.6 | 55.4 | 59.5 | `osc` bench | schematic |
+| range_low_fast_hot, band_overlap_fast_hot: fast, 125 C, low supplies | 1.5 GHz, 10 % | | | 1.236 GHz, 62.9 % | `osc` bench | schematic |
+| device_stress: least margin to the ratings (V) | at least 0 (project row) | -0.197 | -0.028 | -0.299 (pending) | `osc` bench | schematic |
+| device_stress_ends: the same at -40 and 125 C (V) | at least 0 (project row) | -0.302 | -0.308 | -0.294 (pending) | `drift` bench | schematic |
+| calibration_held: vint margin at the other temperature end (V) | at least 0.05 | 0.241 | 0.086 | 0.099 | `drift` bench | schematic |
+| gain_drift: Kv/f0 at 125 C over -40 C | 0.85 to 1.15 (project row) | 0.909 | 0.889 | 0.944 | `drift` bench | schematic |
+| untrimmed and trimmed K over nominal | trim to within 8 % | 1.03, 1.06 | 0.90, 1.08 | 1.04, 1.01 | `blocks` bench | model from schematic |
+| bandwidth_low, bandwidth_high: over N = 16 to 20 (MHz) | 1.4 to 2.6 | 2.22 to 2.27 | 2.32 to 2.36 | 2.09 to 2.14 | `blocks` bench | model from schematic |
+| peaking (dB) | at most 1.5 | 0.66 | 0.54 | 0.85 | `blocks` bench | model from schematic |
+| vdd12_ripple: 1 mV sine on vdd12, peak to peak (ps) | at most 2 (project row) | 0.99 | 1.36 | 0.89 | `blocks` bench | model from schematic |
+| static_phase_error (ps) | at most 150 | 2.7 | 3.6 | 2.4 | `pump` bench | schematic |
+| static_phase_error_mismatch: worst of 10 seeds (ps) | at most 150 | 29.4 | | | `pump` bench | schematic |
+| ref_spur (dBc) | at most -35 (stretch -40) | -77.5 | -79.7 | -78.3 | `pump` bench | schematic |
+| lock_typical, lock_corners: drift over the last ten cycles after a 300 ps step (ps) | at most 10 | 6.09 | 3.21 | 8.33 | `loop` bench | schematic, all transistors |
+| deterministic_jitter: output TIE, peak to peak (ps) | at most 6 | 1.72 | 1.11 | 1.96 | `loop` bench | schematic, all transistors |
+| model_agreement (%) | at most 20 | 17.9 | 17.9 | 7.9 | `loop` bench and its model | model and schematic |
+| CPU of the loop bench (s), its lock run, ms a step | lock run 30 min a corner (architecture) | 2336, 2162, 11.2 | 2157, 1992, 10.3 | 3417, 3026, 15.7 (over) | `loop` bench | |
+| random_jitter (ps rms, estimate) | at most 8 | 38.7 (pending) | no estimate | 34.3 | noise bench, design runs before the threshold path's change | estimate from schematic sensitivities |
 
 The random-jitter figure is an estimate from the oscillator's impulse sensitivity (charge kicks in one
-transient) and `.noise` at frozen points of its cycle, taken through the loop of the architecture's
-table; ngspice has no periodic noise analysis and its devices are silent in transient. The
-reference's own noise is excluded. Rows not yet met, and parts not yet built, are listed with their
-reasons in `signoff/pending`.
+transient) and `.noise` at frozen points of its cycle, taken through the loop model; ngspice has no
+periodic noise analysis and its devices are silent in transient. The reference's own noise is
+excluded. The noise bench runs outside CI (`make phase-noise`). Rows not yet met, and parts not yet
+built, are listed with their reasons in `signoff/pending`.
 
 ![Tuning curves](doc/img/tuning.png)
 
@@ -87,6 +85,8 @@ Two commands, from the repository's root:
 |---|---|
 | `make loop` | netlists every cell and runs the closed loop at the typical corner, printing its figures |
 | `make crossings` | runs the osc, pump, dividers and buffer benches at the crossings of the specification's ranges, outside CI |
+| `make phase-noise` | runs the noise bench at typical, outside CI, and draws the phase noise by source |
+| `make plots` | draws the tuning curves and the lock transient from a sign-off run's folders (needs matplotlib) |
 | `make test` | netlists every cell, runs the tests and the whole sign-off (what CI runs through `.ci/run`) |
 
 The project needs ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and
