@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from decks import (BANDS, LEVEL, SUPPLIES, band_levels, header as deck_header, oscillator, run_attempts,  # noqa: E402
                    solver_options)
-from measure import MeasureError, edges, read_wrdata  # noqa: E402
+from measure import MeasureError, crossings, edges, read_wrdata  # noqa: E402
 from model.loop import LoopParams, bandwidth_peaking  # noqa: E402
 from model.supply import ripple_jitter_pp  # noqa: E402
 from model.trim import CODE_NOMINAL, TrimError, code_transfer, count, nominal_difference, trim_code  # noqa: E402
@@ -89,12 +89,6 @@ def stage_delay(input_edges, output_edges):
     if np.count_nonzero(valid) < 2:
         raise MeasureError("no output edge follows an input edge")
     return float(np.median(output_edges[valid] - input_edges[latest[valid]]))
-
-
-def crossings(t, v, hysteresis):
-    """Every crossing of zero, either way."""
-    both = np.concatenate((edges(t, v, 0.0, "rise", hysteresis), edges(t, v, 0.0, "fall", hysteresis)))
-    return np.sort(both)
 
 
 def detector_gain(offsets, charges):

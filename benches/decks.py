@@ -6,9 +6,7 @@ import re
 import subprocess
 from pathlib import Path
 
-import numpy as np
-
-from measure import MeasureError, edges, read_wrdata
+from measure import MeasureError, crossings, read_wrdata
 from tuning import window_frequency
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -175,9 +173,7 @@ def window_frequencies(folder, starts, width, measured):
     """Frequency in the last `measured` seconds of each window; ramp3 is ramp1 half a period later, so
     ramp1 - ramp3 crosses zero every half period, which keeps three crossings in a window down to 1 GHz."""
     t, v = read_wrdata(folder / "fit.dat", ["ramp1", "ramp3"])
-    difference = v["ramp1"] - v["ramp3"]
-    halves = np.sort(np.concatenate([edges(t, difference, 0.0, direction, hysteresis=0.05)
-                                     for direction in ("rise", "fall")]))
+    halves = crossings(t, v["ramp1"] - v["ramp3"], 0.05)
     return [window_frequency(halves, start + width - measured, start + width) / 2 for start in starts]
 
 

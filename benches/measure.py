@@ -121,6 +121,12 @@ def edges(t, v, level, direction="rise", hysteresis=0.0):
     return t[before] + (level - v[before]) * (t[before + 1] - t[before]) / rise
 
 
+def crossings(t, v, hysteresis):
+    """Every crossing of zero, either way."""
+    both = np.concatenate((edges(t, v, 0.0, "rise", hysteresis), edges(t, v, 0.0, "fall", hysteresis)))
+    return np.sort(both)
+
+
 def phase_errors(ref_edges, fb_edges, period=None):
     """Feedback minus reference edge time for each reference edge, positive when fb is late.
 
