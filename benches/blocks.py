@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from decks import (BANDS, LEVEL, SUPPLIES, band_levels, header as deck_header, oscillator, run_attempts,  # noqa: E402
+from decks import (BANDS, LEVEL, SUPPLIES, band_levels, header as deck_header, oscillator, run,  # noqa: E402
                    solver_options)
 from measure import MeasureError, crossings, edges, read_wrdata  # noqa: E402
 from model.loop import LoopParams, bandwidth_peaking  # noqa: E402
@@ -30,7 +30,10 @@ CROSSOVER = 2 * math.pi * 1.55e6
 SEARCH_WINDOW = 256
 PROP_STEP = 0.05
 OFFSETS_PS = (0.0, -20.0, -5.0, 5.0, 20.0, 0.0)
-RIPPLE_HZ = (10e3, 300e3, 1e6, 3e6, 10e6, 100e6)
+# one ac sweep, two points a decade from 10 kHz to 100 MHz, so that the deck solves its operating point
+# once for the sweep and not once a frequency
+RIPPLE_PER_DECADE = 2
+RIPPLE_HZ = tuple(10 ** (4 + k / RIPPLE_PER_DECADE) for k in range(4 * RIPPLE_PER_DECADE + 1))
 RIPPLE_V = 1e-3
 PARALLEL = 2
 
@@ -329,10 +332,11 @@ Xbank{copy} vdd25 0 ra1{copy} ra2{copy} ra3{copy} ra4{copy} b3 b2 b1 b0 band_ban
 """)
     control = ["op", "let itune_dc = i(vtunea)", "let bosc_dc = i(vbosca)", 'echo "itune_dc = $&itune_dc"',
                'echo "bosc_dc = $&bosc_dc"']
-    for index, frequency in enumerate(frequencies):
-        control += [f"ac lin 1 {frequency} {frequency}"]
+    control += [f"ac dec {RIPPLE_PER_DECADE} {frequencies[0]:.6g} {frequencies[-1]:.6g}"]
+    for index in range(len(frequencies)):
+        control += [f"let f = real(frequency[{index}])", f'echo "f{index} = $&f"']
         for name, vector in (("tune", "i(vtunea)"), ("bosc", "i(vbosca)"), ("gm", "i(vtuneb)")):
-            control += [f"let r = real({vector})", f"let m = imag({vector})",
+            control += [f"let r = real({vector}[{index}])", f"let m = imag({vector}[{index}])",
                         f'echo "{name}{index}_re = $&r"', f'echo "{name}{index}_im = $&m"']
     return f"""* vdd12 to the tune input
 {header}V25 vdd25 0 {{vdd25}}
@@ -349,25 +353,8 @@ set num_threads=1
 
 # runs
 
-# With the ring held by start, the operating point at the slow and fast corners fails for some bands
-# and controls and not for others (NaN in an HBT's temperature function), and fails more often with KLU,
-# whose failed attempts cost more than it saves. A failed operating point is retried in this fixed
-# order: gmin stepping, then a plain first iteration, with the sparse solver and then with KLU, and last
-# with vint moved 0.3 mV either way until 0.2 ns.
-ATTEMPTS = [(0.0, first, klu) for klu in (False, True) for first in (False, True)]
-ATTEMPTS += [(0.3e-3, False, False), (-0.3e-3, False, False)]
-
-
-def with_solver(text, attempt):
-    """A deck without a vint to move: the attempt chooses a plain first iteration and the solver, in
-    place of the deck's own choice of KLU."""
-    _, first, klu = attempt
-    text = re.sub(r"(?m)^\.options? klu\n", "", text)
-    options = solver_options(first, klu)
-    if not options:
-        return text
-    return re.sub(r"(?m)^(\.option[^\n]*\n)(?!.*^\.option)", lambda line: line[1] + options + "\n",
-                  text, count=1, flags=re.S)
+# a deck that moves vint itself runs without the move, with the sparse solver
+ATTEMPT = (0.0, True, False)
 
 
 class Bench:
@@ -378,13 +365,8 @@ class Bench:
         self.header = header
 
     def run(self, deck, name):
-        """Run a deck text as written and then through the attempts, or deck(attempt) for a deck that
-        moves vint itself."""
-        if callable(deck):
-            return run_attempts(deck, ATTEMPTS, name, self.folder)[0]
-        return run_attempts(lambda attempt: deck if attempt is None else with_solver(deck, attempt),
-                            [None, *ATTEMPTS],
-                            name, self.folder)[0]
+        """Run a deck text, or deck(ATTEMPT) for a deck that takes the attempt."""
+        return run(deck(ATTEMPT) if callable(deck) else deck, name, self.folder)
 
     @staticmethod
     def cpu():
@@ -531,6 +513,9 @@ def measure_ripple(bench, band, vint, tuning, frequencies=RIPPLE_HZ):
     """df/f per volt of vdd12 at each frequency: the itune path through gm_int's measured slope and the
     oscillator's Kv, and bias_osc, which sets dV1, as a share of its own current."""
     text = bench.run(ripple_deck(bench.header, band, vint, frequencies), "ripple")
+    swept = np.array([figure(text, f"f{k}") for k in range(len(frequencies))])
+    if not np.allclose(swept, frequencies, rtol=1e-6):
+        raise MeasureError(f"the ac sweep ran at {swept} Hz, not at {frequencies}")
     tune = np.array([complex(figure(text, f"tune{k}_re"), figure(text, f"tune{k}_im")) for k in range(len(frequencies))])
     bosc = np.array([complex(figure(text, f"bosc{k}_re"), figure(text, f"bosc{k}_im")) for k in range(len(frequencies))])
     gm = complex(figure(text, "gm0_re"), figure(text, "gm0_im"))

@@ -21,8 +21,8 @@ V12 vdd12 0 {vdd}
 LEVEL = "V{name} {name}_s 0 {value}\nR{name} {name}_s {name} 1k\n"
 
 
-def run(deck_text, name, folder):
-    """Write and run one ngspice deck; fail on any error or abort."""
+def run_deck(deck_text, name, folder):
+    """Write and run one ngspice deck as it stands; fail on any error or abort."""
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
@@ -37,6 +37,34 @@ def run(deck_text, name, folder):
     return text
 
 
+# operating points
+# A plain Newton run from zero fails on most of these decks: bias's Q2 (Nx=8) takes the whole start-up
+# current on the first iteration and its self-heating node receives NaN. ngspice then steps gmin and
+# the sources, and, where both fail, runs a transient of 10 us as its last resort, which took minutes on
+# the bigger decks. Every deck runs with that last resort off and the iteration limits set, so that an
+# operating point that the steps cannot reach fails at once with ngspice's reason. Node sets taken from
+# the deck's own converged op did not converge with Newton alone (100 to 1000 iterations at typical, and
+# at fast and 125 C), so they are not used.
+NEWTON_LIMIT = 100
+STEP_LIMIT = 50
+# optran: Newton first (0 leaves noopiter off), dynamic gmin and source stepping on, no transient run
+STEPS = "optran 0 1 1 0 0 0"
+LIMITS = f".options itl1={NEWTON_LIMIT} itl2={STEP_LIMIT}\n"
+CONTROL = re.compile(r"(?im)^\.control\b[^\n]*\n")
+
+
+def bounded(deck_text):
+    """The deck with the iteration limits and the operating point's steps set in its control section."""
+    if not CONTROL.search(deck_text):
+        raise MeasureError("the deck has no control section")
+    return CONTROL.sub(lambda line: f"{LIMITS}{line[0]}{STEPS}\n", deck_text, count=1)
+
+
+def run(deck_text, name, folder):
+    """Run a deck with its operating point bounded as above."""
+    return run_deck(bounded(deck_text), name, folder)
+
+
 # ngspice's words for a failed operating point, looked for in the whole log
 OP_FAILED = ("operating point could not be simulated", "Transient op failed")
 
@@ -49,7 +77,9 @@ def run_attempts(deck, attempts, name, folder, runner=run):
         try:
             return runner(deck(attempt), name, folder), attempt, tries
         except MeasureError as error:
-            if not any(sign in (folder / f"{name}.log").read_text(errors="replace") for sign in OP_FAILED):
+            log = folder / f"{name}.log"
+            text = log.read_text(errors="replace") if log.exists() else ""
+            if "no operating point" not in str(error) and not any(sign in text for sign in OP_FAILED):
                 raise
             last = error
     raise MeasureError(f"{name}: no operating point in {len(attempts)} attempts: {last}")

@@ -123,17 +123,13 @@ def figure(text, name):
     return float(match[1])
 
 
-# With vint forced, the operating point of the whole core converges for some values and not for others
-# a fraction of a millivolt away (at the fast corner a plain Newton iteration or gmin stepping runs into
-# NaN in an HBT's temperature function, and with KLU the fast corner's fails at every vint tried).
-# A failed operating point is retried in this fixed order: gmin stepping, then a plain first
-# iteration, with KLU and then with the sparse solver, at vint, then 0.2 mV and 0.4 mV either side.
-RETRIES = [(offset, first, klu) for offset in (0.0, 0.2e-3, -0.2e-3, 0.4e-3, -0.4e-3)
-           for klu in (True, False) for first in (False, True)]
+# vint forced and a plain first iteration, with KLU and, where KLU finds no operating point, the sparse
+# solver; decks.run bounds each operating point's steps
+RETRIES = [(0.0, True, True), (0.0, True, False)]
 
 
 def run_core(models, folder, band, code, vint, stop, name, reference="", saved="v(fb)", pause=""):
-    """Run the core deck, retrying a failed operating point; returns the log, the vint used and the tries."""
+    """Run the core deck, with the sparse solver where KLU fails; returns the log, the vint used and the tries."""
     def deck(attempt):
         offset, first, klu = attempt
         return core_deck(models, folder, band, code, vint + offset, stop, reference, saved, first, klu, pause)

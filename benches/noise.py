@@ -18,20 +18,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from blocks import with_solver  # noqa: E402
-from decks import LEVEL, SUPPLIES, band_levels, oscillator, oscillator_deck, run_attempts  # noqa: E402
+from decks import LEVEL, SUPPLIES, band_levels, oscillator, oscillator_deck  # noqa: E402
 from decks import run as run_once  # noqa: E402
 from measure import MeasureError, edges, read_wrdata  # noqa: E402
 from tuning import window_frequency  # noqa: E402
 from model.loop import LoopParams, closed_loop, error_transfer  # noqa: E402
 
 def run(text, name, folder):
-    """Run a deck, and once more with gmin stepping from the first iteration where its operating point
-    fails; the bias core's start-up defeats the plain first Newton run at some held points."""
-    def deck(attempt):
-        return text if attempt is None else with_solver(text, attempt)
-
-    return run_attempts(deck, [None, (0.0, False, False)], name, Path(folder), runner=run_once)[0]
+    return run_once(text, name, Path(folder))
 
 
 RAMPS = ("ramp1", "ramp2", "ramp3", "ramp4")

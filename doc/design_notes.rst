@@ -1134,6 +1134,29 @@ Printed values broken by ngspice notes
    (``stdbuf -oL``) in every deck the benches run, and a printed line that is not a number fails the
    bench with its text.
 
+Operating points found only by slow stepping
+   On a loaded machine the blocks bench ran past its 20 minutes at fast: its vdd12-ripple deck found
+   each of its seven operating points (one op and six single-frequency ac runs) by dynamic gmin
+   stepping, about 10 minutes of CPU in all. A plain Newton run from zero fails on most of the bench
+   decks at fast. The NaN that ngspice reports comes from bias's delta-Vbe core: on the first
+   iteration Q2 (Nx=8) carries the whole start-up current, and its self-heating node receives NaN
+   (bias alone at fast; with selft=0 on Q2 the NaN is gone, with selft=0 on Q1 or Q3 it stays). The
+   core's own start-up works at DC, so the cause is the zero start and not the circuit. The ripple
+   deck now runs one op and one ac sweep (two points a decade from 10 kHz to 100 MHz), two operating
+   points in place of seven, and every deck runs with its iteration limits set (itl1 100, itl2 50)
+   and with ngspice's last resort off, the 10 us transient that follows failed gmin and source
+   stepping; with it on, a failing deck took 108 to 131 s before it failed. Node sets taken from a
+   deck's own converged op were tried as its start: Newton from them did not converge within 100 or
+   1000 iterations (ripple deck at typical, drift deck at fast and 125 C), with every node within
+   its tolerance, so a device's own convergence test held it, and they are not used. Fixed-count
+   gmin and source stepping (10 to 200 steps) failed on the sweep and ripple decks at fast where the
+   dynamic steps pass. The retry chains with a moved vint are gone; the loop and drift benches keep
+   one retry with the sparse solver where KLU fails. The ripple deck then took 5.8, 6.9 and 6.5 s of
+   CPU at typical, slow and fast (33 s at fast before, on an idle machine), and the whole blocks bench
+   251, 248 and 354 s; bandwidth and peaking are unchanged to the printed digits, and vdd12_ripple
+   reads 1.01, 1.36 and 0.93 ps with its worst point at the new 31.6 kHz (design runs of the blocks
+   bench, schematic).
+
 Crossings
 ---------
 

@@ -74,14 +74,40 @@ def test_solver_options():
     assert solver_options(False, True) == ".options klu noopiter"
 
 
-def test_blocks_runs_a_deck_as_written_before_its_attempts(tmp_path, monkeypatch):
-    runner, runs = stand_in(["op", "op", "pass"])
-    monkeypatch.setattr(blocks, "run_attempts", lambda *args: decks.run_attempts(*args, runner=runner))
-    deck = "* pumps\n.option rshunt=1e10\n.options klu\nV1 a 0 1\n.end\n"
-    blocks.Bench(tmp_path, "").run(deck, "pumps")
-    assert runs[0] == deck
-    assert runs[1] == "* pumps\n.option rshunt=1e10\n.options noopiter\nV1 a 0 1\n.end\n"
-    assert runs[2] == "* pumps\n.option rshunt=1e10\nV1 a 0 1\n.end\n"
+DECK = """* held ring
+.include cells.spice
+V1 a 0 1
+.tran 5p 20n
+.control
+set num_threads=1
+run
+.endc
+.end
+"""
+
+
+def test_bounded_sets_limits_and_steps_before_the_analyses():
+    text = decks.bounded(DECK)
+    assert ".options itl1=100 itl2=50\n.control\noptran 0 1 1 0 0 0\nset num_threads=1\nrun\n" in text
+    assert text.count("optran") == 1 and text.startswith("* held ring\n.include cells.spice\n")
+    with pytest.raises(MeasureError):
+        decks.bounded("* no control\nV1 a 0 1\n.end\n")
+
+
+def test_run_passes_the_bounded_deck(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(decks, "run_deck", lambda text, name, folder: runs.append((text, name)) or "ran")
+    assert decks.run(DECK, "ring", tmp_path) == "ran"
+    assert runs == [(decks.bounded(DECK), "ring")]
+
+
+def test_blocks_runs_a_deck_once_and_a_callable_with_its_attempt(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(blocks, "run", lambda text, name, folder: runs.append((text, name)) or "ran")
+    bench = blocks.Bench(tmp_path, "")
+    assert bench.run("* pumps\n.end\n", "pumps") == "ran"
+    assert bench.run(lambda attempt: f"* sweep {attempt}\n", "sweep") == "ran"
+    assert runs == [("* pumps\n.end\n", "pumps"), ("* sweep (0.0, True, False)\n", "sweep")]
 
 
 def test_oscillator_loads():

@@ -254,18 +254,16 @@ def test_settled_gain_needs_a_rising_step():
         noise.settled_gain(ring_edges(lambda t: np.full_like(t, 2e9), stop=40e-9), STARTS, 1.2, 2e9)
 
 
-def test_run_retries_a_failed_operating_point(tmp_path, monkeypatch):
+def test_run_fails_at_once_on_a_failed_operating_point(tmp_path, monkeypatch):
     decks = []
 
     def fake(text, name, folder):
         decks.append(text)
-        if len(decks) == 1:
-            (tmp_path / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
-            raise MeasureError("op")
-        return "done"
+        raise MeasureError(f"{name}: no operating point in the state run")
     monkeypatch.setattr(noise, "run_once", fake)
-    assert noise.run("* t\n.option rshunt=1e10\nR1 a 0 1k\n.end\n", "frozen", tmp_path) == "done"
-    assert ".options noopiter" not in decks[0] and ".options noopiter" in decks[1]
+    with pytest.raises(MeasureError, match="frozen: no operating point"):
+        noise.run("* t\n.option rshunt=1e10\nR1 a 0 1k\n.end\n", "frozen", tmp_path)
+    assert len(decks) == 1
 
 
 def test_run_does_not_retry_other_failures(tmp_path, monkeypatch):
