@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from decks import (BANDS, LEVEL, SUPPLIES, band_levels, header as deck_header, oscillator, run,  # noqa: E402
-                   solver_options)
+                   run_attempts, solver_options)
 from measure import MeasureError, crossings, edges, read_wrdata  # noqa: E402
 from model.loop import LoopParams, bandwidth_peaking  # noqa: E402
 from model.supply import ripple_jitter_pp  # noqa: E402
@@ -355,6 +355,7 @@ set num_threads=1
 
 # a deck that moves vint itself runs without the move, with the sparse solver
 ATTEMPT = (0.0, True, False)
+KLU_CARD = re.compile(r"(?m)^\.options? klu\n")
 
 
 class Bench:
@@ -365,8 +366,14 @@ class Bench:
         self.header = header
 
     def run(self, deck, name):
-        """Run a deck text, or deck(ATTEMPT) for a deck that takes the attempt."""
-        return run(deck(ATTEMPT) if callable(deck) else deck, name, self.folder)
+        """Run a deck text, or deck(ATTEMPT) for a deck that takes the attempt; a deck on KLU runs once
+        more on the sparse solver where KLU finds no operating point (the detector deck at fast with
+        slow passives)."""
+        text = deck(ATTEMPT) if callable(deck) else deck
+        tries = [text]
+        if KLU_CARD.search(text):
+            tries.append(KLU_CARD.sub("", text))
+        return run_attempts(lambda attempt: attempt, tries, name, self.folder, runner=run)[0]
 
     @staticmethod
     def cpu():

@@ -110,6 +110,20 @@ def test_blocks_runs_a_deck_once_and_a_callable_with_its_attempt(tmp_path, monke
     assert runs == [("* pumps\n.end\n", "pumps"), ("* sweep (0.0, True, False)\n", "sweep")]
 
 
+def test_blocks_retries_a_klu_deck_on_the_sparse_solver_only(tmp_path, monkeypatch):
+    runner, runs = stand_in(["op", "pass"])
+    monkeypatch.setattr(blocks, "run", runner)
+    deck = "* detector\n.options klu\nV1 a 0 1\n.end\n"
+    assert blocks.Bench(tmp_path, "").run(deck, "detector") == "log of * detector\nV1 a 0 1\n.end\n"
+    assert runs == [deck, "* detector\nV1 a 0 1\n.end\n"]
+
+    runner, runs = stand_in(["op", "pass"])
+    monkeypatch.setattr(blocks, "run", runner)
+    with pytest.raises(MeasureError, match="no operating point in 1 attempts"):
+        blocks.Bench(tmp_path, "").run("* pumps\nV1 a 0 1\n.end\n", "pumps")
+    assert len(runs) == 1
+
+
 def test_oscillator_loads():
     bare = oscillator("Vctl ctl 0 0.6\n")
     assert "Xgp vdd25 0 vret vret bias_gm itune gm_prop\n" in bare
