@@ -143,6 +143,112 @@ def control_for(controls, frequencies, target):
     return float(real[np.argmin(np.abs(real - controls[1]))])
 
 
+def offset_charges(t, current, count, period, first=2e-9):
+    """Charge of each offset's second cycle: one period from 2 ns before its reference edge, the
+    offsets held two cycles each from the first edge at `first`."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.shape != current.shape or t.ndim != 1:
+        raise MeasureError("time and current must be one-dimensional and of one length")
+    if count < 1 or not period > 0:
+        raise MeasureError("at least one offset and a positive period are needed")
+    if t.size == 0 or t[-1] < first + 2 * count * period - 2e-9:
+        raise MeasureError("the record ends before the last offset's cycle")
+    charges = []
+    for index in range(count):
+        start = first + (2 * index + 1) * period - 2e-9
+        inside = (t >= start) & (t <= start + period)
+        charges.append(np.trapezoid(current[inside], t[inside]))
+    if not np.all(np.isfinite(charges)):
+        raise MeasureError("a held charge is not finite")
+    return charges
+
+
+def pulse_timing(pulses, cycles, period, first=2e-9):
+    """Mean width of the detector's pulses and mean delay from each clock edge to its pulse, over the
+    given cycles; each entry of `pulses` is (rising edges, falling edges, clock edges) of one output."""
+    widths, delays = [], []
+    for cycle in cycles:
+        t0 = first + cycle * period - 1e-9
+        t1 = t0 + period / 2
+        for rise, fall, edge in pulses:
+            rise, fall, edge = (np.asarray(times, dtype=float) for times in (rise, fall, edge))
+            rising = rise[(rise >= t0) & (rise < t1)]
+            falling = fall[(fall >= t0) & (fall < t1)]
+            clock = edge[(edge >= t0) & (edge < t1)]
+            if not (rising.size and falling.size and clock.size):
+                raise MeasureError(f"cycle {cycle}: no detector pulse at zero offset")
+            widths.append(falling[0] - rising[0])
+            delays.append(rising[0] - clock[0])
+    if not widths:
+        raise MeasureError("no cycle at zero offset")
+    return float(np.mean(widths)), float(np.mean(delays))
+
+
+def gain_ratios(near, wide, static):
+    """The detector's wide gain over the pump's static current, and its gain near zero over the wide."""
+    values = np.array([near, wide, static], dtype=float)
+    if not np.all(np.isfinite(values)) or wide == 0 or static == 0:
+        raise MeasureError(f"detector gains {near:.4g} and {wide:.4g} A against {static:.4g} A")
+    return wide / static, near / wide
+
+
+def tune_gains(frequencies, windows):
+    """Kv of vint between the low and the high preset, and Kv of vprop from its step against the mean
+    of the centre windows either side, which leaves out a linear drift."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape != (5,) or len(windows) != 5 or not np.all(np.isfinite(frequencies)):
+        raise MeasureError("five finite window frequencies are needed")
+    f = frequencies
+    if windows[4][0] == windows[0][0] or windows[2][1] == windows[1][1]:
+        raise MeasureError("the tune windows do not step vint or vprop")
+    kv_int = (f[4] - f[0]) / (windows[4][0] - windows[0][0])
+    kv_prop = (f[2] - (f[1] + f[3]) / 2) / (windows[2][1] - windows[1][1])
+    return float(kv_int), float(kv_prop)
+
+
+def supply_sensitivity(tune, bosc, gm, bias, kv, f0):
+    """df/f per volt of supply: the tune current over gm_int's slope through Kv/f0, less bias_osc's
+    current as a share of its own current, which sets dV1."""
+    tune = np.asarray(tune, dtype=complex)
+    bosc = np.asarray(bosc, dtype=complex)
+    if tune.shape != bosc.shape or tune.size == 0:
+        raise MeasureError("one bias_osc current is needed for each tune current")
+    if not (np.all(np.isfinite(tune)) and np.all(np.isfinite(bosc)) and np.isfinite(gm)
+            and math.isfinite(bias) and math.isfinite(kv) and math.isfinite(f0)):
+        raise MeasureError("ripple currents and gains must be finite")
+    if not abs(gm) > 0 or bias == 0:
+        raise MeasureError("gm_int or bias_osc carries no signal")
+    if not f0 > 0:
+        raise MeasureError("the centre frequency must be positive")
+    return tune / gm * kv / f0 - bosc / bias
+
+
+def model_figures(results):
+    """Lowest and highest bandwidth and highest peaking over the (bandwidth, peaking) of each N."""
+    results = np.asarray(results, dtype=float)
+    if results.ndim != 2 or results.shape[0] == 0 or results.shape[1] != 2 or not np.all(np.isfinite(results)):
+        raise MeasureError("one finite bandwidth and peaking is needed for each N")
+    return {"bw_min_mhz": min(r[0] for r in results) / 1e6, "bw_max_mhz": max(r[0] for r in results) / 1e6,
+            "peaking_db": max(r[1] for r in results)}
+
+
+def worst_code(codes, nominal=CODE_NOMINAL):
+    """The trim code farthest from the nominal."""
+    codes = list(codes)
+    if not codes:
+        raise MeasureError("no trim codes")
+    return max(codes, key=lambda code: abs(code - nominal))
+
+
+def worst_ripple(jitter):
+    """Index of the largest jitter."""
+    jitter = np.asarray(jitter, dtype=float)
+    if jitter.ndim != 1 or jitter.size == 0 or not np.all(np.isfinite(jitter)):
+        raise MeasureError("ripple jitter must be a finite list")
+    return int(np.argmax(jitter))
+
+
 # decks
 
 def code_levels(prefix, code):
@@ -425,11 +531,7 @@ def measure_detector(bench, pumps):
     period = 1 / F_REF
     gains = {}
     for pump, current in (("int", "ihold"), ("prop", "iholdp")):
-        charges = []
-        for index in range(len(OFFSETS_PS)):
-            start = 2e-9 + (2 * index + 1) * period - 2e-9
-            inside = (t >= start) & (t <= start + period)
-            charges.append(np.trapezoid(v[current][inside], t[inside]))
+        charges = offset_charges(t, v[current], len(OFFSETS_PS), period)
         gains[pump] = detector_gain(np.array(OFFSETS_PS) * 1e-12, charges)
 
     # reset and delays in the zero-offset cycles
@@ -438,23 +540,12 @@ def measure_detector(bench, pumps):
     up_rise, up_fall = edges(t, v["up"], vdd / 2, "rise"), edges(t, v["up"], vdd / 2, "fall")
     dn_rise, dn_fall = edges(t, v["dn"], vdd / 2, "rise"), edges(t, v["dn"], vdd / 2, "fall")
     cycles = [2 * k + 1 for k, offset in enumerate(OFFSETS_PS) if offset == 0]
-    widths, delays = [], []
-    for cycle in cycles:
-        t0 = 2e-9 + cycle * period - 1e-9
-        t1 = t0 + period / 2
-        for rise, fall, edge in ((up_rise, up_fall, ref), (dn_rise, dn_fall, fb)):
-            rising = rise[(rise >= t0) & (rise < t1)]
-            falling = fall[(fall >= t0) & (fall < t1)]
-            clock = edge[(edge >= t0) & (edge < t1)]
-            if not (rising.size and falling.size and clock.size):
-                raise MeasureError(f"cycle {cycle}: no detector pulse at zero offset")
-            widths.append(falling[0] - rising[0])
-            delays.append(rising[0] - clock[0])
-    figures = {"reset": float(np.mean(widths)), "detector_delay": float(np.mean(delays))}
+    reset, delay = pulse_timing(((up_rise, up_fall, ref), (dn_rise, dn_fall, fb)), cycles, period)
+    figures = {"reset": reset, "detector_delay": delay}
     for pump in ("int", "prop"):
-        near, wide = gains[pump]
-        figures[f"pd_gain_{pump}_ratio"] = wide / pumps[f"cp_{pump}"][CODE_NOMINAL]
-        figures[f"pd_gain_{pump}_zero_ratio"] = near / wide
+        ratio, zero_ratio = gain_ratios(*gains[pump], pumps[f"cp_{pump}"][CODE_NOMINAL])
+        figures[f"pd_gain_{pump}_ratio"] = ratio
+        figures[f"pd_gain_{pump}_zero_ratio"] = zero_ratio
     return figures
 
 
@@ -505,8 +596,7 @@ def read_tuning(bench, divide, pumps):
     windows = tune_windows(pumps)
     f = [window_frequency(halves, TUNE_START + (k + 1) * TUNE_WIDTH - TUNE_COUNTED,
                           TUNE_START + (k + 1) * TUNE_WIDTH) / 2 for k in range(len(windows))]
-    kv_int = (f[4] - f[0]) / (windows[4][0] - windows[0][0])
-    kv_prop = (f[2] - (f[1] + f[3]) / 2) / (windows[2][1] - windows[1][1])
+    kv_int, kv_prop = tune_gains(f, windows)
     if not kv_int > 0 or not kv_prop > 0:
         raise MeasureError(f"N = {divide}: the frequency does not rise with vint or vprop "
                            f"({kv_int:.4g}, {kv_prop:.4g} Hz/V)")
@@ -535,9 +625,7 @@ def measure_ripple(bench, band, vint, tuning, frequencies=RIPPLE_HZ):
     bosc = np.array([complex(figure(text, f"bosc{k}_re"), figure(text, f"bosc{k}_im")) for k in range(len(frequencies))])
     gm = complex(figure(text, "gm0_re"), figure(text, "gm0_im"))
     bias = figure(text, "bosc_dc")
-    if not abs(gm) > 0 or bias == 0:
-        raise MeasureError("gm_int or bias_osc carries no signal")
-    return tune / gm * tuning["kv_int"] / tuning["f_centre"] - bosc / bias
+    return supply_sensitivity(tune, bosc, gm, bias, tuning["kv_int"], tuning["f_centre"])
 
 
 def measure(folder, header, divides=DIVIDES, ripple=True):
@@ -624,10 +712,8 @@ def loop_figures(blocks):
         figures[f"trim_code_n{n}"] = codes[n]
     figures["k_untrimmed_ratio"] = worst_ratio(untrimmed.values())
     figures["k_trimmed_ratio"] = worst_ratio(trimmed.values())
-    figures["trim_code"] = max(codes.values(), key=lambda code: abs(code - CODE_NOMINAL))
-    results = [bandwidth_peaking(loop_params(blocks, n, codes[n])) for n in DIVIDES]
-    model = {"bw_min_mhz": min(r[0] for r in results) / 1e6, "bw_max_mhz": max(r[0] for r in results) / 1e6,
-             "peaking_db": max(r[1] for r in results)}
+    figures["trim_code"] = worst_code(codes.values())
+    model = model_figures([bandwidth_peaking(loop_params(blocks, n, codes[n])) for n in DIVIDES])
     if failed:
         # calibration fails, so the loop never closes: the model's figures are printed under other names
         figures.update({f"saturated_{name}": value for name, value in model.items()})
@@ -639,7 +725,7 @@ def loop_figures(blocks):
 def ripple_figures(blocks):
     p = loop_params(blocks, DIVIDES[-1], presets(blocks, DIVIDES[-1])["code"])
     jitter = ripple_jitter_pp(p, blocks["ripple_hz"], blocks["ripple_df_per_v"], RIPPLE_V)
-    worst = int(np.argmax(jitter))
+    worst = worst_ripple(jitter)
     return {"vdd12_ripple_pp_ps": jitter[worst] * 1e12, "vdd12_ripple_worst_mhz": blocks["ripple_hz"][worst] / 1e6,
             **{f"vdd12_df_ppm_per_mv_{f / 1e3:g}k": abs(s) * 1e3 for f, s in
                zip(blocks["ripple_hz"], blocks["ripple_df_per_v"])}}

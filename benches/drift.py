@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Calibration held over temperature: the band picked at one end, the control the other end needs."""
 
+import math
 import os
 import re
 import sys
@@ -110,6 +111,19 @@ def gain_over_centre(below, centre, above, step):
     if not above > below:
         raise MeasureError(f"the frequency does not rise with the control ({below:.6g} to {above:.6g})")
     return (above - below) / (2 * step) / centre
+
+
+def band_gain(at, sweep, band, vcm, step=TRIM_V):
+    """Kv / f0 of a band from its frequencies at vcm - step and vcm + step (`at`, keyed by band and
+    control) and at vcm (`sweep`, one a band)."""
+    return gain_over_centre(at[(band, vcm - step)], sweep[band], at[(band, vcm + step)], step)
+
+
+def gain_ratio(cold, hot):
+    """Kv / f0 at the hot end over Kv / f0 at the cold end."""
+    if not (math.isfinite(cold) and math.isfinite(hot)) or not cold > 0 or not hot > 0:
+        raise MeasureError(f"gains {cold:.6g} and {hot:.6g} per volt must be positive and finite")
+    return hot / cold
 
 
 # bench
@@ -247,8 +261,8 @@ def main():
     bands = sorted(set(cold_picks) | set(hot_picks))
     drift, moved = fixed_code_pct([cold_sweep[band] for band in bands], [hot_sweep[band] for band in bands])
 
-    cold_gain = gain_over_centre(cold_at[(kv_band, points[1])], cold_sweep[kv_band], cold_at[(kv_band, points[2])], TRIM_V)
-    hot_gain = gain_over_centre(hot_at[(kv_band, points[1])], hot_sweep[kv_band], hot_at[(kv_band, points[2])], TRIM_V)
+    cold_gain = band_gain(cold_at, cold_sweep, kv_band, vcm)
+    hot_gain = band_gain(hot_at, hot_sweep, kv_band, vcm)
     for end, sweep_values in (("cold", cold_sweep), ("hot", hot_sweep)):
         for band in range(BANDS):
             print(f"{end}_band{band}_ghz = {sweep_values[band] / 1e9:.5f}")
@@ -262,7 +276,7 @@ def main():
     print(f"kv_band = {kv_band}")
     print(f"kv_over_f0_cold_per_v = {cold_gain:.5f}")
     print(f"kv_over_f0_hot_per_v = {hot_gain:.5f}")
-    print(f"kv_over_f0_ratio = {hot_gain / cold_gain:.4f}")
+    print(f"kv_over_f0_ratio = {gain_ratio(cold_gain, hot_gain):.4f}")
     print(f"drift_cpu_s = {seconds:.1f}")
     report(sorted(stress))
     end, target, band, vint = needed[worst]

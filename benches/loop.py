@@ -38,6 +38,8 @@ SPAN = 3e-3
 # the deck's period covers 18 periods from the window's first edge, the bench's every edge in it, and the
 # ring still creeps; they differed by 2.9 ppm at typical
 START_GAP_PPM = 10.0
+# the locked figures (drift, jitter, power) are judged over the last reference cycles
+LOCKED = 10
 
 # The reference is aligned in the run itself, because the divider's phase after start is not the same
 # from one run to the next: enable rises on the first falling feedback edge after the oscillator has
@@ -171,6 +173,34 @@ def output_edges(t, v):
     return edges(t, v["outp"] - v["outn"], 0.0, "rise", hysteresis=0.05)
 
 
+def locked_edges(out, ref, period, cycles=LOCKED):
+    """Output edges from the reference edge `cycles` before the last to one period after the last."""
+    out = np.asarray(out, dtype=float)
+    ref = np.asarray(ref, dtype=float)
+    if ref.size < cycles or cycles < 1:
+        raise MeasureError(f"{ref.size} reference edges, at least {cycles} needed")
+    if not (np.all(np.isfinite(out)) and np.all(np.isfinite(ref))) or not period > 0:
+        raise MeasureError("edges must be finite and the period positive")
+    return out[(out >= ref[-cycles]) & (out <= ref[-1] + period)]
+
+
+def locked_figures(errors, out, ref, period, cycles=LOCKED):
+    """Lock drift over the last cycles' phase errors, and the time interval error and period of the
+    output's edges over the same cycles."""
+    jitter, output_period = tie_pp(locked_edges(out, ref, period, cycles))
+    return lock_drift(errors, cycles), jitter, output_period
+
+
+def supply_power(i25, i12, vdd33, vdd):
+    """Mean power drawn from both supplies, from the currents of their sources (negative as drawn); the
+    2.5 V domain is counted at vdd33."""
+    i25 = np.asarray(i25, dtype=float)
+    i12 = np.asarray(i12, dtype=float)
+    if i25.size == 0 or i12.size == 0 or not (np.all(np.isfinite(i25)) and np.all(np.isfinite(i12))):
+        raise MeasureError("supply currents must be finite and not empty")
+    return float(-i25.mean() * vdd33 - i12.mean() * vdd)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--models", default="", help="blocks to run as bench models, comma-separated")
@@ -227,16 +257,16 @@ def main():
     np.savetxt(folder / "trajectory.csv", np.column_stack([np.arange(len(errors)), -errors * 1e12, changes * 1e6]),
                fmt=["%d", "%.4f", "%.3f"], delimiter=",", header="cycle,late_ps,vint_change_uv", comments="")
 
-    last = (t >= ref[-10] - 1e-9)
-    jitter, period = tie_pp(out[(out >= ref[-10]) & (out <= ref[-1] + reference_period)])
+    last = (t >= ref[-LOCKED] - 1e-9)
+    drift, jitter, period = locked_figures(errors, out, ref, reference_period)
     # the 2.5 V domain counted at the 3.3 V supply that will feed it through the regulator
     vdd33 = float(os.environ["SIGNOFF_VDD33"])
-    power = (-v["i25"][last].mean() * vdd33 - v["i12"][last].mean() * vdd) * 1e3
+    power = supply_power(v["i25"][last], v["i12"][last], vdd33, vdd) * 1e3
     peak = changes[np.argmax(np.abs(changes))]
 
     for cycle, error in enumerate(errors, start=1):
         print(f"phase_error_{cycle}_ps = {error * 1e12:.3f}")
-    print(f"lock_drift_ps = {lock_drift(errors) * 1e12:.3f}")
+    print(f"lock_drift_ps = {drift * 1e12:.3f}")
     print(f"dj_pp_ps = {jitter * 1e12:.3f}")
     print(f"output_period_ps = {period * 1e12:.4f}")
     print(f"vint_peak_change_mv = {peak * 1e3:.4f}")

@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, edges, read_wrdata  # noqa: E402
@@ -30,6 +32,29 @@ def parameters(deck):
     return values
 
 
+def band_windows(first, width, bands=BANDS, measured=MEASURED_NS * 1e-9):
+    """(band, control, start, end) of each measured window: the bands in turn at the high control, then
+    at the low; window `bands` carries the control step and is not measured."""
+    if not width > measured or not first >= 0:
+        raise MeasureError(f"windows of {width:.4g} s cannot hold {measured:.4g} s measured")
+    found = []
+    for window in [*range(bands), *range(bands + 1, 2 * bands + 1)]:
+        end = first + (window + 1) * width
+        found.append((window % bands, "high" if window < bands else "low", end - measured, end))
+    return found
+
+
+def tuning_range(low, high):
+    """Lowest frequency over the bands at the low control and highest at the high control."""
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    if low.shape != high.shape or low.ndim != 1 or low.size == 0:
+        raise MeasureError("one low and one high frequency are needed for each band")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))) or np.any(low <= 0) or np.any(high <= 0):
+        raise MeasureError("band frequencies must be positive and finite")
+    return float(low.min()), float(high.max())
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     values = parameters(DECK)
@@ -38,22 +63,19 @@ def main():
     t, v = read_wrdata(folder / "osc.dat", ["ramp1", "ramp3", "ramp4", "reset1", "thr", "vdd25"])
     crossings = edges(t, v["ramp1"] - v["ramp3"], 0.0, "fall", hysteresis=0.05)
 
-    # window 16 carries the control step and is not measured
     low, high = [0.0] * BANDS, [0.0] * BANDS
     stalled = set()
-    for window in [*range(BANDS), *range(BANDS + 1, 2 * BANDS + 1)]:
-        end = values["tfirst"] + (window + 1) * values["twin"]
-        start = end - MEASURED_NS * 1e-9
+    for band, control, start, end in band_windows(values["tfirst"], values["twin"]):
         if stalled_window(crossings, start, end, t[-1]):
-            stalled.add(window % BANDS)
-            print(f"stalled: no oscillation in band {window % BANDS} at the "
-                  f"{'high' if window < BANDS else 'low'} control, {start * 1e9:.1f} to {end * 1e9:.1f} ns")
+            stalled.add(band)
+            print(f"stalled: no oscillation in band {band} at the {control} control, "
+                  f"{start * 1e9:.1f} to {end * 1e9:.1f} ns")
             continue
         frequency = window_frequency(crossings, start, end)
-        if window < BANDS:
-            high[window] = frequency
+        if control == "high":
+            high[band] = frequency
         else:
-            low[window % BANDS] = frequency
+            low[band] = frequency
 
     overlap, worst = band_overlap_pct(low, high, stalled)
     print(f"overlap_pct = {overlap:.2f}")
@@ -71,8 +93,9 @@ def main():
     for code in range(BANDS):
         print(f"band{code}_low_ghz = {low[code] / 1e9:.4f}")
         print(f"band{code}_high_ghz = {high[code] / 1e9:.4f}")
-    print(f"fmin_ghz = {min(low) / 1e9:.4f}")
-    print(f"fmax_ghz = {max(high) / 1e9:.4f}")
+    bottom, top = tuning_range(low, high)
+    print(f"fmin_ghz = {bottom / 1e9:.4f}")
+    print(f"fmax_ghz = {top / 1e9:.4f}")
     print(f"band_2ghz = {band}")
     print(f"kv_ghz_per_v = {gain / 1e9:.4f}")
     print(f"kv_band0_ghz_per_v = {gain0 / 1e9:.4f}")

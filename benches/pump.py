@@ -70,10 +70,8 @@ def net_current(models, folder, offset, vint):
     run(lock_deck(models, folder, offset, vint, True, stop, "20p"), "held", folder)
     t, v = read_wrdata(folder / "pump.dat", ["vprop", "vret", "vint", "ihold"])
     window = t >= stop - HELD_CYCLES / F_REF
-    inside = t[window]
     # the holding source takes all that the pump delivers
-    charge = np.trapezoid(v["ihold"][window], inside)
-    return charge / (inside[-1] - inside[0]), float(v["vprop"][window].mean())
+    return mean_current(t, v["ihold"], stop - HELD_CYCLES / F_REF), float(v["vprop"][window].mean())
 
 
 def icp_rp(models, folder):
@@ -99,6 +97,49 @@ print v(vprop)-v(vret)
     raise MeasureError("held_up: ngspice printed no voltage across R_p")
 
 
+# figures
+
+def balanced_offset(offsets, currents):
+    """Offset at which the integral pump's net current is zero, on the line through two held runs,
+    and that line's slope (current per unit of offset)."""
+    offsets = np.asarray(offsets, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if offsets.shape != (2,) or currents.shape != (2,):
+        raise MeasureError("two offsets and two net currents are needed")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(currents))):
+        raise MeasureError("offsets and net currents must be finite")
+    if offsets[1] == offsets[0]:
+        raise MeasureError("the two offsets are equal")
+    slope = (currents[1] - currents[0]) / (offsets[1] - offsets[0])
+    if slope == 0:
+        raise MeasureError("the integral pump does not respond to the phase offset")
+    return float(offsets[0] - currents[0] / slope), float(slope)
+
+
+def mean_current(t, current, start):
+    """Charge over the record from `start` on, over the time it spans."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.shape != current.shape or t.ndim != 1:
+        raise MeasureError("time and current must be one-dimensional and of one length")
+    window = t >= start
+    inside = t[window]
+    if inside.size < 2 or not inside[-1] > inside[0]:
+        raise MeasureError(f"fewer than two points after {start:.4g} s")
+    if not np.all(np.isfinite(current[window])):
+        raise MeasureError("the held current is not finite")
+    charge = np.trapezoid(current[window], inside)
+    return charge / (inside[-1] - inside[0])
+
+
+def reference_spur(t, v, gain, f_ref=F_REF, cycles=CYCLES):
+    """Tone at f_ref across R_p (vprop - vret) and on vint over the last cycles, and the spur both give
+    through the oscillator's gain."""
+    ripple_prop = tone_amplitude(t, v["vprop"] - v["vret"], f_ref, cycles)
+    ripple_int = tone_amplitude(t, v["vint"], f_ref, cycles)
+    return ripple_prop, ripple_int, spur_dbc([ripple_prop, ripple_int], [gain, gain], f_ref)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--models", default="", help="blocks to run as bench models, comma-separated")
@@ -116,10 +157,7 @@ def main():
 
     # offset at which the integral pump's net charge a cycle is zero
     currents = [net_current(models, folder, offset * 1e-12, vint)[0] for offset in OFFSETS_PS]
-    slope = (currents[1] - currents[0]) / (OFFSETS_PS[1] - OFFSETS_PS[0])
-    if slope == 0:
-        raise MeasureError("the integral pump does not respond to the phase offset")
-    offset = OFFSETS_PS[0] - currents[0] / slope
+    offset, slope = balanced_offset(OFFSETS_PS, currents)
 
     # the static phase error is the detector's: fb late by `offset` balances the pumps
     print(f"spe_signed_ps = {offset:.3f}")
@@ -137,9 +175,7 @@ def main():
     stop = 2e-9 + (SETTLE + CYCLES) / F_REF
     run(lock_deck(models, folder, offset * 1e-12, vint, False, stop, "5p", vprop), "free", folder)
     t, v = read_wrdata(folder / "pump.dat", ["vprop", "vret", "vint", "vcm"])
-    ripple_prop = tone_amplitude(t, v["vprop"] - v["vret"], F_REF, CYCLES)
-    ripple_int = tone_amplitude(t, v["vint"], F_REF, CYCLES)
-    spur = spur_dbc([ripple_prop, ripple_int], [gain, gain], F_REF)
+    ripple_prop, ripple_int, spur = reference_spur(t, v, gain)
     print(f"lock_band = {band}")
     print(f"kv_ghz_per_v = {gain / 1e9:.4f}")
     print(f"ripple_prop_uv = {ripple_prop * 1e6:.3f}")

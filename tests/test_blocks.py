@@ -177,3 +177,202 @@ def test_read_tuning_rejects_a_falling_gain(tmp_path, monkeypatch):
     (tmp_path / "tune20.dat").write_text("")
     with pytest.raises(MeasureError):
         read_tuning(Bench(tmp_path, ""), 20, pumps)
+
+
+def detector_record(count=6, period=10e-9):
+    """Held current with a 1 ns pulse just after each offset's first and second reference edge; the
+    second cycle's pulse carries (k + 1) fC, the first cycle's 100 fC."""
+    t = np.arange(0.0, 2e-9 + 2 * count * period + 1e-15, 5e-12)
+    current = np.zeros_like(t)
+    for index in range(count):
+        for repeat, charge in ((0, 100e-15), (1, (index + 1) * 1e-15)):
+            edge = 2e-9 + (2 * index + repeat) * period
+            current[(t >= edge + 0.1e-9) & (t < edge + 1.1e-9)] = charge / 1e-9
+    return t, current
+
+
+def test_offset_charges_take_each_offset_s_second_cycle():
+    # 1, 2, ... 6 fC, each within one 5 ps sample's charge
+    from blocks import offset_charges
+    t, current = detector_record()
+    charges = offset_charges(t, current, 6, 10e-9)
+    assert charges == pytest.approx(np.arange(1, 7) * 1e-15, abs=0.05e-15)
+    assert offset_charges(t, -current, 6, 10e-9) == pytest.approx(-np.arange(1, 7) * 1e-15, abs=0.05e-15)
+
+
+def test_offset_charges_reject_a_short_or_garbled_record():
+    from blocks import offset_charges
+    t, current = detector_record()
+    with pytest.raises(MeasureError):
+        offset_charges(t[: t.size // 2], current[: t.size // 2], 6, 10e-9)
+    with pytest.raises(MeasureError):
+        offset_charges(t, current[:-1], 6, 10e-9)
+    current[np.argmax(t >= 55e-9)] = np.nan
+    with pytest.raises(MeasureError):
+        offset_charges(t, current, 6, 10e-9)
+
+
+def zero_offset_edges(cycles, period=10e-9):
+    """Reference and feedback together at each cycle's edge; up rises 300 ps after the reference and
+    is 250 ps wide, down rises 340 ps after the feedback and is 270 ps wide."""
+    clock = np.array([2e-9 + cycle * period for cycle in cycles])
+    return ((clock + 300e-12, clock + 550e-12, clock), (clock + 340e-12, clock + 610e-12, clock))
+
+
+def test_pulse_timing_means_over_both_pumps():
+    # widths (250 + 270) / 2 = 260 ps, delays (300 + 340) / 2 = 320 ps
+    from blocks import pulse_timing
+    reset, delay = pulse_timing(zero_offset_edges((1, 11)), (1, 11), 10e-9)
+    assert reset == pytest.approx(260e-12)
+    assert delay == pytest.approx(320e-12)
+
+
+def test_pulse_timing_needs_a_pulse_in_every_cycle():
+    from blocks import pulse_timing
+    with pytest.raises(MeasureError):
+        pulse_timing(zero_offset_edges((1,)), (1, 11), 10e-9)
+    with pytest.raises(MeasureError):
+        pulse_timing(zero_offset_edges((1, 11)), (), 10e-9)
+
+
+def test_gain_ratios_against_the_static_current():
+    # wide 12.5 uA over 10 uA is 1.25; near 12 uA over wide 12.5 uA is 0.96
+    from blocks import gain_ratios
+    assert gain_ratios(12e-6, 12.5e-6, 10e-6) == (pytest.approx(1.25), pytest.approx(0.96))
+    assert gain_ratios(12.5e-6, 12e-6, 10e-6) == (pytest.approx(1.2), pytest.approx(12.5 / 12))
+    with pytest.raises(MeasureError):
+        gain_ratios(12e-6, float("nan"), 10e-6)
+    with pytest.raises(MeasureError):
+        gain_ratios(12e-6, 12.5e-6, 0.0)
+
+
+TUNE_WINDOWS = [(0.45, 0.595), (0.6, 0.595), (0.6, 0.645), (0.6, 0.595), (0.75, 0.595)]
+
+
+def test_tune_gains_from_the_presets_and_the_proportional_step():
+    # vint: (2.15 - 1.85) GHz over 0.3 V is 1 GHz/V; vprop: 2.06 GHz against the mean of 2.00 and
+    # 2.01 GHz, 0.055 GHz over 0.05 V, is 1.1 GHz/V
+    from blocks import tune_gains
+    kv_int, kv_prop = tune_gains([1.85e9, 2.0e9, 2.06e9, 2.01e9, 2.15e9], TUNE_WINDOWS)
+    assert kv_int == pytest.approx(1.0e9)
+    assert kv_prop == pytest.approx(1.1e9)
+    # a frequency that falls with the control gives negative gains, which read_tuning rejects
+    kv_int, kv_prop = tune_gains([2.15e9, 2.0e9, 1.94e9, 1.99e9, 1.85e9], TUNE_WINDOWS)
+    assert kv_int == pytest.approx(-1.0e9)
+    assert kv_prop == pytest.approx(-1.1e9)
+
+
+def test_tune_gains_reject_garbled_windows():
+    from blocks import tune_gains
+    with pytest.raises(MeasureError):
+        tune_gains([1.85e9, 2.0e9, 2.06e9, 2.01e9], TUNE_WINDOWS)
+    with pytest.raises(MeasureError):
+        tune_gains([1.85e9, 2.0e9, float("nan"), 2.01e9, 2.15e9], TUNE_WINDOWS)
+    with pytest.raises(MeasureError):
+        tune_gains([1.85e9, 2.0e9, 2.06e9, 2.01e9, 2.15e9], [(0.6, 0.595)] * 5)
+
+
+def test_supply_sensitivity_tune_path_less_bias_share():
+    # tune: 2 uA/V over gm 100 uA/V is 0.02 V/V, times 1 GHz/V over 2 GHz gives 0.01 per volt;
+    # bias_osc: 0.1 uA/V over 20 uA is 0.005 per volt; 0.01 - 0.005 = 0.005 per volt
+    # second frequency: 1j uA/V through the tune path alone gives 0.005j per volt
+    from blocks import supply_sensitivity
+    tune = np.array([2e-6, 1e-6j])
+    bosc = np.array([0.1e-6, 0.0])
+    found = supply_sensitivity(tune, bosc, 1e-4, 20e-6, 1e9, 2e9)
+    assert found == pytest.approx(np.array([0.005, 0.005j]))
+    # bias_osc's current read with the other sign gives the same share
+    assert supply_sensitivity(tune, -bosc, 1e-4, -20e-6, 1e9, 2e9) == pytest.approx(found)
+    # a larger tune current turns the sign: 0.03 - 0.005
+    assert supply_sensitivity(3 * tune, bosc, 1e-4, 20e-6, 1e9, 2e9)[0] == pytest.approx(0.025)
+
+
+def test_supply_sensitivity_rejects_garbled_input():
+    from blocks import supply_sensitivity
+    tune = np.array([2e-6, 1e-6j])
+    bosc = np.array([0.1e-6, 0.0])
+    with pytest.raises(MeasureError):
+        supply_sensitivity(tune, bosc[:1], 1e-4, 20e-6, 1e9, 2e9)
+    with pytest.raises(MeasureError):
+        supply_sensitivity(tune, bosc, 0.0, 20e-6, 1e9, 2e9)
+    with pytest.raises(MeasureError):
+        supply_sensitivity(tune, bosc, 1e-4, 0.0, 1e9, 2e9)
+    with pytest.raises(MeasureError):
+        supply_sensitivity(tune, bosc, 1e-4, 20e-6, float("nan"), 2e9)
+    with pytest.raises(MeasureError):
+        supply_sensitivity(np.array([]), np.array([]), 1e-4, 20e-6, 1e9, 2e9)
+
+
+@pytest.mark.parametrize("results", [
+    [(2.2e6, 0.6), (2.4e6, 0.5), (2.0e6, 0.7)],
+    [(2.0e6, 0.7), (2.4e6, 0.5), (2.2e6, 0.6)],
+    [(2.4e6, 0.5), (2.0e6, 0.7), (2.2e6, 0.6)],
+])
+def test_model_figures_lowest_and_highest_in_any_order(results):
+    # lowest bandwidth 2.0 MHz, highest 2.4 MHz, highest peaking 0.7 dB, each at another N
+    from blocks import model_figures
+    assert model_figures(results) == {"bw_min_mhz": pytest.approx(2.0), "bw_max_mhz": pytest.approx(2.4),
+                                      "peaking_db": pytest.approx(0.7)}
+
+
+def test_model_figures_reject_garbled_results():
+    from blocks import model_figures
+    with pytest.raises(MeasureError):
+        model_figures([])
+    with pytest.raises(MeasureError):
+        model_figures([(2.0e6, float("nan"))])
+    with pytest.raises(MeasureError):
+        model_figures([(2.0e6,), (2.2e6,)])
+
+
+def test_worst_code_and_worst_ripple_in_either_order():
+    # codes 12 and 22 lie 4 and 6 from 16; ripple 3 ps is the largest
+    from blocks import worst_code, worst_ripple
+    assert worst_code([16, 12, 22]) == 22
+    assert worst_code([22, 12, 16]) == 22
+    assert worst_code([20, 9]) == 9
+    assert worst_code([9, 20]) == 9
+    assert worst_ripple([1e-12, 3e-12, 2e-12]) == 1
+    assert worst_ripple([2e-12, 1e-12, 3e-12]) == 2
+    with pytest.raises(MeasureError):
+        worst_code([])
+    with pytest.raises(MeasureError):
+        worst_ripple([])
+    with pytest.raises(MeasureError):
+        worst_ripple([1e-12, float("nan")])
+
+
+def loop_blocks():
+    return {"f_ref": 100e6, "tuning": {20: {"kv_prop": 1.1e9, "kv_int": 0.9e9, "divider_delay": 500e-12}},
+            "cp_prop": {0: 50e-6, 16: 100e-6, 31: 130e-6}, "cp_int": {0: 6e-6, 16: 12e-6, 31: 16e-6},
+            "pd_gain_prop_ratio": 1.2, "pd_gain_int_ratio": 1.1, "r_p": 2000.0, "c_p": 6.5e-12,
+            "c_i": 60e-12, "detector_delay": 300e-12, "reset": 150e-12}
+
+
+def test_loop_params_pair_each_pump_with_its_own_gains():
+    # code 16: 100 uA x 1.2 = 120 uA with Kv_p 1.1 GHz/V, 12 uA x 1.1 = 13.2 uA with Kv_i 0.9 GHz/V;
+    # delay 500 + 300 = 800 ps; K = 120 uA x 2 kOhm x 1.1 GHz/V / 20 = 13.2e6 rad/s
+    from blocks import loop_params
+    p = loop_params(loop_blocks(), 20, 16)
+    assert (p.kv_prop, p.kv_int) == (pytest.approx(1.1e9), pytest.approx(0.9e9))
+    assert (p.icp_prop, p.icp_int) == (pytest.approx(120e-6), pytest.approx(13.2e-6))
+    assert p.delay == pytest.approx(800e-12)
+    assert (p.r_p, p.c_p, p.c_i, p.reset, p.n) == (2000.0, 6.5e-12, 60e-12, 150e-12, 20)
+    assert p.crossover == pytest.approx(13.2e6)
+
+
+def test_loop_params_at_another_code():
+    # code 8 lies halfway from 0 to 16: 75 uA x 1.2 = 90 uA and 9 uA x 1.1 = 9.9 uA
+    from blocks import loop_params
+    p = loop_params(loop_blocks(), 20, 8)
+    assert (p.icp_prop, p.icp_int) == (pytest.approx(90e-6), pytest.approx(9.9e-6))
+
+
+def test_loop_params_reject_a_garbled_block():
+    from blocks import loop_params
+    blocks = loop_blocks()
+    blocks["tuning"][20]["kv_int"] = float("nan")
+    with pytest.raises(ValueError):
+        loop_params(blocks, 20, 16)
+    with pytest.raises(KeyError):
+        loop_params(loop_blocks(), 18, 16)

@@ -117,3 +117,33 @@ def test_band_windows_hold_two_of_the_longest_periods():
     assert band_window(15) == pytest.approx(BAND_SETTLE_S + 2 * PERIOD_BOUNDS_S[1])
     widths = [band_window(band) for band in range(16)]
     assert all(later > earlier for earlier, later in zip(widths, widths[1:]))
+
+
+def trim_points(vcm=0.6):
+    """Band 4 at the range's ends and the trim points: 2 GHz at vcm, 1.85 and 2.15 GHz at vcm -+ 0.15 V,
+    and a steeper 1.5 and 2.5 GHz at 0.3 and 0.9 V."""
+    at = {(4, 0.3): 1.5e9, (4, vcm - 0.15): 1.85e9, (4, vcm + 0.15): 2.15e9, (4, 0.9): 2.5e9}
+    sweep = [0.0] * 4 + [2.0e9]
+    return at, sweep
+
+
+def test_band_gain_between_the_trim_points():
+    # (2.15 - 1.85) GHz over 0.3 V at 2 GHz is 0.5 per volt
+    from drift import band_gain
+    at, sweep = trim_points()
+    assert band_gain(at, sweep, 4, 0.6) == pytest.approx(0.5)
+    with pytest.raises(KeyError):
+        band_gain(at, sweep, 3, 0.6)
+
+
+def test_gain_ratio_is_hot_over_cold():
+    # 0.45 per volt hot over 0.5 cold is 0.9, and 1.111 the other way
+    from drift import gain_ratio
+    assert gain_ratio(0.5, 0.45) == pytest.approx(0.9)
+    assert gain_ratio(0.45, 0.5) == pytest.approx(1 / 0.9)
+    with pytest.raises(MeasureError):
+        gain_ratio(0.5, float("nan"))
+    with pytest.raises(MeasureError):
+        gain_ratio(0.0, 0.5)
+    with pytest.raises(MeasureError):
+        gain_ratio(0.5, -0.45)

@@ -72,6 +72,15 @@ def test_npn_takes_collector_minus_emitter():
     assert results["xone.xq1"] == pytest.approx(1.5 + 1.0)
 
 
+def test_npn_takes_the_peak_over_time():
+    # the emitter dips to 0.7 V at one moment, a Vce of 1.8 V and a margin of -0.3 V; 1.3 V elsewhere
+    emitter = np.full(101, 1.2)
+    emitter[60] = 0.7
+    time, vectors = record(xone_e=emitter, xtwo_e=2.0)
+    results = {name: margin for margin, name, _ in margins(placed(), vectors)}
+    assert results["xone.xq1"] == pytest.approx(-0.3)
+
+
 def test_mos_takes_the_peak_of_every_pair_over_time():
     # gate to drain peaks at 1.0 V at one moment only
     pulse = np.zeros(101)

@@ -1,0 +1,56 @@
+import numpy as np
+import pytest
+
+from loop import locked_edges, locked_figures, supply_power
+from measure import MeasureError
+
+PERIOD = 10e-9
+
+
+def reference(count=15):
+    return np.arange(count) * PERIOD
+
+
+def test_locked_edges_span_the_last_ten_reference_cycles():
+    # reference edges at 0, 10, ... 140 ns: the window runs from 50 ns to 150 ns
+    out = np.arange(0.0, 160e-9, 0.5e-9)
+    found = locked_edges(out, reference(), PERIOD)
+    assert found[0] == pytest.approx(50e-9)
+    assert found[-1] == pytest.approx(150e-9)
+    assert found.size == 201
+
+
+def test_locked_edges_reject_too_few_or_garbled_edges():
+    out = np.arange(0.0, 160e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        locked_edges(out, reference(9), PERIOD)
+    with pytest.raises(MeasureError):
+        locked_edges(out, [*reference(14), float("nan")], PERIOD)
+    with pytest.raises(MeasureError):
+        locked_edges(out, reference(), 0.0)
+
+
+def test_locked_figures_leave_out_the_early_cycles():
+    # phase errors swing 40 ps in the first 30 cycles and 3 ps (from -1 to +2 ps) in the last 10;
+    # output edges every 0.5 ns, 50 ps off at 20 ns and alternately 2 ps either way from 50 ns, a
+    # time interval error of 4 ps peak to peak
+    errors = np.concatenate([np.tile([-20e-12, 20e-12], 15), [0, 1e-12, -1e-12, 2e-12, 0, 0, 1e-12, 0, 0, 0]])
+    out = np.arange(0.0, 160e-9, 0.5e-9)
+    out[40] += 50e-12
+    late = out >= 50e-9
+    out[late] += np.where(np.arange(np.count_nonzero(late)) % 2, 2e-12, -2e-12)
+    drift, jitter, period = locked_figures(errors, out, reference(), PERIOD)
+    assert drift == pytest.approx(3e-12)
+    assert jitter == pytest.approx(4e-12, abs=0.1e-12)
+    assert period == pytest.approx(0.5e-9, rel=1e-6)
+
+
+def test_supply_power_from_the_currents_drawn():
+    # 5 mA from the 2.5 V domain counted at 3.3 V is 16.5 mW, and 2 mA at 1.2 V is 2.4 mW
+    assert supply_power([-4e-3, -6e-3], [-2e-3, -2e-3], 3.3, 1.2) == pytest.approx(18.9e-3)
+    # a supply that takes current back lowers the sum: 16.5 - 1.2 mW
+    assert supply_power([-5e-3], [1e-3], 3.3, 1.2) == pytest.approx(15.3e-3)
+    with pytest.raises(MeasureError):
+        supply_power([], [-2e-3], 3.3, 1.2)
+    with pytest.raises(MeasureError):
+        supply_power([-5e-3, float("nan")], [-2e-3], 3.3, 1.2)
