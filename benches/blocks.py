@@ -472,8 +472,9 @@ def with_solver(text, attempt):
     options = solver_options(first, klu)
     if not options:
         return text
-    return re.sub(r"(?m)^(\.option[^\n]*\n)(?!.*^\.option)", lambda line: line[1] + options + "\n",
-                  text, count=1, flags=re.S)
+    # the corner's options come in by the header's .include, so the card follows the title line
+    title, rest = text.split("\n", 1)
+    return f"{title}\n{options}\n{rest}"
 
 
 class Bench:

@@ -76,7 +76,7 @@ def header(models, folder):
         netlist = folder / "cells_kept.spice"
         netlist.write_text(kept)
         lines += [f".include {file}" for file in files]
-    lines += [f".include {netlist}", ".option rshunt=1e10 reltol=1e-4 method=gear"]
+    lines.append(f".include {netlist}")
     return "\n".join(lines) + "\n"
 
 

@@ -77,11 +77,11 @@ def test_solver_options():
 def test_blocks_runs_a_deck_as_written_before_its_attempts(tmp_path, monkeypatch):
     runner, runs = stand_in(["op", "op", "pass"])
     monkeypatch.setattr(blocks, "run_attempts", lambda *args: decks.run_attempts(*args, runner=runner))
-    deck = "* pumps\n.option rshunt=1e10\n.options klu\nV1 a 0 1\n.end\n"
+    deck = "* pumps\n.include header.spice\n.options klu\nV1 a 0 1\n.end\n"
     blocks.Bench(tmp_path, "").run(deck, "pumps")
     assert runs[0] == deck
-    assert runs[1] == "* pumps\n.option rshunt=1e10\n.options noopiter\nV1 a 0 1\n.end\n"
-    assert runs[2] == "* pumps\n.option rshunt=1e10\nV1 a 0 1\n.end\n"
+    assert runs[1] == "* pumps\n.options noopiter\n.include header.spice\nV1 a 0 1\n.end\n"
+    assert runs[2] == "* pumps\n.include header.spice\nV1 a 0 1\n.end\n"
 
 
 def test_oscillator_loads():
