@@ -6,6 +6,7 @@
 .include ../build/gm_int.spice
 .include ../build/div2_cml.spice
 .include ../build/cml2cmos.spice
+.include ../build/div_tspc.spice
 .include ../build/buf_cml.spice
 .include ../build/osc_stress.spice
 
@@ -46,19 +47,32 @@ Rb3 c3 band3 1k
 Vst st 0 pwl 0 {vdd} 0.5n {vdd} 0.55n 0
 Rst st start 1k
 
-* oscillator and its loads
+* oscillator and its loads, with the core's wire loads
 Xosc vdd25 0 itune bias_osc start ramp1 ramp2 ramp3 ramp4 osc_core
 Xbank vdd25 0 ramp1 ramp2 ramp3 ramp4 band3 band2 band1 band0 band_bank
-Xdiv vdd25 0 ramp2 ramp4 bias_divider dp dn div2_cml
-Xc2c vdd12 0 dp dn clk cml2cmos
-Cclk clk 0 5f
+Cw_ramp1 ramp1 0 8f
+Cw_ramp2 ramp2 0 8f
+Cw_ramp3 ramp3 0 8f
+Cw_ramp4 ramp4 0 8f
+
+* feedback divider at N = 20
+Xdiv vdd25 0 ramp2 ramp4 bias_divider half_p half_n div2_cml
+Cw_half_p half_p 0 6f
+Cw_half_n half_n 0 6f
+Xc2c vdd12 0 half_p half_n clk cml2cmos
+Cw_clk clk 0 4f
+Vns1 ns1_s 0 {vdd}
+Rns1 ns1_s ns1 1k
+Vns0 ns0_s 0 0
+Rns0 ns0_s ns0 1k
+Xdivn vdd12 0 clk ns1 ns0 fb div_tspc
+Cw_fb fb 0 20f
+
+* output buffer
 Xbuf vdd25 0 ramp1 ramp3 bias_buffer outp outn buf_cml
 Cop outp 0 100f
 Con outn 0 100f
 
-* tiny shunts let the operating point through the bias core and the held ring, and the tighter
-* tolerance and gear integration keep the transient off the timestep floor at the fast and slow corners
-.option rshunt=1e10 reltol=1e-4 method=gear
 .tran 10p {tfirst+33*twin}
 .control
 set num_threads=1
