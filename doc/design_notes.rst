@@ -155,8 +155,8 @@ Replica-biased level converter
 
 Range bench below 0.8 GHz
    ``dividers_range.sp`` stops on the time-step floor at its 0.6 GHz step at typical and slow, and
-   exits 1. The lowest step that divides correctly is 0.8 GHz at both, below the lowest band's
-   1.1 GHz at -40 C. The step is still open.
+   exits 1. The lowest step that divides correctly is 0.8 GHz at both, above the lowest band's
+   0.764 GHz at slow (osc bench, sign-off run of 2026-12-23). The step is still open.
 
 Measurement code
 ----------------
@@ -1161,3 +1161,78 @@ Qf4 over its rating at the cold crossings
    The osc bench's stress margin at Qf4 is -0.315 V at slow_cold, -0.293 V at fast_slow_passives
    and -0.038 V at slow_fast_passives. The slow_cold margin is below the fast corner's -0.299 V,
    the least of the sign-off corners. Qf4 has no fix yet (R3-4).
+
+Review of the corners
+---------------------
+
+Row formulas that no test reached
+   The arithmetic that turns measurements into row figures sat inline in the benches' main
+   functions: the static phase error's zero crossing, the spur's paths, the supply sensitivity, the
+   pairing of pump currents with Kv and detector gains, the loop delay, the minimum and maximum over
+   N, the lock window and the gain ratio. One-line slips there (a flipped sign, a swapped pair of
+   gains, a dropped delay, a max for a min) passed every test, and a flipped sign of the static
+   phase error read 2.7 ps as about 83 ps, still under its row. Each formula is now a function
+   beside its caller with a known-answer test in both orders and both signs. The blocks bench at
+   typical printed the same 81 figures, to the printed digit, before and after the change (CPU
+   seconds aside).
+
+Bench options repeated after the header
+   The deck header and the osc bench each added their own rshunt, reltol and method line after the
+   configuration's, so a change to the configuration's spice options would not have reached them.
+   The lines are gone, and the options come from the configuration alone. Benches that choose KLU or
+   noopiter keep that card. The noise bench keeps its trapezoidal integration for the impulse
+   sensitivity runs.
+
+Osc bench lighter than the loop
+   The osc bench loaded the ring with 5 fF in place of the divider and had no ramp wire loads. It
+   now carries the core's loads: 8 fF on each ramp, 6 fF on each output of the divide by 2, 4 fF on
+   clk, and the TSPC divider at N = 20 with 20 fF on fb. The ring runs 4 to 6 % slower at the top
+   of the range and 1 to 2 % slower at the bottom, and every row that was met is still met
+   (osc bench, schematic, design runs of 2026-12-23):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - fmin_ghz before
+        - fmin_ghz after
+        - fmax_ghz before
+        - fmax_ghz after
+        - overlap_pct before
+        - overlap_pct after
+        - stress_margin_v
+      * - typical
+        - 0.9046
+        - 0.8897
+        - 3.4371
+        - 3.2640
+        - 56.56
+        - 58.23
+        - -0.1973
+      * - slow
+        - 0.7642
+        - 0.7532
+        - 2.6858
+        - 2.5667
+        - 55.41
+        - 57.57
+        - -0.0283
+      * - fast
+        - 1.1138
+        - 1.0931
+        - 4.2741
+        - 4.0341
+        - 59.46
+        - 60.61
+        - -0.2989
+      * - fast, 125 C, low supplies
+        - 1.2355
+        - 1.2124
+        - 4.1500
+        - 3.9318
+        - 62.92
+        - 64.77
+        - 0.0023
+
+   The stress margin did not change with the loads, and device_stress is still missed at the three
+   corners (Qf4 while start holds ramp4).
