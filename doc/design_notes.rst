@@ -1172,9 +1172,10 @@ Row formulas that no test reached
    N, the lock window and the gain ratio. One-line slips there (a flipped sign, a swapped pair of
    gains, a dropped delay, a max for a min) passed every test, and a flipped sign of the static
    phase error read 2.7 ps as about 83 ps, still under its row. Each formula is now a function
-   beside its caller with a known-answer test in both orders and both signs. The blocks bench at
-   typical printed the same 81 figures, to the printed digit, before and after the change (CPU
-   seconds aside).
+   beside its caller with a known-answer test in both orders and both signs. At typical the blocks,
+   pump and drift benches printed the same figures, to the printed digit, before and after the
+   change (CPU seconds aside), and the loop bench's lock record gave the same drift, jitter, period
+   and power through the old and the new code (design runs of 2026-12-23).
 
 Bench options repeated after the header
    The deck header and the osc bench each added their own rshunt, reltol and method line after the
