@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from decks import (BANDS, LEVEL, SUPPLIES, band_levels, header as deck_header, oscillator, run_attempts,  # noqa: E402
                    solver_options)
-from measure import MeasureError, crossings, edges, read_wrdata  # noqa: E402
+from measure import MeasureError, crossings, divide_counts, edges, miscounted, read_wrdata  # noqa: E402
 from model.loop import LoopParams, bandwidth_peaking  # noqa: E402
 from model.supply import ripple_jitter_pp  # noqa: E402
 from model.trim import CODE_NOMINAL, TrimError, code_transfer, count, nominal_difference, trim_code  # noqa: E402
@@ -40,6 +40,7 @@ PARALLEL = 2
 TUNE_STEP = "5p"
 SWEEP_START, SWEEP_WIDTH, SWEEP_COUNTED = 2e-9, 3.5e-9, 2e-9
 TUNE_START, TUNE_WIDTH, TUNE_COUNTED = 3e-9, 9e-9, 1.5e-9
+DIVIDED_PERIODS = 3
 
 
 # pure measurements
@@ -527,6 +528,16 @@ def read_tuning(bench, divide, pumps):
             "delay_tspc": delays[2]}
 
 
+def count_division(bench, divide):
+    """Rising clk edges in each complete fb period of the tuning run at N."""
+    t, v = read_wrdata(bench.folder / f"tune{divide}.dat",
+                       ["ramp1", "ramp3", "ramp2", "ramp4", "half_p", "half_n", "clk", "fb"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    clocked = edges(t, v["clk"], vdd / 2, "rise", 0.1)
+    fb = edges(t, v["fb"], vdd / 2, "rise", 0.1)
+    return divide_counts(clocked, fb, DIVIDED_PERIODS)
+
+
 def measure_ripple(bench, band, vint, tuning, frequencies=RIPPLE_HZ):
     """df/f per volt of vdd12 at each frequency: the itune path through gm_int's measured slope and the
     oscillator's Kv, and bias_osc, which sets dV1, as a share of its own current."""
@@ -557,8 +568,10 @@ def measure(folder, header, divides=DIVIDES, ripple=True):
     detector["cpu_tuning_s"] = bench.cpu() - used
     used = bench.cpu()
     tuning = {divide: read_tuning(bench, divide, pumps) for divide in divides}
+    counted = {divide: count_division(bench, divide) for divide in divides}
     blocks = {"f_ref": F_REF, "band_frequencies": middle, "bands": bands, "tuning": tuning, **pumps,
               **filters, **detector}
+    blocks["divide_counts"] = counted
     if ripple:
         vint = lock_control(blocks, DIVIDES[-1])
         blocks["ripple_hz"] = np.array(RIPPLE_HZ)
@@ -645,6 +658,20 @@ def ripple_figures(blocks):
                zip(blocks["ripple_hz"], blocks["ripple_df_per_v"])}}
 
 
+def division_figures(blocks):
+    """One flag a divide ratio, set where every fb period held N/2 clk edges, and the periods counted;
+    a message naming the ratios that miscounted, or None."""
+    figures, wrong = {}, []
+    for n, counts in blocks["divide_counts"].items():
+        bad = miscounted(counts, n // 2)
+        figures[f"divide_count_ok_n{n}"] = int(bad == 0)
+        figures[f"divide_periods_n{n}"] = len(counts)
+        if bad:
+            wrong.append(f"N = {n}: {bad} of {len(counts)} fb periods without {n // 2} clk edges "
+                         f"(counts {' '.join(str(count) for count in counts)})")
+    return figures, "; ".join(wrong) or None
+
+
 def block_figures(blocks):
     figures = {"vcm_v": blocks["vcm"], "vret_v": blocks["vret"], "vpreset_low_v": blocks["vpreset_low"],
                "vpreset_high_v": blocks["vpreset_high"], "r_p_kohm": blocks["r_p"] / 1e3,
@@ -677,14 +704,19 @@ def main():
     figures = block_figures(blocks)
     loop, failed = loop_figures(blocks)
     figures.update(loop)
+    division, miscounts = division_figures(blocks)
+    figures.update(division)
     if not failed:
         figures.update(ripple_figures(blocks))
     figures.update({name: blocks[name] for name in ("cpu_detector_s", "cpu_sweep_s", "cpu_tuning_s",
                                                      "cpu_ripple_s", "cpu_s")})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if miscounts:
+        print(f"blocks: the divider miscounts, {miscounts}", file=sys.stderr)
     if failed:
         print(f"blocks: calibration fails, {failed}", file=sys.stderr)
+    if miscounts or failed:
         sys.exit(1)
 
 

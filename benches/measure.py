@@ -260,6 +260,62 @@ def count_edges(edge_times, t0, t1):
     return int(np.count_nonzero((edge_times >= t0) & (edge_times < t1)))
 
 
+def divide_counts(clock_edges, divided_edges, least=2):
+    """Clock edges at t0 <= t < t1 in each complete period [t0, t1) of the divided clock.
+
+    Every divided edge follows the clock edge that made it, so a divided edge before the first clock
+    edge means that the two were swapped or the record is cut."""
+    clock_edges = _rising_times(clock_edges, "clock")
+    divided_edges = _rising_times(divided_edges, "divided clock")
+    if int(least) != least or least < 1:
+        raise MeasureError("least must be a whole number of at least 1")
+    if divided_edges.size < least + 1:
+        raise MeasureError(f"{max(divided_edges.size - 1, 0)} complete divided periods, at least {least} needed")
+    if clock_edges.size == 0 or divided_edges[0] < clock_edges[0]:
+        raise MeasureError("a divided edge comes before the first clock edge")
+    bounds = np.searchsorted(clock_edges, divided_edges, side="left")
+    return np.diff(bounds)
+
+
+def miscounted(counts, ratio):
+    """Number of periods whose count is not the ratio."""
+    _whole_ratio(ratio)
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or counts.size == 0:
+        raise MeasureError("no periods counted")
+    return int(np.count_nonzero(counts != ratio))
+
+
+def miscounted_periods(clock_edges, divided_edges, ratio, periods):
+    """Of the first complete periods of the divided clock, those that do not hold ratio clock edges; a
+    period that the record lacks, as when the divider stops, counts as miscounted."""
+    if int(periods) != periods or periods < 1:
+        raise MeasureError("periods must be a whole number of at least 1")
+    divided_edges = _rising_times(divided_edges, "divided clock")[:int(periods) + 1]
+    if divided_edges.size < 2:
+        _rising_times(clock_edges, "clock")
+        _whole_ratio(ratio)
+        return int(periods)
+    counts = divide_counts(clock_edges, divided_edges, least=1)
+    return miscounted(counts, ratio) + int(periods) - counts.size
+
+
+def _whole_ratio(ratio):
+    if isinstance(ratio, bool) or int(ratio) != ratio or ratio < 1:
+        raise MeasureError(f"ratio must be a whole number of at least 1, not {ratio}")
+
+
+def _rising_times(edge_times, what):
+    edge_times = np.asarray(edge_times, dtype=float)
+    if edge_times.ndim != 1:
+        raise MeasureError(f"{what} edges must be one list of times")
+    if not np.all(np.isfinite(edge_times)):
+        raise MeasureError(f"{what} edges must be finite")
+    if np.any(np.diff(edge_times) <= 0):
+        raise MeasureError(f"{what} edges must be in increasing order")
+    return edge_times
+
+
 def _last(values, count, what):
     values = np.asarray(values, dtype=float)
     if int(count) != count or count < 1:

@@ -177,3 +177,39 @@ def test_read_tuning_rejects_a_falling_gain(tmp_path, monkeypatch):
     (tmp_path / "tune20.dat").write_text("")
     with pytest.raises(MeasureError):
         read_tuning(Bench(tmp_path, ""), 20, pumps)
+
+
+def test_count_division_on_known_waveforms(tmp_path, monkeypatch):
+    from blocks import Bench, count_division, division_figures
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_tuning(tmp_path, [1.85e9, 2.0e9, 2.05e9, 2.0e9, 2.15e9], (80e-12, 200e-12, 540e-12))
+    counts = count_division(Bench(tmp_path, ""), 20)
+    assert len(counts) >= 3 and set(counts) == {10}
+    figures, failed = division_figures({"divide_counts": {20: counts}})
+    assert figures == {"divide_count_ok_n20": 1, "divide_periods_n20": len(counts)}
+    assert failed is None
+
+    # the same record read as N = 18 holds ten clock edges a period, not nine
+    (tmp_path / "tune18.dat").write_bytes((tmp_path / "tune20.dat").read_bytes())
+    wrong = count_division(Bench(tmp_path, ""), 18)
+    figures, failed = division_figures({"divide_counts": {20: counts, 18: wrong}})
+    assert figures["divide_count_ok_n20"] == 1 and figures["divide_count_ok_n18"] == 0
+    assert "N = 18" in failed and "N = 20" not in failed
+
+
+def test_division_figures_flag_one_bad_period_in_either_place():
+    from blocks import division_figures
+    for counts in ([8, 8, 7], [9, 8, 8]):
+        figures, failed = division_figures({"divide_counts": {16: counts}})
+        assert figures["divide_count_ok_n16"] == 0
+        assert "1 of 3" in failed
+
+
+def test_count_division_fails_without_its_record(tmp_path, monkeypatch):
+    from blocks import Bench, count_division
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(MeasureError):
+        count_division(Bench(tmp_path, ""), 16)
+    (tmp_path / "tune16.dat").write_text("1e-9 0.1 1e-9\n")
+    with pytest.raises(MeasureError):
+        count_division(Bench(tmp_path, ""), 16)

@@ -284,6 +284,117 @@ def test_count_edges_in_a_half_open_window():
         measure.count_edges(edges, 4 * NS, 2 * NS)
 
 
+# divide counts
+
+def divided_train(ratio, periods, clock_period=1 * NS, delay=540 * PS, first=0.3 * NS):
+    """Clock rising edges and the divided clock's rising edges, each `delay` after every ratio-th clock edge."""
+    clock_edges = first + np.arange(ratio * (periods + 2)) * clock_period
+    return clock_edges, clock_edges[ratio // 2::ratio][:periods + 1] + delay
+
+
+def test_divide_counts_a_known_train():
+    clock_edges, divided = divided_train(10, 4)
+    counts = measure.divide_counts(clock_edges, divided)
+    assert list(counts) == [10, 10, 10, 10]
+    assert measure.miscounted(counts, 10) == 0
+    # a ratio of N where N/2 is meant, or one off, flags every period
+    assert measure.miscounted(counts, 20) == 4
+    assert measure.miscounted(counts, 9) == 4
+    assert measure.miscounted(counts, 11) == 4
+
+
+def test_divide_counts_with_a_delay_longer_than_the_clock_period():
+    clock_edges, divided = divided_train(8, 3, clock_period=455 * PS, delay=620 * PS)
+    assert list(measure.divide_counts(clock_edges, divided)) == [8, 8, 8]
+
+
+def test_divide_counts_flag_a_missing_or_extra_edge():
+    clock_edges, divided = divided_train(9, 4)
+    missing = np.delete(clock_edges, np.flatnonzero(clock_edges > divided[1])[3])
+    counts = measure.divide_counts(missing, divided)
+    assert list(counts) == [9, 8, 9, 9]
+    assert measure.miscounted(counts, 9) == 1
+    extra = np.sort(np.append(clock_edges, divided[2] + 0.5 * NS))
+    counts = measure.divide_counts(extra, divided)
+    assert list(counts) == [9, 9, 10, 9]
+    assert measure.miscounted(counts, 9) == 1
+    # a divided period one clock short, as a wrong modulus gives
+    short = np.append(divided[:3], divided[3:] - 1 * NS)
+    assert list(measure.divide_counts(clock_edges, short)) == [9, 9, 8, 9]
+
+
+def test_divide_counts_on_rising_clock_edges_of_a_waveform():
+    rises = 0.3 * NS + np.arange(40) * NS
+    t, v = clock(rises, rises + 0.5 * NS, stop=41 * NS)
+    clock_rises = measure.edges(t, v, 0.6, "rise")
+    both = measure.crossings(t, v - 0.6, 0.1)
+    divided = rises[4::8][:4] + 540 * PS
+    assert list(measure.divide_counts(clock_rises, divided)) == [8, 8, 8]
+    assert measure.miscounted(measure.divide_counts(both, divided), 8) == 3
+
+
+def test_divide_counts_reject_garbled_input():
+    clock_edges, divided = divided_train(8, 3)
+    with pytest.raises(MeasureError, match="before the first clock edge"):
+        measure.divide_counts(divided, clock_edges)
+    with pytest.raises(MeasureError, match="before the first clock edge"):
+        measure.divide_counts(clock_edges[5:], divided)
+    with pytest.raises(MeasureError, match="complete divided periods"):
+        measure.divide_counts(clock_edges, divided[:2])
+    with pytest.raises(MeasureError, match="complete divided periods"):
+        measure.divide_counts(clock_edges, [])
+    with pytest.raises(MeasureError, match="complete divided periods"):
+        measure.divide_counts(clock_edges, divided, least=4)
+    with pytest.raises(MeasureError, match="increasing"):
+        measure.divide_counts(clock_edges[::-1], divided)
+    with pytest.raises(MeasureError, match="finite"):
+        measure.divide_counts(np.append(clock_edges, np.nan), divided)
+    with pytest.raises(MeasureError, match="increasing"):
+        measure.divide_counts(clock_edges, np.append(divided, divided[-1]))
+    with pytest.raises(MeasureError, match="least"):
+        measure.divide_counts(clock_edges, divided, least=0)
+    with pytest.raises(MeasureError, match="ratio"):
+        measure.miscounted([8, 8], 0)
+    with pytest.raises(MeasureError, match="ratio"):
+        measure.miscounted([8, 8], 8.5)
+    with pytest.raises(MeasureError, match="no periods"):
+        measure.miscounted([], 8)
+
+
+
+def test_miscounted_periods_counts_the_first_periods_and_missing_ones():
+    clock_edges, divided = divided_train(10, 4)
+    assert measure.miscounted_periods(clock_edges, divided, 10, 2) == 0
+    assert measure.miscounted_periods(clock_edges, divided, 20, 2) == 2
+    assert measure.miscounted_periods(clock_edges, divided, 5, 3) == 3
+    # a bad period after the first two is not judged, within them it is, in either place
+    short = np.append(divided[:4], divided[4:] - 1 * NS)
+    assert measure.miscounted_periods(clock_edges, short, 10, 2) == 0
+    assert measure.miscounted_periods(clock_edges, short, 10, 4) == 1
+    late = np.append(divided[:1], divided[1:] + 1 * NS)
+    assert measure.miscounted_periods(clock_edges, late, 10, 2) == 1
+    # a divider that stops leaves periods out, and each counts
+    assert measure.miscounted_periods(clock_edges, divided[:2], 10, 3) == 2
+    assert measure.miscounted_periods(clock_edges, divided[:1], 10, 3) == 3
+    assert measure.miscounted_periods(clock_edges, [], 10, 2) == 2
+
+
+def test_miscounted_periods_reject_garbled_input():
+    clock_edges, divided = divided_train(10, 4)
+    with pytest.raises(MeasureError, match="before the first clock edge"):
+        measure.miscounted_periods(divided, clock_edges, 10, 2)
+    with pytest.raises(MeasureError, match="finite"):
+        measure.miscounted_periods(clock_edges, np.append(divided, np.inf), 10, 2)
+    with pytest.raises(MeasureError, match="finite"):
+        measure.miscounted_periods([np.nan], [], 10, 2)
+    with pytest.raises(MeasureError, match="increasing"):
+        measure.miscounted_periods(clock_edges, divided[::-1], 10, 2)
+    with pytest.raises(MeasureError, match="periods"):
+        measure.miscounted_periods(clock_edges, divided, 10, 0)
+    with pytest.raises(MeasureError, match="ratio"):
+        measure.miscounted_periods(clock_edges, [], 0, 2)
+
+
 # command line
 
 @pytest.fixture(scope="module")
