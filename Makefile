@@ -40,7 +40,7 @@ test: netlist pytest signoff
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI;
 # a bench runs its corners one after another, since a bench's run folder is reused, each run on one
 # core and without the mismatch samples, which would start ten more pump runs a corner
-CROSSING_BENCHES := osc pump dividers buffer
+CROSSING_BENCHES := osc pump dividers divide_range buffer
 CROSSING_CORNERS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 crossings: netlist
 	@mkdir -p build/crossings

@@ -1,0 +1,80 @@
+import re
+
+import numpy as np
+import pytest
+
+from divide_range import DIVIDES, PERIODS, count_step, ramps, step_deck
+from measure import MeasureError
+
+NS = 1e-9
+
+
+def square(rises, period, t):
+    """1.2 V clock high for half a period after each rise, with 20 ps edges."""
+    phase = np.full(t.shape, np.inf)
+    for rise in rises:
+        phase = np.where(t >= rise - 10e-12, t - rise, phase)
+    return np.interp(phase, [-10e-12, 10e-12, period / 2 - 10e-12, period / 2 + 10e-12], [0, 1.2, 1.2, 0],
+                     left=0, right=0)
+
+
+def write_step(path, ratios, clock_period=1 * NS, stop=50 * NS):
+    t = np.arange(0, stop, 5e-12)
+    columns = []
+    for n in DIVIDES:
+        clocks = 0.4 * NS + np.arange(int(stop / clock_period) + 1) * clock_period
+        ratio = ratios.get(n, n // 2)
+        divided = clocks[::ratio] + 0.54 * NS
+        columns += [square(clocks, clock_period, t), square(divided, ratio * clock_period, t)]
+    np.savetxt(path, np.column_stack([x for column in columns for x in (t, column)]))
+
+
+def test_count_step_on_known_trains(tmp_path):
+    write_step(tmp_path / "step.dat", {})
+    assert count_step(tmp_path, "step.dat", 1.2) == {16: 0, 18: 0, 20: 0}
+
+
+def test_count_step_flags_a_wrong_modulus_at_one_ratio(tmp_path):
+    write_step(tmp_path / "step.dat", {18: 10})
+    assert count_step(tmp_path, "step.dat", 1.2) == {16: 0, 18: PERIODS, 20: 0}
+    write_step(tmp_path / "step.dat", {16: 16, 20: 9})
+    assert count_step(tmp_path, "step.dat", 1.2) == {16: PERIODS, 18: 0, 20: PERIODS}
+
+
+def test_count_step_counts_a_stopped_divider(tmp_path):
+    write_step(tmp_path / "step.dat", {20: 200})
+    assert count_step(tmp_path, "step.dat", 1.2) == {16: 0, 18: 0, 20: PERIODS}
+
+
+def test_count_step_fails_without_its_record(tmp_path):
+    with pytest.raises(MeasureError):
+        count_step(tmp_path, "step.dat", 1.2)
+    (tmp_path / "step.dat").write_text("0 0 0 0\n")
+    with pytest.raises(MeasureError):
+        count_step(tmp_path, "step.dat", 1.2)
+
+
+def test_ramps_half_a_period_apart_with_a_short_reset():
+    period = 1 / 0.7e9
+    two, four = ramps(period)
+    fields = [re.search(r"pulse\((.*)\)", line)[1].split() for line in (two, four)]
+    delays = [float(f[2]) for f in fields]
+    assert delays[1] - delays[0] == pytest.approx(period / 2)
+    assert float(fields[0][3]) == pytest.approx(0.45 * period)
+    assert float(fields[0][4]) == pytest.approx(100e-12)
+    assert float(fields[0][6]) == pytest.approx(period)
+    fast = float(re.search(r"pulse\((.*)\)", ramps(1 / 4.6e9)[0])[1].split()[4])
+    assert fast == pytest.approx(1 / 4.6e9 / 5)
+
+
+def test_step_deck_sets_each_modulus_and_saves_every_chain():
+    deck = step_deck("* header\n", 2.0, "step2000.dat")
+    levels = dict(re.findall(r"(?m)^V(ns\d_\d+) \S+ 0 (\S+)$", deck))
+    assert [levels[f"ns1_{n}"] for n in DIVIDES] == ["0", "0", "{vdd}"]
+    assert [levels[f"ns0_{n}"] for n in DIVIDES] == ["0", "{vdd}", "0"]
+    for n in DIVIDES:
+        assert f"Xdivn{n} vdd12 0 clk{n} ns1_{n} ns0_{n} fb{n} div_tspc" in deck
+        assert f"v(clk{n}) v(fb{n})" in deck
+    assert "wrdata step2000.dat" in deck
+    stop = float(re.search(r"(?m)^\.tran \S+ (\S+)$", deck)[1])
+    assert stop > (PERIODS * max(DIVIDES) + 2) * 0.5e-9
