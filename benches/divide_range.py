@@ -15,23 +15,33 @@ from measure import MeasureError, edges, miscounted_periods, read_wrdata  # noqa
 
 DIVIDES = (16, 18, 20)
 
-# the ring spans 0.764 GHz (slow) to 4.274 GHz (fast) in the osc bench, so the steps reach past both
-STEPS_GHZ = (0.7, 1.2, 2.0, 3.0, 4.6)
+# lowest and highest band of the ring in the osc bench's sign-off run of 2026-12-23; a corner of
+# another name is stepped over all three
+RING_GHZ = {"typical": (0.905, 3.437), "slow": (0.764, 2.686), "fast": (1.114, 4.274)}
+STEPS = 4
+MARGIN = 0.1
 
 PERIODS = 2
-FIRST_EDGE = 3
+FIRST_EDGE = 12
 SWING = 0.45
 RESET = 100e-12
+HOLD = 1e-12
 
 
 def ramps(period):
     """ramp2 and ramp4 stand-ins half a period apart: a linear fall over 45 % of the period and the
     reset's rise, which takes about 100 ps in the ring whatever its frequency (a fifth of the period
-    at the top of the range)."""
+    at the top of the range).
+
+    ramp2 starts at its top and ramp4 at its bottom, so that the limiter is switched at the operating
+    point; with both at the top the divide-by-2 sat balanced there."""
     fall = 0.45 * period
     reset = min(RESET, period / 5)
-    return [f"Vramp{name} ramp{name} level pulse(0 {-SWING} {delay:.6e} {fall:.6e} {reset:.6e} 1p {period:.6e})"
-            for name, delay in (("2", 0.0), ("4", period / 2))]
+    delay = 0.1 * period
+    hold = period - reset - fall - HOLD
+    return [f"Vramp2 ramp2 level pulse(0 {-SWING} {delay:.6e} {fall:.6e} {reset:.6e} {HOLD:.0e} {period:.6e})",
+            f"Vramp4 ramp4 level pulse({-SWING} 0 {delay + fall + HOLD - period / 2:.6e} {reset:.6e} {fall:.6e} "
+            f"{hold:.6e} {period:.6e})"]
 
 
 def chain(n):
@@ -61,14 +71,15 @@ def step_deck(head, ghz, data):
     period = 1e-9 / ghz
     stop = period * (FIRST_EDGE + PERIODS * max(DIVIDES) + 1)
     saved = " ".join(f"v(clk{n}) v(fb{n})" for n in DIVIDES)
-    # the dynamic TSPC nodes float at an operating point, so each divider starts from a state of its own
+    # The dynamic TSPC nodes float at an operating point, and the divide-by-2's latches can sit there
+    # balanced, so both dividers start from a state of their own: the master follows the holding slave.
     start = "\n".join(f".ic v(clk{n})=0 v(xdivn{n}.div1_b)={{vdd}} v(xdivn{n}.div2_b)={{vdd}} "
-                      f"v(xdivn{n}.div3_b)={{vdd}} v(xdivn{n}.mod1)=0 v(xdivn{n}.mod2)=0 v(xdivn{n}.mod3)=0"
+                      f"v(xdivn{n}.div3_b)={{vdd}} v(xdivn{n}.mod1)=0 v(xdivn{n}.mod2)=0 v(xdivn{n}.mod3)=0\n"
+                      f".ic v(half{n}p)={{vdd25}} v(half{n}n)={{vdd25-0.3}} v(xdiv{n}.master_n)={{vdd25}} "
+                      f"v(xdiv{n}.master_p)={{vdd25-0.3}}"
                       for n in DIVIDES)
     return f"""* divider chain at {ghz} GHz
-{head}* gmin is ten times the default and still a tenth of rshunt's conductance: at the default, steps
-* from 0.6 to 1.2 GHz stopped on the time-step floor in an npn (the level diode below or bias's Q1)
-.options klu gmin=1e-11
+{head}.options klu
 {SUPPLIES}
 * ring stand-ins one vbe below vdd25
 XQlevel vdd25 vdd25 level 0 npn13G2 Nx=1
@@ -78,7 +89,7 @@ XClevel level 0 cap_cmim w=25u l=25u
 
 {"".join(chain(n) for n in DIVIDES)}
 {start}
-.tran {period / 30:.6e} {stop:.6e}
+.tran {period / 25:.6e} {stop:.6e}
 .control
 set num_threads=1
 save {saved}
@@ -103,6 +114,13 @@ def count_step(folder, data, vdd):
     return result
 
 
+def steps_ghz(corner):
+    """Input frequencies spaced evenly on a log scale from 10 % below the ring's lowest band at the
+    corner to 10 % above its highest."""
+    low, high = RING_GHZ.get(corner, (min(r[0] for r in RING_GHZ.values()), max(r[1] for r in RING_GHZ.values())))
+    return [round(float(ghz), 3) for ghz in np.geomspace(low * (1 - MARGIN), high * (1 + MARGIN), STEPS)]
+
+
 def cpu():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return used.ru_utime + used.ru_stime
@@ -113,16 +131,17 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     head = header([], folder)
     total = 0
-    for ghz in STEPS_GHZ:
+    steps = steps_ghz(os.environ.get("SIGNOFF_CORNER", ""))
+    for ghz in steps:
         name = f"step{round(ghz * 1000)}"
         run(step_deck(head, ghz, f"{name}.dat"), name, folder)
         counted = count_step(folder, f"{name}.dat", vdd)
         for n, wrong in counted.items():
             print(f"miscounted_n{n}_{name}mhz = {wrong}")
         total += sum(counted.values())
-    print(f"lowest_step_ghz = {min(STEPS_GHZ)}")
-    print(f"highest_step_ghz = {max(STEPS_GHZ)}")
-    print(f"periods_counted = {PERIODS * len(DIVIDES) * len(STEPS_GHZ)}")
+    print(f"lowest_step_ghz = {min(steps)}")
+    print(f"highest_step_ghz = {max(steps)}")
+    print(f"periods_counted = {PERIODS * len(DIVIDES) * len(steps)}")
     print(f"miscounted_periods = {total}")
     print(f"cpu_s = {cpu():.1f}")
 

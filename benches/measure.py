@@ -261,9 +261,12 @@ def count_edges(edge_times, t0, t1):
 
 
 def divide_counts(clock_edges, divided_edges, least=2):
-    """Clock edges at t0 <= t < t1 in each complete period [t0, t1) of the divided clock.
+    """Clock edges in each complete period of the divided clock.
 
-    Every divided edge follows the clock edge that made it, so a divided edge before the first clock
+    A divided edge follows the clock edge that made it by the divider's delay, which can come close to
+    a whole clock period; a small change of that delay then moves a clock edge across the period's
+    bound. So each bound is taken half a clock period after the clock edge that made its divided edge,
+    placed by the divided edges' mean phase against the clock. A divided edge before the first clock
     edge means that the two were swapped or the record is cut."""
     clock_edges = _rising_times(clock_edges, "clock")
     divided_edges = _rising_times(divided_edges, "divided clock")
@@ -271,10 +274,14 @@ def divide_counts(clock_edges, divided_edges, least=2):
         raise MeasureError("least must be a whole number of at least 1")
     if divided_edges.size < least + 1:
         raise MeasureError(f"{max(divided_edges.size - 1, 0)} complete divided periods, at least {least} needed")
-    if clock_edges.size == 0 or divided_edges[0] < clock_edges[0]:
-        raise MeasureError("a divided edge comes before the first clock edge")
-    bounds = np.searchsorted(clock_edges, divided_edges, side="left")
-    return np.diff(bounds)
+    if clock_edges.size < 2 or divided_edges[0] < clock_edges[0]:
+        raise MeasureError("a divided edge comes before the first clock edge, or the clock has no period")
+
+    period = float(np.median(np.diff(clock_edges)))
+    latest = clock_edges[np.searchsorted(clock_edges, divided_edges, side="right") - 1]
+    phase = np.angle(np.mean(np.exp(2j * np.pi * (divided_edges - latest) / period))) / (2 * np.pi) % 1
+    bounds = divided_edges + (0.5 - phase) * period
+    return np.diff(np.searchsorted(clock_edges, bounds, side="left"))
 
 
 def miscounted(counts, ratio):

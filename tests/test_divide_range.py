@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from divide_range import DIVIDES, PERIODS, count_step, ramps, step_deck
+from divide_range import DIVIDES, PERIODS, RING_GHZ, SWING, count_step, ramps, step_deck, steps_ghz
 from measure import MeasureError
 
 NS = 1e-9
@@ -54,17 +54,29 @@ def test_count_step_fails_without_its_record(tmp_path):
         count_step(tmp_path, "step.dat", 1.2)
 
 
+def pulse(line, t):
+    """ngspice's pulse source of one deck line at the times t."""
+    v1, v2, delay, rise, fall, width, period = map(float, re.search(r"pulse\((.*)\)", line)[1].split())
+    u = np.where(t < delay, -1.0, (t - delay) % period)
+    return np.select([u < 0, u < rise, u < rise + width, u < rise + width + fall],
+                     [v1, v1 + (v2 - v1) * u / rise, v2, v2 + (v1 - v2) * (u - rise - width) / fall], v1)
+
+
 def test_ramps_half_a_period_apart_with_a_short_reset():
-    period = 1 / 0.7e9
-    two, four = ramps(period)
-    fields = [re.search(r"pulse\((.*)\)", line)[1].split() for line in (two, four)]
-    delays = [float(f[2]) for f in fields]
-    assert delays[1] - delays[0] == pytest.approx(period / 2)
-    assert float(fields[0][3]) == pytest.approx(0.45 * period)
-    assert float(fields[0][4]) == pytest.approx(100e-12)
-    assert float(fields[0][6]) == pytest.approx(period)
-    fast = float(re.search(r"pulse\((.*)\)", ramps(1 / 4.6e9)[0])[1].split()[4])
-    assert fast == pytest.approx(1 / 4.6e9 / 5)
+    for ghz in (0.7, 4.6):
+        period = 1e-9 / ghz
+        two, four = ramps(period)
+        t = np.linspace(period, 4 * period, 4001)
+        assert pulse(four, t) == pytest.approx(pulse(two, t - period / 2), abs=1e-4)
+
+        # ramp2 at its top and ramp4 at its bottom at the operating point
+        assert pulse(two, np.zeros(1))[0] == 0 and pulse(four, np.zeros(1))[0] == pytest.approx(-SWING)
+
+        # a slow fall and a reset of 100 ps, or a fifth of the period
+        fall = np.diff(pulse(two, t)) < 0
+        assert fall.mean() == pytest.approx(0.45, abs=0.01)
+        rise = np.diff(pulse(two, t)) > 0
+        assert rise.mean() * period == pytest.approx(min(100e-12, period / 5), rel=0.05)
 
 
 def test_step_deck_sets_each_modulus_and_saves_every_chain():
@@ -78,3 +90,13 @@ def test_step_deck_sets_each_modulus_and_saves_every_chain():
     assert "wrdata step2000.dat" in deck
     stop = float(re.search(r"(?m)^\.tran \S+ (\S+)$", deck)[1])
     assert stop > (PERIODS * max(DIVIDES) + 2) * 0.5e-9
+
+
+def test_steps_reach_past_the_ring_at_each_corner():
+    for corner, (low, high) in RING_GHZ.items():
+        steps = steps_ghz(corner)
+        assert steps == sorted(steps) and len(set(steps)) == len(steps) >= 4
+        assert steps[0] < low and steps[0] > 0.8 * low
+        assert steps[-1] > high and steps[-1] < 1.2 * high
+    union = steps_ghz("slow_cold")
+    assert union[0] < RING_GHZ["slow"][0] and union[-1] > RING_GHZ["fast"][1]

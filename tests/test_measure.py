@@ -308,6 +308,15 @@ def test_divide_counts_with_a_delay_longer_than_the_clock_period():
     assert list(measure.divide_counts(clock_edges, divided)) == [8, 8, 8]
 
 
+def test_divide_counts_with_a_delay_near_one_clock_period():
+    # a delay that wanders either side of a whole clock period must not move an edge between periods
+    clock_edges, divided = divided_train(8, 6, delay=1 * NS)
+    wander = divided + np.array([-10, 10, -10, 10, 10, -10, 10]) * PS
+    assert list(measure.divide_counts(clock_edges, wander)) == [8] * 6
+    wander = divided + np.array([20, -10, -10, -10, -10, -10, -10]) * PS
+    assert list(measure.divide_counts(clock_edges, wander)) == [8] * 6
+
+
 def test_divide_counts_flag_a_missing_or_extra_edge():
     clock_edges, divided = divided_train(9, 4)
     missing = np.delete(clock_edges, np.flatnonzero(clock_edges > divided[1])[3])
