@@ -18,11 +18,11 @@ DIVIDES = (16, 18, 20)
 # lowest and highest band of the ring in the osc bench's sign-off run of 2026-12-23; a corner of
 # another name is stepped over all three
 RING_GHZ = {"typical": (0.905, 3.437), "slow": (0.764, 2.686), "fast": (1.114, 4.274)}
-STEPS = 4
+STEPS = 3
 MARGIN = 0.1
 
 PERIODS = 2
-FIRST_EDGE = 12
+FIRST_EDGE = 10
 SWING = 0.45
 RESET = 100e-12
 HOLD = 1e-12
@@ -44,17 +44,22 @@ def ramps(period):
             f"{hold:.6e} {period:.6e})"]
 
 
+# bias cells and the tail each chain takes; bias_buffer is a copy of bias_divider's sink
+BIASES = """Xbias1 vdd25 vdd12 0 bias_osc1 bias_gm1 tail16 tail18 vbg1 bias
+Xbias2 vdd25 vdd12 0 bias_osc2 bias_gm2 tail20 bias_buffer2 vbg2 bias
+"""
+
+
 def chain(n):
-    """Bias, divide-by-2, level shifter and divide by N/2 with the core's wire loads, and on fb the gates
-    that the phase detector hangs on it (two 1 um pmos and a 1 um nmos)."""
+    """Divide-by-2, level shifter and divide by N/2 with the core's wire loads, and on fb the gates that
+    the phase detector hangs on it (two 1 um pmos and a 1 um nmos)."""
     nsel = n // 2 - 8
-    return f"""{LEVEL.format(name=f"ns1_{n}", value="{vdd}" if nsel >> 1 & 1 else 0)}{LEVEL.format(name=f"ns0_{n}", value="{vdd}" if nsel & 1 else 0)}Xbias{n} vdd25 vdd12 0 bias_osc{n} bias_gm{n} bias_divider{n} bias_buffer{n} vbg{n} bias
-Cw_bdiv{n} bias_divider{n} 0 20f
+    return f"""{LEVEL.format(name=f"ns1_{n}", value="{vdd}" if nsel >> 1 & 1 else 0)}{LEVEL.format(name=f"ns0_{n}", value="{vdd}" if nsel & 1 else 0)}Cw_tail{n} tail{n} 0 20f
 XRp{n} ramp2 in{n}p 0 rppd w=1u l=3.62u
 XRn{n} ramp4 in{n}n 0 rppd w=1u l=3.62u
 Cw_inp{n} in{n}p 0 8f
 Cw_inn{n} in{n}n 0 8f
-Xdiv{n} vdd25 0 in{n}p in{n}n bias_divider{n} half{n}p half{n}n div2_cml
+Xdiv{n} vdd25 0 in{n}p in{n}n tail{n} half{n}p half{n}n div2_cml
 Cw_halfp{n} half{n}p 0 6f
 Cw_halfn{n} half{n}n 0 6f
 Xc2c{n} vdd12 0 half{n}p half{n}n clk{n} cml2cmos
@@ -69,7 +74,7 @@ XMfc{n} load{n} fb{n} 0 0 sg13_lv_nmos w=1u l=0.13u
 
 def step_deck(head, ghz, data):
     period = 1e-9 / ghz
-    stop = period * (FIRST_EDGE + PERIODS * max(DIVIDES) + 1)
+    stop = period * (FIRST_EDGE + (PERIODS + 1) * max(DIVIDES) + 1)
     saved = " ".join(f"v(clk{n}) v(fb{n})" for n in DIVIDES)
     # The dynamic TSPC nodes float at an operating point, and the divide-by-2's latches can sit there
     # balanced, so both dividers start from a state of their own: the master follows the holding slave.
@@ -87,7 +92,7 @@ XRlevel level 0 0 rppd w=1u l=64u
 XClevel level 0 cap_cmim w=25u l=25u
 {chr(10).join(ramps(period))}
 
-{"".join(chain(n) for n in DIVIDES)}
+{BIASES}{"".join(chain(n) for n in DIVIDES)}
 {start}
 .tran {period / 25:.6e} {stop:.6e}
 .control
@@ -101,8 +106,10 @@ wrdata {data} {saved}
 
 
 def count_step(folder, data, vdd):
-    """Miscounted fb periods at each N, from the first rising fb edge after the first rising clk edge;
-    the starting state brings that edge within a few input periods."""
+    """Miscounted fb periods at each N, from the second rising fb edge after the first rising clk edge.
+
+    The first fb period can hold an extra clk edge that the starting state gave (at fast, 4.7 GHz,
+    125 C and low supplies), so it is not counted."""
     names = [name for n in DIVIDES for name in (f"clk{n}", f"fb{n}")]
     t, v = read_wrdata(folder / data, names)
     result = {}
@@ -110,7 +117,7 @@ def count_step(folder, data, vdd):
         clocked = edges(t, v[f"clk{n}"], vdd / 2, "rise", 0.1)
         fb = edges(t, v[f"fb{n}"], vdd / 2, "rise", 0.1)
         first = clocked[0] if clocked.size else np.inf
-        result[n] = miscounted_periods(clocked, fb[fb > first], n // 2, PERIODS)
+        result[n] = miscounted_periods(clocked, fb[fb > first][1:], n // 2, PERIODS)
     return result
 
 

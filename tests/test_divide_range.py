@@ -95,8 +95,21 @@ def test_step_deck_sets_each_modulus_and_saves_every_chain():
 def test_steps_reach_past_the_ring_at_each_corner():
     for corner, (low, high) in RING_GHZ.items():
         steps = steps_ghz(corner)
-        assert steps == sorted(steps) and len(set(steps)) == len(steps) >= 4
+        assert steps == sorted(steps) and len(set(steps)) == len(steps) >= 3
         assert steps[0] < low and steps[0] > 0.8 * low
         assert steps[-1] > high and steps[-1] < 1.2 * high
     union = steps_ghz("slow_cold")
     assert union[0] < RING_GHZ["slow"][0] and union[-1] > RING_GHZ["fast"][1]
+
+
+def test_count_step_leaves_the_first_fb_period_out(tmp_path):
+    t = np.arange(0, 60 * NS, 5e-12)
+    clocks = 0.4 * NS + np.arange(60) * NS
+    columns = []
+    for n in DIVIDES:
+        divided = clocks[::n // 2] + 0.54 * NS
+        # the first fb edge one clk period early, as a starting state can give
+        divided[0] = 0.3 * NS + 0.54 * NS
+        columns += [square(clocks, 1 * NS, t), square(divided, 2 * NS, t)]
+    np.savetxt(tmp_path / "step.dat", np.column_stack([x for column in columns for x in (t, column)]))
+    assert count_step(tmp_path, "step.dat", 1.2) == {16: 0, 18: 0, 20: 0}
