@@ -154,9 +154,39 @@ Replica-biased level converter
    pmos and nmos, and the inverters are three times wider for gain at 1.4 GHz.
 
 Range bench below 0.8 GHz
-   ``dividers_range.sp`` stops on the time-step floor at its 0.6 GHz step at typical and slow, and
-   exits 1. The lowest step that divides correctly is 0.8 GHz at both, below the lowest band's
-   1.1 GHz at -40 C. The step is still open.
+   The former range deck stopped on the time-step floor at its 0.6 GHz step at typical and slow.
+   Run alone, the same step divided correctly at typical and stopped at slow after 0.23 ns, in the
+   npn that set the ramp stand-ins' level. The early steps of the divide_range bench stopped the same
+   way after 0.1 to 0.7 ns, in that npn, in bias's Q1 or in div2_cml's Q15 from one run to the next.
+   0.4 mA in the level diode, its self-heating turned off, an ideal level and a tenfold gmin each let
+   some steps through and stopped others. Both stand-ins began at their top level, so the
+   divide-by-2's limiter and both latches sat balanced at the operating point and left that state by
+   regeneration within the first steps, where the runs stopped. The bench now starts ramp2 at its top and
+   ramp4 at its bottom, and gives the latches a state by ``.ic`` as it does the TSPC cells. Every
+   step of the runs at typical, slow, fast and fast at 125 C with low supplies then ran through. Each
+   deck still reaches its operating point only by gmin stepping, after an npn's temperature limiter
+   has received NaN in the first Newton iterations.
+
+Divide-by-2 above the ring's range at slow
+   The divide_range bench first stepped every corner from 0.7 to 4.6 GHz. At slow the divide-by-2
+   stopped toggling at 4.6 GHz after seven clk periods, and at 3.0 GHz its first toggle came late,
+   so the first fb edge came 8.8 input periods after the start and the run ended before the second
+   fb period at N = 18 and 20. The ring's top band at slow is 2.69 GHz. The bench now steps each
+   corner from 10 % below the ring's lowest band to 10 % above its highest, and leaves sixteen input
+   periods for the first fb edge, since at typical and 3.78 GHz the first clk edge came 8.7 input
+   periods after the start and the first fb edge 12.6. At fast, 125 C and low supplies the first fb
+   period at 4.7 GHz held one clk edge too many and every later one was right, so the first period
+   after the start is no longer counted.
+
+TSPC divider below 1.7 GHz at fast, 125 C and low supplies
+   At this crossing the chain miscounts at 1.0, 1.11 and 1.24 GHz, the last being the ring's lowest
+   band there, and divides correctly at 1.68 GHz and above. In every second fb period fb rises again
+   four clk edges after its proper edge, so N = 16 reads periods of 8, 4, 4 and N = 20 of 10, 4, 6,
+   12 clk edges (hand runs of the divide_range deck over 80 to 100 input periods, 2026-12-23). In a
+   probe at 1.24 GHz the third stage's dynamic nodes (div3_x, div3_y, div3_b), which its clock of an
+   eighth of the input leaves unrefreshed for about 3 ns, drift to mid-rail before the stage
+   toggles wrongly. The circuit is not yet mended: the row divide_range_fast_hot holds the case and
+   stands in the pending list.
 
 Measurement code
 ----------------
@@ -164,6 +194,13 @@ Measurement code
 Figures in exponent form
    A figure printed as 1.05879e-10 (seconds) failed the unit's prefix check. Every figure is now
    printed in fixed point in its unit.
+
+Divider delay near one clock period
+   At fast and 4.7 GHz the TSPC chain's delay (about 400 ps) is within 30 ps of the clk period, and
+   the first fb edge after the start came a little later than the rest, so counting clk edges between
+   rising fb edges read 7, 8 and 9 for the first period at N = 16, 18 and 20. The count now bounds
+   each period half a clk period after the clk edge that made its fb edge, placed by the fb edges'
+   mean phase against clk, and reads 8, 9 and 10 for every period of that run.
 
 Static phase error of either sign
    A negative static phase error meets a lone maximum only by being negative. spe_ps is printed as

@@ -46,6 +46,8 @@ is deterministic: the simulations are noiseless. The sign-off run took 66.9 minu
 | bandwidth_low, bandwidth_high: over N = 16 to 20 (MHz) | 1.4 to 2.6 | 2.22 to 2.27 | 2.32 to 2.36 | 2.09 to 2.14 | `blocks` bench | model from schematic |
 | peaking (dB) | at most 1.5 | 0.66 | 0.54 | 0.85 | `blocks` bench | model from schematic |
 | vdd12_ripple: 1 mV sine on vdd12, peak to peak (ps) | at most 2 (project row) | 0.99 | 1.36 | 0.89 | `blocks` bench | model from schematic |
+| divide_range: fb periods without N/2 clk edges, N = 16 to 20, 10 % below the ring's lowest band to 10 % above its highest | at most 0 (project row) | TYP | SLOW | FAST | `divide_range` bench, design runs | schematic |
+| divide_range_fast_hot: the same at fast, 125 C, low supplies | at most 0 (project row) | | | 6 (pending) | `divide_range` bench, design run | schematic |
 | static_phase_error (ps) | at most 150 | 2.7 | 3.6 | 2.4 | `pump` bench | schematic |
 | static_phase_error_mismatch: worst of 10 seeds (ps) | at most 150 | 29.4 | | | `pump` bench | schematic |
 | ref_spur (dBc) | at most -35 (stretch -40) | -77.5 | -79.7 | -78.3 | `pump` bench | schematic |
@@ -54,6 +56,12 @@ is deterministic: the simulations are noiseless. The sign-off run took 66.9 minu
 | model_agreement (%) | at most 20 | 17.9 | 17.9 | 7.9 | `loop` bench and its model | model and schematic |
 | CPU of the loop bench (s), its lock run, ms a step | lock run 30 min a corner (architecture) | 2336, 2162, 11.2 | 2157, 1992, 10.3 | 3417, 3026, 15.7 (over) | `loop` bench | |
 | random_jitter (ps rms, estimate) | at most 8 | 38.7 (pending) | no estimate | 34.3 | noise bench, design runs before the threshold path's change | estimate from schematic sensitivities |
+
+The divide_range rows come from design runs of the `divide_range` bench on this revision's
+schematics (2026-12-23, `signoff sim`, one run a corner, CPU CPUS s), not from the sign-off run. The
+bench drives the divider chain from stand-ins of ramp2 and ramp4 through rppd and counts two fb
+periods at each N and input step. At fast, 125 C and low supplies all six miscounted periods fall
+at its 1.0 GHz step, and hand runs miscount down to the ring's lowest band there (1.24 GHz).
 
 The random-jitter figure is an estimate from the oscillator's impulse sensitivity (charge kicks in one
 transient) and `.noise` at frozen points of its cycle, taken through the loop model; ngspice has no
@@ -84,7 +92,7 @@ Two commands, from the repository's root:
 | command | does |
 |---|---|
 | `make loop` | netlists every cell and runs the closed loop at the typical corner, printing its figures |
-| `make crossings` | runs the osc, pump, dividers and buffer benches at the crossings of the specification's ranges, outside CI |
+| `make crossings` | runs the osc, pump, dividers, divide_range and buffer benches at the crossings of the specification's ranges, outside CI |
 | `make phase-noise` | runs the noise bench at typical, outside CI, and draws the phase noise by source |
 | `make plots` | draws the tuning curves and the lock transient from a sign-off run's folders (needs matplotlib) |
 | `make test` | netlists every cell, runs the tests and the whole sign-off (what CI runs through `.ci/run`) |
