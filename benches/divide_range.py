@@ -15,8 +15,8 @@ from measure import MeasureError, edges, miscounted_periods, read_wrdata  # noqa
 
 DIVIDES = (16, 18, 20)
 
-# lowest and highest band of the ring in the osc bench's sign-off run of 2026-12-23; a corner of
-# another name is stepped over all three
+# The ring's lowest and highest band in the osc bench's sign-off run of 2026-12-23. A corner of
+# another name is stepped over all three.
 RING_GHZ = {"typical": (0.905, 3.437), "slow": (0.764, 2.686), "fast": (1.114, 4.274)}
 STEPS = 3
 MARGIN = 0.1
@@ -44,7 +44,7 @@ def ramps(period):
             f"{hold:.6e} {period:.6e})"]
 
 
-# bias cells and the tail each chain takes; bias_buffer is a copy of bias_divider's sink
+# bias_buffer is the same sink as bias_divider, so one bias cell feeds two chains
 BIASES = """Xbias1 vdd25 vdd12 0 bias_osc1 bias_gm1 tail16 tail18 vbg1 bias
 Xbias2 vdd25 vdd12 0 bias_osc2 bias_gm2 tail20 bias_buffer2 vbg2 bias
 """
