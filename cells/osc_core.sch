@@ -338,9 +338,9 @@ C {lab_pin.sym} 5740 700 0 1 {name=l228 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5720 840 0 0 {name=Ms4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5740 810 0 1 {name=l229 sig_type=std_logic lab=ramp4}
 C {lab_pin.sym} 5700 840 0 0 {name=l230 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 5740 870 0 1 {name=l231 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5740 870 0 1 {name=l231 sig_type=std_logic lab=floor}
 C {lab_pin.sym} 5740 840 0 1 {name=l232 sig_type=std_logic lab=vss}
-T {stage 4 waits low, the others at the reset level} 5850 820 0 0 0.2 0.2 {}
+T {stage 4 waits below the threshold, the others at the reset level} 5850 820 0 0 0.2 0.2 {}
 T {start bleeds} 6240 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6240 0 0 0 {name=Mh1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 6260 -30 0 1 {name=l233 sig_type=std_logic lab=ramp1}
@@ -408,3 +408,17 @@ C {sg13g2_pr/rppd.sym} 4680 1400 0 0 {name=Rlbc w=0.5u l=34u model=rppd body=vss
 C {lab_pin.sym} 4680 1370 0 1 {name=l275 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 4680 1430 0 1 {name=l276 sig_type=std_logic lab=ccol}
 T {drops 0.9 V so qlb stays within its vce rating} 4810 1380 0 0 0.2 0.2 {}
+T {start floor} 6760 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 6760 0 0 0 {name=Qfl model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6780 -30 0 1 {name=l277 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 6740 0 0 0 {name=l278 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 6780 30 0 1 {name=l279 sig_type=std_logic lab=floor_top}
+C {lab_pin.sym} 6780 0 0 1 {name=l280 sig_type=std_logic lab=vss}
+T {holds ramp4 below the threshold and within qf4's vce rating while start is high} 6890 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6760 140 0 0 {name=Rfl w=0.5u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6760 110 0 0 {name=l281 sig_type=std_logic lab=floor_top}
+C {lab_pin.sym} 6760 170 0 1 {name=l282 sig_type=std_logic lab=floor}
+C {sg13g2_pr/rhigh.sym} 6760 280 0 0 {name=Rfk w=0.5u l=50u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6760 250 0 0 {name=l283 sig_type=std_logic lab=floor_top}
+C {lab_pin.sym} 6760 310 0 1 {name=l284 sig_type=std_logic lab=vss}
+T {keeps the follower's emitter defined while start is low} 6890 260 0 0 0.2 0.2 {}
