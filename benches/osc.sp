@@ -12,6 +12,10 @@
 * one window a band: every code at the highest control, a window to settle, then every code at the lowest
 .param twin=5n tfirst=2n vlow=0.3 vhigh=0.9
 
+* stall cases after the last window: ramps 2 and 4, then ramps 1 and 3, are held 0.1 V below the
+* threshold for tforce with both steering nodes at rest, then let go for tcase
+.param tstall=168n tforce=1.5n tedge=0.3n tcase=30n
+
 * supplies
 V25 vdd25 0 {vdd25}
 V12 vdd12 0 {vdd}
@@ -46,6 +50,21 @@ Rb3 c3 band3 1k
 Vst st 0 pwl 0 {vdd} 0.5n {vdd} 0.55n 0
 Rst st start 1k
 
+* stall fixture: conductances that the gates ramp in and out, so that no ramp or band plate sees a
+* hard edge; zero through the operating point and the tuning windows
+Ecopy threshold_copy 0 xosc.thr 0 1
+Vbelow threshold_copy stall_low 0.1
+Vrest vdd25 steer_rest 0.8
+Veven even_gate 0 pwl(0 0 {tstall} 0 {tstall+tedge} 1 {tstall+tforce-tedge} 1 {tstall+tforce} 0)
+Vodd odd_gate 0 pwl(0 0 {tstall+tforce+tcase} 0 {tstall+tforce+tcase+tedge} 1 {tstall+2*tforce+tcase-tedge} 1
++ {tstall+2*tforce+tcase} 0)
+Bforce1 ramp1 stall_low i=v(odd_gate)*v(ramp1,stall_low)/100
+Bforce3 ramp3 stall_low i=v(odd_gate)*v(ramp3,stall_low)/100
+Bforce2 ramp2 stall_low i=v(even_gate)*v(ramp2,stall_low)/100
+Bforce4 ramp4 stall_low i=v(even_gate)*v(ramp4,stall_low)/100
+Bodd xosc.odd_steer steer_rest i=max(v(even_gate),v(odd_gate))*v(xosc.odd_steer,steer_rest)/100
+Beven xosc.even_steer steer_rest i=max(v(even_gate),v(odd_gate))*v(xosc.even_steer,steer_rest)/100
+
 * oscillator and its loads
 Xosc vdd25 0 itune bias_osc start ramp1 ramp2 ramp3 ramp4 osc_core
 Xbank vdd25 0 ramp1 ramp2 ramp3 ramp4 band3 band2 band1 band0 band_bank
@@ -59,13 +78,13 @@ Con outn 0 100f
 * tiny shunts let the operating point through the bias core and the held ring, and the tighter
 * tolerance and gear integration keep the transient off the timestep floor at the fast and slow corners
 .option rshunt=1e10 reltol=1e-4 method=gear
-.tran 10p {tfirst+33*twin}
+.tran 10p {tstall+2*(tforce+tcase)}
 .control
 set num_threads=1
-save v(ramp1) v(ramp3) v(ramp4) v(xosc.reset1) v(xosc.thr) v(vdd25)
+save v(ramp1) v(ramp2) v(ramp3) v(ramp4) v(xosc.reset1) v(xosc.thr) v(vdd25)
 run
 set filetype=binary
 write stress.raw
-wrdata osc.dat v(ramp1) v(ramp3) v(ramp4) v(xosc.reset1) v(xosc.thr) v(vdd25)
+wrdata osc.dat v(ramp1) v(ramp2) v(ramp3) v(ramp4) v(xosc.reset1) v(xosc.thr) v(vdd25)
 .endc
 .end

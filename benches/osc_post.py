@@ -10,12 +10,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, edges, read_wrdata  # noqa: E402
 from stress import devices, margins, read_raw, report  # noqa: E402
-from tuning import band_overlap_pct, gain_at, reset_margins, stalled_window, window_frequency  # noqa: E402
+from tuning import (band_overlap_pct, gain_at, reset_error_pct, reset_margins, stall_recovery,  # noqa: E402
+                    stalled_window, window_frequency)
 
 DECK = Path(__file__).resolve().parent / "osc.sp"
 BANDS = 16
 TARGET_HZ = 2.0e9
 MEASURED_NS = 4.0
+STALLS = ("ramps 2 and 4", "ramps 1 and 3")
 
 
 def parameters(deck):
@@ -24,7 +26,7 @@ def parameters(deck):
     text = " ".join(re.findall(r"(?m)^\.param (.*)$", deck.read_text()))
     for name, number, unit in re.findall(r"(\w+)=([\d.]+)(n?)(?=\s|$)", text):
         values[name] = float(number) * (1e-9 if unit == "n" else 1)
-    for name in ("twin", "tfirst", "vlow", "vhigh"):
+    for name in ("twin", "tfirst", "vlow", "vhigh", "tstall", "tforce", "tcase"):
         if name not in values:
             raise MeasureError(f"{deck} has no .param {name}")
     return values
@@ -33,9 +35,10 @@ def parameters(deck):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     values = parameters(DECK)
-    # judged first, since it stands whether or not the ring runs
+    # judged first, since they stand whether or not the ring runs in every band
     stress(folder)
-    t, v = read_wrdata(folder / "osc.dat", ["ramp1", "ramp3", "ramp4", "reset1", "thr", "vdd25"])
+    t, v = read_wrdata(folder / "osc.dat", ["ramp1", "ramp2", "ramp3", "ramp4", "reset1", "thr", "vdd25"])
+    recovery(t, v, values)
     crossings = edges(t, v["ramp1"] - v["ramp3"], 0.0, "fall", hysteresis=0.05)
 
     # window 16 carries the control step and is not measured
@@ -78,9 +81,43 @@ def main():
     print(f"kv_band0_ghz_per_v = {gain0 / 1e9:.4f}")
     print(f"reset_margin_ps = {resets.min() * 1e12:.2f}")
 
+    # band 15 at the same control carries the same tail current and has the longest reset
+    settled_end = values["tfirst"] + BANDS * values["twin"]
+    error = reset_error_pct(t, v["ramp1"], v["ramp4"], v["thr"], (end - MEASURED_NS * 1e-9, end),
+                            (settled_end - MEASURED_NS * 1e-9, settled_end))
+    print(f"reset_error_pct = {abs(error):.2f}")
+    print(f"reset_error_signed_pct = {error:.2f}")
+
+
+def recovery(t, v, values):
+    """Time from the release of each forced stall to the ring's first single-ramp cycle; the worst is the
+    figure, and a case that never recovers leaves the figure out, so that its row fails."""
+    last_window = values["tfirst"] + (2 * BANDS + 1) * values["twin"]
+    if values["tstall"] < last_window:
+        raise MeasureError(f"the stall cases start at {values['tstall'] * 1e9:.1f} ns, inside the tuning windows")
+    worst, stuck = 0.0, False
+    ramps = [v[f"ramp{stage}"] for stage in range(1, 5)]
+    for case, held in enumerate(STALLS):
+        release = values["tstall"] + (case + 1) * values["tforce"] + case * values["tcase"]
+        end = release + values["tcase"]
+        # the record's last point may fall a rounding short of the deck's stop time
+        if t[-1] < end - 1e-12:
+            raise MeasureError(f"the record ends at {t[-1] * 1e9:.1f} ns, before the stall case ends at {end * 1e9:.1f} ns")
+        inside = (t >= release) & (t <= end)
+        moment = stall_recovery(t[inside], [ramp[inside] for ramp in ramps], v["thr"][inside])
+        if moment is None:
+            stuck = True
+            print(f"stall: held with {held} low, the ring ran no single-ramp cycle in {values['tcase'] * 1e9:.0f} ns")
+            continue
+        print(f"stall{case + 1}_recovery_ns = {(moment - release) * 1e9:.3f}")
+        worst = max(worst, moment - release)
+    if not stuck:
+        print(f"stall_recovery_ns = {worst * 1e9:.3f}")
+
 
 def stress(folder):
-    """Device voltages against their ratings over the whole run; the raw file is large and is removed."""
+    """Device voltages against their ratings over the whole run, stall cases included; the raw file is
+    large and is removed."""
     raw = folder / "stress.raw"
     for name in ("run.sp", "cells.spice"):
         if not (folder / name).exists():

@@ -86,3 +86,48 @@ def reset_margins(t, reset, previous, threshold, supply, t0, t1, drop=0.3, lead=
         nearest = started[np.argmin(np.abs(started - moment))]
         margins.append(nearest - moment)
     return np.array(margins)
+
+
+def stall_recovery(t, ramps, threshold, hysteresis=0.05):
+    """Time at which the ring completes its first single-ramp cycle, or None if it never does.
+
+    `ramps` lists the four ramps in ring order. A cycle is five falling threshold crossings in a row,
+    one by each ramp in turn and the last by the ramp that began it; the cycle ends at the fifth."""
+    if len(ramps) != 4:
+        raise MeasureError(f"{len(ramps)} ramps given, the ring has 4")
+    threshold = np.asarray(threshold, dtype=float)
+    events = []
+    for stage, ramp in enumerate(ramps):
+        ramp = np.asarray(ramp, dtype=float)
+        if ramp.shape != threshold.shape:
+            raise MeasureError(f"ramp {stage + 1} and the threshold differ in length")
+        if not np.all(np.isfinite(ramp)):
+            raise MeasureError(f"ramp {stage + 1} has a value that is not finite")
+        events += [(moment, stage) for moment in edges(t, ramp - threshold, 0.0, "fall", hysteresis)]
+    events.sort()
+    for first in range(len(events) - 4):
+        stages = [stage for _, stage in events[first:first + 5]]
+        if all(stages[step] == (stages[0] + step) % 4 for step in range(5)):
+            return events[first + 4][0]
+    return None
+
+
+def reset_error_pct(t, ramp, previous, threshold, window, long_window, hysteresis=0.05):
+    """How far the reset leaves a ramp from where a long reset at the same current leaves it, in % of dV1.
+
+    The ramp's distance to the threshold is read where its charge starts, as the previous ramp falls
+    through the threshold, and averaged over `window` and over `long_window` (a band whose reset
+    lasts long). The result is signed, positive where the short reset leaves the ramp higher."""
+    starts = edges(t, np.asarray(previous, dtype=float) - threshold, 0.0, "fall", hysteresis)
+    distance = np.asarray(ramp, dtype=float) - threshold
+
+    def mean_distance(span):
+        inside = starts[(starts >= span[0]) & (starts <= span[1])]
+        if len(inside) < 2:
+            raise MeasureError(f"{len(inside)} charge starts between {span[0]:.4g} s and {span[1]:.4g} s")
+        return float(np.mean(np.interp(inside, t, distance)))
+
+    short, settled = mean_distance(window), mean_distance(long_window)
+    if not settled > 0:
+        raise MeasureError(f"the long reset leaves the ramp {settled:.4g} V from the threshold")
+    return 100.0 * (short - settled) / settled

@@ -422,3 +422,95 @@ C {sg13g2_pr/rhigh.sym} 6760 280 0 0 {name=Rfk w=0.5u l=50u model=rhigh body=vss
 C {lab_pin.sym} 6760 250 0 0 {name=l283 sig_type=std_logic lab=floor_top}
 C {lab_pin.sym} 6760 310 0 1 {name=l284 sig_type=std_logic lab=vss}
 T {keeps the follower's emitter defined while start is low} 6890 260 0 0 0.2 0.2 {}
+T {stall detectors} 7280 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 7280 0 0 0 {name=Qodd1 model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {lab_pin.sym} 7300 -30 0 1 {name=l285 sig_type=std_logic lab=odd_collector}
+C {lab_pin.sym} 7260 0 0 0 {name=l286 sig_type=std_logic lab=ramp1}
+C {lab_pin.sym} 7300 30 0 1 {name=l287 sig_type=std_logic lab=odd_emitter}
+C {lab_pin.sym} 7300 0 0 1 {name=l288 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 7280 140 0 0 {name=Qodd3 model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {lab_pin.sym} 7300 110 0 1 {name=l289 sig_type=std_logic lab=odd_collector}
+C {lab_pin.sym} 7260 140 0 0 {name=l290 sig_type=std_logic lab=ramp3}
+C {lab_pin.sym} 7300 170 0 1 {name=l291 sig_type=std_logic lab=odd_emitter}
+C {lab_pin.sym} 7300 140 0 1 {name=l292 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 7280 280 0 0 {name=Qoddr model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {lab_pin.sym} 7300 250 0 1 {name=l293 sig_type=std_logic lab=dump1}
+C {lab_pin.sym} 7260 280 0 0 {name=l294 sig_type=std_logic lab=thr}
+C {lab_pin.sym} 7300 310 0 1 {name=l295 sig_type=std_logic lab=odd_reference}
+C {lab_pin.sym} 7300 280 0 1 {name=l296 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 7280 420 0 0 {name=Roddr w=2u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7280 390 0 0 {name=l297 sig_type=std_logic lab=odd_reference}
+C {lab_pin.sym} 7280 450 0 1 {name=l298 sig_type=std_logic lab=odd_emitter}
+C {sg13g2_pr/npn13G2.sym} 7280 560 0 0 {name=Qoddt model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {lab_pin.sym} 7300 530 0 1 {name=l299 sig_type=std_logic lab=odd_emitter}
+C {lab_pin.sym} 7260 560 0 0 {name=l300 sig_type=std_logic lab=vtail}
+C {lab_pin.sym} 7300 590 0 1 {name=l301 sig_type=std_logic lab=odd_tail}
+C {lab_pin.sym} 7300 560 0 1 {name=l302 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 7280 700 0 0 {name=Roddt w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7280 670 0 0 {name=l303 sig_type=std_logic lab=odd_tail}
+C {lab_pin.sym} 7280 730 0 1 {name=l304 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 7280 840 0 0 {name=Qoddc model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {lab_pin.sym} 7300 810 0 1 {name=l305 sig_type=std_logic lab=odd_steer}
+C {lab_pin.sym} 7260 840 0 0 {name=l306 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 7300 870 0 1 {name=l307 sig_type=std_logic lab=odd_collector}
+C {lab_pin.sym} 7300 840 0 1 {name=l308 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 7280 980 0 0 {name=Rodds w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7280 950 0 0 {name=l309 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 7280 1010 0 1 {name=l310 sig_type=std_logic lab=odd_steer}
+C {sg13g2_pr/npn13G2.sym} 7280 1120 0 0 {name=Qoddk model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {lab_pin.sym} 7300 1090 0 1 {name=l311 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 7260 1120 0 0 {name=l312 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 7300 1150 0 1 {name=l313 sig_type=std_logic lab=odd_steer}
+C {lab_pin.sym} 7300 1120 0 1 {name=l314 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 7280 1260 0 0 {name=Qodds model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {lab_pin.sym} 7300 1230 0 1 {name=l315 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 7260 1260 0 0 {name=l316 sig_type=std_logic lab=odd_steer}
+C {lab_pin.sym} 7300 1290 0 1 {name=l317 sig_type=std_logic lab=dump1}
+C {lab_pin.sym} 7300 1260 0 1 {name=l318 sig_type=std_logic lab=vss}
+T {idle unless ramps 1 and 3 are both below the threshold, then dump1 goes to vdd25 and ramp3 resets} 7410 -20 0 0 0.2 0.2 {}
+T {diode holds the steering base a vbe below vdd25 at any tail current} 7410 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 7800 0 0 0 {name=Qeven2 model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {lab_pin.sym} 7820 -30 0 1 {name=l319 sig_type=std_logic lab=even_collector}
+C {lab_pin.sym} 7780 0 0 0 {name=l320 sig_type=std_logic lab=ramp2}
+C {lab_pin.sym} 7820 30 0 1 {name=l321 sig_type=std_logic lab=even_emitter}
+C {lab_pin.sym} 7820 0 0 1 {name=l322 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 7800 140 0 0 {name=Qeven4 model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {lab_pin.sym} 7820 110 0 1 {name=l323 sig_type=std_logic lab=even_collector}
+C {lab_pin.sym} 7780 140 0 0 {name=l324 sig_type=std_logic lab=ramp4}
+C {lab_pin.sym} 7820 170 0 1 {name=l325 sig_type=std_logic lab=even_emitter}
+C {lab_pin.sym} 7820 140 0 1 {name=l326 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 7800 280 0 0 {name=Qevenr model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {lab_pin.sym} 7820 250 0 1 {name=l327 sig_type=std_logic lab=dump2}
+C {lab_pin.sym} 7780 280 0 0 {name=l328 sig_type=std_logic lab=thr}
+C {lab_pin.sym} 7820 310 0 1 {name=l329 sig_type=std_logic lab=even_reference}
+C {lab_pin.sym} 7820 280 0 1 {name=l330 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 7800 420 0 0 {name=Revenr w=2u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7800 390 0 0 {name=l331 sig_type=std_logic lab=even_reference}
+C {lab_pin.sym} 7800 450 0 1 {name=l332 sig_type=std_logic lab=even_emitter}
+C {sg13g2_pr/npn13G2.sym} 7800 560 0 0 {name=Qevent model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {lab_pin.sym} 7820 530 0 1 {name=l333 sig_type=std_logic lab=even_emitter}
+C {lab_pin.sym} 7780 560 0 0 {name=l334 sig_type=std_logic lab=vtail}
+C {lab_pin.sym} 7820 590 0 1 {name=l335 sig_type=std_logic lab=even_tail}
+C {lab_pin.sym} 7820 560 0 1 {name=l336 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 7800 700 0 0 {name=Revent w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7800 670 0 0 {name=l337 sig_type=std_logic lab=even_tail}
+C {lab_pin.sym} 7800 730 0 1 {name=l338 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 7800 840 0 0 {name=Qevenc model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {lab_pin.sym} 7820 810 0 1 {name=l339 sig_type=std_logic lab=even_steer}
+C {lab_pin.sym} 7780 840 0 0 {name=l340 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 7820 870 0 1 {name=l341 sig_type=std_logic lab=even_collector}
+C {lab_pin.sym} 7820 840 0 1 {name=l342 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 7800 980 0 0 {name=Revens w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7800 950 0 0 {name=l343 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 7800 1010 0 1 {name=l344 sig_type=std_logic lab=even_steer}
+C {sg13g2_pr/npn13G2.sym} 7800 1120 0 0 {name=Qevenk model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {lab_pin.sym} 7820 1090 0 1 {name=l345 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 7780 1120 0 0 {name=l346 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 7820 1150 0 1 {name=l347 sig_type=std_logic lab=even_steer}
+C {lab_pin.sym} 7820 1120 0 1 {name=l348 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 7800 1260 0 0 {name=Qevens model="npn13G2 selft=0" spiceprefix=X Nx=1}
+C {lab_pin.sym} 7820 1230 0 1 {name=l349 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 7780 1260 0 0 {name=l350 sig_type=std_logic lab=even_steer}
+C {lab_pin.sym} 7820 1290 0 1 {name=l351 sig_type=std_logic lab=dump2}
+C {lab_pin.sym} 7820 1260 0 1 {name=l352 sig_type=std_logic lab=vss}
+T {the same for ramps 2 and 4, on dump2} 7930 -20 0 0 0.2 0.2 {}

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from tuning import band_overlap_pct, gain_at, reset_margins, stalled_window, window_frequency
+from tuning import band_overlap_pct, gain_at, reset_error_pct, reset_margins, stalled_window, window_frequency
 
 
 def test_window_frequency_counts_only_edges_inside():
@@ -115,3 +115,28 @@ def test_stalled_window_needs_no_edges_in_a_covered_window():
         stalled_window([11e-9, 12e-9], 10e-9, 20e-9, 50e-9)
     with pytest.raises(MeasureError):
         stalled_window([], 10e-9, 20e-9, 15e-9)
+
+
+def charges(levels, period=0.5e-9):
+    """ramp4 falls through a 1.3 V threshold every period; ramp1 stands at the given level above it
+    in each of two windows, 0 to 10 ns and 10 to 20 ns."""
+    t = np.arange(0, 20e-9, 1e-12)
+    previous = 1.3 + 0.3 - 0.6 * ((t / period) % 1.0)
+    ramp = 1.3 + np.where(t < 10e-9, levels[0], levels[1])
+    return t, ramp, previous, np.full(t.size, 1.3)
+
+
+def test_reset_error_is_a_signed_share_of_the_long_reset():
+    t, ramp, previous, threshold = charges((0.32, 0.30))
+    assert reset_error_pct(t, ramp, previous, threshold, (1e-9, 9e-9), (11e-9, 19e-9)) == pytest.approx(100 * 0.02 / 0.30)
+    # the windows swapped give another figure of the other sign
+    assert reset_error_pct(t, ramp, previous, threshold, (11e-9, 19e-9), (1e-9, 9e-9)) == pytest.approx(-100 * 0.02 / 0.32)
+
+
+def test_reset_error_needs_charge_starts_and_a_positive_distance():
+    t, ramp, previous, threshold = charges((0.32, 0.30))
+    with pytest.raises(MeasureError):
+        reset_error_pct(t, ramp, previous, threshold, (1e-9, 1.2e-9), (11e-9, 19e-9))
+    t, ramp, previous, threshold = charges((0.32, -0.01))
+    with pytest.raises(MeasureError):
+        reset_error_pct(t, ramp, previous, threshold, (1e-9, 9e-9), (11e-9, 19e-9))
