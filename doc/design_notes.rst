@@ -1161,3 +1161,70 @@ Qf4 over its rating at the cold crossings
    The osc bench's stress margin at Qf4 is -0.315 V at slow_cold, -0.293 V at fast_slow_passives
    and -0.038 V at slow_fast_passives. The slow_cold margin is below the fast corner's -0.299 V,
    the least of the sign-off corners. Qf4 has no fix yet (R3-4).
+
+Start floor and stall detectors
+-------------------------------
+
+Figures are from design runs of the osc and drift benches on the schematics, at the corner named
+(2026-12-23).
+
+Qf4 over its rating while `start` is held
+   The start switch Ms4 pulled ramp4 to ground while dump2 held reset4 on its clamp, so Qk4 and Qf4
+   conducted as a diode stack and ramp4 sat two Vbe below vdd25, with 1.70 V across Qf4 at typical
+   and 1.80 V at fast. Ms4's source now goes to a floor: an npn follower Qfl on the cascode bias vcas
+   with a short rppd (Rfl) in its emitter, which the ramp bleed Mh4 pulls down. Ramp4 waits 0.17 V
+   below the threshold at typical, 0.24 V at slow and 0.14 V at fast, so that Qf4 has 1.31, 1.30 and
+   1.34 V across it, and nothing is added to the ramp nodes, since Ms4 was already there. The band
+   and range figures did not move (typical band 0 top 3.4383 GHz against 3.4371 GHz, lowest band
+   0.9047 GHz against 0.9046 GHz), and the ring's first crossing comes 14 ps earlier only because
+   Ms4's gate charge is smaller with its source at the floor, which lets the start inverters release
+   the tails sooner.
+
+Floating follower emitter and the operating point
+   The first floor had nothing but Ms4 on Qfl's emitter. With `start` low in the steps that ngspice
+   takes to the operating point, that node floated, and the osc bench's operating point failed at
+   fast. An rhigh of 0.5 um by 50 um (Rfk, about 11 uA) now keeps the emitter defined.
+
+Two-low stall removed
+   The two-low state is now left within a few nanoseconds. One detector for each parity (ramps 1
+   and 3, ramps 2 and 4) compares the two ramps with the threshold in a three-way npn pair fed from
+   vtail. While either ramp is above the threshold the pair's current holds a steering node one
+   diode below vdd25, well under vcas. When both ramps are below it, the current moves to the
+   threshold side, the steering node rises to vdd25, and a steering npn takes the dump current of
+   stage 1 (or 2) from its cascode, so the reset of ramp 3 (or 4) is released and the ring goes on
+   in the single-ramp mode. Every ramp carries one sensing base, so the loads stay equal. In normal
+   cycles the larger of the two ramps of a parity comes no closer than 50 to 60 mV above the
+   threshold at the top of band 0 (3.4 GHz at typical, 4.2 GHz at fast), and in hand runs there the
+   steering nodes stayed 0.31 V (typical) and 0.36 V (fast) below vcas. The sensing bases load the
+   ramps: the top of band 0 falls by 2.4 % (3.357 GHz at typical, 2.620 at slow, 4.187 at fast) and
+   the lowest band by 0.9 to 1.0 % (0.897, 0.756 and 1.105 GHz). calibration_held reads 0.217,
+   0.106 and 0.106 V at typical, slow and fast (0.241, 0.088 and 0.099 V without the detectors) and
+   gain_drift 0.912, 0.890 and 0.936, and the drift bench's stress margin is 0.075, 0.068 and
+   0.022 V. Both parities recover in 0.9 to 1.4 ns at
+   typical, slow and fast and at fast with 125 C and low supplies.
+
+Detector that fired only part way at the hot end
+   The first detectors had 1.3 kOhm of rppd in the threshold side's emitter, so that they kept off
+   at the top of band 0. At fast, 125 C and low supplies the 40 uA tail dropped about 50 mV across
+   it, the ramps of a forced stall sat only 0.12 to 0.15 V below the threshold, and the steering
+   node rose to vcas and no further: dump2 was shared, reset4 stayed low and the ring stayed still (osc
+   bench, ramps 1 and 3 case). The resistor is now 0.25 square (about 90 Ohm); both cases recover in
+   0.7 ns in a hand run at that crossing, and the idle margins above hold. Removing the resistor
+   altogether made the operating point fail at typical.
+
+Self-heating in the detectors and the operating point
+   With the detectors' npn self-heating on, the osc bench's operating point failed at typical for
+   every variant tried (first Newton iteration giving NaN in the npn temperature limiter, then gmin
+   and source stepping failing), although each detector alone converged. The detectors' npn carry
+   at most 40 uA in normal cycles, under 1 K of self-heating, so their `selft` is 0. The operating
+   point then converged at typical, slow, fast, and fast at 125 C and low supplies.
+
+Forcing the stall in the osc bench
+   Initial conditions on two ramps gave an operating point that ngspice could not reach once the
+   detectors existed, since a detector that sees both ramps low lets a follower drive the forced
+   node. The osc bench now forces the state after its tuning windows instead: conductances that a
+   gate ramps in over 0.3 ns hold two ramps 0.1 V below the threshold and both steering nodes at
+   rest for 1.5 ns, then let go, and the time to the first full single-ramp cycle is measured
+   (stall_recovery_ns). The first version switched 10 Ohm in 50 ps, and the hard edges drove the
+   band bank's off plates past the lv switches' 1.32 V (margin -0.09 V at typical); the ramped
+   conductances do not.
