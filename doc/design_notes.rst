@@ -1228,3 +1228,8 @@ Forcing the stall in the osc bench
    (stall_recovery_ns). The first version switched 10 Ohm in 50 ps, and the hard edges drove the
    band bank's off plates past the lv switches' 1.32 V (margin -0.09 V at typical); the ramped
    conductances do not.
+
+Planted band-bit fault with the detectors
+   The planted fault (band bits reversed) no longer drives the ring into the two-low state: every
+   band runs, and band_overlap reads -292.8 % at typical (osc bench on a patched copy), so the fault
+   is still caught.
