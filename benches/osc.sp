@@ -50,8 +50,8 @@ Rb3 c3 band3 1k
 Vst st 0 pwl 0 {vdd} 0.5n {vdd} 0.55n 0
 Rst st start 1k
 
-* stall fixture: conductances that the gates ramp in and out, so that no ramp or band plate sees a
-* hard edge; zero through the operating point and the tuning windows
+* stall fixture, zero through the operating point and the tuning windows
+* the gates ramp the conductances in and out, since hard edges overstress the band plates' switches
 Ecopy threshold_copy 0 xosc.thr 0 1
 Vbelow threshold_copy stall_low 0.1
 Vrest vdd25 steer_rest 0.8

@@ -514,3 +514,4 @@ C {lab_pin.sym} 7780 1260 0 0 {name=l350 sig_type=std_logic lab=even_steer}
 C {lab_pin.sym} 7820 1290 0 1 {name=l351 sig_type=std_logic lab=dump2}
 C {lab_pin.sym} 7820 1260 0 1 {name=l352 sig_type=std_logic lab=vss}
 T {the same for ramps 2 and 4, on dump2} 7930 -20 0 0 0.2 0.2 {}
+T {self-heating off: under 1 k at these currents, and with it the operating point fails} 7410 1380 0 0 0.2 0.2 {}
