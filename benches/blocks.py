@@ -323,15 +323,14 @@ Xgmp{copy} vdd25 0 vprop{copy} vret{copy} bias_gm{copy} itune{copy} gm_prop
 Xgmi{copy} vdd25 0 vint{copy} vcm{copy} bias_gm{copy} itune{copy} gm_int
 Cw_itune{copy} itune{copy} 0 12f
 Vtune{copy} itune{copy} tune{copy} 0
-Vbosc{copy} bosc{copy} bias_osc{copy} 0
-Xosc{copy} vdd25 0 tune{copy} bosc{copy} hi ra1{copy} ra2{copy} ra3{copy} ra4{copy} osc_core
+Xosc{copy} vdd25 0 tune{copy} bias_osc{copy} hi ra1{copy} ra2{copy} ra3{copy} ra4{copy} osc_core
 Xbank{copy} vdd25 0 ra1{copy} ra2{copy} ra3{copy} ra4{copy} b3 b2 b1 b0 band_bank
 """)
-    control = ["op", "let itune_dc = i(vtunea)", "let bosc_dc = i(vbosca)", 'echo "itune_dc = $&itune_dc"',
-               'echo "bosc_dc = $&bosc_dc"']
+    control = ["op", "let itune_dc = i(vtunea)", "let dv1_dc = v(vdd25) - v(xosca.nlev)", 'echo "itune_dc = $&itune_dc"',
+               'echo "dv1_dc = $&dv1_dc"']
     for index, frequency in enumerate(frequencies):
         control += [f"ac lin 1 {frequency} {frequency}"]
-        for name, vector in (("tune", "i(vtunea)"), ("bosc", "i(vbosca)"), ("gm", "i(vtuneb)")):
+        for name, vector in (("tune", "i(vtunea)"), ("dv1", "-v(xosca.nlev)"), ("gm", "i(vtuneb)")):
             control += [f"let r = real({vector})", f"let m = imag({vector})",
                         f'echo "{name}{index}_re = $&r"', f'echo "{name}{index}_im = $&m"']
     return f"""* vdd12 to the tune input
@@ -529,15 +528,15 @@ def read_tuning(bench, divide, pumps):
 
 def measure_ripple(bench, band, vint, tuning, frequencies=RIPPLE_HZ):
     """df/f per volt of vdd12 at each frequency: the itune path through gm_int's measured slope and the
-    oscillator's Kv, and bias_osc, which sets dV1, as a share of its own current."""
+    oscillator's Kv, and dV1 (vdd25 less the level) as a share of itself."""
     text = bench.run(ripple_deck(bench.header, band, vint, frequencies), "ripple")
     tune = np.array([complex(figure(text, f"tune{k}_re"), figure(text, f"tune{k}_im")) for k in range(len(frequencies))])
-    bosc = np.array([complex(figure(text, f"bosc{k}_re"), figure(text, f"bosc{k}_im")) for k in range(len(frequencies))])
+    dv1 = np.array([complex(figure(text, f"dv1{k}_re"), figure(text, f"dv1{k}_im")) for k in range(len(frequencies))])
     gm = complex(figure(text, "gm0_re"), figure(text, "gm0_im"))
-    bias = figure(text, "bosc_dc")
-    if not abs(gm) > 0 or bias == 0:
-        raise MeasureError("gm_int or bias_osc carries no signal")
-    return tune / gm * tuning["kv_int"] / tuning["f_centre"] - bosc / bias
+    level = figure(text, "dv1_dc")
+    if not abs(gm) > 0 or not level > 0:
+        raise MeasureError("gm_int carries no signal or the level is not below vdd25")
+    return tune / gm * tuning["kv_int"] / tuning["f_centre"] - dv1 / level
 
 
 def measure(folder, header, divides=DIVIDES, ripple=True):

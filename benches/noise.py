@@ -304,7 +304,8 @@ def printed(text, name, count=None):
 # vret and vcm) stand in for the pumps, whose own noise is counted from the pump deck
 OSC_GROUPS = (("pairs", ("xqch", "xqdu")), ("tails", ("xqt", "xrt", "xmt", "xqin", "xrin", "xmin", "xrtl", "xctl")),
               ("reset", ("xqf", "xmp", "xqk", "xqdc", "xqpd", "xqpc", "xrpd", "xmpd")),
-              ("threshold", ("xrc", "xrthr", "xqthr", "xqths", "xrths", "xqbn", "xrbn", "xql", "xrl", "xrlc", "xmb", "xmbc", "xcthr", "xccas")),
+              ("threshold", ("xrc", "xrthr", "xqthr", "xqths", "xrths", "xrlev", "xmlev", "xrls", "xmcas", "xrcs", "xclev",
+                             "xcthr", "xccas")),
               ("timing caps", ("xc",)),
               ("start", ("xms", "xrs", "xmh", "xrh")))
 TOP_BLOCKS = {"xbias": "bias", "xgp": "transconductors", "xgi": "transconductors", "xbank": "band bank",
@@ -512,6 +513,8 @@ def oscillator_sources(folder, header, band, vint, period_guess, f_out):
     scale = 1 / (2 * (2 * math.pi) ** 2)
     rows = [row(block, block, "oscillator", white=power * scale, flicker=corner * scale)
             for block, (power, corner) in sorted(grouped.items())]
+    devices = [row(device, block_of(device), "oscillator", white=white[device] * scale,
+                   flicker=flicker[device] ** 2 * scale) for device in sorted(white) if block_of(device)]
 
     swing = float(np.ptp(v["ramp1"][t > SETTLE_S]))
     per_charge = np.concatenate([weights[:, 0], weights[:, 1]])
@@ -529,7 +532,7 @@ def oscillator_sources(folder, header, band, vint, period_guess, f_out):
         level = 0.0 if node[1] else float(os.environ["SIGNOFF_VDD"]) / 2
         jitters[name] = sigma / crossing_slew(t, signal, level)
         figures[f"{name}_edge_fs"] = jitters[name] * 1e15
-    return rows, figures, kv, jitters, (phases, weights, shifts, kicked)
+    return rows, figures, kv, jitters, devices
 
 
 def crossing_slew(t, signal, level):
@@ -551,12 +554,13 @@ def check_sum(vectors, totals, name):
 
 
 def sources(folder, header, band, vint, kv=None, f_out=2e9, n=20):
-    """Table of phase-noise sources at one corner (see model/noise.py for its columns), and figures.
+    """Table of phase-noise sources at one corner (see model/noise.py for its columns), figures, and the
+    oscillator's sources by device.
 
     kv is the oscillator's gain in Hz/V of vint from the tuning fit; without it the gain read from the
     kicks and the frozen points is used for the loop filter's noise."""
     folder = Path(folder)
-    rows, figures, kv_isf, jitters, _ = oscillator_sources(folder, header, band, vint, 1 / f_out, f_out)
+    rows, figures, kv_isf, jitters, devices = oscillator_sources(folder, header, band, vint, 1 / f_out, f_out)
 
     # the weighted transfer from vint must give back the oscillator's own gain, or the device noise
     # read through the same weights is not to be trusted
@@ -571,7 +575,7 @@ def sources(folder, header, band, vint, kv=None, f_out=2e9, n=20):
     edge = math.sqrt(jitters["limiter"] ** 2 + 2 * jitters["shifter"] ** 2)
     figures["feedback_edge_fs"] = edge * 1e15
     rows.append(row("dividers", "dividers", "input", floor=(2 * math.pi * F_REF * edge) ** 2 / F_REF))
-    return rows + pumps, figures
+    return rows + pumps, figures, devices
 
 
 # The tune path settles over some 30 ns after a step of vint at slow (a 2 ns delay, then an overshoot),
@@ -655,7 +659,7 @@ def main():
         vint, kv = measured_gain(folder, band, f_out)
     else:
         band, vint = args.band, args.vint
-    table, figures = sources(folder, header([], folder), band, vint, kv, f_out, n)
+    table, figures, devices = sources(folder, header([], folder), band, vint, kv, f_out, n)
     h_osc, h_in = trimmed_loop(figures, kv if kv else figures["isf_kv_ghz_per_v"] * 1e9, n)
     rj, shares = budget(table, h_osc, h_in, f_out)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -665,8 +669,10 @@ def main():
     for block, value in sorted(by_block(table, shares).items(), key=lambda item: -item[1]):
         print(f"rj_{block.replace(' ', '_')}_ps = {value:.4g}")
     print(f"rj_ps = {rj:.4g}")
+    _, by_device = budget(devices, h_osc, h_in, f_out)
+    by_device = dict(sorted(by_device.items(), key=lambda item: -item[1]))
     (folder / "noise_table.json").write_text(json.dumps({"band": band, "vint": vint, "kv": kv, "rows": table,
-                                                         "figures": figures}, indent=1))
+                                                         "figures": figures, "devices": by_device}, indent=1))
 
 
 if __name__ == "__main__":

@@ -177,3 +177,40 @@ def test_read_tuning_rejects_a_falling_gain(tmp_path, monkeypatch):
     (tmp_path / "tune20.dat").write_text("")
     with pytest.raises(MeasureError):
         read_tuning(Bench(tmp_path, ""), 20, pumps)
+
+
+class EchoBench:
+    header = "* typical\n"
+
+    def __init__(self, text):
+        self.text = text
+
+    def run(self, deck, name):
+        return self.text
+
+
+def ripple_text(tune, dv1, gm, level=0.3):
+    lines = [f"dv1_dc = {level}", f"gm0_re = {gm.real}", f"gm0_im = {gm.imag}"]
+    for name, value in (("tune", tune), ("dv1", dv1)):
+        lines += [f"{name}0_re = {value.real}", f"{name}0_im = {value.imag}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_ripple_adds_the_tune_path_and_the_level():
+    from blocks import measure_ripple
+    tuning = {"kv_int": 1e9, "f_centre": 2e9}
+    # 1 uA of itune a volt at gm 1 mA/V is 1 mV of vint, 0.05 % of f; dV1 up 3 mV in 0.3 V lowers f by 1 %
+    found = measure_ripple(EchoBench(ripple_text(1e-6, 3e-3, 1e-3)), 4, 0.57, tuning, frequencies=[1e6])
+    assert found[0] == pytest.approx(0.5e-3 - 1e-2)
+    found = measure_ripple(EchoBench(ripple_text(1e-6, -3e-3, 1e-3)), 4, 0.57, tuning, frequencies=[1e6])
+    assert found[0] == pytest.approx(0.5e-3 + 1e-2)
+
+
+def test_ripple_fails_without_a_level():
+    from blocks import measure_ripple
+    tuning = {"kv_int": 1e9, "f_centre": 2e9}
+    with pytest.raises(MeasureError):
+        measure_ripple(EchoBench(ripple_text(1e-6, 3e-3, 1e-3, level=0.0)), 4, 0.57, tuning, frequencies=[1e6])
+    with pytest.raises(MeasureError):
+        measure_ripple(EchoBench(ripple_text(1e-6, 3e-3, 1e-3).replace("dv1_dc", "bosc_dc")), 4, 0.57, tuning,
+                       frequencies=[1e6])
