@@ -45,7 +45,9 @@ SETTLE_S = 8e-9
 CLEAN = 6
 STEP = 2.5e-12
 F_LOW = 1e3
-F_HIGH = 10e6
+# white noise is read at 1 MHz, where the loop's jitter integrand peaks, since a source behind a pole
+# between 1 and 10 MHz (the level's cap) would read low at 10 MHz; above 1 MHz this errs high
+F_HIGH = 1e6
 
 # oscillator and its loads, the control held at the lock value
 OSCILLATOR = oscillator("Vctl ctl 0 dc {vint} ac 1\n", start=False)
