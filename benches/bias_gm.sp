@@ -31,7 +31,9 @@ vshift itune load 0
 iprobe 0 itune dc 0 ac 0
 hsense int_noise 0 vint_out 1
 
-* the other bias consumers, as their degenerated pmos diodes; bias_osc is a gate and carries no current
+* the other bias consumers, as their degenerated pmos diodes
+xrosc vdd25_load osc_src 0 rppd w=1u l=77u
+xmosc bias_osc bias_osc osc_src vdd25_load sg13_hv_pmos w=40u l=1u ng=4
 xrdiv vdd25_load div_src 0 rppd w=1u l=77u
 xmdiv bias_divider bias_divider div_src vdd25_load sg13_hv_pmos w=40u l=1u ng=4
 xrbuf vdd25_load buf_src 0 rppd w=1u l=77u

@@ -8,6 +8,7 @@ vbias vdd25_bias 0 {vdd25}
 vload vdd25_load 0 {vdd25}
 
 xbias vdd25_bias vdd12 0 osc gm divider buffer vbg bias
+vosc osc_pin osc 0
 vgm gm_pin gm 0
 vdiv divider_pin divider 0
 vbuf buffer_pin buffer 0
@@ -20,15 +21,18 @@ xqload itune itune qemit 0 npn13G2 Nx=1
 xrload qemit 0 0 rppd w=2u l=2.3u
 
 * the other consumers, as their degenerated pmos diodes
+xrosc vdd25_load osc_src 0 rppd w=1u l=77u
+xmosc osc_pin osc_pin osc_src vdd25_load sg13_hv_pmos w=40u l=1u ng=4
 xrdiv vdd25_load div_src 0 rppd w=1u l=77u
 xmdiv divider_pin divider_pin div_src vdd25_load sg13_hv_pmos w=40u l=1u ng=4
 xrbuf vdd25_load buf_src 0 rppd w=1u l=77u
 xmbuf buffer_pin buffer_pin buf_src vdd25_load sg13_hv_pmos w=40u l=1u ng=4
 
-* a second bias cell with its bias_gm output swept for compliance; bias_osc is a filtered gate, left free
+* a second bias cell with its bias_osc output swept for compliance
 vcomp_sup vdd25_comp 0 {vdd25}
 xcomp vdd25_comp vdd12 0 comp_osc comp_gm comp_div comp_buf comp_vbg bias
-vcomp comp_gm 0 1.5
+vcomp comp_osc 0 1.5
+vcomp_gm comp_gm 0 1.5
 vcomp_div comp_div 0 1.5
 vcomp_buf comp_buf 0 1.5
 
@@ -36,6 +40,7 @@ vcomp_buf comp_buf 0 1.5
 set num_threads=1
 
 op
+let i_osc_ua = i(vosc)*1e6
 let i_gm_ua = i(vgm)*1e6
 let i_div_ua = i(vdiv)*1e6
 let i_buf_ua = i(vbuf)*1e6
@@ -43,7 +48,7 @@ let vbg_v = v(vbg)
 let idd_bias_ua = -i(vbias)*1e6
 let gm_port_v = v(gm)
 let osc_port_v = v(osc)
-print i_gm_ua i_div_ua i_buf_ua vbg_v idd_bias_ua gm_port_v osc_port_v
+print i_osc_ua i_gm_ua i_div_ua i_buf_ua vbg_v idd_bias_ua gm_port_v osc_port_v
 let vlow = 0.95*v(vdd25_bias)
 let vhigh = 1.05*v(vdd25_bias)
 let vport_lo = v(vdd25_bias) - 1.0

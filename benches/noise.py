@@ -306,8 +306,8 @@ def printed(text, name, count=None):
 # vret and vcm) stand in for the pumps, whose own noise is counted from the pump deck
 OSC_GROUPS = (("pairs", ("xqch", "xqdu")), ("tails", ("xqt", "xrt", "xmt", "xqin", "xrin", "xmin", "xrtl", "xctl")),
               ("reset", ("xqf", "xmp", "xqk", "xqdc", "xqpd", "xqpc", "xrpd", "xmpd")),
-              ("threshold", ("xrc", "xrthr", "xqthr", "xqths", "xrths", "xrlev", "xmlev", "xrls", "xmcas", "xrcs", "xclev",
-                             "xcthr", "xccas")),
+              ("threshold", ("xrc", "xrthr", "xqthr", "xqths", "xrths", "xqbn", "xrbn", "xql", "xrl", "xrlc", "xmb", "xmbc", "xcthr", "xccas",
+                             "xrlev", "xqlb", "xrlb", "xrlbc", "xclev")),
               ("timing caps", ("xc",)),
               ("start", ("xms", "xrs", "xmh", "xrh")))
 TOP_BLOCKS = {"xbias": "bias", "xgp": "transconductors", "xgi": "transconductors", "xbank": "band bank",

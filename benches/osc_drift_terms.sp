@@ -17,9 +17,7 @@ V12 vdd12 0 1.2
 
 * ideal, temperature-flat currents stand in for the tune path and the level bias
 Itune vdd25 itune 400u
-Ilevel vdd25 bias_osc 20.3u
-Xmlevel bias_osc bias_osc levelsrc 0 sg13_hv_nmos w=40u l=1u ng=8
-Xrlevel levelsrc 0 0 rppd w=1u l=74.7u
+Ilevel bias_osc 0 20.3u
 
 * divider and buffer tails from the bias cell; they only load the ramps
 Xbias vdd25 vdd12 0 unused bias_gm bias_divider bias_buffer vbg bias

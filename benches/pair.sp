@@ -5,10 +5,7 @@
 V25 vdd25 0 {vdd25}
 V12 vdd12 0 {vdd}
 Itune vdd25 itune 450u
-* the level sinks' gate from a copy of bias's i0 device at 20 uA
-Ibias vdd25 bias_osc 20u
-Xmref bias_osc bias_osc refsrc 0 sg13_hv_nmos w=40u l=1u ng=8
-Xrref refsrc 0 0 rppd w=1u l=74.7u
+Ibias bias_osc 0 20u
 Vst st 0 {vdd}
 Rst st start 1k
 Xosc vdd25 0 itune bias_osc start r1 r2 r3 r4 osc_core

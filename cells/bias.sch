@@ -202,17 +202,17 @@ C {sg13g2_pr/rppd.sym} 3640 140 0 0 {name=RI0 w=1u l=74.7u model=rppd body=vss s
 C {lab_pin.sym} 3640 110 0 0 {name=l139 sig_type=std_logic lab=isrc}
 C {lab_pin.sym} 3640 170 0 1 {name=l140 sig_type=std_logic lab=vss}
 T {I0 is vref over this rppd, 20.3 uA at typical} 3770 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 3640 280 0 0 {name=RG w=0.5u l=340u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3640 250 0 0 {name=l141 sig_type=std_logic lab=itgate}
-C {lab_pin.sym} 3640 310 0 1 {name=l142 sig_type=std_logic lab=bias_osc}
-T {1 Mohm with CG, a pole below 20 kHz} 3770 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3640 420 0 0 {name=CG model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
-C {lab_pin.sym} 3640 390 0 0 {name=l145 sig_type=std_logic lab=bias_osc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 280 0 0 {name=MI1 l=1u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3660 250 0 1 {name=l141 sig_type=std_logic lab=bias_osc}
+C {lab_pin.sym} 3620 280 0 0 {name=l142 sig_type=std_logic lab=itgate}
+C {lab_pin.sym} 3660 310 0 1 {name=l143 sig_type=std_logic lab=osrc}
+C {lab_pin.sym} 3660 280 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 3640 420 0 0 {name=RI1 w=1u l=74.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3640 390 0 0 {name=l145 sig_type=std_logic lab=osrc}
 C {lab_pin.sym} 3640 450 0 1 {name=l146 sig_type=std_logic lab=vss}
-T {the copies sit behind the filter, so the error amplifier's noise reaches neither branch} 3770 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3640 560 0 0 {name=MI2 l=1u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3660 530 0 1 {name=l147 sig_type=std_logic lab=bias_gm}
-C {lab_pin.sym} 3620 560 0 0 {name=l148 sig_type=std_logic lab=bias_osc}
+C {lab_pin.sym} 3620 560 0 0 {name=l148 sig_type=std_logic lab=itgate}
 C {lab_pin.sym} 3660 590 0 1 {name=l149 sig_type=std_logic lab=gsrc}
 C {lab_pin.sym} 3660 560 0 1 {name=l150 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 3640 700 0 0 {name=RI2 w=2u l=74.7u model=rppd body=vss spiceprefix=X b=0 m=1}

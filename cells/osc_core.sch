@@ -249,39 +249,43 @@ C {lab_pin.sym} 4180 310 0 1 {name=l165 sig_type=std_logic lab=vpu}
 C {lab_pin.sym} 4140 280 0 0 {name=l166 sig_type=std_logic lab=vpu}
 C {lab_pin.sym} 4180 250 0 1 {name=l167 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 4180 280 0 1 {name=l168 sig_type=std_logic lab=vdd25}
-T {level sinks} 4680 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4680 0 0 0 {name=Mlev l=1u w=600u ng=120 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4700 -30 0 1 {name=l169 sig_type=std_logic lab=nlev}
+T {level bias} 4680 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4680 0 0 0 {name=Mb l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4700 30 0 1 {name=l169 sig_type=std_logic lab=bias_osc}
 C {lab_pin.sym} 4660 0 0 0 {name=l170 sig_type=std_logic lab=bias_osc}
-C {lab_pin.sym} 4700 30 0 1 {name=l171 sig_type=std_logic lab=lsrc}
-C {lab_pin.sym} 4700 0 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {15 copies of bias's i0 device on its filtered gate, 600 um2 against flicker} 4810 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4680 140 0 0 {name=Rls w=15u l=74.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4680 110 0 0 {name=l173 sig_type=std_logic lab=lsrc}
-C {lab_pin.sym} 4680 170 0 1 {name=l174 sig_type=std_logic lab=vss}
-T {ri0 over 15, 125 uW at 0.4 V} 4810 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4680 280 0 0 {name=Mcas l=1u w=600u ng=120 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4700 250 0 1 {name=l175 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 4660 280 0 0 {name=l176 sig_type=std_logic lab=bias_osc}
-C {lab_pin.sym} 4700 310 0 1 {name=l177 sig_type=std_logic lab=csrc}
-C {lab_pin.sym} 4700 280 0 1 {name=l178 sig_type=std_logic lab=vss}
-T {twin of mlev for rc, whose level also sets the period} 4810 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4680 420 0 0 {name=Rcs w=15u l=74.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4680 390 0 0 {name=l179 sig_type=std_logic lab=csrc}
-C {lab_pin.sym} 4680 450 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4680 560 0 0 {name=Clev model=cap_cmim w=231u l=231u m=1 spiceprefix=X}
-C {lab_pin.sym} 4680 530 0 0 {name=l181 sig_type=std_logic lab=vdd25}
-C {lab_pin.sym} 4680 590 0 1 {name=l182 sig_type=std_logic lab=nlev}
-T {80 pF filters the level string's white noise} 4810 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4700 -30 0 1 {name=l171 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 4700 0 0 1 {name=l172 sig_type=std_logic lab=vdd25}
+T {long devices for the 2.5x mirror} 4810 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4680 140 0 0 {name=Mb2 l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4700 170 0 1 {name=l173 sig_type=std_logic lab=nbm}
+C {lab_pin.sym} 4660 140 0 0 {name=l174 sig_type=std_logic lab=bias_osc}
+C {lab_pin.sym} 4700 110 0 1 {name=l175 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 4700 140 0 1 {name=l176 sig_type=std_logic lab=vdd25}
+C {sg13g2_pr/npn13G2.sym} 4680 280 0 0 {name=Qbn model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4700 250 0 1 {name=l177 sig_type=std_logic lab=nbn}
+C {lab_pin.sym} 4660 280 0 0 {name=l178 sig_type=std_logic lab=nbn}
+C {lab_pin.sym} 4700 310 0 1 {name=l179 sig_type=std_logic lab=bbe}
+C {lab_pin.sym} 4700 280 0 1 {name=l180 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 4680 420 0 0 {name=Rbn w=1u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4680 390 0 0 {name=l181 sig_type=std_logic lab=bbe}
+C {lab_pin.sym} 4680 450 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4680 560 0 0 {name=Ql model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4700 530 0 1 {name=l183 sig_type=std_logic lab=lcol}
+C {lab_pin.sym} 4660 560 0 0 {name=l184 sig_type=std_logic lab=nbn}
+C {lab_pin.sym} 4700 590 0 1 {name=l185 sig_type=std_logic lab=lbe}
+C {lab_pin.sym} 4700 560 0 1 {name=l186 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 4680 700 0 0 {name=Rl w=1u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4680 670 0 0 {name=l187 sig_type=std_logic lab=lbe}
+C {lab_pin.sym} 4680 730 0 1 {name=l188 sig_type=std_logic lab=vss}
 T {levels} 5200 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 5200 0 0 0 {name=Rc w=6.54u l=22.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5200 0 0 0 {name=Rc w=1u l=22.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 -30 0 0 {name=l189 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 5200 30 0 1 {name=l190 sig_type=std_logic lab=vcas}
-T {0.3 V below vdd25 keeps the dump pairs and cascodes out of saturation, at mcas's current} 5330 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 140 0 0 {name=Rthr w=6.57u l=4.35u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.3 V below vdd25 keeps the dump pairs and cascodes out of saturation} 5330 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5200 140 0 0 {name=Rthr w=1u l=4.35u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 110 0 0 {name=l191 sig_type=std_logic lab=nlev_top}
 C {lab_pin.sym} 5200 170 0 1 {name=l192 sig_type=std_logic lab=nlev}
-T {sets dv1 with rlev, at mlev's current} 5330 120 0 0 0.2 0.2 {}
+T {sets dv1 with rlev, a share of the ratio current} 5330 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 5200 280 0 0 {name=Qthr model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 5220 250 0 1 {name=l193 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 5180 280 0 0 {name=l194 sig_type=std_logic lab=nlev}
@@ -377,7 +381,35 @@ C {lab_pin.sym} 4140 420 0 0 {name=l258 sig_type=std_logic lab=vpu}
 C {lab_pin.sym} 4180 450 0 1 {name=l259 sig_type=std_logic lab=pcol}
 C {lab_pin.sym} 4180 420 0 1 {name=l260 sig_type=std_logic lab=vss}
 T {diode drop keeps qpd within its vce rating} 4290 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 980 0 0 {name=Rlev w=6.57u l=19.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4680 840 0 0 {name=Rlc w=0.5u l=34u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4680 810 0 1 {name=l261 sig_type=std_logic lab=nlev}
+C {lab_pin.sym} 4680 870 0 1 {name=l262 sig_type=std_logic lab=lcol}
+T {drops 0.9 V so ql stays within its vce rating} 4810 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4680 980 0 0 {name=Mbc l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4700 1010 0 1 {name=l263 sig_type=std_logic lab=nbn}
+C {lab_pin.sym} 4660 980 0 0 {name=l264 sig_type=std_logic lab=pcol}
+C {lab_pin.sym} 4700 950 0 1 {name=l265 sig_type=std_logic lab=nbm}
+C {lab_pin.sym} 4700 980 0 1 {name=l266 sig_type=std_logic lab=vdd25}
+T {wide hv cascode takes the drop, mb2 saturated at 125 c and under 1 V} 4810 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5200 980 0 0 {name=Rlev w=1u l=19.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 950 0 0 {name=l267 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 5200 1010 0 1 {name=l268 sig_type=std_logic lab=nlev_top}
 T {level on its own branch, so the cascodes' base current stays out of dv1} 5330 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 4680 1120 0 0 {name=Qlb model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4700 1090 0 1 {name=l269 sig_type=std_logic lab=ccol}
+C {lab_pin.sym} 4660 1120 0 0 {name=l270 sig_type=std_logic lab=nbn}
+C {lab_pin.sym} 4700 1150 0 1 {name=l271 sig_type=std_logic lab=cbe}
+C {lab_pin.sym} 4700 1120 0 1 {name=l272 sig_type=std_logic lab=vss}
+T {twin of ql, carries rc's current} 4810 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4680 1260 0 0 {name=Rlb w=1u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4680 1230 0 0 {name=l273 sig_type=std_logic lab=cbe}
+C {lab_pin.sym} 4680 1290 0 1 {name=l274 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 4680 1400 0 0 {name=Rlbc w=0.5u l=34u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4680 1370 0 1 {name=l275 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 4680 1430 0 1 {name=l276 sig_type=std_logic lab=ccol}
+T {drops 0.9 V so qlb stays within its vce rating} 4810 1380 0 0 0.2 0.2 {}
+T {level filter} 6760 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 6760 0 0 0 {name=Clev model=cap_cmim w=231u l=231u m=1 spiceprefix=X}
+C {lab_pin.sym} 6760 -30 0 0 {name=l277 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 6760 30 0 1 {name=l278 sig_type=std_logic lab=nlev}
+T {80 pF with the level string, a pole near 300 kHz against the mirrors' noise} 6890 -20 0 0 0.2 0.2 {}

@@ -74,7 +74,8 @@ def test_blocks():
     assert noise.block_of("q.xosc.xqch1.qnpn13g2") == "pairs"
     assert noise.block_of("n.xosc.xrt4.nr1") == "tails"
     assert noise.block_of("n.xosc.xrthr.nr1") == "threshold"
-    assert noise.block_of("n.xosc.xmlev.nsg13_hv_nmos") == "threshold"
+    assert noise.block_of("n.xosc.xmb2.nsg13_lv_pmos") == "threshold"
+    assert noise.block_of("n.xosc.xrlev.nr1") == "threshold"
     assert noise.block_of("r.xosc.xc3.r1") == "timing caps"
     assert noise.block_of("n.xgi.xm1.nsg13_lv_pmos") == "transconductors"
     assert noise.block_of("r.rvr1") is None

@@ -1,7 +1,7 @@
 * bench model of osc_core: frequency in proportion to the tune current, four quadrature outputs
 .subckt osc_core vdd25 vss itune bias_osc start ramp1 ramp2 ramp3 ramp4 params: hz_per_amp=4.44e12 level=1.45 swing=0.25
 Rtune itune vss 2k
-Cbias bias_osc vss 6p
+Rbias vdd25 bias_osc 35k
 * phase in cycles on a 1 F integrator
 Bphase vss phase i={hz_per_amp}*v(itune,vss)/2k
 Cphase phase vss 1
