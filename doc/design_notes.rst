@@ -640,7 +640,8 @@ The noise bench (``benches/noise.py``) builds a table of sources at one corner a
   transient voltages through noiseless 10 ohm resistors. At each point the share of an injected
   current that reaches each hold is read by AC, and ``.noise`` of the held currents, each weighted
   by its node's phase per charge, gives every device's contribution in rad/s per root Hz at 1 kHz
-  and 10 MHz. White noise is the cycle's mean square, flicker the square of the cycle's mean root.
+  and 1 MHz (10 MHz until the level got its cap). White noise is the cycle's mean square, flicker
+  the square of the cycle's mean root.
 - Pumps. Each pump's current noise with up and down on, referred to the detector's input through
   its own current and scaled by the reset pulse's share of the reference period, and the idle loop
   filter's voltage noise (R_p, the vcm ladder) through the oscillator's gain.
@@ -652,7 +653,7 @@ The gain read through the same weights from vint must agree with the tuning fit'
 the bench fails.
 
 Simplifications, each of which errs high or is small: the sign of a device's sensitivity is not
-read, so flicker adds by magnitude; noise near the carrier's harmonics is taken as at 10 MHz; each
+read, so flicker adds by magnitude; noise near the carrier's harmonics is taken as at 1 MHz; each
 pump's noise is referred through its own current; the reset pull-ups and dump cascodes reach a ramp
 only through a follower and are absorbed by the reset holds, so they are not counted.
 
@@ -1049,10 +1050,15 @@ attempt  cells and run                                              rj (ps)     
          schematic, the architecture's loop
 2        revised cells; noise bench at typical, schematic, the      38.7         threshold 33.4, bias 13.6,
          trimmed loop model                                                      transconductors 11.7
+3        80 pF from nlev to vdd25 and a quarter of the tail         32.2         threshold 26.2, bias 13.0,
+         filter's resistance; noise bench at typical, schematic,                 transconductors 12.4
+         white noise read at 1 MHz
 =======  =========================================================  ===========  =========================
 
-Both figures are estimates, and the row stays open. The filtered I0 took the bias block from 20.6 to
-13.6 ps, while the threshold path in osc_core is unchanged at 33.4 ps.
+Every figure is an estimate, and the row stays open. The filtered I0 took the bias block from 20.6 to
+13.6 ps, while the threshold path in osc_core stayed at 33.4 ps until the cap on the level of attempt
+3 (see "Threshold path on one filtered gate" below). The level string gained its own branch between
+attempts 2 and 3, so the cells of attempt 3's starting point read 36.8 ps (threshold 31.5 ps).
 
 Where the threshold noise comes from
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1094,10 +1100,102 @@ give 19.5 ps, with bias, the transconductors and the reset each above 5 ps. The 
 its noise after the last mirror filtered or its mirror stages cut, and bias, gm_prop and gm_int each
 need several fold less, before the row can close.
 
+Threshold path on one filtered gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The architecture's section "Noise design of the frequency-setting path" asks for the level current and
+the tails' fixed current to split late, for each private device to meet its power and area rules, and
+for a cap on the level. A revision built that way was simulated and is not in the circuit, because
+its operating point fails at the corners (entry below). In it, bias_osc became I0's gate, taken from
+itgate through 1 MOhm of rhigh with 8 pF of cap_cmim (a pole below 20 kHz) that also fed bias_gm's
+copy MI2, so the error amplifier's noise reached both branches filtered. In osc_core the level
+string and the vcas string each hung on one hv NMOS of 600 um by 1 um (15 copies of MI0) over rppd at
+0.4 V and 309 uA (125 uW), with the strings six and a half times as wide and 80 pF from nlev to
+vdd25. The Mb, Mb2, Mbc, Qbn, Rbn, Ql, Rl, Rlc, Qlb, Rlb and Rlbc chain and bias's MI1 and RI1 went
+away. The change drew 0.46 mA more from vdd25 at typical (1.14 mW).
+
+The circuit kept in its place is the former one with 80 pF of cap_cmim from nlev to vdd25 (Clev) and
+the tail filter Rtl at a quarter of its resistance with Ctl at four times its area. It adds no
+current.
+
+Noise bench at typical, schematic, N = 20, the trimmed loop model, each figure an estimate:
+
+==================  ==========  ======================  ======================  ==========
+block               budget      before (ps)             filtered gate (ps)      kept (ps)
+==================  ==========  ======================  ======================  ==========
+threshold           3.0         31.5                    3.5                     26.2
+bias                2.0         13.8                    6.6                     13.0
+transconductors     3.0         11.8                    12.9                    12.4
+tails               2.0         4.4                     3.7                     3.6
+reset               2.0         1.9                     1.4                     1.9
+pairs               1.0         1.9                     1.9                     2.0
+pumps               1.5         1.7                     1.9                     1.9
+dividers            0.5         0.14                    0.14                    0.14
+total               5.8         36.8                    15.7                    32.2
+==================  ==========  ======================  ======================  ==========
+
+"Before" is the circuit of the previous commit with white noise read at 10 MHz (36.7 ps when read at
+1 MHz as in the other two columns). Largest devices, rj in ps:
+
+==========================  ==========  ===============  ==========
+device                      before      filtered gate    kept
+==========================  ==========  ===============  ==========
+Mb (bias_osc mirror)        23.1        removed          21.6
+Mb2                         15.2        removed          14.0
+Rl, Rbn (each)              8.6         removed          2.7
+RI1 (bias)                  7.6         removed          2.4
+Rlev                        6.2         2.2              2.0
+Rthr                        3.0         1.1              0.9
+Rls (level sink)            none        1.9              none
+Mlev (level sink)           none        0.7              none
+Qthr                        2.5         1.3              1.3
+Ma2 to Ma5 (bias, each)     3.8         below 2.2        5.6
+RZ (bias)                   3.9         below 2.2        0.6
+RI2 (bias)                  2.8         4.8              4.6
+Rtl                         2.7         1.4              1.4
+Rc (vcas)                   0.02        0.01             0.02
+==========================  ==========  ===============  ==========
+
+The cap filters what the mirrors send to nlev above about 300 kHz, so Rl, Rbn, RI1 and Rlev fall by
+about three. The bench's flicker term is read at 1 kHz and extrapolated as 1/f, which the cap does not
+bend, so Mb and Mb2 read nearly as before. Integrated over the sampled spectrum (1 kHz to 100 MHz a
+decade, the frozen points added in power or in magnitude) the kept threshold block gives 14.0 to
+17.7 ps and Mb 11.3 to 14.3 ps. The cap on one side also leaves the error amplifier's noise, which the
+tails still carry, without its counterpart in the level, so Ma2 to Ma5 rise from 3.8 to 5.6 ps, as
+the architecture's rule 1 warns. The filtered-gate revision meets the threshold budget nearly (3.5 ps
+at the conservative reading, 2.2 to 2.8 ps over the spectrum). Its remaining bias term is MI2's RI2
+(16 uW at 40 uA and 0.4 V), private to the tails because the split stays in bias. The vcas string
+reaches the frequency a hundred times less than nlev, so its sink needs neither 125 uW nor 600 um.
+
+At fast the noise bench gives FASTFIGURE on the kept cells.
+
 Design failures met
 ~~~~~~~~~~~~~~~~~~~
 
-Divider crossing without an operating point
+Noise bench stopped on devices of no group
+   Rlev, Qlb, Rlb and Rlbc, added when the level string got its own branch, belonged to no group of
+   the bench, which stopped at its device table (noise bench, typical, schematic). They are in the
+   threshold group now, and the table lists every device's rj as well as every block's.
+
+White noise read above the level's pole
+   The bench read white noise at 10 MHz. With 80 pF on a level string of 967 ohm (pole near 2 MHz)
+   Rlev read 0.52 ps there against 1.3 to 1.6 ps over the sampled spectrum, and the threshold block
+   1.6 ps against 2.2 to 2.8 ps. White noise is now read at 1 MHz, near the peak of the loop's
+   integrand, which errs high above it (3.5 ps for the same block); the unfiltered cells read 36.8 ps
+   either way (noise bench, typical, schematic).
+
+Filtered-gate level without an operating point at the corners
+   With the revision above, the osc bench at fast (-40 C), the drift bench's cold search at fast and
+   its 125 C run at slow, and the noise bench's band sweep at fast each found no operating point,
+   with a time step too small in bias's Q1 after gmin and source stepping failed (osc, drift and
+   noise benches, schematic). The bias cell alone, and the same decks without the buffer, converge.
+   Small changes (filter resistor 0.5 to 2 MOhm, sinks from 92 to 600 um, series resistors, the old
+   tail filter, self-heating off in bias's core) each flipped single decks either way. Self-heating
+   off in every npn of osc_core, or of buf_cml, made all four failing decks converge, as did
+   nodesets taken from the same deck solved at 27 C, so a solution exists and only the search from
+   zero fails. The former chain with the level cap converges in all four, so it is kept until the
+   operating point is reached from node sets or a stepped start (design review, R4-11).
+
    The crossing deck read the divider's limiter and the level shifter with the ring at rest (start
    released, every ramp at one level). On the revised cells its operating point failed on every
    path ngspice has (Newton, dynamic and true gmin stepping, source stepping, the transient
