@@ -1167,7 +1167,8 @@ at the conservative reading, 2.2 to 2.8 ps over the spectrum). Its remaining bia
 (16 uW at 40 uA and 0.4 V), private to the tails because the split stays in bias. The vcas string
 reaches the frequency a hundred times less than nlev, so its sink needs neither 125 uW nor 600 um.
 
-At fast the noise bench gives FASTFIGURE on the kept cells.
+At fast (band 7, vint 0.628 V) the kept cells read 25.5 ps: threshold 19.7, bias 11.4, transconductors
+10.9, tails 3.2, reset 1.9, pumps 1.4 and pairs 1.4 ps (noise bench, fast, schematic, an estimate).
 
 Design failures met
 ~~~~~~~~~~~~~~~~~~~
