@@ -1197,6 +1197,34 @@ Filtered-gate level without an operating point at the corners
    zero fails. The former chain with the level cap converges in all four, so it is kept until the
    operating point is reached from node sets or a stepped start (design review, R4-11).
 
+vdd12 ripple read before the level's cap
+   The blocks bench's ripple deck took the level's share of vdd12 ripple from the current in
+   bias_osc, which is upstream of the cap on nlev, so it would have counted the level's ripple as
+   cancelling the tails' above the cap's pole. The deck now reads dV1 itself, vdd25 less nlev, as a
+   share of its DC value (blocks bench, typical, schematic: 0.91 ps against 0.99 ps before).
+
+Runs of the kept revision
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Design runs on the schematics, with the cap on nlev and the new tail filter:
+
+==========================  ================  ================  ================  ====================
+row                         typical           slow              fast              fast, 125 C, low
+                                                                                  supplies
+==========================  ================  ================  ================  ====================
+range_low (GHz)             0.904             0.761             1.110             1.223
+range_high (GHz)            3.467             2.745             4.284
+band_overlap (%)            55.8              54.0              57.0              62.6
+calibration_held (V)        0.227             0.075             0.115
+gain_drift                  0.943             0.908             0.964
+bandwidth (MHz)             2.27 to 2.33
+peaking (dB)                0.63
+vdd12_ripple (ps)           0.91
+==========================  ================  ================  ================  ====================
+
+The blocks bench ran at typical only. device_stress and device_stress_ends stay missed at Qf4 as
+before (-0.197, -0.029 and -0.299 V in the osc bench, -0.302, -0.308 and -0.294 V in the drift bench).
+
    The crossing deck read the divider's limiter and the level shifter with the ring at rest (start
    released, every ramp at one level). On the revised cells its operating point failed on every
    path ngspice has (Newton, dynamic and true gmin stepping, source stepping, the transient
