@@ -230,7 +230,7 @@ T {two thirds of a tail switch, so the 1.5x ratio holds at every corner} 3770 26
 C {sg13g2_pr/rppd.sym} 3640 420 0 0 {name=Rtl w=4u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3640 390 0 0 {name=l155 sig_type=std_logic lab=itune}
 C {lab_pin.sym} 3640 450 0 1 {name=l156 sig_type=std_logic lab=vtail}
-T {kicks from the tails stay off the tune input, a quarter of the former r for its noise} 3770 400 0 0 0.2 0.2 {}
+T {kicks from the tails stay off the tune input, 130 ohm keeps its noise off vtail} 3770 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3640 560 0 0 {name=Ctl model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 3640 530 0 0 {name=l157 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 3640 590 0 1 {name=l158 sig_type=std_logic lab=vss}
