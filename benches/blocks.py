@@ -211,21 +211,21 @@ def tune_gains(frequencies, windows):
     return float(kv_int), float(kv_prop)
 
 
-def supply_sensitivity(tune, bosc, gm, bias, kv, f0):
-    """df/f per volt of supply: the tune current over gm_int's slope through Kv/f0, less bias_osc's
-    current as a share of its own current, which sets dV1."""
+def supply_sensitivity(tune, level, gm, level_dc, kv, f0):
+    """df/f per volt of supply: the tune current over gm_int's slope through Kv/f0, less the change of
+    dV1 (vdd25 less the level) as a share of dV1."""
     tune = np.asarray(tune, dtype=complex)
-    bosc = np.asarray(bosc, dtype=complex)
-    if tune.shape != bosc.shape or tune.size == 0:
-        raise MeasureError("one bias_osc current is needed for each tune current")
-    if not (np.all(np.isfinite(tune)) and np.all(np.isfinite(bosc)) and np.isfinite(gm)
-            and math.isfinite(bias) and math.isfinite(kv) and math.isfinite(f0)):
+    level = np.asarray(level, dtype=complex)
+    if tune.shape != level.shape or tune.size == 0:
+        raise MeasureError("one dV1 change is needed for each tune current")
+    if not (np.all(np.isfinite(tune)) and np.all(np.isfinite(level)) and np.isfinite(gm)
+            and math.isfinite(level_dc) and math.isfinite(kv) and math.isfinite(f0)):
         raise MeasureError("ripple currents and gains must be finite")
-    if not abs(gm) > 0 or bias == 0:
-        raise MeasureError("gm_int or bias_osc carries no signal")
+    if not abs(gm) > 0 or not level_dc > 0:
+        raise MeasureError("gm_int carries no signal or the level is not below vdd25")
     if not f0 > 0:
         raise MeasureError("the centre frequency must be positive")
-    return tune / gm * kv / f0 - bosc / bias
+    return tune / gm * kv / f0 - level / level_dc
 
 
 def model_figures(results):
@@ -433,16 +433,15 @@ Xgmp{copy} vdd25 0 vprop{copy} vret{copy} bias_gm{copy} itune{copy} gm_prop
 Xgmi{copy} vdd25 0 vint{copy} vcm{copy} bias_gm{copy} itune{copy} gm_int
 Cw_itune{copy} itune{copy} 0 12f
 Vtune{copy} itune{copy} tune{copy} 0
-Vbosc{copy} bosc{copy} bias_osc{copy} 0
-Xosc{copy} vdd25 0 tune{copy} bosc{copy} hi ra1{copy} ra2{copy} ra3{copy} ra4{copy} osc_core
+Xosc{copy} vdd25 0 tune{copy} bias_osc{copy} hi ra1{copy} ra2{copy} ra3{copy} ra4{copy} osc_core
 Xbank{copy} vdd25 0 ra1{copy} ra2{copy} ra3{copy} ra4{copy} b3 b2 b1 b0 band_bank
 """)
-    control = ["op", "let itune_dc = i(vtunea)", "let bosc_dc = i(vbosca)", 'echo "itune_dc = $&itune_dc"',
-               'echo "bosc_dc = $&bosc_dc"']
-    control += [f"ac dec {RIPPLE_PER_DECADE} {frequencies[0]:.6g} {frequencies[-1]:.6g}"]
+    control = ["op", "let itune_dc = i(vtunea)", "let dv1_dc = v(vdd25) - v(xosca.nlev)", 'echo "itune_dc = $&itune_dc"',
+               'echo "dv1_dc = $&dv1_dc"']
+    control += [f"ac dec {RIPPLE_PER_DECADE} {frequencies[0]:.6g} {frequencies[-1]:.6g}", "let dv1 = -v(xosca.nlev)"]
     for index in range(len(frequencies)):
         control += [f"let f = real(frequency[{index}])", f'echo "f{index} = $&f"']
-        for name, vector in (("tune", "i(vtunea)"), ("bosc", "i(vbosca)"), ("gm", "i(vtuneb)")):
+        for name, vector in (("tune", "i(vtunea)"), ("dv1", "dv1"), ("gm", "i(vtuneb)")):
             control += [f"let r = real({vector}[{index}])", f"let m = imag({vector}[{index}])",
                         f'echo "{name}{index}_re = $&r"', f'echo "{name}{index}_im = $&m"']
     return f"""* vdd12 to the tune input
@@ -619,16 +618,16 @@ def count_division(bench, divide):
 
 def measure_ripple(bench, band, vint, tuning, frequencies=RIPPLE_HZ):
     """df/f per volt of vdd12 at each frequency: the itune path through gm_int's measured slope and the
-    oscillator's Kv, and bias_osc, which sets dV1, as a share of its own current."""
+    oscillator's Kv, and dV1 (vdd25 less the level) as a share of itself."""
     text = bench.run(ripple_deck(bench.header, band, vint, frequencies), "ripple")
     swept = np.array([figure(text, f"f{k}") for k in range(len(frequencies))])
     if not np.allclose(swept, frequencies, rtol=1e-6):
         raise MeasureError(f"the ac sweep ran at {swept} Hz, not at {frequencies}")
     tune = np.array([complex(figure(text, f"tune{k}_re"), figure(text, f"tune{k}_im")) for k in range(len(frequencies))])
-    bosc = np.array([complex(figure(text, f"bosc{k}_re"), figure(text, f"bosc{k}_im")) for k in range(len(frequencies))])
+    dv1 = np.array([complex(figure(text, f"dv1{k}_re"), figure(text, f"dv1{k}_im")) for k in range(len(frequencies))])
     gm = complex(figure(text, "gm0_re"), figure(text, "gm0_im"))
-    bias = figure(text, "bosc_dc")
-    return supply_sensitivity(tune, bosc, gm, bias, tuning["kv_int"], tuning["f_centre"])
+    level = figure(text, "dv1_dc")
+    return supply_sensitivity(tune, dv1, gm, level, tuning["kv_int"], tuning["f_centre"])
 
 
 def measure(folder, header, divides=DIVIDES, ripple=True):

@@ -272,35 +272,37 @@ def test_tune_gains_reject_garbled_windows():
         tune_gains([1.85e9, 2.0e9, 2.06e9, 2.01e9, 2.15e9], [(0.6, 0.595)] * 5)
 
 
-def test_supply_sensitivity_tune_path_less_bias_share():
+def test_supply_sensitivity_tune_path_less_level_share():
     # tune: 2 uA/V over gm 100 uA/V is 0.02 V/V, times 1 GHz/V over 2 GHz gives 0.01 per volt;
-    # bias_osc: 0.1 uA/V over 20 uA is 0.005 per volt; 0.01 - 0.005 = 0.005 per volt
+    # dV1: 1 mV/V over 0.2 V is 0.005 per volt; 0.01 - 0.005 = 0.005 per volt
     # second frequency: 1j uA/V through the tune path alone gives 0.005j per volt
     from blocks import supply_sensitivity
     tune = np.array([2e-6, 1e-6j])
-    bosc = np.array([0.1e-6, 0.0])
-    found = supply_sensitivity(tune, bosc, 1e-4, 20e-6, 1e9, 2e9)
+    level = np.array([1e-3, 0.0])
+    found = supply_sensitivity(tune, level, 1e-4, 0.2, 1e9, 2e9)
     assert found == pytest.approx(np.array([0.005, 0.005j]))
-    # bias_osc's current read with the other sign gives the same share
-    assert supply_sensitivity(tune, -bosc, 1e-4, -20e-6, 1e9, 2e9) == pytest.approx(found)
-    # a larger tune current turns the sign: 0.03 - 0.005
-    assert supply_sensitivity(3 * tune, bosc, 1e-4, 20e-6, 1e9, 2e9)[0] == pytest.approx(0.025)
+    # dV1 falling with the supply adds to the tune path: 0.01 + 0.005
+    assert supply_sensitivity(tune, -level, 1e-4, 0.2, 1e9, 2e9)[0] == pytest.approx(0.015)
+    # a larger tune current: 0.03 - 0.005
+    assert supply_sensitivity(3 * tune, level, 1e-4, 0.2, 1e9, 2e9)[0] == pytest.approx(0.025)
 
 
 def test_supply_sensitivity_rejects_garbled_input():
     from blocks import supply_sensitivity
     tune = np.array([2e-6, 1e-6j])
-    bosc = np.array([0.1e-6, 0.0])
+    level = np.array([1e-3, 0.0])
     with pytest.raises(MeasureError):
-        supply_sensitivity(tune, bosc[:1], 1e-4, 20e-6, 1e9, 2e9)
+        supply_sensitivity(tune, level[:1], 1e-4, 0.2, 1e9, 2e9)
     with pytest.raises(MeasureError):
-        supply_sensitivity(tune, bosc, 0.0, 20e-6, 1e9, 2e9)
+        supply_sensitivity(tune, level, 0.0, 0.2, 1e9, 2e9)
     with pytest.raises(MeasureError):
-        supply_sensitivity(tune, bosc, 1e-4, 0.0, 1e9, 2e9)
+        supply_sensitivity(tune, level, 1e-4, 0.0, 1e9, 2e9)
     with pytest.raises(MeasureError):
-        supply_sensitivity(tune, bosc, 1e-4, 20e-6, float("nan"), 2e9)
+        supply_sensitivity(tune, level, 1e-4, -0.2, 1e9, 2e9)
     with pytest.raises(MeasureError):
-        supply_sensitivity(np.array([]), np.array([]), 1e-4, 20e-6, 1e9, 2e9)
+        supply_sensitivity(tune, level, 1e-4, 0.2, float("nan"), 2e9)
+    with pytest.raises(MeasureError):
+        supply_sensitivity(np.array([]), np.array([]), 1e-4, 0.2, 1e9, 2e9)
 
 
 @pytest.mark.parametrize("results", [
@@ -412,3 +414,43 @@ def test_count_division_fails_without_its_record(tmp_path, monkeypatch):
     (tmp_path / "tune16.dat").write_text("1e-9 0.1 1e-9\n")
     with pytest.raises(MeasureError):
         count_division(Bench(tmp_path, ""), 16)
+
+
+class EchoBench:
+    header = "* typical\n"
+
+    def __init__(self, text):
+        self.text = text
+
+    def run(self, deck, name):
+        return self.text
+
+
+def ripple_text(tune, dv1, gm, level=0.3, frequency=1e6):
+    lines = [f"dv1_dc = {level}", f"f0 = {frequency}", f"gm0_re = {gm.real}", f"gm0_im = {gm.imag}"]
+    for name, value in (("tune", tune), ("dv1", dv1)):
+        lines += [f"{name}0_re = {value.real}", f"{name}0_im = {value.imag}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_ripple_adds_the_tune_path_and_the_level():
+    from blocks import measure_ripple
+    tuning = {"kv_int": 1e9, "f_centre": 2e9}
+    # 1 uA of itune a volt at gm 1 mA/V is 1 mV of vint, 0.05 % of f; dV1 up 3 mV in 0.3 V lowers f by 1 %
+    found = measure_ripple(EchoBench(ripple_text(1e-6, 3e-3, 1e-3)), 4, 0.57, tuning, frequencies=[1e6])
+    assert found[0] == pytest.approx(0.5e-3 - 1e-2)
+    found = measure_ripple(EchoBench(ripple_text(1e-6, -3e-3, 1e-3)), 4, 0.57, tuning, frequencies=[1e6])
+    assert found[0] == pytest.approx(0.5e-3 + 1e-2)
+
+
+def test_ripple_fails_without_a_level():
+    from blocks import measure_ripple
+    tuning = {"kv_int": 1e9, "f_centre": 2e9}
+    with pytest.raises(MeasureError):
+        measure_ripple(EchoBench(ripple_text(1e-6, 3e-3, 1e-3, level=0.0)), 4, 0.57, tuning, frequencies=[1e6])
+    with pytest.raises(MeasureError):
+        measure_ripple(EchoBench(ripple_text(1e-6, 3e-3, 1e-3).replace("dv1_dc", "bosc_dc")), 4, 0.57, tuning,
+                       frequencies=[1e6])
+    # a sweep that ran at another frequency than asked
+    with pytest.raises(MeasureError):
+        measure_ripple(EchoBench(ripple_text(1e-6, 3e-3, 1e-3, frequency=1.1e6)), 4, 0.57, tuning, frequencies=[1e6])

@@ -75,6 +75,7 @@ def test_blocks():
     assert noise.block_of("n.xosc.xrt4.nr1") == "tails"
     assert noise.block_of("n.xosc.xrthr.nr1") == "threshold"
     assert noise.block_of("n.xosc.xmb2.nsg13_lv_pmos") == "threshold"
+    assert noise.block_of("n.xosc.xrlev.nr1") == "threshold"
     assert noise.block_of("r.xosc.xc3.r1") == "timing caps"
     assert noise.block_of("n.xgi.xm1.nsg13_lv_pmos") == "transconductors"
     assert noise.block_of("r.rvr1") is None
