@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
-"""Closed loop at one corner: the corner's presets, the whole transistor loop after a phase step from its
-lock state, and the loop model's answer to the same start."""
+"""Closed loop at one corner by the two-run route: the corner's presets; a settling run of the whole loop with
+osc_core and the dividers as bench models fitted at the corner, after a phase step from its lock state,
+against the loop model's answer to the same start; and a check run of ten reference cycles on transistors
+alone, started in lock."""
 
 import argparse
 import dataclasses
 import json
+import multiprocessing
 import os
 import re
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,15 +22,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import blocks as block_bench  # noqa: E402
 from agreement import model_gap, settled_offset, vint_changes  # noqa: E402
-from decks import LEVEL, ROOT, SUPPLIES, band_levels, header, run_attempts  # noqa: E402
-from measure import MeasureError, edges, lock_drift, phase_errors, read_wrdata, tie_pp  # noqa: E402
+from decks import LEVEL, ROOT, SUPPLIES, band_levels, header, run, run_attempts  # noqa: E402
+from measure import MeasureError, crossings, edges, lock_drift, phase_errors, read_wrdata, tie_pp  # noqa: E402
 from model.loop import step_response  # noqa: E402
 from model.trim import TrimError  # noqa: E402
 from tuning import window_frequency  # noqa: E402
+from two_run import (bridge_delays, correction_sign, counts_per_period, fitted_frequency,  # noqa: E402
+                     frequency_fit, swing)
 
 F_REF = 100e6
 N = 20
 CYCLES = 40
+CHECK_CYCLES = 10
 # vint's peak change is about 0.53 mV for this step, some ten times what reltol leaves on vint, while
 # the slow pole's tail over cycles 31 to 40 (about 1.4 % of the step) stays well inside lock_drift_ps
 LATE_S = 300e-12
@@ -38,6 +45,18 @@ SPAN = 3e-3
 # the deck's period covers 18 periods from the window's first edge, the bench's every edge in it, and the
 # ring still creeps; they differed by 2.9 ppm at typical
 START_GAP_PPM = 10.0
+
+# check run: a planted offset small enough that its settling adds about 0.5 ps to the TIE over the last
+# five cycles (loop model at typical), and large enough that vint moves some 80 uV in ten cycles
+CHECK_LATE_S = 60e-12
+DJ_CYCLES = 5
+LEAST_PHASE_S = CHECK_LATE_S / 4
+LEAST_VINT_V = 20e-6
+
+SETTLING_MODELS = ["osc_fitted", "dividers_fitted"]
+# time from the crossing that the blocks bench times at each stage's input to the one it times at its
+# output, spent in the model's bridges: input threshold, bridge delay and half the output's edge
+BRIDGES = {"div2_delay": 20e-12, "c2c_delay": 21e-12, "tspc_delay": 23e-12}
 
 # The reference is aligned in the run itself, because the divider's phase after start is not the same
 # from one run to the next: enable rises on the first falling feedback edge after the oscillator has
@@ -82,14 +101,15 @@ resume
 
 
 def core_deck(models, folder, band, code, vint, stop, reference="", saved="v(fb)", first_iteration=False, klu=True,
-              pause=""):
-    """The whole core at N = 20 and the given pump code, started by `start` with vint preset."""
+              pause="", data="core.dat", params=""):
+    """The whole core at N = 20 and the given pump code, started by `start` with vint preset; `params` holds
+    the .param lines of the bench models."""
     code = "".join(LEVEL.format(name=f"c{bit}", value="{vdd}" if code >> bit & 1 else 0) for bit in range(5))
     fixed = LEVEL.format(name="ns1", value="{vdd}") + LEVEL.format(name="ns0", value=0)
     fixed += LEVEL.format(name="pre", value=0) + LEVEL.format(name="cs1", value=0) + LEVEL.format(name="cs0", value=0)
     enable = reference or "Ven en_s 0 0\nRen en_s en 1k\nVrf ref_s 0 0\nRrf ref_s ref 200\n"
     return f"""* yucsaw loop
-{header(models, folder)}.include {ROOT / 'spice' / 'yucsaw_core.spice'}
+{header(models, folder)}{params}.include {ROOT / 'spice' / 'yucsaw_core.spice'}
 {SUPPLIES}{band_levels(band)}{code}{fixed}{enable}
 Vst st 0 pwl 0 {{vdd}} 0.5n {{vdd}} 0.55n 0
 Rst st start 1k
@@ -109,7 +129,7 @@ set num_threads=1
 set xtrtol=7
 save {saved}
 {pause or "run"}
-wrdata core.dat {saved}
+wrdata {data} {saved}
 rusage everything
 .endc
 .end
@@ -132,11 +152,13 @@ RETRIES = [(offset, first, klu) for offset in (0.0, 0.2e-3, -0.2e-3, 0.4e-3, -0.
            for klu in (True, False) for first in (False, True)]
 
 
-def run_core(models, folder, band, code, vint, stop, name, reference="", saved="v(fb)", pause=""):
-    """Run the core deck, retrying a failed operating point; returns the log, the vint used and the tries."""
+def run_core(models, folder, band, code, vint, stop, name, reference="", saved="v(fb)", pause="", params=""):
+    """Run the core deck, retrying a failed operating point; returns the log, the vint used and the tries.
+    The deck writes its vectors to `name`.dat."""
     def deck(attempt):
         offset, first, klu = attempt
-        return core_deck(models, folder, band, code, vint + offset, stop, reference, saved, first, klu, pause)
+        return core_deck(models, folder, band, code, vint + offset, stop, reference, saved, first, klu, pause,
+                         f"{name}.dat", params)
 
     text, (offset, _, _), tries = run_attempts(deck, RETRIES, name, folder)
     return text, vint + offset, tries
@@ -171,97 +193,269 @@ def output_edges(t, v):
     return edges(t, v["outp"] - v["outn"], 0.0, "rise", hysteresis=0.05)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--models", default="", help="blocks to run as bench models, comma-separated")
-    parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles of the lock run")
-    args = parser.parse_args()
-    models = [block for block in args.models.split(",") if block]
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    target = N * F_REF
-    vdd = float(os.environ["SIGNOFF_VDD"])
+TUNE_CURRENT = """* tune current
+{header}{supplies}Xbias vdd25 vdd12 0 bias_osc bias_gm bias_divider bias_buffer vbg bias
+Vcm vcm_s 0 {vcm:.6f}
+Rcm vcm_s vcm 1k
+Vret vret_s 0 {vret:.6f}
+Rret vret_s vret 1k
+Vint vint 0 {vint:.6f}
+Vprop vprop 0 {vret:.6f}
+Xgmp vdd25 0 vprop vret bias_gm itune gm_prop
+Xgmi vdd25 0 vint vcm bias_gm itune gm_int
+Cw_itune itune 0 12f
+Vsense itune sensed 0
+Xinputs vdd25 0 sensed bias_osc osc_inputs
+.control
+set num_threads=1
+set numdgt=12
+{points}.endc
+.end
+"""
 
-    blocks, band, code, vint = presets(models, folder)
-    gain = blocks["tuning"][N]["kv_int"]
-    print(f"blocks_cpu_s = {blocks['cpu_s']:.1f}")
-    print(f"lock_band = {band}")
-    print(f"lock_code = {code}")
-    print(f"preset_vint_v = {vint:.5f}")
-    print(f"kv_int_ghz_per_v = {gain / 1e9:.4f}")
 
-    # lock run: the reference starts LATE_S late on an edge of the settled feedback clock
-    # its first edge comes at most 1.5 periods and LATE_S after SETTLED_S, and the last needs half a period;
-    # the reference's own period is measured in the run and may lie some 0.2 % from the target's
-    stop = SETTLED_S + (args.cycles + 1) * N / (target * (1 - SPAN)) + 2 * LATE_S
-    saved = "v(ref) v(fb) v(outp) v(outn) v(xcore.vint) i(v25) i(v12) v(od)"
-    reference = ALIGNED.format(guess=N / target * 1e9, settled=SETTLED_S, late=LATE_S)
-    pause = PAUSE.format(pause=SETTLED_S + PAUSE_AFTER_S, start=SETTLED_S - WINDOW_S, last=PERIODS + 1, divide=N,
-                         periods=PERIODS)
-    text, lock_vint, lock_tries = run_core(models, folder, band, code, vint, stop, "lock", reference, saved, pause)
+def tune_current_deck(folder, controls, vcm, vret):
+    """The transconductors into osc_core's own input, with vint and vprop at each pair of controls."""
+    points = ""
+    for index, (vint, vprop) in enumerate(controls):
+        points += (f"alter vint dc = {vint:.6f}\nalter vprop dc = {vprop:.6f}\nop\n"
+                   f"let current = i(vsense)\nprint current\nlet itune_{index} = current\n"
+                   f"echo \"itune_{index} = $&itune_{index}\"\n")
+    return TUNE_CURRENT.format(header=header(SETTLING_MODELS, folder), supplies=SUPPLIES, vcm=vcm, vret=vret,
+                               vint=controls[0][0], points=points)
+
+
+def fitted_models(blocks, folder):
+    """The settling run's .param lines, and figures of the fit.
+
+    The blocks bench gives the ring's frequency against vint and vprop through the transistor
+    transconductors; the transconductors stay transistors in the settling run, so the ring is fitted
+    against its tune current, which those same controls give into osc_core's input. vint's three points
+    make the fit, and vprop's step, which the fit never sees, checks it."""
+    tuning = blocks["tuning"][N]
+    windows = block_bench.tune_windows(blocks)
+    controls = {"low": windows[0], "centre": windows[3], "prop": windows[2], "high": windows[4]}
+    text = run(tune_current_deck(folder, list(controls.values()), blocks["vcm"], blocks["vret"]), "tune_current",
+               folder)
+    currents = {name: figure(text, f"itune_{index}") for index, name in enumerate(controls)}
+    fit = frequency_fit([currents["low"], currents["centre"], currents["high"]],
+                        [tuning["f_low"], tuning["f_centre"], tuning["f_high"]])
+    kv_prop = (fitted_frequency(fit, currents["prop"]) - fitted_frequency(fit, currents["centre"])) / (
+        windows[2][1] - windows[3][1])
+
+    # ramp level and swing in the settled centre window
+    names = ["ramp1", "ramp3", "ramp2", "ramp4", "half_p", "half_n", "clk", "fb"]
+    t, v = read_wrdata(folder / f"tune{N}.dat", names)
+    end = block_bench.TUNE_START + 4 * block_bench.TUNE_WIDTH
+    level, amplitude = swing(t, v["ramp1"], end - block_bench.TUNE_COUNTED, end)
+
+    delays = bridge_delays({"div2_delay": tuning["delay_div2"], "c2c_delay": tuning["delay_cml2cmos"],
+                            "tspc_delay": tuning["delay_tspc"]}, BRIDGES)
+    params = {"osc_f0": fit[0], "osc_i0": fit[1], "osc_gain": fit[2], "osc_curve": fit[3], "osc_level": level,
+              "osc_swing": amplitude, **delays}
+    figures = {"fit_itune_ua": currents["centre"] * 1e6, "fit_f0_ghz": fit[0] / 1e9,
+               "fit_gain_ghz_per_ma": fit[2] / 1e12,
+               "fit_curvature_pct": fit[3] * (currents["high"] - currents["low"]) / fit[2] * 100,
+               "fit_kv_prop_ratio": kv_prop / tuning["kv_prop"], "fit_ramp_level_v": level,
+               "fit_ramp_swing_v": amplitude}
+    return "".join(f".param {name}={value:.10g}\n" for name, value in params.items()), figures
+
+
+def reference(late):
+    return ALIGNED.format(guess=1e9 / F_REF, settled=SETTLED_S, late=late)
+
+
+PAUSED = PAUSE.format(pause=SETTLED_S + PAUSE_AFTER_S, start=SETTLED_S - WINDOW_S, last=PERIODS + 1, divide=N,
+                      periods=PERIODS)
+
+
+def stop_time(cycles, late):
+    """Its first edge comes at most 1.5 periods and `late` after SETTLED_S, and the last needs half a period;
+    the reference's own period is measured in the run and may lie some 0.2 % from the target's."""
+    return SETTLED_S + (cycles + 1) / (F_REF * (1 - SPAN)) + 2 * late
+
+
+def aligned_start(folder, name, t, v, text):
+    """The reference's period set in the run, checked against the ring's settled period."""
     reference_period = figure(text, "reference_ns") * 1e-9
-    seconds = figure(text, "Transient analysis time")
-    steps = figure(text, "Accepted timepoints")
-    print(f"lock_vint_v = {lock_vint:.5f}")
-    print(f"lock_op_tries = {lock_tries}")
-    print(f"lock_cpu_s = {seconds:.1f}")
-    print(f"lock_steps = {steps:.0f}")
-    print(f"ms_per_step = {seconds / steps * 1e3:.3f}")
-
-    t, v = read_wrdata(folder / "core.dat", ["ref", "fb", "outp", "outn", "vint", "i25", "i12", "od"])
-    out = output_edges(t, v)
-    frequency = window_frequency(out, SETTLED_S - WINDOW_S, SETTLED_S)
+    frequency = window_frequency(output_edges(t, v), SETTLED_S - WINDOW_S, SETTLED_S)
     gap = (frequency * reference_period / N - 1) * 1e6
-    print(f"open_frequency_ghz = {frequency / 1e9:.5f}")
-    print(f"reference_offset_ppm = {(N / reference_period / target - 1) * 1e6:.1f}")
-    print(f"start_offset_ppm = {gap:.2f}")
     if abs(gap) > START_GAP_PPM:
-        raise MeasureError(f"the reference's period, set in the run, is {gap:.1f} ppm off the ring's settled period")
-    ref = edges(t, v["ref"], vdd / 2, "rise", hysteresis=vdd / 10)
+        raise MeasureError(f"{name}: the reference's period, set in the run, is {gap:.1f} ppm off the ring's "
+                           "settled period")
+    return reference_period, frequency, gap
+
+
+def reference_edges(t, v, vdd, period):
     # a reference edge is judged only with half a period of record after it
-    ref = ref[ref <= t[-1] - reference_period / 2]
+    ref = edges(t, v["ref"], vdd / 2, "rise", hysteresis=vdd / 10)
+    return ref[ref <= t[-1] - period / 2]
+
+
+def settling_run(folder, band, code, vint, params, blocks, cycles):
+    """The loop with the fitted ring and dividers after the planted step, and the model from the same start."""
+    used = cpu_seconds()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    saved = ("v(ref) v(fb) v(outp) v(outn) v(xcore.vint) v(od) v(xcore.ramp2) v(xcore.ramp4) v(xcore.half_p) "
+             "v(xcore.half_n) v(xcore.clk)")
+    text, start_vint, tries = run_core(SETTLING_MODELS, folder, band, code, vint, stop_time(cycles, LATE_S),
+                                       "settling", reference(LATE_S), saved, PAUSED, params)
+    t, v = read_wrdata(folder / "settling.dat",
+                       ["ref", "fb", "outp", "outn", "vint", "od", "ramp2", "ramp4", "half_p", "half_n", "clk"])
+    reference_period, frequency, gap = aligned_start(folder, "settling", t, v, text)
+    ref = reference_edges(t, v, vdd, reference_period)
     fb = edges(t, v["fb"], vdd / 2, "rise", hysteresis=vdd / 10)
     errors = phase_errors(ref, fb, period=reference_period)
-    if len(errors) < args.cycles:
-        raise MeasureError(f"{len(errors)} reference cycles measured, {args.cycles} expected")
+    if len(errors) < cycles:
+        raise MeasureError(f"settling: {len(errors)} reference cycles measured, {cycles} expected")
     changes = vint_changes(t, v["vint"], ref, reference_period)
     np.savetxt(folder / "trajectory.csv", np.column_stack([np.arange(len(errors)), -errors * 1e12, changes * 1e6]),
                fmt=["%d", "%.4f", "%.3f"], delimiter=",", header="cycle,late_ps,vint_change_uv", comments="")
 
-    last = (t >= ref[-10] - 1e-9)
-    jitter, period = tie_pp(out[(out >= ref[-10]) & (out <= ref[-1] + reference_period)])
-    # the 2.5 V domain counted at the 3.3 V supply that will feed it through the regulator
-    vdd33 = float(os.environ["SIGNOFF_VDD33"])
-    power = (-v["i25"][last].mean() * vdd33 - v["i12"][last].mean() * vdd) * 1e3
-    peak = changes[np.argmax(np.abs(changes))]
-
-    for cycle, error in enumerate(errors, start=1):
-        print(f"phase_error_{cycle}_ps = {error * 1e12:.3f}")
-    print(f"lock_drift_ps = {lock_drift(errors) * 1e12:.3f}")
-    print(f"dj_pp_ps = {jitter * 1e12:.3f}")
-    print(f"output_period_ps = {period * 1e12:.4f}")
-    print(f"vint_peak_change_mv = {peak * 1e3:.4f}")
-    print(f"power_without_ldo_mw = {power:.3f}")
+    # the model's dividers as they ran, against the transistor delays they were fitted to
+    settled = t >= SETTLED_S
+    ring = crossings(t[settled], (v["ramp2"] - v["ramp4"])[settled], 0.05)
+    half = crossings(t[settled], (v["half_p"] - v["half_n"])[settled], 0.05)
+    clk = crossings(t[settled], v["clk"][settled] - vdd / 2, 0.1)
+    clocked = edges(t[settled], v["clk"][settled], vdd / 2, "rise", 0.1)
+    divider = (block_bench.stage_delay(ring, half) + block_bench.stage_delay(half, clk)
+               + block_bench.stage_delay(clocked, fb[fb >= SETTLED_S]))
 
     # the model from the same start, at the reference's own frequency
     late = -errors
-    params = dataclasses.replace(block_bench.loop_params(blocks, N, code), f_ref=1 / reference_period)
-    (folder / "loop_params.json").write_text(json.dumps(dataclasses.asdict(params), indent=1) + "\n")
+    loop = dataclasses.replace(block_bench.loop_params(blocks, N, code), f_ref=1 / reference_period)
+    (folder / "loop_params.json").write_text(json.dumps(dataclasses.asdict(loop), indent=1) + "\n")
 
     def respond(step):
-        return step_response(params, step, len(late))["phase_error"]
+        return step_response(loop, step, len(late))["phase_error"]
 
     offset = settled_offset(late, respond)
-    model = step_response(params, late[0] - offset, len(late))
-    gap = model_gap(late, changes, model["phase_error"], model["vint"], offset)
-    print(f"static_offset_ps = {offset * 1e12:.3f}")
-    print(f"model_step_ps = {(late[0] - offset) * 1e12:.3f}")
-    print(f"model_vint_peak_change_mv = {model['vint'][np.argmax(np.abs(model['vint']))] * 1e3:.4f}")
-    print(f"model_phase_gap_pct = {gap['phase'] * 100:.2f}")
-    print(f"model_phase_gap_cycle = {gap['phase_cycle']}")
-    print(f"model_vint_gap_pct = {gap['vint'] * 100:.2f}")
-    print(f"model_vint_gap_cycle = {gap['vint_cycle']}")
-    print(f"model_error_pct = {gap['worse'] * 100:.2f}")
+    model = step_response(loop, late[0] - offset, len(late))
+    agreement = model_gap(late, changes, model["phase_error"], model["vint"], offset)
+    figures = {"settling_vint_v": start_vint, "settling_op_tries": tries,
+               "settling_open_frequency_ghz": frequency / 1e9,
+               "settling_reference_offset_ppm": (N / reference_period / (N * F_REF) - 1) * 1e6,
+               "settling_start_offset_ppm": gap,
+               "settling_divider_delay_ps": divider * 1e12}
+    figures.update({f"phase_error_{cycle}_ps": error * 1e12 for cycle, error in enumerate(errors, start=1)})
+    figures.update({
+        "lock_drift_ps": lock_drift(errors) * 1e12,
+        "vint_peak_change_mv": changes[np.argmax(np.abs(changes))] * 1e3,
+        "static_offset_ps": offset * 1e12,
+        "model_step_ps": (late[0] - offset) * 1e12,
+        "model_vint_peak_change_mv": model["vint"][np.argmax(np.abs(model["vint"]))] * 1e3,
+        "model_phase_gap_pct": agreement["phase"] * 100,
+        "model_phase_gap_cycle": agreement["phase_cycle"],
+        "model_vint_gap_pct": agreement["vint"] * 100,
+        "model_vint_gap_cycle": agreement["vint_cycle"],
+        "model_error_pct": agreement["worse"] * 100,
+        "settling_transient_s": figure(text, "Transient analysis time"),
+        "settling_steps": figure(text, "Accepted timepoints"),
+    })
+    figures["settling_ms_per_step"] = figures["settling_transient_s"] / figures["settling_steps"] * 1e3
+    figures["settling_cpu_s"] = cpu_seconds() - used
+    return figures
+
+
+def check_run(folder, band, code, vint):
+    """Every block on transistors for CHECK_CYCLES reference cycles from lock, after a small planted offset."""
+    used = cpu_seconds()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    saved = "v(ref) v(fb) v(outp) v(outn) v(xcore.vint) i(v25) i(v12) v(od)"
+    text, start_vint, tries = run_core([], folder, band, code, vint, stop_time(CHECK_CYCLES, CHECK_LATE_S), "check",
+                                       reference(CHECK_LATE_S), saved, PAUSED)
+    t, v = read_wrdata(folder / "check.dat", ["ref", "fb", "outp", "outn", "vint", "i25", "i12", "od"])
+    reference_period, frequency, gap = aligned_start(folder, "check", t, v, text)
+    out = output_edges(t, v)
+    ref = reference_edges(t, v, vdd, reference_period)
+    fb = edges(t, v["fb"], vdd / 2, "rise", hysteresis=vdd / 10)
+    errors = phase_errors(ref, fb, period=reference_period)
+    if len(errors) < CHECK_CYCLES:
+        raise MeasureError(f"check: {len(errors)} reference cycles measured, {CHECK_CYCLES} expected")
+    errors = errors[:CHECK_CYCLES]
+    ref = ref[:CHECK_CYCLES]
+
+    counts = counts_per_period(fb[fb >= SETTLED_S], out)
+    changes = vint_changes(t, v["vint"], ref, reference_period)
+    sign = correction_sign(errors, changes, LEAST_PHASE_S, LEAST_VINT_V)
+
+    # TIE and power over the last cycles
+    jitter, period = tie_pp(out[(out >= ref[-DJ_CYCLES]) & (out <= ref[-1] + reference_period)])
+    last = t >= ref[-DJ_CYCLES]
+    # the 2.5 V domain counted at the 3.3 V supply that will feed it through the regulator
+    vdd33 = float(os.environ["SIGNOFF_VDD33"])
+    power = (-v["i25"][last].mean() * vdd33 - v["i12"][last].mean() * vdd) * 1e3
+
+    figures = {"check_vint_v": start_vint, "check_op_tries": tries, "check_open_frequency_ghz": frequency / 1e9,
+               "check_start_offset_ppm": gap}
+    figures.update({f"check_phase_error_{cycle}_ps": error * 1e12 for cycle, error in enumerate(errors, start=1)})
+    figures.update({
+        "check_vint_change_mv": changes[-1] * 1e3,
+        "check_fb_periods": len(counts),
+        "check_count_min": int(counts.min()),
+        "check_count_max": int(counts.max()),
+        "check_count_ok": int(np.all(counts == N)),
+        "check_correction_sign": sign,
+        "dj_pp_ps": jitter * 1e12,
+        "output_period_ps": period * 1e12,
+        "power_without_ldo_mw": power,
+        "check_transient_s": figure(text, "Transient analysis time"),
+        "check_steps": figure(text, "Accepted timepoints"),
+    })
+    figures["check_ms_per_step"] = figures["check_transient_s"] / figures["check_steps"] * 1e3
+    figures["check_cpu_s"] = cpu_seconds() - used
+    return figures
+
+
+def show(figures):
+    for name, value in figures.items():
+        if isinstance(value, (int, np.integer)):
+            print(f"{name} = {value:d}")
+        else:
+            print(f"{name} = {value:.4f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles of the settling run")
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    # The two runs go side by side, each in a process of its own, since the check run is as long as the
+    # settling run and together they set CI's wall time; YUCSAW_LOOP_JOBS=1 runs them one after the other.
+    jobs = int(os.environ.get("YUCSAW_LOOP_JOBS", "2"))
+    if jobs not in (1, 2):
+        raise MeasureError(f"YUCSAW_LOOP_JOBS is {jobs}, not 1 or 2")
+
+    blocks, band, code, vint = presets([], folder)
+    print(f"blocks_cpu_s = {blocks['cpu_s']:.1f}")
+    print(f"lock_band = {band}")
+    print(f"lock_code = {code}")
+    print(f"preset_vint_v = {vint:.5f}")
+    print(f"kv_int_ghz_per_v = {blocks['tuning'][N]['kv_int'] / 1e9:.4f}")
+
+    params, fit = fitted_models(blocks, folder)
+    print("settling run's bench models fitted to the blocks above")
+    show(fit)
+
+    with ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork")) as pool:
+        settling = pool.submit(settling_run, folder, band, code, vint, params, blocks, args.cycles)
+        check = pool.submit(check_run, folder, band, code, vint)
+        settled, checked = settling.result(), check.result()
+
+    # The behavioural ring settles at once, so the frequency still creeping on transistors after start
+    # (design review R4-6) stays out of the settling run and of model_error_pct.
+    print("settling run: osc_core and the dividers as bench models fitted at this corner, every other block "
+          f"on transistors, {args.cycles} reference cycles after a {LATE_S * 1e12:.0f} ps step")
+    show(settled)
+    print(f"check run: every block on transistors, {CHECK_CYCLES} reference cycles from lock after a "
+          f"{CHECK_LATE_S * 1e12:.0f} ps offset; dj_pp_ps and power over the last {DJ_CYCLES}")
+    show(checked)
     print(f"cpu_s = {cpu_seconds():.1f}")
+    if not checked["check_count_ok"]:
+        raise MeasureError(f"check: {checked['check_count_min']} to {checked['check_count_max']} ring cycles in "
+                           f"an fb period, not {N} in every one")
+    if checked["check_correction_sign"] != 1:
+        raise MeasureError("check: the planted phase offset is not corrected the right way")
 
 
 if __name__ == "__main__":
