@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Closed loop at one corner by the two-run route: the corner's presets; a settling run of the whole loop with
-osc_core and the dividers as bench models fitted at the corner, after a phase step from its lock state,
-against the loop model's answer to the same start; and a check run of ten reference cycles on transistors
-alone, started in lock."""
+"""Closed loop at one corner: the corner's presets, the whole transistor loop after a phase step from its
+lock state, and the loop model's answer to the same start. The two-run route puts in its place a settling
+run with osc_core and the dividers as bench models fitted at the corner, and a check run of ten reference
+cycles on transistors alone, started in lock."""
 
 import argparse
 import dataclasses
@@ -407,6 +407,80 @@ def check_run(folder, band, code, vint):
     return figures
 
 
+def lock_route(folder, blocks, band, code, vint, models, cycles):
+    """The whole loop for `cycles` reference cycles after the planted step, every block on transistors unless
+    `models` names it, and the model from the same start."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    # the reference starts LATE_S late on an edge of the settled feedback clock
+    stop = stop_time(cycles, LATE_S)
+    saved = "v(ref) v(fb) v(outp) v(outn) v(xcore.vint) i(v25) i(v12) v(od)"
+    text, lock_vint, lock_tries = run_core(models, folder, band, code, vint, stop, "lock", reference(LATE_S), saved,
+                                           PAUSED)
+    reference_period = figure(text, "reference_ns") * 1e-9
+    seconds = figure(text, "Transient analysis time")
+    steps = figure(text, "Accepted timepoints")
+    print(f"lock_vint_v = {lock_vint:.5f}")
+    print(f"lock_op_tries = {lock_tries}")
+    print(f"lock_cpu_s = {seconds:.1f}")
+    print(f"lock_steps = {steps:.0f}")
+    print(f"ms_per_step = {seconds / steps * 1e3:.3f}")
+
+    t, v = read_wrdata(folder / "lock.dat", ["ref", "fb", "outp", "outn", "vint", "i25", "i12", "od"])
+    out = output_edges(t, v)
+    frequency = window_frequency(out, SETTLED_S - WINDOW_S, SETTLED_S)
+    gap = (frequency * reference_period / N - 1) * 1e6
+    print(f"open_frequency_ghz = {frequency / 1e9:.5f}")
+    print(f"reference_offset_ppm = {(1 / reference_period / F_REF - 1) * 1e6:.1f}")
+    print(f"start_offset_ppm = {gap:.2f}")
+    if abs(gap) > START_GAP_PPM:
+        raise MeasureError(f"the reference's period, set in the run, is {gap:.1f} ppm off the ring's settled period")
+    ref = edges(t, v["ref"], vdd / 2, "rise", hysteresis=vdd / 10)
+    # a reference edge is judged only with half a period of record after it
+    ref = ref[ref <= t[-1] - reference_period / 2]
+    fb = edges(t, v["fb"], vdd / 2, "rise", hysteresis=vdd / 10)
+    errors = phase_errors(ref, fb, period=reference_period)
+    if len(errors) < cycles:
+        raise MeasureError(f"{len(errors)} reference cycles measured, {cycles} expected")
+    changes = vint_changes(t, v["vint"], ref, reference_period)
+    np.savetxt(folder / "trajectory.csv", np.column_stack([np.arange(len(errors)), -errors * 1e12, changes * 1e6]),
+               fmt=["%d", "%.4f", "%.3f"], delimiter=",", header="cycle,late_ps,vint_change_uv", comments="")
+
+    last = (t >= ref[-10] - 1e-9)
+    jitter, period = tie_pp(out[(out >= ref[-10]) & (out <= ref[-1] + reference_period)])
+    # the 2.5 V domain counted at the 3.3 V supply that will feed it through the regulator
+    vdd33 = float(os.environ["SIGNOFF_VDD33"])
+    power = (-v["i25"][last].mean() * vdd33 - v["i12"][last].mean() * vdd) * 1e3
+    peak = changes[np.argmax(np.abs(changes))]
+
+    for cycle, error in enumerate(errors, start=1):
+        print(f"phase_error_{cycle}_ps = {error * 1e12:.3f}")
+    print(f"lock_drift_ps = {lock_drift(errors) * 1e12:.3f}")
+    print(f"dj_pp_ps = {jitter * 1e12:.3f}")
+    print(f"output_period_ps = {period * 1e12:.4f}")
+    print(f"vint_peak_change_mv = {peak * 1e3:.4f}")
+    print(f"power_without_ldo_mw = {power:.3f}")
+
+    # the model from the same start, at the reference's own frequency
+    late = -errors
+    params = dataclasses.replace(block_bench.loop_params(blocks, N, code), f_ref=1 / reference_period)
+    (folder / "loop_params.json").write_text(json.dumps(dataclasses.asdict(params), indent=1) + "\n")
+
+    def respond(step):
+        return step_response(params, step, len(late))["phase_error"]
+
+    offset = settled_offset(late, respond)
+    model = step_response(params, late[0] - offset, len(late))
+    gap = model_gap(late, changes, model["phase_error"], model["vint"], offset)
+    print(f"static_offset_ps = {offset * 1e12:.3f}")
+    print(f"model_step_ps = {(late[0] - offset) * 1e12:.3f}")
+    print(f"model_vint_peak_change_mv = {model['vint'][np.argmax(np.abs(model['vint']))] * 1e3:.4f}")
+    print(f"model_phase_gap_pct = {gap['phase'] * 100:.2f}")
+    print(f"model_phase_gap_cycle = {gap['phase_cycle']}")
+    print(f"model_vint_gap_pct = {gap['vint'] * 100:.2f}")
+    print(f"model_vint_gap_cycle = {gap['vint_cycle']}")
+    print(f"model_error_pct = {gap['worse'] * 100:.2f}")
+
+
 def show(figures):
     for name, value in figures.items():
         if isinstance(value, (int, np.integer)):
@@ -415,37 +489,27 @@ def show(figures):
             print(f"{name} = {value:.4f}")
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles of the settling run")
-    args = parser.parse_args()
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def two_run_route(folder, blocks, band, code, vint, cycles):
+    """The settling run and the check run, and the figures each gives, each under its run's name."""
     # The two runs go side by side, each in a process of its own, since the check run is as long as the
-    # settling run and together they set CI's wall time; YUCSAW_LOOP_JOBS=1 runs them one after the other.
+    # settling run and together they would set CI's wall time; YUCSAW_LOOP_JOBS=1 runs them one after the
+    # other.
     jobs = int(os.environ.get("YUCSAW_LOOP_JOBS", "2"))
     if jobs not in (1, 2):
         raise MeasureError(f"YUCSAW_LOOP_JOBS is {jobs}, not 1 or 2")
-
-    blocks, band, code, vint = presets([], folder)
-    print(f"blocks_cpu_s = {blocks['cpu_s']:.1f}")
-    print(f"lock_band = {band}")
-    print(f"lock_code = {code}")
-    print(f"preset_vint_v = {vint:.5f}")
-    print(f"kv_int_ghz_per_v = {blocks['tuning'][N]['kv_int'] / 1e9:.4f}")
-
     params, fit = fitted_models(blocks, folder)
     print("settling run's bench models fitted to the blocks above")
     show(fit)
 
     with ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork")) as pool:
-        settling = pool.submit(settling_run, folder, band, code, vint, params, blocks, args.cycles)
+        settling = pool.submit(settling_run, folder, band, code, vint, params, blocks, cycles)
         check = pool.submit(check_run, folder, band, code, vint)
         settled, checked = settling.result(), check.result()
 
     # The behavioural ring settles at once, so the frequency still creeping on transistors after start
     # (design review R4-6) stays out of the settling run and of model_error_pct.
     print("settling run: osc_core and the dividers as bench models fitted at this corner, every other block "
-          f"on transistors, {args.cycles} reference cycles after a {LATE_S * 1e12:.0f} ps step")
+          f"on transistors, {cycles} reference cycles after a {LATE_S * 1e12:.0f} ps step")
     show(settled)
     print(f"check run: every block on transistors, {CHECK_CYCLES} reference cycles from lock after a "
           f"{CHECK_LATE_S * 1e12:.0f} ps offset; dj_pp_ps and power over the last {DJ_CYCLES}")
@@ -456,6 +520,33 @@ def main():
                            f"an fb period, not {N} in every one")
     if checked["check_correction_sign"] != 1:
         raise MeasureError("check: the planted phase offset is not corrected the right way")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    # The two-run route's settling run drifts more over its last ten cycles than the transistor run did
+    # (design notes, "Two-run route"), so the transistor run stays the bench's own route.
+    parser.add_argument("--route", choices=("transistor", "two-run"), default="transistor",
+                        help="the whole transistor loop, or the settling and check runs")
+    parser.add_argument("--models", default="", help="blocks to run as bench models in the transistor route")
+    parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after the planted step")
+    args = parser.parse_args()
+    models = [block for block in args.models.split(",") if block]
+    if models and args.route != "transistor":
+        raise MeasureError("--models applies to the transistor route only")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    blocks, band, code, vint = presets(models, folder)
+    print(f"blocks_cpu_s = {blocks['cpu_s']:.1f}")
+    print(f"lock_band = {band}")
+    print(f"lock_code = {code}")
+    print(f"preset_vint_v = {vint:.5f}")
+    print(f"kv_int_ghz_per_v = {blocks['tuning'][N]['kv_int'] / 1e9:.4f}")
+    if args.route == "two-run":
+        two_run_route(folder, blocks, band, code, vint, args.cycles)
+    else:
+        lock_route(folder, blocks, band, code, vint, models, args.cycles)
+        print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
