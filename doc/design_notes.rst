@@ -734,7 +734,7 @@ Transistor run over 30 minutes a corner
    step, 2005 s at slow at 10.4 ms (loop bench, schematic; a two-cycle run at typical measured 9.3 ms
    a step on a less loaded machine). Closing the loop at 70 ns rather than 40 ns costs 12k steps, and
    the open run is 70 ns. The corners are over the 30 minutes of the architecture's budget, so the
-   two-run route is due; it is not built yet.
+   two-run route is due (see "Two-run route").
 
 Model agreement at typical
    The first comparison at typical gave 66 % (vint's change -0.58 mV in the transistors, -1.48 mV in
@@ -800,7 +800,8 @@ CPU of the sign-off run
    The sign-off run of 2026-12-23, the first with the fast corner's loop run complete, still took
    66.9 minutes of wall time and 241.9 minutes of CPU. Its fast lock run alone took 3026 s at
    15.7 ms a step, against 11.4 ms in a design run on a half-loaded machine, so a step's CPU rises
-   with the machine's load. The loop at fast needs the two-run route, which is not in the bench yet.
+   with the machine's load. The loop at fast needs the two-run route, which the bench now has behind
+   an option (see "Two-run route").
 
 Calibration held over temperature
 ---------------------------------
@@ -1161,3 +1162,53 @@ Qf4 over its rating at the cold crossings
    The osc bench's stress margin at Qf4 is -0.315 V at slow_cold, -0.293 V at fast_slow_passives
    and -0.038 V at slow_fast_passives. The slow_cold margin is below the fast corner's -0.299 V,
    the least of the sign-off corners. Qf4 has no fix yet (R3-4).
+
+Two-run route
+-------------
+
+Figures are from design runs of the ``loop`` bench on the schematics at commit 6573fff, where the
+two-run route was the bench's own (2026-12-23), one ngspice run at a time on a machine loaded with
+some 13 runs on 8 cores. The settling run has osc_core and the three dividers
+as bench models fitted at the corner, and the check run is ten reference cycles on transistors alone,
+started in lock after a 60 ps offset.
+
+==============================================  ==========  ==========  ==========
+figure                                          typical     slow        fast
+==============================================  ==========  ==========  ==========
+settling run, lock_drift_ps                     11.82       6.87        11.94
+settling run, model_error_pct                   10.45       6.86        6.10
+settling run, vint_peak_change_mv               -0.641      -0.519      -0.720
+settling run, CPU (s), ms a step                899, 5.0    880, 4.9    935, 5.5
+check run, dj_pp_ps over the last five cycles   1.83        1.54        1.50
+check run, power_without_ldo_mw                 19.04       15.69       22.31
+check run, ring cycles in each fb period        20          20          20
+check run, correction sign                      +1          +1          +1
+check run, CPU (s), ms a step                   618, 14.0   601, 13.8   852, 15.5
+whole bench, CPU (s)                            1671        1626        2008
+==============================================  ==========  ==========  ==========
+
+Settling run over the lock rows
+   The settling run drifts 11.8 ps at typical and 11.9 ps at fast over cycles 31 to 40 after the
+   300 ps step, against the 10 ps of lock_typical and lock_corners, where the whole transistor run
+   gave 6.09 and 8.33 ps in the sign-off run. Its trajectory follows the loop model within 10 % of
+   the step, closer than the transistor run's 17.9 % at typical, and it lags the model in the first
+   ten cycles as the transistor run does. The transistor run's vint turns back after cycle 20
+   (about 0.1 mV by cycle 40), which the settling run's vint does not; that turn is most likely the
+   ring's frequency still creeping after start (R4-6), which the behavioural ring lacks, so the
+   transistor run's tail was shortened by it. The loop model from the blocks bench's gains gives
+   6.1 ps at typical and 7.7 ps at fast for the same step. The phase errors of the settling run also
+   step by up to one time step (2.5 ps) from cycle to cycle, since the dividers' bench models turn the
+   ramps' crossing into an event at the next time point. The bench keeps the whole transistor run as
+   its route, and the two-run route runs with ``--route two-run``. Still to do: a divider model that
+   times its edge between time points, and the transistor loop on a ring that has settled before
+   the loop closes, to tell whether the design itself drifts over 10 ps.
+
+Ring fit from vint and vprop
+   The ring's bench model takes its frequency against its tune current: a quadratic through the
+   blocks bench's three vint windows, with the currents that the transistor transconductors give
+   into osc_core's own input in a DC deck at the same controls. vprop's step, which the fit does not
+   use, then reads 0.94, 0.90 and 0.97 of the blocks bench's kv_prop at typical, slow and fast, and
+   the fit curves by -14, -27 and -10 % of its slope across the vint span. Both gains come from
+   windows of 7.5 ns after each step (see "Oscillator gain read before the tune path settled"), so
+   the two do not agree to better than that. The ring's divider delay in the settling run came out
+   within 3 ps of the transistor dividers' 814 ps at typical.

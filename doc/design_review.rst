@@ -60,7 +60,7 @@ name their bench and corner (typical 27 C, slow 125 C, fast -40 C).
      - medium
      - Measure ms a step first, save only the measured nodes, and fall back to the two-run route if
        a corner exceeds 30 minutes.
-     - ``loop`` bench prints its CPU time and ms a step: 2162 s of CPU at 11.2 ms a step at typical, 1992 s at 10.3 ms at slow and 3026 s at 15.7 ms at fast (sign-off run of 2026-12-23): over the 30 minutes aimed at at fast, within the bench's 90-minute limit; the two-run route is not in the bench yet (pending)
+     - ``loop`` bench prints its CPU time and ms a step: 2162 s of CPU at 11.2 ms a step at typical, 1992 s at 10.3 ms at slow and 3026 s at 15.7 ms at fast (sign-off run of 2026-12-23): over the 30 minutes aimed at at fast, within the bench's 90-minute limit; the bench has the two-run route behind ``--route two-run``, whose settling run drifts 11.8 and 11.9 ps over its last ten cycles at typical and fast (design runs, 2026-12-23), so CI keeps the transistor run (pending)
    * - DR-7
      - At the top band the ramp node is mostly device, switch and wire capacitance plus injected
        charge, so the top band follows parasitics and the drift budget is spent.
@@ -223,8 +223,9 @@ this revision on a clean clone, and "design run" a single bench run at one corne
        in place of a separate open run; the pump bench's mismatch samples skip the tuning fit, the
        residual and the spur runs, and its held runs count three cycles at 20 ps; the blocks
        bench's tuning decks and the drift bench run at 5 ps; the loop bench measures the blocks at
-       its own N only. At fast the lock run still exceeds 30 minutes, and the two-run route is not
-       in CI yet.
+       its own N only. At fast the lock run still exceeds 30 minutes; the two-run route is in the
+       bench behind an option and not in CI, since its settling run misses the lock rows at
+       typical and fast.
      - Loop bench's CPU figures (sign-off run of 2026-12-23): the lock run took 2162, 1992 and 3026 s of CPU at typical, slow and fast (11.2, 10.3 and 15.7 ms a step), the whole bench 2336, 2157 and 3417 s. The sign-off run took 66.9 minutes of wall time and 241.9 minutes of CPU on 8 cores, over the 45 and 200 aimed at; listed as pending.
    * - R3-6
      - Pending reasons claimed what the trim would do and missed the band-centre drift.
