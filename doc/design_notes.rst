@@ -1199,9 +1199,12 @@ Settling run over the lock rows
    6.1 ps at typical and 7.7 ps at fast for the same step. The phase errors of the settling run also
    step by up to one time step (2.5 ps) from cycle to cycle, since the dividers' bench models turn the
    ramps' crossing into an event at the next time point. The bench keeps the whole transistor run as
-   its route, and the two-run route runs with ``--route two-run``. Still to do: a divider model that
-   times its edge between time points, and the transistor loop on a ring that has settled before
-   the loop closes, to tell whether the design itself drifts over 10 ps.
+   its route, and the two-run route runs with ``--route two-run``. A variant not kept, with the
+   ring's slope set so that vprop's step gives the blocks bench's kv_prop (1.060 and 1.025 times the
+   fitted slope), drifted 9.34 ps at typical and 10.74 ps at fast (the settling decks of these runs,
+   run by hand). Still to do: a divider model that times its edge between time points, and the
+   transistor loop on a ring that has settled before the loop closes, to tell whether the design
+   itself drifts over 10 ps.
 
 Ring fit from vint and vprop
    The ring's bench model takes its frequency against its tune current: a quadratic through the
