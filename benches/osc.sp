@@ -92,6 +92,10 @@ Xbuf vdd25 0 ramp1 ramp3 bias_buffer outp outn buf_cml
 Cop outp 0 100f
 Con outn 0 100f
 
+* the TSPC cells' dynamic nodes hold no DC state, so they start as the dividers deck starts them; without
+* them the operating point at fast failed in every step ngspice tries
+.ic v(clk)=0 v(xdivn.div1_b)={vdd} v(xdivn.div2_b)={vdd} v(xdivn.div3_b)={vdd}
+.ic v(xdivn.mod1)=0 v(xdivn.mod2)=0 v(xdivn.mod3)=0
 .tran 10p {tstall+2*(tforce+tcase)}
 .control
 set num_threads=1

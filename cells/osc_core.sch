@@ -227,11 +227,11 @@ C {lab_pin.sym} 3620 280 0 0 {name=l152 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 3660 310 0 1 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3660 280 0 1 {name=l154 sig_type=std_logic lab=vss}
 T {two thirds of a tail switch, so the 1.5x ratio holds at every corner} 3770 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3640 420 0 0 {name=Rtl w=4u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3640 420 0 0 {name=Rtl w=1u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3640 390 0 0 {name=l155 sig_type=std_logic lab=itune}
 C {lab_pin.sym} 3640 450 0 1 {name=l156 sig_type=std_logic lab=vtail}
-T {kicks from the tails stay off the tune input, 130 ohm keeps its noise off vtail} 3770 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3640 560 0 0 {name=Ctl model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+T {kicks from the tails stay off the tune input} 3770 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3640 560 0 0 {name=Ctl model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 3640 530 0 0 {name=l157 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 3640 590 0 1 {name=l158 sig_type=std_logic lab=vss}
 T {pull-up bias} 4160 -80 0 0 0.3 0.3 {}
@@ -515,8 +515,3 @@ C {lab_pin.sym} 7820 1290 0 1 {name=l351 sig_type=std_logic lab=dump2}
 C {lab_pin.sym} 7820 1260 0 1 {name=l352 sig_type=std_logic lab=vss}
 T {the same for ramps 2 and 4, on dump2} 7930 -20 0 0 0.2 0.2 {}
 T {self-heating off: under 1 k at these currents, and with it the operating point fails} 7410 1380 0 0 0.2 0.2 {}
-T {level filter} 8400 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 8400 0 0 0 {name=Clev model=cap_cmim w=231u l=231u m=1 spiceprefix=X}
-C {lab_pin.sym} 8400 -30 0 0 {name=l453 sig_type=std_logic lab=vdd25}
-C {lab_pin.sym} 8400 30 0 1 {name=l454 sig_type=std_logic lab=nlev}
-T {80 pF with the level string, a pole near 300 kHz against the mirrors' noise} 8530 -20 0 0 0.2 0.2 {}
