@@ -303,7 +303,10 @@ OSC_GROUPS = (("pairs", ("xqch", "xqdu")), ("tails", ("xqt", "xrt", "xmt", "xqin
               ("threshold", ("xrc", "xrthr", "xqthr", "xqths", "xrths", "xqbn", "xrbn", "xql", "xrl", "xrlc", "xmb", "xmbc", "xcthr", "xccas",
                              "xrlev", "xqlb", "xrlb", "xrlbc", "xclev")),
               ("timing caps", ("xc",)),
-              ("start", ("xms", "xrs", "xmh", "xrh")))
+              ("start", ("xms", "xrs", "xmh", "xrh", "xqfl", "xrfl", "xrfk")),
+              ("stall detectors", tuple(f"x{kind}{parity}{part}" for parity in ("odd", "even")
+                                        for kind, parts in (("q", ("", "c", "k", "r", "s", "t")), ("r", ("r", "s", "t")))
+                                        for part in parts)))
 TOP_BLOCKS = {"xbias": "bias", "xgp": "transconductors", "xgi": "transconductors", "xbank": "band bank",
               "xdiv": "loads", "xc2c": "loads", "xbuf": "loads"}
 

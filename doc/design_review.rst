@@ -663,3 +663,111 @@ Buffer bench
         - 49.75
         - 0.574
         - 
+
+Review of the corners
+---------------------
+
+After the ratio-designed tune path, the blocks bench and the loop model were in place, the netlists,
+benches, tests and pending list were read again as at a design review, the whole of CI was run on a
+clean clone, and the osc, pump and drift benches were run at crossings kept apart from the project's
+own. Results name their runs as above; every figure comes from the schematics, and random jitter is
+an estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by, and result
+   * - R4-1
+     - Random jitter 38.7 ps rms at typical and 34.3 ps at fast against 8 ps (noise bench, estimate);
+       the threshold path alone gives 33.4 ps, from an undegenerated 1 um2 lv PMOS mirror in the level
+       current and npn mirror resistors at 0.12 V.
+     - high
+     - Not fixed. The threshold path was rebuilt to the architecture's noise rules (the level on one
+       filtered gate, hv NMOS sinks at 125 uW, 80 pF on nlev): 15.7 ps at typical, but it found no
+       operating point at fast and at slow and 125 C, so it is not in the circuit. 80 pF on nlev with a
+       wider tail filter gave 32.2 ps at typical and 25.5 ps at fast, and with the start floor and the
+       stall detectors the blocks bench's tune decks at fast found no operating point, so it is not in
+       the circuit either. The transconductors (about 12 ps) are untouched.
+     - Row random_jitter stays on the pending list with its three recorded attempts (noise bench,
+       design runs of 2026-12-23). The blocks bench does not print rj_ps yet.
+   * - R4-2
+     - The reset follower Qf4 exceeds its 1.5 V rating while start holds ramp4 (Vce 1.70 V at typical).
+     - high
+     - start holds ramp4 on a follower floor from vcas (Qfl, Rfl, with Rfk keeping its emitter defined),
+       0.17, 0.24 and 0.14 V below the threshold at typical, slow and fast; the first crossing after
+       release comes 14 ps earlier and the range is unchanged.
+     - Rows device_stress and device_stress_ends, met at typical, slow and fast (osc and drift benches,
+       design runs of 2026-12-23; the least margin is now a band-bank switch).
+   * - R4-3
+     - The two-low state exists, and the planted band-bit fault drove a running ring into it.
+     - high
+     - One detector a ramp parity, idle in every normal cycle, steers a dump current away when both
+       ramps of its parity are below the threshold. Its npns run with self-heating off, since with it
+       the osc bench's operating point failed at typical in every variant tried; the detectors load the
+       ramps and move the range by 1 to 2.4 %.
+     - Row stall_recovery: the osc bench forces the state for each parity and measures the release to
+       the first full cycle, 1.18, 1.40 and 0.96 ns at typical, slow and fast, within 20 ns (design runs).
+       The band-bit fault still fails band_overlap.
+   * - R4-4
+     - The osc bench stops on a time-step floor in Qdu1 at crossings of the specification's ranges.
+     - medium
+     - Not fixed; the benches still run gear.
+     - Listed under crossings in the pending list.
+   * - R4-5
+     - The reset does not restore the ramp to within 1 % of dV1, and reset1 peaks above vdd25.
+     - medium
+     - Not fixed. A base resistor of about 1.9 kOhm on each follower made it worse (10.7 % at typical)
+       and was not kept; a slower dump-cascode edge was not tried.
+     - Row reset_error (osc bench, reset_error_pct at 1 %), pending: 7.1, 18.1 and 2.8 % at typical,
+       slow and fast (design runs).
+   * - R4-6
+     - The tune path lags by about 5 ns, bias_gm follows a control step, and the loop closes on a ring
+       still 200 ppm off its settled frequency.
+     - medium
+     - Not fixed. The two-run route, built behind ``--route two-run`` in the loop bench, runs the
+       settling run on a fitted ring that has no such creep: its model gap is 10.5, 6.9 and 6.1 % at
+       typical, slow and fast, but its lock drift reads 11.8 and 11.9 ps at typical and fast, over the
+       lock rows, so the whole transistor run stays the bench's route.
+     - Row model_agreement (loop bench); the two-run figures are from design runs of 2026-12-23.
+   * - R4-7
+     - The tests never reach the formulas behind the row figures.
+     - medium
+     - Each formula is a function beside its caller with a known-answer test, both orders and both
+       signs; 76 one-line slips were tried in a scratch copy and each is caught by a test.
+     - The tests. Blocks, pump and drift benches print the same figures before and after at typical.
+   * - R4-8
+     - No CI run shows the divider dividing by 16 or 18, nor over the ring's whole range.
+     - medium
+     - The blocks bench counts clk edges in every fb period of its tuning runs at N = 16, 18 and 20 and
+       fails unless each holds N/2; the divide_range bench counts the chain on ring stand-ins from 10 %
+       below the ring's lowest band to 10 % above its highest.
+     - Row divide_range, met at typical, slow and fast with no miscounted period; at fast, 125 C and low
+       supplies the TSPC divider miscounts at 1.0 GHz (row divide_range_fast_hot, pending).
+   * - R4-9
+     - The osc bench judges a lighter ring than the loop, and bench decks repeat their own options
+       after the header.
+     - low
+     - The osc bench carries the core's loads and the divider; the options come from the configuration.
+     - Read at this review; osc bench figures before and after in the design notes.
+   * - R4-10
+     - Two pending reasons cite a build that is in no commit or understate a figure.
+     - low
+     - Each reason cites committed runs.
+     - Read at this review.
+   * - R4-11
+     - CI on a loaded machine failed: at fast the blocks bench's ripple deck found each of its seven
+       operating points by slow gmin stepping, and the bench ran past its 20 minutes.
+     - high
+     - The NaN is bias's Q2 self-heating node on the first Newton iteration from zero. The ripple deck
+       solves one op and one ac sweep; every deck of the blocks, drift, noise and loop benches runs with
+       its iteration limits set and ngspice's 10 us transient fallback off. Node sets from a deck's own
+       converged op did not converge and are not used; ngspice's dynamic stepping has no count to set.
+     - The ripple deck took 5.8, 6.9 and 6.5 s of CPU at typical, slow and fast; the blocks and drift
+       benches reached every operating point at the three corners and the four crossings of
+       ``make crossings`` (design runs of 2026-12-23). Pending item bias_operating_point says what stays
+       open.
