@@ -46,7 +46,7 @@ is deterministic: the simulations are noiseless. The sign-off run took 66.9 minu
 | bandwidth_low, bandwidth_high: over N = 16 to 20 (MHz) | 1.4 to 2.6 | 2.22 to 2.27 | 2.32 to 2.36 | 2.09 to 2.14 | `blocks` bench | model from schematic |
 | peaking (dB) | at most 1.5 | 0.66 | 0.54 | 0.85 | `blocks` bench | model from schematic |
 | vdd12_ripple: 1 mV sine on vdd12, peak to peak (ps) | at most 2 (project row) | 0.99 | 1.36 | 0.89 | `blocks` bench | model from schematic |
-| divide_range: fb periods without N/2 clk edges, N = 16 to 20, 10 % below the ring's lowest band to 10 % above its highest | at most 0 (project row) | TYP | SLOW | FAST | `divide_range` bench, design runs | schematic |
+| divide_range: fb periods without N/2 clk edges, N = 16 to 20, 10 % below the ring's lowest band to 10 % above its highest | at most 0 (project row) | 0 | 0 | 0 | `divide_range` bench, design runs | schematic |
 | divide_range_fast_hot: the same at fast, 125 C, low supplies | at most 0 (project row) | | | 6 (pending) | `divide_range` bench, design run | schematic |
 | static_phase_error (ps) | at most 150 | 2.7 | 3.6 | 2.4 | `pump` bench | schematic |
 | static_phase_error_mismatch: worst of 10 seeds (ps) | at most 150 | 29.4 | | | `pump` bench | schematic |
@@ -58,10 +58,14 @@ is deterministic: the simulations are noiseless. The sign-off run took 66.9 minu
 | random_jitter (ps rms, estimate) | at most 8 | 38.7 (pending) | no estimate | 34.3 | noise bench, design runs before the threshold path's change | estimate from schematic sensitivities |
 
 The divide_range rows come from design runs of the `divide_range` bench on this revision's
-schematics (2026-12-23, `signoff sim`, one run a corner, CPU CPUS s), not from the sign-off run. The
+schematics (2026-12-23, `signoff sim` at commit 05d4d52, one run a corner, 155, 143 and 163 s of CPU
+at typical, slow and fast, 143 s at fast, 125 C and low supplies), not from the sign-off run. The
 bench drives the divider chain from stand-ins of ramp2 and ramp4 through rppd and counts two fb
 periods at each N and input step. At fast, 125 C and low supplies all six miscounted periods fall
-at its 1.0 GHz step, and hand runs miscount down to the ring's lowest band there (1.24 GHz).
+at its 1.0 GHz step. Hand runs of the same deck there also miscount at 1.11 and 1.24 GHz, the
+ring's lowest band at that crossing, and divide correctly at 1.68 GHz. The `blocks` bench counts
+the clk edges in every fb period of its tuning runs at N = 16, 18 and 20 and fails unless each
+holds N/2; a design run at typical on commit 114895e found three periods at each N, all right.
 
 The random-jitter figure is an estimate from the oscillator's impulse sensitivity (charge kicks in one
 transient) and `.noise` at frozen points of its cycle, taken through the loop model; ngspice has no
