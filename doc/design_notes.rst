@@ -1169,6 +1169,10 @@ reaches the frequency a hundred times less than nlev, so its sink needs neither 
 
 At fast (band 7, vint 0.628 V) the kept cells read 25.5 ps: threshold 19.7, bias 11.4, transconductors
 10.9, tails 3.2, reset 1.9, pumps 1.4 and pairs 1.4 ps (noise bench, fast, schematic, an estimate).
+At slow (band 1, vint 0.493 V) they read 37.8 ps: threshold 27.3, bias 18.3, transconductors 17.4
+and tails 4.9 ps (noise bench, slow, schematic, an estimate). That run passes the bench's gain check,
+1.108 GHz/V through the weights against 1.078 GHz/V settled. The earlier slow run stopped there at
+band 2 with 1.31 against 0.84 GHz/V; why that band read high was not found.
 
 Design failures met
 ~~~~~~~~~~~~~~~~~~~
