@@ -318,6 +318,26 @@ def reference_edges(t, v, vdd, period):
     return ref[ref <= t[-1] - period / 2]
 
 
+def model_figures(blocks, code, reference_period, errors, changes, folder):
+    """The loop model from the run's own start, at the reference's own frequency, against the run's phase
+    errors and vint changes."""
+    late = -errors
+    params = dataclasses.replace(block_bench.loop_params(blocks, N, code), f_ref=1 / reference_period)
+    (folder / "loop_params.json").write_text(json.dumps(dataclasses.asdict(params), indent=1) + "\n")
+
+    def respond(step):
+        return step_response(params, step, len(late))["phase_error"]
+
+    offset = settled_offset(late, respond)
+    model = step_response(params, late[0] - offset, len(late))
+    gap = model_gap(late, changes, model["phase_error"], model["vint"], offset)
+    return {"static_offset_ps": offset * 1e12, "model_step_ps": (late[0] - offset) * 1e12,
+            "model_vint_peak_change_mv": model["vint"][np.argmax(np.abs(model["vint"]))] * 1e3,
+            "model_phase_gap_pct": gap["phase"] * 100, "model_phase_gap_cycle": gap["phase_cycle"],
+            "model_vint_gap_pct": gap["vint"] * 100, "model_vint_gap_cycle": gap["vint_cycle"],
+            "model_error_pct": gap["worse"] * 100}
+
+
 def settling_run(folder, band, code, vint, params, blocks, cycles):
     """The loop with the fitted ring and dividers after the planted step, and the model from the same start."""
     used = cpu_seconds()
@@ -347,17 +367,6 @@ def settling_run(folder, band, code, vint, params, blocks, cycles):
     divider = (block_bench.stage_delay(ring, half) + block_bench.stage_delay(half, clk)
                + block_bench.stage_delay(clocked, fb[fb >= SETTLED_S]))
 
-    # the model from the same start, at the reference's own frequency
-    late = -errors
-    loop = dataclasses.replace(block_bench.loop_params(blocks, N, code), f_ref=1 / reference_period)
-    (folder / "loop_params.json").write_text(json.dumps(dataclasses.asdict(loop), indent=1) + "\n")
-
-    def respond(step):
-        return step_response(loop, step, len(late))["phase_error"]
-
-    offset = settled_offset(late, respond)
-    model = step_response(loop, late[0] - offset, len(late))
-    agreement = model_gap(late, changes, model["phase_error"], model["vint"], offset)
     figures = {"settling_vint_v": start_vint, "settling_op_tries": tries,
                "settling_open_frequency_ghz": frequency / 1e9,
                "settling_reference_offset_ppm": (N / reference_period / (N * F_REF) - 1) * 1e6,
@@ -367,14 +376,7 @@ def settling_run(folder, band, code, vint, params, blocks, cycles):
     figures.update({
         "lock_drift_ps": lock_drift(errors) * 1e12,
         "vint_peak_change_mv": changes[np.argmax(np.abs(changes))] * 1e3,
-        "static_offset_ps": offset * 1e12,
-        "model_step_ps": (late[0] - offset) * 1e12,
-        "model_vint_peak_change_mv": model["vint"][np.argmax(np.abs(model["vint"]))] * 1e3,
-        "model_phase_gap_pct": agreement["phase"] * 100,
-        "model_phase_gap_cycle": agreement["phase_cycle"],
-        "model_vint_gap_pct": agreement["vint"] * 100,
-        "model_vint_gap_cycle": agreement["vint_cycle"],
-        "model_error_pct": agreement["worse"] * 100,
+        **model_figures(blocks, code, reference_period, errors, changes, folder),
         "settling_transient_s": figure(text, "Transient analysis time"),
         "settling_steps": figure(text, "Accepted timepoints"),
     })
@@ -487,24 +489,11 @@ def lock_route(folder, blocks, band, code, vint, models, cycles):
     print(f"power_without_ldo_mw = {power:.3f}")
 
     # the model from the same start, at the reference's own frequency
-    late = -errors
-    params = dataclasses.replace(block_bench.loop_params(blocks, N, code), f_ref=1 / reference_period)
-    (folder / "loop_params.json").write_text(json.dumps(dataclasses.asdict(params), indent=1) + "\n")
-
-    def respond(step):
-        return step_response(params, step, len(late))["phase_error"]
-
-    offset = settled_offset(late, respond)
-    model = step_response(params, late[0] - offset, len(late))
-    gap = model_gap(late, changes, model["phase_error"], model["vint"], offset)
-    print(f"static_offset_ps = {offset * 1e12:.3f}")
-    print(f"model_step_ps = {(late[0] - offset) * 1e12:.3f}")
-    print(f"model_vint_peak_change_mv = {model['vint'][np.argmax(np.abs(model['vint']))] * 1e3:.4f}")
-    print(f"model_phase_gap_pct = {gap['phase'] * 100:.2f}")
-    print(f"model_phase_gap_cycle = {gap['phase_cycle']}")
-    print(f"model_vint_gap_pct = {gap['vint'] * 100:.2f}")
-    print(f"model_vint_gap_cycle = {gap['vint_cycle']}")
-    print(f"model_error_pct = {gap['worse'] * 100:.2f}")
+    formats = {"static_offset_ps": ".3f", "model_step_ps": ".3f", "model_vint_peak_change_mv": ".4f",
+               "model_phase_gap_pct": ".2f", "model_phase_gap_cycle": "", "model_vint_gap_pct": ".2f",
+               "model_vint_gap_cycle": "", "model_error_pct": ".2f"}
+    for name, value in model_figures(blocks, code, reference_period, errors, changes, folder).items():
+        print(f"{name} = {value:{formats[name]}}")
 
 
 def show(figures):

@@ -54,3 +54,28 @@ def test_supply_power_from_the_currents_drawn():
         supply_power([], [-2e-3], 3.3, 1.2)
     with pytest.raises(MeasureError):
         supply_power([-5e-3, float("nan")], [-2e-3], 3.3, 1.2)
+
+
+def test_model_figures_agree_with_the_model_s_own_response(tmp_path, monkeypatch):
+    # a run that is the model's own answer to a 300 ps step gives no gap, no offset and that step
+    import json
+
+    import loop
+    from model.loop import LoopParams, step_response
+    params = LoopParams(**json.loads(LOOP_PARAMS))
+    monkeypatch.setattr(loop.block_bench, "loop_params", lambda blocks, n, code: params)
+    model = step_response(params, 300e-12, 40)
+    figures = loop.model_figures({}, 18, 1 / params.f_ref, -model["phase_error"], model["vint"], tmp_path)
+    assert figures["model_error_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["static_offset_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["model_step_ps"] == pytest.approx(300.0, abs=1e-3)
+    assert (tmp_path / "loop_params.json").exists()
+
+    # vint moving the other way is a gap of 200 % in size and sign
+    flipped = loop.model_figures({}, 18, 1 / params.f_ref, -model["phase_error"], -model["vint"], tmp_path)
+    assert flipped["model_vint_gap_pct"] == pytest.approx(200.0, rel=1e-6)
+    assert flipped["model_error_pct"] == pytest.approx(200.0, rel=1e-6)
+
+
+LOOP_PARAMS = """{"f_ref": 1e8, "n": 20, "kv_prop": 9.5e8, "kv_int": 9.4e8, "icp_prop": 9.8e-05, "icp_int": 1.2e-05,
+ "r_p": 1750.0, "c_p": 5.9e-12, "c_i": 5.4e-11, "delay": 1.04e-09, "reset": 2.3e-10}"""
