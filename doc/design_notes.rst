@@ -1319,8 +1319,9 @@ Operating points found only by slow stepping
    1000 iterations (ripple deck at typical, drift deck at fast and 125 C), with every node within
    its tolerance, so a device's own convergence test held it, and they are not used. Fixed-count
    gmin and source stepping (10 to 200 steps) failed on the sweep and ripple decks at fast where the
-   dynamic steps pass. The retry chains with a moved vint are gone; the loop and drift benches keep
-   one retry with the sparse solver where KLU fails. The ripple deck then took 5.8, 6.9 and 6.5 s of
+   dynamic steps pass. The retry chains with a moved vint are gone; the loop, drift and blocks
+   benches keep one retry with the sparse solver where KLU fails, which the blocks bench's detector
+   deck needed at fast_slow_passives and the loop's lock deck at fast. The ripple deck then took 5.8, 6.9 and 6.5 s of
    CPU at typical, slow and fast (33 s at fast before, on an idle machine), and the whole blocks bench
    251, 248 and 354 s; bandwidth and peaking are unchanged to the printed digits, and vdd12_ripple
    reads 1.01, 1.36 and 0.93 ps with its worst point at the new 31.6 kHz (design runs of the blocks
