@@ -46,6 +46,7 @@ def run_deck(deck_text, name, folder):
 # the deck's own converged op did not converge with Newton alone (100 to 1000 iterations at typical, and
 # at fast and 125 C), so they are not used.
 NEWTON_LIMIT = 100
+FINER_GMIN = 3
 STEP_LIMIT = 50
 # optran: Newton first (0 leaves noopiter off), dynamic gmin and source stepping on, no transient run
 STEPS = "optran 0 1 1 0 0 0"
@@ -53,16 +54,25 @@ LIMITS = f".options itl1={NEWTON_LIMIT} itl2={STEP_LIMIT}\n"
 CONTROL = re.compile(r"(?im)^\.control\b[^\n]*\n")
 
 
-def bounded(deck_text):
-    """The deck with the iteration limits and the operating point's steps set in its control section."""
+def bounded(deck_text, finer=False):
+    """The deck with the iteration limits and the operating point's steps set in its control section;
+    `finer` steps gmin by a factor of 3 in place of 10."""
     if not CONTROL.search(deck_text):
         raise MeasureError("the deck has no control section")
-    return CONTROL.sub(lambda line: f"{LIMITS}{line[0]}{STEPS}\n", deck_text, count=1)
+    limits = LIMITS.replace("\n", f" gminfactor={FINER_GMIN}\n") if finer else LIMITS
+    return CONTROL.sub(lambda line: f"{limits}{line[0]}{STEPS}\n", deck_text, count=1)
 
 
 def run(deck_text, name, folder):
-    """Run a deck with its operating point bounded as above."""
-    return run_deck(bounded(deck_text), name, folder)
+    """Run a deck with its operating point bounded as above, and once more with finer gmin steps where
+    the steps found none (the pump bench's held deck in three of ten mismatch samples at typical)."""
+    try:
+        return run_deck(bounded(deck_text), name, folder)
+    except MeasureError:
+        log = folder / f"{name}.log"
+        if not log.exists() or not any(sign in log.read_text(errors="replace") for sign in OP_FAILED):
+            raise
+    return run_deck(bounded(deck_text, finer=True), name, folder)
 
 
 # ngspice's words for a failed operating point, looked for in the whole log

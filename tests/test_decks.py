@@ -187,3 +187,33 @@ def test_fit_does_not_retry_other_failures(tmp_path, monkeypatch):
     monkeypatch.setattr(decks, "run", runner)
     with pytest.raises(MeasureError):
         decks.run_fit(lambda step: step, "fit_bands", tmp_path)
+
+
+def test_run_retries_a_failed_operating_point_with_finer_gmin_steps(tmp_path, monkeypatch):
+    runs = []
+
+    def runner(text, name, folder):
+        runs.append(text)
+        if len(runs) == 1:
+            (folder / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise MeasureError(f"{name}.sp: failed")
+        return "ran"
+
+    monkeypatch.setattr(decks, "run_deck", runner)
+    assert decks.run(DECK, "held", tmp_path) == "ran"
+    assert runs == [decks.bounded(DECK), decks.bounded(DECK, finer=True)]
+    assert ".options itl1=100 itl2=50 gminfactor=3\n.control\n" in runs[1] and "gminfactor" not in runs[0]
+
+
+def test_run_does_not_retry_another_failure(tmp_path, monkeypatch):
+    runs = []
+
+    def runner(text, name, folder):
+        runs.append(text)
+        (folder / f"{name}.log").write_text("Error: unknown subckt: osc_core\n")
+        raise MeasureError(f"{name}.sp: failed")
+
+    monkeypatch.setattr(decks, "run_deck", runner)
+    with pytest.raises(MeasureError, match="held.sp: failed"):
+        decks.run(DECK, "held", tmp_path)
+    assert len(runs) == 1
