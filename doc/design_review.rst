@@ -701,8 +701,9 @@ an estimate.
      - start holds ramp4 on a follower floor from vcas (Qfl, Rfl, with Rfk keeping its emitter defined),
        0.17, 0.24 and 0.14 V below the threshold at typical, slow and fast; the first crossing after
        release comes 14 ps earlier and the range is unchanged.
-     - Rows device_stress and device_stress_ends, met at typical, slow and fast (osc and drift benches,
-       design runs of 2026-12-23; the least margin is now a band-bank switch).
+     - Rows device_stress and device_stress_ends, met: 0.087, 0.134 and 0.025 V (osc bench) and 0.075,
+       0.068 and 0.022 V (drift bench) at typical, slow and fast, sign-off run of 2026-12-23 at
+       488c31a; the least margin is now a band-bank switch.
    * - R4-3
      - The two-low state exists, and the planted band-bit fault drove a running ring into it.
      - high
@@ -711,8 +712,8 @@ an estimate.
        the osc bench's operating point failed at typical in every variant tried; the detectors load the
        ramps and move the range by 1 to 2.4 %.
      - Row stall_recovery: the osc bench forces the state for each parity and measures the release to
-       the first full cycle, 1.18, 1.40 and 0.96 ns at typical, slow and fast, within 20 ns (design runs).
-       The band-bit fault still fails band_overlap.
+       the first full cycle, 1.21, 1.39 and 0.97 ns at typical, slow and fast, within 20 ns (sign-off
+       run at 488c31a). The band-bit fault still fails band_overlap there.
    * - R4-4
      - The osc bench stops on a time-step floor in Qdu1 at crossings of the specification's ranges.
      - medium
@@ -723,8 +724,8 @@ an estimate.
      - medium
      - Not fixed. A base resistor of about 1.9 kOhm on each follower made it worse (10.7 % at typical)
        and was not kept; a slower dump-cascode edge was not tried.
-     - Row reset_error (osc bench, reset_error_pct at 1 %), pending: 7.1, 18.1 and 2.8 % at typical,
-       slow and fast (design runs).
+     - Row reset_error (osc bench, reset_error_pct at 1 %), pending: 6.75, 17.59 and 2.83 % at typical,
+       slow and fast (sign-off run at 488c31a).
    * - R4-6
      - The tune path lags by about 5 ns, bias_gm follows a control step, and the loop closes on a ring
        still 200 ppm off its settled frequency.
@@ -733,7 +734,10 @@ an estimate.
        settling run on a fitted ring that has no such creep: its model gap is 10.5, 6.9 and 6.1 % at
        typical, slow and fast, but its lock drift reads 11.8 and 11.9 ps at typical and fast, over the
        lock rows, so the whole transistor run stays the bench's route.
-     - Row model_agreement (loop bench); the two-run figures are from design runs of 2026-12-23.
+     - Row model_agreement (loop bench, all transistors): 7.2, 6.9 and 7.3 % at typical, slow and fast
+       in the sign-off run at 488c31a, against 17.9, 17.9 and 7.9 % before the start floor; that the
+       floor's smaller kick to the band plates is the cause was not measured. The two-run figures
+       are from design runs of 2026-12-23.
    * - R4-7
      - The tests never reach the formulas behind the row figures.
      - medium
@@ -746,8 +750,9 @@ an estimate.
      - The blocks bench counts clk edges in every fb period of its tuning runs at N = 16, 18 and 20 and
        fails unless each holds N/2; the divide_range bench counts the chain on ring stand-ins from 10 %
        below the ring's lowest band to 10 % above its highest.
-     - Row divide_range, met at typical, slow and fast with no miscounted period; at fast, 125 C and low
-       supplies the TSPC divider miscounts at 1.0 GHz (row divide_range_fast_hot, pending).
+     - Row divide_range, met at typical, slow and fast with no miscounted period (sign-off run at
+       488c31a); at fast, 125 C and low supplies the TSPC divider miscounts six periods at 1.0 GHz
+       (row divide_range_fast_hot, pending).
    * - R4-9
      - The osc bench judges a lighter ring than the loop, and bench decks repeat their own options
        after the header.
