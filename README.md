@@ -35,7 +35,8 @@ is deterministic: the simulations are noiseless. The sign-off run took 44.5 minu
 182.7 minutes of CPU on 8 cores. It ended SIGNOFF FAIL on one row: three of the ten mismatch samples
 of the pump bench found no operating point in its held deck. The decks now retry such an operating
 point with finer gmin steps, which found it in all three (design runs of those decks, 2026-12-23);
-the whole sign-off was not run again.
+the pump bench with its ten samples at typical then gave a worst static phase error of 29.4 ps
+(design run, same day); the whole sign-off was not run again before this text.
 
 | row | limit | typical | slow | fast | run | from |
 |---|---|---|---|---|---|---|
@@ -56,7 +57,7 @@ the whole sign-off was not run again.
 | divide_range: fb periods without N/2 clk edges, N = 16 to 20, 10 % below the ring's lowest band to 10 % above its highest | at most 0 (project row) | 0 | 0 | 0 | `divide_range` bench | schematic |
 | divide_range_fast_hot: the same at fast, 125 C, low supplies | at most 0 (project row) | | | 6 (pending) | `divide_range` bench | schematic |
 | static_phase_error (ps) | at most 150 | 4.5 | 1.5 | 2.1 | `pump` bench | schematic |
-| static_phase_error_mismatch: worst of 10 seeds (ps) | at most 150 | no value (see above) | | | `pump` bench | schematic |
+| static_phase_error_mismatch: worst of 10 seeds (ps) | at most 150 | 29.4 (design run, see above) | | | `pump` bench | schematic |
 | ref_spur (dBc) | at most -35 (stretch -40) | -76.2 | -78.3 | -78.1 | `pump` bench | schematic |
 | lock_typical, lock_corners: drift over the last ten cycles after a 300 ps step (ps) | at most 10 | 6.40 | 4.76 | 6.57 | `loop` bench | schematic, all transistors |
 | deterministic_jitter: output TIE, peak to peak (ps) | at most 6 | 1.60 | 1.17 | 1.58 | `loop` bench | schematic, all transistors |
