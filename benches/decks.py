@@ -69,14 +69,18 @@ def run(deck_text, name, folder):
     try:
         return run_deck(bounded(deck_text), name, folder)
     except MeasureError:
-        log = folder / f"{name}.log"
-        if not log.exists() or not any(sign in log.read_text(errors="replace") for sign in OP_FAILED):
+        if not operating_point_failed(folder, name):
             raise
     return run_deck(bounded(deck_text, finer=True), name, folder)
 
 
 # ngspice's words for a failed operating point, looked for in the whole log
 OP_FAILED = ("operating point could not be simulated", "Transient op failed")
+
+
+def operating_point_failed(folder, name):
+    log = folder / f"{name}.log"
+    return log.exists() and any(sign in log.read_text(errors="replace") for sign in OP_FAILED)
 
 
 def run_attempts(deck, attempts, name, folder, runner=run):
@@ -87,9 +91,7 @@ def run_attempts(deck, attempts, name, folder, runner=run):
         try:
             return runner(deck(attempt), name, folder), attempt, tries
         except MeasureError as error:
-            log = folder / f"{name}.log"
-            text = log.read_text(errors="replace") if log.exists() else ""
-            if "no operating point" not in str(error) and not any(sign in text for sign in OP_FAILED):
+            if not operating_point_failed(folder, name):
                 raise
             last = error
     raise MeasureError(f"{name}: no operating point in {len(attempts)} attempts: {last}")
