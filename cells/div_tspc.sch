@@ -37,14 +37,15 @@ C {lab_pin.sym} 20 530 0 1 {name=l17 sig_type=std_logic lab=div1_x}
 C {lab_pin.sym} -20 560 0 0 {name=l18 sig_type=std_logic lab=div1_b}
 C {lab_pin.sym} 20 590 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 560 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {nsel0 sits next to div1_x: with the swallow off, a div1_w left charged shared onto the held div1_x at 125 C} 130 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l21 sig_type=std_logic lab=div1_x}
-C {lab_pin.sym} -20 700 0 0 {name=l22 sig_type=std_logic lab=mod1}
+C {lab_pin.sym} -20 700 0 0 {name=l22 sig_type=std_logic lab=nsel0}
 C {lab_pin.sym} 20 730 0 1 {name=l23 sig_type=std_logic lab=div1_w}
 C {lab_pin.sym} 20 700 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 1 {name=l25 sig_type=std_logic lab=div1_w}
-C {lab_pin.sym} -20 840 0 0 {name=l26 sig_type=std_logic lab=nsel0}
+C {lab_pin.sym} -20 840 0 0 {name=l26 sig_type=std_logic lab=mod1}
 C {lab_pin.sym} 20 870 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 840 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 980 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -179,14 +180,15 @@ C {lab_pin.sym} 540 530 0 1 {name=l129 sig_type=std_logic lab=div2_x}
 C {lab_pin.sym} 500 560 0 0 {name=l130 sig_type=std_logic lab=div2_b}
 C {lab_pin.sym} 540 590 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 560 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {nsel1 sits next to div2_x for the same reason} 650 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 700 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 670 0 1 {name=l133 sig_type=std_logic lab=div2_x}
-C {lab_pin.sym} 500 700 0 0 {name=l134 sig_type=std_logic lab=mod2}
+C {lab_pin.sym} 500 700 0 0 {name=l134 sig_type=std_logic lab=nsel1}
 C {lab_pin.sym} 540 730 0 1 {name=l135 sig_type=std_logic lab=div2_w}
 C {lab_pin.sym} 540 700 0 1 {name=l136 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 840 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 810 0 1 {name=l137 sig_type=std_logic lab=div2_w}
-C {lab_pin.sym} 500 840 0 0 {name=l138 sig_type=std_logic lab=nsel1}
+C {lab_pin.sym} 500 840 0 0 {name=l138 sig_type=std_logic lab=mod2}
 C {lab_pin.sym} 540 870 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 840 0 1 {name=l140 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 980 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -294,17 +296,13 @@ C {lab_pin.sym} 540 3750 0 1 {name=l221 sig_type=std_logic lab=mod2_s}
 C {lab_pin.sym} 500 3780 0 0 {name=l222 sig_type=std_logic lab=mod2_y}
 C {lab_pin.sym} 540 3810 0 1 {name=l223 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 3780 0 1 {name=l224 sig_type=std_logic lab=vss}
-T {third 2/3 cell} 1040 -80 0 0 0.3 0.3 {}
+T {third cell, divide by 2} 1040 -80 0 0 0.3 0.3 {}
+T {no swallow stack in the last cell, whose floating middle node shared charge onto the held div3_x} 1170 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M57 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 1 {name=l225 sig_type=std_logic lab=div3_u}
 C {lab_pin.sym} 1020 0 0 0 {name=l226 sig_type=std_logic lab=div3_b}
 C {lab_pin.sym} 1060 -30 0 1 {name=l227 sig_type=std_logic lab=vdd12}
 C {lab_pin.sym} 1060 0 0 1 {name=l228 sig_type=std_logic lab=vdd12}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 140 0 0 {name=M58 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 170 0 1 {name=l229 sig_type=std_logic lab=div3_v}
-C {lab_pin.sym} 1020 140 0 0 {name=l230 sig_type=std_logic lab=mod3}
-C {lab_pin.sym} 1060 110 0 1 {name=l231 sig_type=std_logic lab=div3_u}
-C {lab_pin.sym} 1060 140 0 1 {name=l232 sig_type=std_logic lab=vdd12}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 280 0 0 {name=M59 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 310 0 1 {name=l233 sig_type=std_logic lab=div3_v}
 C {lab_pin.sym} 1020 280 0 0 {name=l234 sig_type=std_logic lab=vss}
@@ -320,16 +318,6 @@ C {lab_pin.sym} 1060 530 0 1 {name=l241 sig_type=std_logic lab=div3_x}
 C {lab_pin.sym} 1020 560 0 0 {name=l242 sig_type=std_logic lab=div3_b}
 C {lab_pin.sym} 1060 590 0 1 {name=l243 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 560 0 1 {name=l244 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 700 0 0 {name=M62 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 670 0 1 {name=l245 sig_type=std_logic lab=div3_x}
-C {lab_pin.sym} 1020 700 0 0 {name=l246 sig_type=std_logic lab=mod3}
-C {lab_pin.sym} 1060 730 0 1 {name=l247 sig_type=std_logic lab=div3_w}
-C {lab_pin.sym} 1060 700 0 1 {name=l248 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 840 0 0 {name=M63 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 810 0 1 {name=l249 sig_type=std_logic lab=div3_w}
-C {lab_pin.sym} 1020 840 0 0 {name=l250 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 870 0 1 {name=l251 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 840 0 1 {name=l252 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 980 0 0 {name=M64 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1010 0 1 {name=l253 sig_type=std_logic lab=div3_y}
 C {lab_pin.sym} 1020 980 0 0 {name=l254 sig_type=std_logic lab=div2}
