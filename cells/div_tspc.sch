@@ -37,7 +37,7 @@ C {lab_pin.sym} 20 530 0 1 {name=l17 sig_type=std_logic lab=div1_x}
 C {lab_pin.sym} -20 560 0 0 {name=l18 sig_type=std_logic lab=div1_b}
 C {lab_pin.sym} 20 590 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 560 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {nsel0 sits next to div1_x: with the swallow off, a div1_w left charged shared onto the held div1_x at 125 C} 130 720 0 0 0.2 0.2 {}
+T {nsel0 next to div1_x, so that a floating div1_w cannot share charge onto the held div1_x} 130 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l21 sig_type=std_logic lab=div1_x}
 C {lab_pin.sym} -20 700 0 0 {name=l22 sig_type=std_logic lab=nsel0}
@@ -180,7 +180,7 @@ C {lab_pin.sym} 540 530 0 1 {name=l129 sig_type=std_logic lab=div2_x}
 C {lab_pin.sym} 500 560 0 0 {name=l130 sig_type=std_logic lab=div2_b}
 C {lab_pin.sym} 540 590 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 560 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {nsel1 sits next to div2_x for the same reason} 650 720 0 0 0.2 0.2 {}
+T {nsel1 next to div2_x for the same reason} 650 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 700 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 670 0 1 {name=l133 sig_type=std_logic lab=div2_x}
 C {lab_pin.sym} 500 700 0 0 {name=l134 sig_type=std_logic lab=nsel1}
@@ -297,7 +297,7 @@ C {lab_pin.sym} 500 3780 0 0 {name=l222 sig_type=std_logic lab=mod2_y}
 C {lab_pin.sym} 540 3810 0 1 {name=l223 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 3780 0 1 {name=l224 sig_type=std_logic lab=vss}
 T {third cell, divide by 2} 1040 -80 0 0 0.3 0.3 {}
-T {no swallow stack in the last cell, whose floating middle node shared charge onto the held div3_x} 1170 700 0 0 0.2 0.2 {}
+T {no swallow devices in the last cell, since their floating node shared charge onto the held div3_x} 1170 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M57 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 1 {name=l225 sig_type=std_logic lab=div3_u}
 C {lab_pin.sym} 1020 0 0 0 {name=l226 sig_type=std_logic lab=div3_b}

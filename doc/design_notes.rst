@@ -179,14 +179,31 @@ Divide-by-2 above the ring's range at slow
    after the start is no longer counted.
 
 TSPC divider below 1.7 GHz at fast, 125 C and low supplies
-   At this crossing the chain miscounts at 1.0, 1.11 and 1.24 GHz, the last being the ring's lowest
-   band there, and divides correctly at 1.68 GHz and above. In every second fb period fb rises again
-   four clk edges after its proper edge, so N = 16 reads periods of 8, 4, 4 and N = 20 of 10, 4, 6,
-   12 clk edges (hand runs of the divide_range deck over 80 to 100 input periods, 2026-12-23). In a
-   probe at 1.24 GHz the third stage's dynamic nodes (div3_x, div3_y, div3_b), which its clock of an
-   eighth of the input leaves unrefreshed for about 3 ns, drift to mid-rail before the stage
-   toggles wrongly. The circuit is not yet mended: the row divide_range_fast_hot holds the case and
-   stands in the pending list.
+   At this crossing the chain miscounted at 1.0, 1.11 and 1.24 GHz, the last being the ring's lowest
+   band there, and divided correctly at 1.68 GHz and above. In every second fb period fb rose again
+   four clk edges after its proper edge, so N = 16 read periods of 8, 4, 4 and N = 20 of 10, 4, 6,
+   12 clk edges (hand runs of the divide_range deck over 80 to 100 input periods). The
+   divide_range bench there read 6 miscounted periods, all at its 1.003 GHz step.
+
+   Leakage was not the cause. In each 2/3 cell the swallow pulls x low through mod and nsel in
+   series, and mod sat next to x. With nsel low the node between the two floated, charged while x
+   and mod were high, and shared that charge onto x when mod rose while the cell's clock was high,
+   the phase in which x is held low by its capacitance alone. In the third cell, whose nsel is tied
+   low, x rose to about 0.5 V in a 4 ns hold of div2, y drained to about 0.5 V through the
+   half-open evaluate stack, and b followed, so the cell toggled a second time. The first and second cells at N = 16
+   lifted x to 0.29 and 0.31 V and y fell to 0.85 and 0.60 V, short of a miscount (probe of the
+   1.003 GHz step with the internal nodes written).
+
+   nsel now switches next to x in the first two cells, so that the floating node is cut off from
+   x whenever the swallow is off. The third cell divides by 2 only and has lost its swallow devices
+   (the mod3 pmos in the pull-up and the pull-down pair). In the same probe every held x stays below
+   0 V and every held y above 1.01 V, and the divide_range bench reads 0 miscounted periods at
+   this crossing and at typical, slow and fast (design runs of 2026-12-23, schematic). Hand runs of
+   the bench's deck at the crossing also divide correctly at 0.75 and 0.50 GHz. The cell's vdd12
+   current in the dividers bench moves by less than 0.1 % at typical and fast (35.91 against
+   35.93 uA at 1.5 GHz, typical), cml2cmos draws the same current into the same load, and the
+   blocks bench at fast reads the divider's delay as 603, 606 and 605 ps at N = 16, 18 and 20
+   against 598, 605 and 608 ps before, with N/2 clk edges in every fb period at each N.
 
 Measurement code
 ----------------

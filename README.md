@@ -55,7 +55,7 @@ the pump bench with its ten samples at typical then gave a worst static phase er
 | peaking (dB) | at most 1.5 | 0.68 | 0.57 | 0.80 | `blocks` bench | model from schematic |
 | vdd12_ripple: 1 mV sine on vdd12, peak to peak (ps) | at most 2 (project row) | 0.94 | 1.24 | 0.89 | `blocks` bench | model from schematic |
 | divide_range: fb periods without N/2 clk edges, N = 16 to 20, 10 % below the ring's lowest band to 10 % above its highest | at most 0 (project row) | 0 | 0 | 0 | `divide_range` bench | schematic |
-| divide_range_fast_hot: the same at fast, 125 C, low supplies | at most 0 (project row) | | | 6 (pending) | `divide_range` bench | schematic |
+| divide_range_fast_hot: the same at fast, 125 C, low supplies | at most 0 (project row) | | | 0 (design run, see below) | `divide_range` bench | schematic |
 | static_phase_error (ps) | at most 150 | 4.5 | 1.5 | 2.1 | `pump` bench | schematic |
 | static_phase_error_mismatch: worst of 10 seeds (ps) | at most 150 | 29.4 (design run, see above) | | | `pump` bench | schematic |
 | ref_spur (dBc) | at most -35 (stretch -40) | -76.2 | -78.3 | -78.1 | `pump` bench | schematic |
@@ -66,11 +66,12 @@ the pump bench with its ten samples at typical then gave a worst static phase er
 | random_jitter (ps rms, estimate) | at most 8 | 37.7 (pending) | | | noise bench, design run | estimate from schematic sensitivities |
 
 The divide_range bench drives the divider chain from stand-ins of ramp2 and ramp4 through rppd and
-counts two fb periods at each N and input step. At fast, 125 C and low supplies all six miscounted
-periods fall at its 1.0 GHz step; hand runs of the same deck there also miscount at 1.11 and
-1.24 GHz, the ring's lowest band at that crossing, and divide correctly at 1.68 GHz. The `blocks`
-bench counts the clk edges in every fb period of its tuning runs at N = 16, 18 and 20 and fails
-unless each holds N/2.
+counts two fb periods at each N and input step. In the sign-off run it miscounted six periods at
+fast, 125 C and low supplies, all at its 1.0 GHz step, since a floating node in the TSPC cells'
+swallow stack shared its charge onto a held node. With the stack reordered and the last cell's unused
+swallow devices removed, design runs of the bench (2026-12-23, schematic) read 0 at that crossing
+and at typical, slow and fast. The `blocks` bench counts the clk edges in every fb period of its
+tuning runs at N = 16, 18 and 20 and fails unless each holds N/2.
 
 The random-jitter figure is an estimate from the oscillator's impulse sensitivity (charge kicks in one
 transient) and `.noise` at frozen points of its cycle, taken through the loop model; ngspice has no
