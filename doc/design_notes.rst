@@ -203,7 +203,18 @@ TSPC divider below 1.7 GHz at fast, 125 C and low supplies
    current in the dividers bench moves by less than 0.1 % at typical and fast (35.91 against
    35.93 uA at 1.5 GHz, typical), cml2cmos draws the same current into the same load, and the
    blocks bench at fast reads the divider's delay as 603, 606 and 605 ps at N = 16, 18 and 20
-   against 598, 605 and 608 ps before, with N/2 clk edges in every fb period at each N.
+   against 598, 605 and 608 ps before, with N/2 clk edges in every fb period at each N. The divider
+   start deck, a 1 GHz clk from eight initial states at each N, divides by 8, 9 and 10 from every
+   state at typical and at the crossing (hand runs).
+
+Range bench at the slow crossings
+   At the crossings of ``make crossings`` the divide_range bench steps each over all corners'
+   ring ranges, 0.69 to 4.70 GHz. At fast_slow_passives it reads 0 miscounted periods. At
+   slow_cold it reads 6, and at slow_fast_passives 3, all at the 4.70 GHz step, where at slow_cold
+   no clk edge reached the TSPC cells. That step lies far above the ring's highest band
+   at slow devices (2.69 GHz at slow, 3.02 GHz at slow_cold), and the cell as it was before the fix
+   above gives the same 6 at slow_cold (design runs of 2026-12-23, schematic). The steps up to
+   1.80 GHz divide correctly at every crossing.
 
 Measurement code
 ----------------
