@@ -212,6 +212,20 @@ C {lab_pin.sym} 3140 390 0 1 {name=l141 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 3100 420 0 0 {name=l142 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 3140 450 0 1 {name=l143 sig_type=std_logic lab=reset4}
 C {lab_pin.sym} 3140 420 0 1 {name=l144 sig_type=std_logic lab=vss}
+T {reset caps} 3120 480 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 3120 560 0 0 {name=Cr1 model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X}
+T {take the follower's base charge, so the reset top stays at vdd25} 3250 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3120 530 0 0 {name=l353 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 3120 590 0 1 {name=l354 sig_type=std_logic lab=reset1}
+C {sg13g2_pr/cap_cmim.sym} 3120 700 0 0 {name=Cr2 model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 3120 670 0 0 {name=l355 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 3120 730 0 1 {name=l356 sig_type=std_logic lab=reset2}
+C {sg13g2_pr/cap_cmim.sym} 3120 840 0 0 {name=Cr3 model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 3120 810 0 0 {name=l357 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 3120 870 0 1 {name=l358 sig_type=std_logic lab=reset3}
+C {sg13g2_pr/cap_cmim.sym} 3120 980 0 0 {name=Cr4 model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 3120 950 0 0 {name=l359 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 3120 1010 0 1 {name=l360 sig_type=std_logic lab=reset4}
 T {tune input} 3640 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 3640 0 0 0 {name=Qin model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 3660 -30 0 1 {name=l145 sig_type=std_logic lab=itune}
