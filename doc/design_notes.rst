@@ -1503,6 +1503,61 @@ Planted band-bit fault with the detectors
    band runs, and band_overlap reads -292.8 % at typical (osc bench on a patched copy), so the fault
    is still caught.
 
+Reset that restores
+-------------------
+
+Figures are from design runs of the osc bench on the schematics (2026-12-23) and, where named, from
+hand decks of the same circuit holding band 0 and then band 15 at the highest control with the bench's
+10 ps step.
+
+Reset level dragged down in band 15 and lifted in band 0
+   Row reset_error read 6.75, 17.59 and 2.83 % at typical, slow and fast. At typical ramp1 sits
+   0.319 V above the threshold where its charge starts in band 0 and 0.299 V in band 15. Near vdd25
+   the reset node has no pull-up but Mp in triode, about 1.1 kOhm, so small currents move its top.
+   In band 15 the previous ramp goes only 0.14 V below the threshold, and the dump pair of the stage
+   after it still passes 12 uA (23 uA at slow), which the cascode draws from the reset node. The
+   reset then ends 13 mV below vdd25 (30 mV at slow). In band 0 the follower's current falls from
+   about 1 mA to 0.2 mA within 20 ps at the top of the reset, its stored base charge flows back into
+   the reset node, and the node rises 11 mV above vdd25. At the top of the range the reset also
+   lets go after the next charge has begun (reset_margin_ps -13 ps at typical), so the follower
+   still feeds the ramp while its pair starts to take current, which leaves band 0 higher again.
+
+Attempt 2, a path for the dump pair's residual current (not kept)
+   An npn beside each dump cascode, its base on a tap of Rc 0.1 V above vcas and its emitter
+   through 2 kOhm of rppd into the dump node, took the residual current and about a tenth of the
+   full dump current. In the hand decks the band 15 reset then ended within 2 mV of vdd25, and
+   reset_error read 3.56 % at typical, and 2.98 % with the tap 0.15 V up and 1 kOhm. With the
+   latter the ring stalled in band 15 at slow after the band step, and the operating point at fast
+   failed on bias's Q1, so it was not kept. A pull-up 1.5 times stronger (Mp 3 um wide) with the
+   path read 16.2 % at typical, since the faster reset leaves the previous ramp less far below the
+   threshold and the residual current grows to 35 uA.
+
+Attempt 3, a small cap on each reset node (kept)
+   A cap_cmim from each reset node to vdd25 takes the follower's returned charge. With 1.6 um by
+   1.6 um (about 4 fF against the node's 15 to 20 fF) the band 0 reset top peaks 2.8 mV above vdd25 at
+   typical, against 10.8 mV before. The cap also slows the reset, so the ramps reach further below
+   the threshold at the top of the range and the reset followers' Vce rises. A 2 um cap read 0.21 %
+   at typical and 7.27 % at slow but missed device_stress at fast (Qf4, -0.008 V). In hand decks
+   1.4 and 1.7 um caps read 3.42 and 2.25 % at typical, 12.4 and 10.1 % at slow, and 0.79 and
+   0.07 % at fast. The 1.6 um cap is kept:
+
+   ===========================  ===========  ===========  ===========
+   osc bench                    typical      slow         fast
+   ===========================  ===========  ===========  ===========
+   reset_error_pct before       6.75         17.59        2.83
+   reset_error_pct              2.59         11.11        0.37
+   stress_margin_v              0.0736       0.1349       0.0160
+   fmin_ghz                     0.8711       0.7221       1.0808
+   fmax_ghz                     3.3637       2.6166       4.1628
+   overlap_pct                  58.59        57.13        60.33
+   stall_recovery_ns            1.214        1.403        0.981
+   ===========================  ===========  ===========  ===========
+
+   At fast with 125 C and low supplies fmin is 1.1555 GHz and the overlap 63.59 %. The error left at
+   typical is the late release in band 0, whose ramp now tops 12 mV lower than band 15's but starts
+   its charge 8 mV higher. At slow the band 15 reset still ends 19 mV below vdd25 on the dump pair's
+   residual current. Row reset_error stays pending.
+
 Two-run route
 -------------
 
