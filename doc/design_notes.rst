@@ -1553,9 +1553,13 @@ Attempt 3, a small cap on each reset node (kept)
    stall_recovery_ns            1.214        1.403        0.981
    ===========================  ===========  ===========  ===========
 
-   At fast with 125 C and low supplies fmin is 1.1555 GHz and the overlap 63.59 %. The error left at
-   typical is the late release in band 0, whose ramp now tops 12 mV lower than band 15's but starts
-   its charge 8 mV higher. At slow the band 15 reset still ends 19 mV below vdd25 on the dump pair's
+   At fast with 125 C and low supplies fmin is 1.1555 GHz and the overlap 63.59 %. The drift bench
+   gives calibration_held 0.2355, 0.0744 and 0.2129 V, gain_drift 0.9215, 0.9085 and 0.9424, and
+   device_stress_ends 0.0339, 0.0306 and 0.0213 V at typical, slow and fast, all met, the last
+   against 0.075, 0.068 and 0.022 V before. The blocks bench at fast (no mismatch samples) reached
+   every operating point, with bandwidth 2.12 and 2.15 MHz, peaking 0.82 dB and vdd12 ripple
+   0.89 ps. The error left at typical is the late release in band 0, whose ramp now tops 12 mV
+   lower than band 15's but starts its charge 8 mV higher. At slow the band 15 reset still ends 19 mV below vdd25 on the dump pair's
    residual current. Row reset_error stays pending.
 
 Two-run route
