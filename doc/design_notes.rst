@@ -1562,6 +1562,41 @@ Attempt 3, a small cap on each reset node (kept)
    lower than band 15's but starts its charge 8 mV higher. At slow the band 15 reset still ends 19 mV below vdd25 on the dump pair's
    residual current. Row reset_error stays pending.
 
+Time-step floor and integration method
+--------------------------------------
+
+Time-step floor at Qdu1 gone
+   The osc bench at fast_slow_passives's process and passives with 125 C and low supplies stopped at
+   1.71 ns on a time step too small in Qdu1, on the cells before the start floor and the stall
+   detectors. On the present cell that run went through at the bench's 10 ps step (design run of
+   2026-12-23, schematic), and so did a hand run of the same deck on the cell before the reset caps,
+   so no node was left to mend. The stop came during the ring's start, which the start floor has
+   changed since. Which change removed it was not run.
+
+Gear against trap
+   Every bench runs gear from the configuration's options. In a hand deck of the osc bench at
+   typical, band 0 at the highest control, a 2.5 ps largest step and 25 periods from 4 to 12 ns,
+   the two methods give:
+
+   ===============================  ===========  ===========
+   figure                           gear         trap
+   ===============================  ===========  ===========
+   frequency (GHz)                  3.3525       3.3520
+   period spread, rms (ps)          0.2871       0.2869
+   cycle-to-cycle, rms (ps)         0.0757       0.0760
+   CPU (s)                          29.9         26.8
+   ===============================  ===========  ===========
+
+   The run has no noise, so the spread is the ring still settling after start. The whole osc bench
+   at typical ran through with trap at its 10 ps step and gave the same frequencies within 0.1 %,
+   Kv within 0.4 % and overlap within 0.6 points, but reset_error 1.87 % against gear's 2.59 %.
+   Band 0 and band 15 alone read 3.27 % with gear and 3.36 % with trap at 2.5 ps and 2.83 % with
+   gear at 10 ps, so the 10 ps step reads the reset error low with either method and further with
+   trap. At fast the same pair reads 0.23 % at 2.5 ps and 0.37 % at 10 ps. Gear stays: trap does
+   not change any figure that a frequency row reads, and it moves the reset figure away from its
+   converged value at the bench's step. A change of method in the configuration would also reach
+   the pump, drift, blocks and loop benches, which were not run with trap.
+
 Two-run route
 -------------
 

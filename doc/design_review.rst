@@ -321,9 +321,12 @@ schematics (design runs of 2026-12-23).
      - bcs
 
 Oscillator bench
-   Kv is taken at the band that reaches 2.0 GHz. The reset margin is measured in band 0 at the
-   highest control, so at fmax, and is negative where a reset lets go after its pair starts. The
-   stress margin is least at the reset follower Qf4 at every crossing (R3-4).
+   The osc bench was run again at the four crossings on 2026-12-23 on the schematics at commit
+   b4c0680, which has the reset caps of the design notes' section "Reset that restores", one
+   ``signoff sim -j 1 --samples 0`` run a crossing with its 10 ps step. Kv is taken at the band that reaches 2.0 GHz.
+   The reset margin is measured in band 0 at the highest control, so at fmax, and is negative where
+   a reset lets go after its pair starts. The reset error is signed, positive where band 0's ramp
+   starts higher than band 15's.
 
    .. list-table::
       :header-rows: 1
@@ -336,51 +339,62 @@ Oscillator bench
         - Kv (GHz/V)
         - reset margin (ps)
         - stress margin (V)
+        - reset error (%)
       * - slow_cold
-        - 0.7413
-        - 3.017
-        - 60.17
-        - 3
-        - 1.010
-        - -28.54
-        - -0.315
+        - 0.7240
+        - 2.871
+        - 59.78
+        - 2
+        - 1.047
+        - -45.81
+        - 0.003
+        - 0.88
       * - fast_hot_low
-        - 1.410
-        - 4.607
-        - 65.46
-        - 11
-        - 1.000
-        - -17.58
-        - 0.002
-      * - slow_fast_passives
-        - 1.163
-        - 3.994
-        - 64.76
+        - 1.156
+        - 4.035
+        - 63.59
         - 7
-        - 0.958
-        - -25.39
-        - -0.038
+        - 1.095
+        - -19.95
+        - 0.137
+        - 13.69
+      * - slow_fast_passives
+        - 1.038
+        - 3.633
+        - 64.39
+        - 6
+        - 1.039
+        - -30.25
+        - 0.106
+        - 10.69
       * - fast_slow_passives
-        - 0.7751
-        - 3.009
-        - 53.09
-        - 3
-        - 0.916
-        - -3.87
-        - -0.293
+        - 0.7508
+        - 2.968
+        - 52.43
+        - 2
+        - 0.972
+        - -21.89
+        - 0.023
+        - -0.47
 
-   Rows range_low (at most 1.5 GHz), range_high (at least 2.1 GHz) and band_overlap (at least
-   10 %) are met at all four crossings. Row device_stress (at least 0 V) is met at fast_hot_low and
-   missed at the other three. Because rows range_low_fast_hot and band_overlap_fast_hot carry their
-   own temperature and supplies, the bench also ran each crossing's process and passives at 125 C
-   and low supplies. For fast_hot_low and slow_fast_passives that run is the crossing itself. For
-   slow_cold it is the slow corner, with fmin 0.7985 GHz, fmax 2.836 GHz, 57.70 % overlap, Kv
-   0.945 GHz/V at band 2, a reset margin of -27.21 ps and a stress margin of -0.029 V, all rows met
-   but device_stress. For fast_slow_passives it stopped at 1.71 ns on a time step too small in
-   osc_core's dump transistor Qdu1, while the ring starts. The same deck with a largest step of
-   2.5 ps in place of 10 ps ran its first 12 ns with band 0 at 3.01 GHz, so the stop is the
-   simulator's step control at 125 C and low supplies, which the design notes describe, and not a
-   stall of the ring.
+   Every run went through at the 10 ps step. Rows range_low, range_high, band_overlap,
+   stall_recovery (0.97 to 1.43 ns) and device_stress are met at all four crossings. The least
+   stress margin is the reset follower Qf1 at slow_cold and a band-bank switch elsewhere. Row
+   reset_error is met at slow_cold and fast_slow_passives and missed at the two hot crossings, as
+   at the slow corner. Because rows range_low_fast_hot and band_overlap_fast_hot carry their own
+   temperature and supplies, the bench also ran each crossing's process and passives at 125 C and
+   low supplies. For fast_hot_low and slow_fast_passives that run is the crossing itself, and for
+   slow_cold it is the slow corner. For fast_slow_passives it gave fmin 0.7995 GHz, fmax
+   2.892 GHz, 55.33 % overlap, Kv 0.967 GHz/V at band 3, a reset margin of -22.87 ps, a stress
+   margin of 0.140 V and a reset error of 12.77 %. That case stopped at 1.71 ns on a time step too
+   small in osc_core's dump transistor Qdu1 in the first run of ``make crossings`` (main at
+   6a0c51d), and it now runs through. A hand run of the same deck on the cell before the reset caps
+   (start floor and stall detectors, commit 9c322c8) ran through as well.
+
+   In that first run (2026-12-23, main at 6a0c51d, before the start floor and the stall detectors)
+   device_stress was missed at slow_cold (-0.315 V), fast_slow_passives (-0.293 V) and
+   slow_fast_passives (-0.038 V), each at Qf4 while ``start`` held ramp4. The ring then ran 1 to
+   22 % faster than above, on the cells and the bench of that commit.
 
 Pump bench
    In the first pass only fast_hot_low gave figures. At slow_cold the tuning fit's band sweep
@@ -717,15 +731,22 @@ an estimate.
    * - R4-4
      - The osc bench stops on a time-step floor in Qdu1 at crossings of the specification's ranges.
      - medium
-     - Not fixed; the benches still run gear.
-     - Listed under crossings in the pending list.
+     - The stop is gone: the run goes through at 10 ps on the present cell and on the cell before the
+       reset caps. At 2.5 ps gear and trap differ by 0.015 % in frequency; the benches keep gear, and
+       the design notes give the measured difference and the reason.
+     - The osc bench at the four crossings and at fast_slow_passives's process and passives with
+       125 C and low supplies, all through at 10 ps (design runs of 2026-12-23 at b4c0680).
    * - R4-5
      - The reset does not restore the ramp to within 1 % of dV1, and reset1 peaks above vdd25.
      - medium
-     - Not fixed. A base resistor of about 1.9 kOhm on each follower made it worse (10.7 % at typical)
-       and was not kept; a slower dump-cascode edge was not tried.
-     - Row reset_error (osc bench, reset_error_pct at 1 %), pending: 6.75, 17.59 and 2.83 % at typical,
-       slow and fast (sign-off run at 488c31a).
+     - In part. A cap of 1.6 um by 1.6 um from each reset node to vdd25 takes the follower's returned
+       base charge, which lifted reset1 11 mV above vdd25. Left are the late release in band 0 and
+       the dump pair's residual current, which pulls the band 15 reset below vdd25 when hot. A base
+       resistor (10.7 % at typical) and a path for the residual current (a stall at slow, no operating
+       point at fast) were not kept.
+     - Row reset_error (osc bench, reset_error_pct at 1 %), pending: 2.59, 11.11 and 0.37 % at typical,
+       slow and fast (design runs of 2026-12-23 at b4c0680), from 6.75, 17.59 and 2.83 % in the
+       sign-off run at 488c31a.
    * - R4-6
      - The tune path lags by about 5 ns, bias_gm follows a control step, and the loop closes on a ring
        still 200 ppm off its settled frequency.
