@@ -1534,8 +1534,8 @@ Attempt 2, a path for the dump pair's residual current (not kept)
 
 Attempt 3, a small cap on each reset node (kept)
    A cap_cmim from each reset node to vdd25 takes the follower's returned charge. With 1.6 um by
-   1.6 um (about 4 fF against the node's 15 to 20 fF) the band 0 reset top peaks 2.8 mV above vdd25 at
-   typical, against 10.8 mV before. The cap also slows the reset, so the ramps reach further below
+   1.6 um (about 4 fF against the node's 15 to 20 fF) the band 0 reset top peaks 2.8 mV above
+   vdd25 at typical, against 10.8 mV before. The cap also slows the reset, so the ramps reach further below
    the threshold at the top of the range and the reset followers' Vce rises. A 2 um cap read 0.21 %
    at typical and 7.27 % at slow but missed device_stress at fast (Qf4, -0.008 V). In hand decks
    1.4 and 1.7 um caps read 3.42 and 2.25 % at typical, 12.4 and 10.1 % at slow, and 0.79 and
@@ -1559,8 +1559,8 @@ Attempt 3, a small cap on each reset node (kept)
    against 0.075, 0.068 and 0.022 V before. The blocks bench at fast (no mismatch samples) reached
    every operating point, with bandwidth 2.12 and 2.15 MHz, peaking 0.82 dB and vdd12 ripple
    0.89 ps. The error left at typical is the late release in band 0, whose ramp now tops 12 mV
-   lower than band 15's but starts its charge 8 mV higher. At slow the band 15 reset still ends 19 mV below vdd25 on the dump pair's
-   residual current. Row reset_error stays pending.
+   lower than band 15's but starts its charge 8 mV higher. At slow the band 15 reset still ends
+   19 mV below vdd25 on the dump pair's residual current. Row reset_error stays pending.
 
 Time-step floor and integration method
 --------------------------------------
@@ -1587,14 +1587,14 @@ Gear against trap
    CPU (s)                          29.9         26.8
    ===============================  ===========  ===========
 
-   The run has no noise, so the spread is the ring still settling after start. The whole osc bench
+   The run has no noise source, so the spread is deterministic. The whole osc bench
    at typical ran through with trap at its 10 ps step and gave the same frequencies within 0.1 %,
    Kv within 0.4 % and overlap within 0.6 points, but reset_error 1.87 % against gear's 2.59 %.
    Band 0 and band 15 alone read 3.27 % with gear and 3.36 % with trap at 2.5 ps and 2.83 % with
    gear at 10 ps, so the 10 ps step reads the reset error low with either method and further with
-   trap. At fast the same pair reads 0.23 % at 2.5 ps and 0.37 % at 10 ps. Gear stays: trap does
-   not change any figure that a frequency row reads, and it moves the reset figure away from its
-   converged value at the bench's step. A change of method in the configuration would also reach
+   trap. At fast the same pair reads 0.23 % at 2.5 ps and 0.37 % at 10 ps with gear. Gear stays,
+   since trap changes no figure that a frequency row reads and moves the reset figure further from
+   its converged value at the bench's step. A change of method in the configuration would also reach
    the pump, drift, blocks and loop benches, which were not run with trap.
 
 Two-run route
