@@ -1535,11 +1535,11 @@ Attempt 2, a path for the dump pair's residual current (not kept)
 Attempt 3, a small cap on each reset node (kept)
    A cap_cmim from each reset node to vdd25 takes the follower's returned charge. With 1.6 um by
    1.6 um (about 4 fF against the node's 15 to 20 fF) the band 0 reset top peaks 2.8 mV above
-   vdd25 at typical, against 10.8 mV before. The cap also slows the reset, so the ramps reach further below
-   the threshold at the top of the range and the reset followers' Vce rises. A 2 um cap read 0.21 %
-   at typical and 7.27 % at slow but missed device_stress at fast (Qf4, -0.008 V). In hand decks
-   1.4 and 1.7 um caps read 3.42 and 2.25 % at typical, 12.4 and 10.1 % at slow, and 0.79 and
-   0.07 % at fast. The 1.6 um cap is kept:
+   vdd25 at typical, against 10.8 mV before. The cap also slows the reset, so the ramps reach
+   further below the threshold at the top of the range and the reset followers' Vce rises. A 2 um
+   cap read 0.21 % at typical and 7.27 % at slow but missed device_stress at fast (Qf4, -0.008 V).
+   In hand decks 1.4 and 1.7 um caps read 3.42 and 2.25 % at typical, 12.4 and 10.1 % at slow,
+   and 0.79 and 0.07 % at fast. The 1.6 um cap is kept:
 
    ===========================  ===========  ===========  ===========
    osc bench                    typical      slow         fast
