@@ -1560,7 +1560,9 @@ Attempt 3, a small cap on each reset node (kept)
    every operating point, with bandwidth 2.12 and 2.15 MHz, peaking 0.82 dB and vdd12 ripple
    0.89 ps. The error left at typical is the late release in band 0, whose ramp now tops 12 mV
    lower than band 15's but starts its charge 8 mV higher. At slow the band 15 reset still ends
-   19 mV below vdd25 on the dump pair's residual current. Row reset_error stays pending.
+   19 mV below vdd25 on the dump pair's residual current. Row reset_error stays pending. The
+   planted band-bit fault still fails band_overlap with the cap (-304.89 % at typical, osc bench on
+   a patched copy).
 
 Time-step floor and integration method
 --------------------------------------
