@@ -58,6 +58,8 @@ clean:
 # plots from the last sign-off run; needs matplotlib, which CI does not install
 plots:
 	$(PYTHON) tools/plots.py build/signoff/yucsaw doc/img
+	$(PYTHON) tools/plot_noise.py build/signoff/yucsaw/spec/blocks/typical/noise_table.json \
+	  doc/img/phase_noise_typical.png --run "blocks bench, typical, schematic"
 
 # phase noise by source at typical: the noise bench through a configuration of its own in build/, so
 # that CI's never lists it; needs matplotlib

@@ -30,7 +30,7 @@ def run(text, name, folder):
 
 RAMPS = ("ramp1", "ramp2", "ramp3", "ramp4")
 KICKED = ("ramp1", "ramp2")
-KICKS = 20
+KICKS = 10
 POINTS = 20
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
@@ -366,35 +366,42 @@ print i(vhp) i(vhi)
 """
 
 
-def pump_sources(folder, header, vint, kv):
-    """Pump current noise while both pumps are on, referred to the detector's input, and the idle loop
-    filter's voltage noise into the transconductors."""
+def pump_jobs(header, vint, held=True):
+    """Pump decks as (text, name): the held currents up and down where `held`, then the noise of both
+    pumps on and of the idle loop filter."""
     states, tail = pump_deck(header, vint)
-    currents = {}
-    for name, up, down in (("up", True, False), ("down", False, True)):
-        text = run(states(up, down, f"pumps held {name}") + tail, f"pump_{name}", folder)
-        currents[name] = (printed(text, "i(vhp)")[-1], printed(text, "i(vhi)")[-1])
-    icp = {path: abs(currents["up"][index] - currents["down"][index]) / 2 for index, path in enumerate(("prop", "int"))}
-
-    noise = tail.replace("print i(vhp) i(vhi)", f"""noise v(hp,vprop) vnin dec 1 {F_LOW:g} {F_HIGH:g}
+    jobs = []
+    if held:
+        jobs += [(states(up, down, f"pumps held {name}") + tail, f"pump_{name}")
+                 for name, up, down in (("up", True, False), ("down", False, True))]
+    ascii_tail = tail.replace("set num_threads=1", "set num_threads=1\nset filetype=ascii")
+    noise = ascii_tail.replace("print i(vhp) i(vhi)", f"""noise v(hp,vprop) vnin dec 1 {F_LOW:g} {F_HIGH:g}
 setplot previous
 write pump_prop.raw
 noise v(hi,vint) vnin dec 1 {F_LOW:g} {F_HIGH:g}
 setplot previous
-write pump_int.raw""").replace("set num_threads=1", "set num_threads=1\nset filetype=ascii")
-    run(states(True, True, "pumps on") + noise, "pump_on", folder)
-
-    idle = tail.replace("op\nprint i(vhp) i(vhi)", f"""alter @rhp[resistance] = 1e12
+write pump_int.raw""")
+    idle = ascii_tail.replace("op\nprint i(vhp) i(vhi)", f"""alter @rhp[resistance] = 1e12
 alter @rhr[resistance] = 1e12
 noise v(vprop,vret) vnin dec 1 {F_LOW:g} {F_HIGH:g}
 setplot previous
 write filter_prop.raw
 noise v(vcm) vnin dec 1 {F_LOW:g} {F_HIGH:g}
 setplot previous
-write filter_int.raw""").replace("set num_threads=1", "set num_threads=1\nset filetype=ascii")
-    run(states(False, False, "pumps idle") + idle, "pump_idle", folder)
+write filter_int.raw""")
+    return jobs + [(states(True, True, "pumps on") + noise, "pump_on"), (states(False, False, "pumps idle") + idle, "pump_idle")]
 
-    width, delay = reset_width(folder, header)
+
+def held_currents(up, down):
+    """Each pump's current, half the difference of its held currents up and down, from the two logs."""
+    currents = [(printed(text, "i(vhp)")[-1], printed(text, "i(vhi)")[-1]) for text in (up, down)]
+    return {path: abs(currents[0][index] - currents[1][index]) / 2 for index, path in enumerate(("prop", "int"))}
+
+
+def pump_rows(folder, icp, width, kv):
+    """Pump current noise while both pumps are on, referred to the detector's input through each pump's
+    current and the reset pulse's share of the period, and the idle loop filter's voltage noise into the
+    transconductors."""
     duty = width * F_REF
     rows = []
     for path in ("prop", "int"):
@@ -406,9 +413,7 @@ write filter_int.raw""").replace("set num_threads=1", "set num_threads=1\nset fi
         node = "R_p" if path == "prop" else "vcm ladder"
         rows.append(row(f"cp_{path} {node}", "pumps", "oscillator", white=kv ** 2 * white / 2,
                         flicker=kv ** 2 * flicker / 2))
-    figures = {"icp_prop_ua": icp["prop"] * 1e6, "icp_int_ua": icp["int"] * 1e6, "reset_width_ps": width * 1e12,
-               "detector_delay_ps": delay * 1e12}
-    return rows, figures
+    return rows
 
 
 def reset_width(folder, header):
@@ -471,17 +476,20 @@ def row(source, block, path, floor=0.0, pink=0.0, white=0.0, flicker=0.0):
             "l_white": float(white), "l_flicker": float(flicker)}
 
 
-def oscillator_sources(folder, header, band, vint, period_guess, f_out):
-    """Kicks for the ramp nodes' sensitivity, then every device's noise at the frozen points."""
+def oscillator_sources(folder, header, band, vint, period_guess, f_out, run_all, beside=()):
+    """Kicks for the ramp nodes' sensitivity, then every device's noise at the frozen points and the
+    divider's crossing. `run_all` runs (text, name) jobs side by side; the jobs `beside` run with the kicks,
+    and their logs are returned last."""
     deck, times = transient_deck(header, band, vint, period_guess)
-    run(deck, "kicks", folder)
+    texts = run_all([(deck, "kicks"), *beside])
     t, v = read_wrdata(folder / "kicks.dat", list(RAMPS) + SAVED)
     period, shifts, reference, residual = fit_shifts(t, v, times, period_guess)
     phases, points = frozen_points(t, v, reference, times[0])
     kicked = kick_phases(times, reference, period)
     weights = ramp_weights(phases, kicked, shifts, period)
 
-    text = run(frozen_deck(header, band, vint, points, weights), "frozen", folder)
+    text, crossing = run_all([(frozen_deck(header, band, vint, points, weights), "frozen"),
+                              (crossing_deck(header, band, vint, f_out, limiter_point(t, v, times[0])), "crossing")])
     shares = np.array([printed(text, f"share{k}", POINTS) for k in range(1, 5)])
     if shares.min() < 0.2 or shares.max() > 1.01:
         raise MeasureError(f"held shares of the ramp currents run from {shares.min():.3f} to {shares.max():.3f}")
@@ -523,15 +531,14 @@ def oscillator_sources(folder, header, band, vint, period_guess, f_out):
                "hold_share_min": float(shares.min())}
 
     # divider edges: noise at the crossing over the slew there
-    text = run(crossing_deck(header, band, vint, f_out, limiter_point(t, v, times[0])), "crossing", folder)
     jitters = {}
-    integrated = printed(text, "onoise_total", 2)
+    integrated = printed(crossing, "onoise_total", 2)
     for (name, node), sigma in zip((("limiter", ("xdiv.ck", "xdiv.ckb")), ("shifter", ("clk", None))), integrated):
         signal = v[node[0]] - (v[node[1]] if node[1] else 0.0)
         level = 0.0 if node[1] else float(os.environ["SIGNOFF_VDD"]) / 2
         jitters[name] = sigma / crossing_slew(t, signal, level)
         figures[f"{name}_edge_fs"] = jitters[name] * 1e15
-    return rows, figures, kv, jitters, devices
+    return rows, figures, kv, jitters, devices, texts[1:]
 
 
 def crossing_slew(t, signal, level):
@@ -552,29 +559,42 @@ def check_sum(vectors, totals, name):
         raise MeasureError(f"{name}: the devices' noise does not add up to the total")
 
 
-def sources(folder, header, band, vint, kv=None, f_out=2e9, n=20):
+def sources(folder, header, band, vint, kv=None, f_out=2e9, n=20, pumps=None, run_all=None):
     """Table of phase-noise sources at one corner (see model/noise.py for its columns), figures, and the
     oscillator's sources by device.
 
-    kv is the oscillator's gain in Hz/V of vint from the tuning fit; without it the gain read from the
-    kicks and the frozen points is used for the loop filter's noise."""
+    kv is the oscillator's gain in Hz/V of vint; without it the gain read from the kicks and the frozen
+    points is used for the loop filter's noise. `pumps` is each pump's current at the nominal code
+    ({"prop": A, "int": A}) and the detector's reset width (s) where the caller has measured them;
+    without it the held pump decks and a detector deck measure them here. `run_all` runs (text, name)
+    jobs side by side and returns their logs; without it they run one after another."""
     folder = Path(folder)
-    rows, figures, kv_isf, jitters, devices = oscillator_sources(folder, header, band, vint, 1 / f_out, f_out)
+    if run_all is None:
+        def run_all(jobs):
+            return [run(text, name, folder) for text, name in jobs]
+    rows, figures, kv_isf, jitters, devices, logs = oscillator_sources(
+        folder, header, band, vint, 1 / f_out, f_out, run_all, pump_jobs(header, vint, held=pumps is None))
 
     # the weighted transfer from vint must give back the oscillator's own gain, or the device noise
     # read through the same weights is not to be trusted
     if kv and not 1 / KV_AGREEMENT < kv_isf / kv < KV_AGREEMENT:
         raise MeasureError(f"gain read through the sensitivity weights is {kv_isf / 1e9:.3g} GHz/V against "
                            f"{kv / 1e9:.3g} GHz/V from the tuning fit")
-    pumps, pump_figures = pump_sources(folder, header, vint, kv if kv else kv_isf)
-    figures.update(pump_figures)
+    if pumps is None:
+        icp = held_currents(*logs[:2])
+        width, delay = reset_width(folder, header)
+        figures["detector_delay_ps"] = delay * 1e12
+    else:
+        icp, width = pumps
+    figures.update({"icp_prop_ua": icp["prop"] * 1e6, "icp_int_ua": icp["int"] * 1e6, "reset_width_ps": width * 1e12})
+    rows += pump_rows(folder, icp, width, kv if kv else kv_isf)
 
     # the feedback edge: limiter and level shifter at the oscillator and half its rate; the TSPC
     # divider's last stage is taken as one more level-shifter edge (same 1.2 V devices), not simulated
     edge = math.sqrt(jitters["limiter"] ** 2 + 2 * jitters["shifter"] ** 2)
     figures["feedback_edge_fs"] = edge * 1e15
     rows.append(row("dividers", "dividers", "input", floor=(2 * math.pi * F_REF * edge) ** 2 / F_REF))
-    return rows + pumps, figures, devices
+    return rows, figures, devices
 
 
 # The tune path settles over some 30 ns after a step of vint at slow (a 2 ns delay, then an overshoot),
@@ -637,6 +657,42 @@ def trimmed_loop(figures, kv, n):
     scale = CROSSOVER / measured.crossover
     p = replace(measured, icp_prop=measured.icp_prop * scale, icp_int=measured.icp_int * scale)
     return (lambda f: error_transfer(p, f)), (lambda f: n * closed_loop(p, f))
+
+
+def cpu_seconds():
+    """CPU of this process and of its finished children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def estimate(folder, header, band, vint, kv, pumps, loop, run_all=None):
+    """Random jitter through a loop measured elsewhere (LoopParams at the band's N), its table by block,
+    the free-running oscillator's phase noise at 1 MHz, the checks of the run and its CPU. Every figure
+    is an estimate; the table is written to noise_table.json."""
+    import json
+    from dataclasses import asdict
+    from model.noise import budget, by_block, free_running_dbc
+
+    used = cpu_seconds()
+    folder = Path(folder)
+    f_out = loop.n * loop.f_ref
+    table, figures, devices = sources(folder, header, band, vint, kv, f_out, loop.n, pumps, run_all)
+    transfers = (lambda f: error_transfer(loop, f)), (lambda f: loop.n * closed_loop(loop, f))
+    rj, shares = budget(table, *transfers, f_out)
+    _, by_device = budget(devices, *transfers, f_out)
+    result = {"rj_ps": rj}
+    for block, value in sorted(by_block(table, shares).items(), key=lambda item: -item[1]):
+        result[f"rj_{block.replace(' ', '_')}_ps"] = value
+    result["pn_1mhz_dbc"] = free_running_dbc(table, 1e6)
+    result.update({f"noise_{name}": figures[name] for name in ("isf_kv_ghz_per_v", "hold_share_min",
+                                                              "kick_fit_residual_ps", "period_ps")})
+    (folder / "noise_table.json").write_text(json.dumps({"band": band, "vint": vint, "kv": kv, "rows": table,
+                                                         "figures": figures, "loop": asdict(loop),
+                                                         "devices": dict(sorted(by_device.items(), key=lambda item: -item[1]))},
+                                                        indent=1))
+    result["noise_cpu_s"] = cpu_seconds() - used
+    return result
 
 
 def main():

@@ -92,3 +92,18 @@ def by_block(table, by_source):
     for row in table:
         blocks[row["block"]] = blocks.get(row["block"], 0.0) + by_source[row["source"]] ** 2
     return {block: math.sqrt(power) for block, power in blocks.items()}
+
+
+def free_running_dbc(table, f, without=("pumps",)):
+    """Phase noise of the free-running oscillator (dBc/Hz) at f: every oscillator source outside the
+    blocks named in `without`, unshaped."""
+    check(table)
+    chosen = [row for row in table if row["path"] == "oscillator" and row["block"] not in without]
+    if not chosen:
+        raise NoiseTableError("the table has no oscillator source")
+    if not f > 0:
+        raise NoiseTableError("the offset must be positive")
+    total = sum(phase_noise(row, f) for row in chosen)
+    if not total > 0:
+        raise NoiseTableError("the oscillator's sources add up to no noise")
+    return 10 * math.log10(total)

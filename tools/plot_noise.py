@@ -16,7 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model.noise import budget, by_block, check, phase_noise, shaped  # noqa: E402
+from model.loop import LoopParams, closed_loop, error_transfer  # noqa: E402
+from model.noise import budget, by_block, check, free_running_dbc, phase_noise, shaped  # noqa: E402
 from noise import trimmed_loop  # noqa: E402
 
 
@@ -56,8 +57,13 @@ def main():
     data = json.loads(Path(args.table).read_text())
     table = data["rows"]
     check(table)
-    kv = data["kv"] or data["figures"]["isf_kv_ghz_per_v"] * 1e9
-    h_osc, h_in = trimmed_loop(data["figures"], kv, args.n)
+    # a table from the blocks bench carries its trimmed loop; one from the noise bench is trimmed here
+    if "loop" in data:
+        loop = LoopParams(**data["loop"])
+        h_osc, h_in = (lambda f: error_transfer(loop, f)), (lambda f: loop.n * closed_loop(loop, f))
+    else:
+        kv = data["kv"] or data["figures"]["isf_kv_ghz_per_v"] * 1e9
+        h_osc, h_in = trimmed_loop(data["figures"], kv, args.n)
     rj, shares = budget(table, h_osc, h_in, args.f_out)
     jitter = by_block(table, shares)
     f = np.geomspace(1e4, 50e6, 200)
@@ -77,7 +83,7 @@ def main():
     looped = by_block_density(table, lambda row: shaped(row, h_osc, h_in, f), f, named)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 6.6), dpi=72, sharex=True)
-    at_1mhz = 10 * np.log10(sum(phase_noise(row, 1e6) for row in free))
+    at_1mhz = free_running_dbc(table, 1e6)
     draw(top, f, free_blocks, order, colours, {block: block for block in order},
          f"total ({at_1mhz:.1f} dBc/Hz at 1 MHz)", "upper right", 110)
     top.set_title(f"Phase noise at {args.f_out / 1e9:g} GHz by source, estimate ({args.run})", fontsize=9)
