@@ -141,6 +141,24 @@ def kick_phases(times, reference, period):
     return ((centres - before) / period) % 1.0
 
 
+# Kicks stepped by a tenth of the guessed period fall at one phase when the ring runs 1 / (3 KICKS) off the
+# guess, and cover half the cycle at half that; the gain read through such weights came out 1.56 times the
+# settled gain at slow. The largest gap between a node's kick phases may be at most this many steps.
+COVERAGE_STEPS = 1.6
+
+
+def coverage_gap(kick_phase):
+    """Largest gap between the kick phases of one node around the cycle, the worse of the kicked nodes."""
+    kick_phase = np.asarray(kick_phase, dtype=float)
+    if kick_phase.size != KICKS * len(KICKED) or not np.all(np.isfinite(kick_phase)):
+        raise MeasureError(f"{kick_phase.size} kick phases, {KICKS * len(KICKED)} expected")
+    gaps = []
+    for node in range(len(KICKED)):
+        ordered = np.sort(kick_phase[node * KICKS:(node + 1) * KICKS] % 1.0)
+        gaps.append(float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 1]])))))
+    return max(gaps)
+
+
 def periodic(phases, values, at):
     """Linear interpolation around the cycle."""
     order = np.argsort(phases)
@@ -484,8 +502,19 @@ def oscillator_sources(folder, header, band, vint, period_guess, f_out, run_all,
     texts = run_all([(deck, "kicks"), *beside])
     t, v = read_wrdata(folder / "kicks.dat", list(RAMPS) + SAVED)
     period, shifts, reference, residual = fit_shifts(t, v, times, period_guess)
-    phases, points = frozen_points(t, v, reference, times[0])
     kicked = kick_phases(times, reference, period)
+    placed = 1
+    if coverage_gap(kicked) > COVERAGE_STEPS / KICKS:
+        placed = 2
+        deck, times = transient_deck(header, band, vint, period)
+        run_all([(deck, "kicks")])
+        t, v = read_wrdata(folder / "kicks.dat", list(RAMPS) + SAVED)
+        period, shifts, reference, residual = fit_shifts(t, v, times, period)
+        kicked = kick_phases(times, reference, period)
+    gap = coverage_gap(kicked)
+    if gap > COVERAGE_STEPS / KICKS:
+        raise MeasureError(f"the kicks leave {gap:.3f} of the cycle unsampled on one node after {placed} placings")
+    phases, points = frozen_points(t, v, reference, times[0])
     weights = ramp_weights(phases, kicked, shifts, period)
 
     text, crossing = run_all([(frozen_deck(header, band, vint, points, weights), "frozen"),
@@ -528,7 +557,7 @@ def oscillator_sources(folder, header, band, vint, period_guess, f_out, run_all,
     figures = {"period_ps": period * 1e12, "kick_fit_residual_ps": residual * 1e12, "ramp_swing_v": swing,
                "isf_rms_rad_per_fc": float(np.sqrt(np.mean(per_charge ** 2))) * 1e-15,
                "isf_dc_rad_per_fc": float(np.mean(per_charge)) * 1e-15, "isf_kv_ghz_per_v": kv / 1e9,
-               "hold_share_min": float(shares.min())}
+               "hold_share_min": float(shares.min()), "kick_gap": gap, "kick_placings": placed}
 
     # divider edges: noise at the crossing over the slew there
     jitters = {}
@@ -685,8 +714,9 @@ def estimate(folder, header, band, vint, kv, pumps, loop, run_all=None):
     for block, value in sorted(by_block(table, shares).items(), key=lambda item: -item[1]):
         result[f"rj_{block.replace(' ', '_')}_ps"] = value
     result["pn_1mhz_dbc"] = free_running_dbc(table, 1e6)
-    result.update({f"noise_{name}": figures[name] for name in ("isf_kv_ghz_per_v", "hold_share_min",
-                                                              "kick_fit_residual_ps", "period_ps")})
+    result.update({f"noise_{name}": figures[name] for name in ("isf_kv_ghz_per_v", "hold_share_min", "kick_gap",
+                                                              "kick_placings", "kick_fit_residual_ps",
+                                                              "period_ps")})
     (folder / "noise_table.json").write_text(json.dumps({"band": band, "vint": vint, "kv": kv, "rows": table,
                                                          "figures": figures, "loop": asdict(loop),
                                                          "devices": dict(sorted(by_device.items(), key=lambda item: -item[1]))},

@@ -78,7 +78,8 @@ def test_pump_jobs_skip_the_held_decks_when_measured():
 LOOP = LoopParams(f_ref=100e6, n=20, kv_prop=1e9, kv_int=1e9, icp_prop=100e-6, icp_int=12e-6, r_p=2e3,
                   c_p=6.5e-12, c_i=60e-12, delay=800e-12, reset=300e-12)
 TABLE = [OSCILLATOR, row("tails", "tails", white=2.5e4), row("dividers", "dividers", path="input", floor=1e-14)]
-FIGURES = {"isf_kv_ghz_per_v": 1.0, "hold_share_min": 0.85, "kick_fit_residual_ps": 0.1, "period_ps": 500.0}
+FIGURES = {"isf_kv_ghz_per_v": 1.0, "hold_share_min": 0.85, "kick_gap": 0.11, "kick_placings": 1,
+           "kick_fit_residual_ps": 0.1, "period_ps": 500.0}
 
 
 def test_estimate_through_the_given_loop(tmp_path, monkeypatch):

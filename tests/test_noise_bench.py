@@ -274,3 +274,40 @@ def test_run_does_not_retry_other_failures(tmp_path, monkeypatch):
     monkeypatch.setattr(noise, "run_once", fake)
     with pytest.raises(MeasureError):
         noise.run("* t\n.option rshunt=1e10\n.end\n", "frozen", tmp_path)
+
+
+def test_coverage_gap_of_evenly_spread_kicks():
+    even = np.tile(np.arange(noise.KICKS) / noise.KICKS, 2)
+    assert noise.coverage_gap(even) == pytest.approx(1 / noise.KICKS)
+    # the gap across the cycle's end counts too
+    shifted = (even + 0.93) % 1.0
+    assert noise.coverage_gap(shifted) == pytest.approx(1 / noise.KICKS)
+
+
+def test_coverage_gap_takes_the_worse_node_in_either_order():
+    even = np.arange(noise.KICKS) / noise.KICKS
+    half = even / 2
+    assert noise.coverage_gap(np.concatenate([even, half])) == pytest.approx(0.5 + 0.5 / noise.KICKS)
+    assert noise.coverage_gap(np.concatenate([half, even])) == pytest.approx(0.5 + 0.5 / noise.KICKS)
+
+
+def test_coverage_gap_rejects_a_garbled_list():
+    with pytest.raises(MeasureError):
+        noise.coverage_gap(np.arange(noise.KICKS) / noise.KICKS)
+    broken = np.tile(np.arange(noise.KICKS) / noise.KICKS, 2)
+    broken[3] = np.nan
+    with pytest.raises(MeasureError):
+        noise.coverage_gap(broken)
+
+
+def test_kicks_by_a_wrong_period_fall_at_one_phase():
+    first = noise.SETTLE_S + noise.CLEAN * PERIOD
+    times = noise.kick_times(PERIOD, first)
+    limit = noise.COVERAGE_STEPS / noise.KICKS
+    assert noise.coverage_gap(((times - first) / PERIOD) % 1.0) <= limit
+    # a ring 1 / (3 KICKS) slower than the guess sees every kick of a node at one phase
+    slower = PERIOD / (1 - 1 / (3 * noise.KICKS))
+    assert noise.coverage_gap(((times - first) / slower) % 1.0) > 0.9
+    # placed again by the ring's own period, they cover the cycle
+    again = noise.kick_times(slower, first)
+    assert noise.coverage_gap(((again - first) / slower) % 1.0) <= limit
