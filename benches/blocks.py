@@ -774,13 +774,23 @@ def block_figures(blocks):
 def jitter_figures(folder, header, blocks, n=DIVIDES[-1]):
     """The noise bench's estimate at N's band and lock control, through the trimmed loop of these
     measurements, its decks run in the bench's pool."""
+    from model.noise import NoiseTableError
     from noise import estimate
 
     tuning = blocks["tuning"][n]
     pumps = {"prop": blocks["cp_prop"][CODE_NOMINAL], "int": blocks["cp_int"][CODE_NOMINAL]}, blocks["reset"]
     loop = loop_params(blocks, n, presets(blocks, n)["code"])
-    return estimate(folder, header, blocks["bands"][n], lock_control(blocks, n), tuning["kv_int"], pumps, loop,
-                    Bench(folder, header).run_all)
+    # a failed noise deck leaves rj_ps unprinted, so that its row fails and the bench's other rows keep
+    # their values
+    try:
+        figures = estimate(folder, header, blocks["bands"][n], lock_control(blocks, n), tuning["kv_int"], pumps,
+                           loop, Bench(folder, header).run_all)
+    except (MeasureError, NoiseTableError) as error:
+        print(f"blocks: no random-jitter estimate, {error}", file=sys.stderr)
+        return {}
+    print("blocks: rj_ps, rj_<block>_ps and pn_1mhz_dbc are estimates, from the impulse sensitivity and "
+          ".noise at points frozen across one cycle", file=sys.stderr)
+    return figures
 
 
 def main():
@@ -798,8 +808,6 @@ def main():
     if not failed:
         figures.update(ripple_figures(blocks))
         figures.update(jitter_figures(folder, header, blocks))
-        print("blocks: rj_ps, rj_<block>_ps and pn_1mhz_dbc are estimates, from the impulse sensitivity and "
-              ".noise at points frozen across one cycle", file=sys.stderr)
     figures.update({name: blocks[name] for name in ("cpu_detector_s", "cpu_sweep_s", "cpu_tuning_s",
                                                      "cpu_ripple_s", "cpu_s")})
     for name, value in figures.items():

@@ -271,11 +271,8 @@ def frozen_deck(header, band, vint, points, weights):
             steps += [f"alter @it{first}[acmag] = 0", f"alter @it{first + 1}[acmag] = 0"]
         steps += [f"noise v(sense) vctl dec 1 {F_LOW:g} 1e10 1", "setplot previous", f"write frozen{index}.raw"]
     body = "\n".join(steps)
-    # at fast most points found no operating point from a plain first Newton run, even with gmin stepped
-    # by 3, and every one did with gmin stepping from the start, at the same CPU and the same figures at typical
     return f"""* ramp and reset nodes frozen across one cycle
-{header}.options noopiter
-{SUPPLIES}{band_levels(band)}{OSCILLATOR.format(vint=vint)}
+{header}{SUPPLIES}{band_levels(band)}{OSCILLATOR.format(vint=vint)}
 Vst start 0 0
 {held}Bsense sense 0 v = {sense}
 .control

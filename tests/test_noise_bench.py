@@ -313,9 +313,7 @@ def test_kicks_by_a_wrong_period_fall_at_one_phase():
     assert noise.coverage_gap(((again - first) / slower) % 1.0) <= limit
 
 
-def test_frozen_deck_steps_gmin_from_the_start_and_writes_every_point():
+def test_frozen_deck_writes_every_point():
     point = {node: 1.5 for node in noise.RAMPS + noise.RESETS}
-    weights = np.ones((3, 4))
-    text = noise.frozen_deck("* header\n", 4, 0.6, [point] * 3, weights)
-    assert text.index(".options noopiter") < text.index(".control")
+    text = noise.frozen_deck("* header\n", 4, 0.6, [point] * 3, np.ones((3, 4)))
     assert [f"write frozen{index}.raw" in text for index in range(4)] == [True, True, True, False]
