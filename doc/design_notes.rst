@@ -1555,3 +1555,113 @@ Ring fit from vint and vprop
    windows of 7.5 ns after each step (see "Oscillator gain read before the tune path settled"), so
    the two do not agree to better than that. The ring's divider delay in the settling run came out
    within 3 ps of the transistor dividers' 814 ps at typical.
+
+Random jitter in the blocks bench
+---------------------------------
+
+The blocks bench prints the random-jitter estimate at every corner, after its loop figures. It runs the
+noise bench's decks (``benches/noise.py``: kicks, frozen points, divider crossing, pump noise) at the
+band and lock control it found for N = 20, and shapes the table through the trimmed loop of its own
+measurements (``loop_params`` at the trim code, as for the bandwidth rows). Kv of vint from its tune
+windows serves the bench's gain check and the loop filter's noise. The pumps' currents at the nominal
+code and the detector's reset width come from its pump and detector decks. The noise bench's band
+sweep, its 30 ns gain windows, its held pump decks and its detector deck are therefore not run. The
+decks run two at a time in the bench's pool: the kicks beside the two pump noise decks, then the
+frozen points beside the crossing. Every figure it adds is an estimate and the bench says so:
+
+==========================  ==============================================================================
+figure                      meaning
+==========================  ==============================================================================
+rj_ps                       rms jitter from 10 kHz to 50 MHz at 2 GHz, reference excluded (row random_jitter)
+rj_<block>_ps               each block's share, added in power
+pn_1mhz_dbc                 free-running oscillator with its tune path at 1 MHz, the loop filter left out
+noise_isf_kv_ghz_per_v      gain from vint read through the sensitivity weights (checked against Kv)
+noise_kick_gap              largest share of the cycle between two kicks of one node
+noise_kick_placings         1, or 2 where the kicks were placed again by the measured period
+noise_cpu_s                 CPU of the noise decks and their reading
+==========================  ==============================================================================
+
+Where a noise deck fails, the bench prints no rj_ps and says why, so that random_jitter fails while
+the bandwidth, peaking and ripple rows keep their values.
+
+Cost and points
+~~~~~~~~~~~~~~~
+
+The noise bench alone took 259 s of CPU at typical and 308 s at slow on these cells (band sweep and
+gain windows included, 20 kicks a node and 20 frozen points; design runs of 2026-12-23, schematic).
+The kicks were cut to 10 a node. The effect of each cut was measured on the noise bench at the same
+band and control, the frozen points by reading every second point of the same run:
+
+=====================================  ==============  ==============
+variant                                typical (ps)    slow (ps)
+=====================================  ==============  ==============
+20 kicks a node, 20 frozen points      37.69           42.09
+10 kicks a node, 20 frozen points      38.11           42.25
+20 kicks a node, 10 frozen points      38.50           42.39
+20 kicks a node, 5 frozen points       38.90           42.65
+=====================================  ==============  ==============
+
+With 10 kicks the noise bench took 128 s at typical and 194 s at slow with its band and control given.
+The frozen points stay at 20.
+
+On the typical run's table, the noise bench's own trimmed loop (the architecture's R_p, C_p and C_i,
+crossover 1.55 MHz, no divider delay) gives 37.53 ps. The blocks bench's trimmed loop at code 19 has
+its crossover at 1.69 MHz, within the trim's 8 %, and gives 35.81 ps. The difference is the loop's,
+not the sources'.
+
+Estimate at the corners
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Blocks bench, design runs of 2026-12-23 at RUNCOMMIT, schematic, N = 20, each figure an estimate:
+
+==================  ==========  ==============  ==============  ==============
+block               budget      typical (ps)    slow (ps)       fast (ps)
+==================  ==========  ==============  ==============  ==============
+threshold           3.0         TH_T            TH_S            no value
+bias                2.0         BI_T            BI_S            no value
+transconductors     3.0         TR_T            TR_S            no value
+tails               2.0         TA_T            TA_S            no value
+reset               2.0         RE_T            RE_S            no value
+pairs               1.0         PA_T            PA_S            no value
+pumps               1.5         PU_T            PU_S            no value
+dividers            0.5         DI_T            DI_S            no value
+total (rj_ps)       5.8         RJ_T            RJ_S            no value
+pn_1mhz_dbc         -88         PN_T            PN_S            no value
+noise_cpu_s                     CPU_T           CPU_S           CPU_F
+==================  ==========  ==============  ==============  ==============
+
+Typical ran at band 4 and vint 0.667 V, with 1.012 GHz/V through the weights against Kv 0.927 GHz/V
+from the tune windows. Slow ran at band 1 and vint 0.571 V, 1.016 against 0.883 GHz/V. The largest
+devices are those of the noise bench's runs: Mb 22.3 ps and Mb2 14.6 ps at typical (25.0 and 16.7 at
+slow), then Rbn, Rl and bias's Ri1 near 8 ps each. The stall detectors, start, loads, band bank and
+timing capacitors add below 0.3 ps together. At slow the first placing of the kicks left too much of
+the cycle unsampled and the kicks ran a second time, hence its CPU.
+
+Design failures met
+~~~~~~~~~~~~~~~~~~~
+
+Kicks at one phase at slow
+   The noise bench stopped at slow on an earlier revision, with the gain through the weights 1.56
+   times the settled gain (1.31 against 0.84 GHz/V at band 2), and more frozen points did not change
+   it. The kicks are placed by the guessed period, 1/f_out, stepping a tenth of it from kick to kick
+   three periods apart, so a ring whose period differs from the guess by 1/(3 KICKS) puts every kick
+   of a node at one phase, and half that covers only half the cycle. The interpolated sensitivity is
+   then nearly flat at the value of that phase. At slow the ring creeps 44 MHz over its first 30 ns,
+   where the kicks fall, while the lock control comes from the settled windows. With the kicks placed
+   by a period 1.67 % short on the present cells at slow (band 1, vint 0.578 V, 20 kicks), every kick
+   on ramp1 fell within 0.028 to 0.040 of the cycle and the gain through the weights read
+   1.417 GHz/V against 0.947 settled, 1.50 times (noise bench by hand, slow, schematic). The earlier
+   run's kick phases were not kept, so its cause is matched by the same signature rather than read
+   from its record. The bench now measures the largest gap between a node's kick phases, places the
+   kicks again by the ring's measured period where it exceeds 1.6 kick steps, and fails if they still
+   leave it. The gain check stands as it was. On the present cells the noise bench passes its check at
+   slow at band 1 (1.015 against 0.947 GHz/V) and at band 2 (ratio 1.049, vint 0.772 V).
+
+Frozen points without an operating point at fast
+   In the blocks bench's run at fast, 8 of the 20 frozen points (points 2, 3, 6, 7, 8, 11, 12 and 14)
+   found no operating point, with NaN in an npn's temperature limiter, after dynamic gmin and source
+   stepping failed. Gmin stepping from the first iteration failed at the same 8 points, gmin stepped
+   by 3 at more, and a 20 ns transient operating point at the first of them. Points 2, 3 and 6 fail
+   alone in decks of their own too (hand runs of the bench's frozen deck, fast, schematic). Not
+   mended. The bench prints no rj_ps at fast, so random_jitter fails there, and its other rows keep
+   their values.
