@@ -1612,22 +1612,22 @@ not the sources'.
 Estimate at the corners
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Blocks bench, design runs of 2026-12-23 at RUNCOMMIT, schematic, N = 20, each figure an estimate:
+Blocks bench, design runs of 2026-12-23 at ed272d4, schematic, N = 20, each figure an estimate:
 
 ==================  ==========  ==============  ==============  ==============
 block               budget      typical (ps)    slow (ps)       fast (ps)
 ==================  ==========  ==============  ==============  ==============
-threshold           3.0         TH_T            TH_S            no value
-bias                2.0         BI_T            BI_S            no value
-transconductors     3.0         TR_T            TR_S            no value
-tails               2.0         TA_T            TA_S            no value
-reset               2.0         RE_T            RE_S            no value
-pairs               1.0         PA_T            PA_S            no value
-pumps               1.5         PU_T            PU_S            no value
-dividers            0.5         DI_T            DI_S            no value
-total (rj_ps)       5.8         RJ_T            RJ_S            no value
-pn_1mhz_dbc         -88         PN_T            PN_S            no value
-noise_cpu_s                     CPU_T           CPU_S           CPU_F
+threshold           3.0         30.5            34.7            no value
+bias                2.0         13.4            14.1            no value
+transconductors     3.0         12.1            14.7            no value
+tails               2.0         4.3             5.2             no value
+reset               2.0         1.9             2.8             no value
+pairs               1.0         1.8             2.5             no value
+pumps               1.5         1.9             2.7             no value
+dividers            0.5         0.15            0.18            no value
+total (rj_ps)       5.8         35.8            40.9            no value
+pn_1mhz_dbc         -88         -70.3           -69.3           no value
+noise_cpu_s                     143             282             no value
 ==================  ==========  ==============  ==============  ==============
 
 Typical ran at band 4 and vint 0.667 V, with 1.012 GHz/V through the weights against Kv 0.927 GHz/V
@@ -1636,6 +1636,16 @@ devices are those of the noise bench's runs: Mb 22.3 ps and Mb2 14.6 ps at typic
 slow), then Rbn, Rl and bias's Ri1 near 8 ps each. The stall detectors, start, loads, band bank and
 timing capacitors add below 0.3 ps together. At slow the first placing of the kicks left too much of
 the cycle unsampled and the kicks ran a second time, hence its CPU.
+At fast the noise decks ran for about 6 minutes on one core before the frozen deck failed on its
+second try, and the bench printed no rj_ps. Its other rows held at every corner:
+
+==================  ==============  ==============  ==============
+row                 typical         slow            fast
+==================  ==============  ==============  ==============
+bandwidth (MHz)     2.17 to 2.34    2.21 to 2.41    2.15 to 2.17
+peaking (dB)        0.68            0.57            0.80
+vdd12_ripple (ps)   0.94            1.24            0.89
+==================  ==============  ==============  ==============
 
 Design failures met
 ~~~~~~~~~~~~~~~~~~~

@@ -63,7 +63,7 @@ the pump bench with its ten samples at typical then gave a worst static phase er
 | deterministic_jitter: output TIE, peak to peak (ps) | at most 6 | 1.60 | 1.17 | 1.58 | `loop` bench | schematic, all transistors |
 | model_agreement (%) | at most 20 | 7.2 | 6.9 | 7.3 | `loop` bench and its model | model and schematic |
 | CPU of the loop bench (s), its lock run, ms a step | lock run 30 min a corner (architecture) | 1636, 1492, 7.7 | 1527, 1381, 7.2 | 2218, 1972, 10.2 (over) | `loop` bench | |
-| random_jitter (ps rms, estimate) | at most 8 | 37.7 (pending) | | | noise bench, design run | estimate from schematic sensitivities |
+| random_jitter (ps rms, estimate) | at most 8 | 35.8 (pending) | 40.9 (pending) | no value (pending) | `blocks` bench, design runs | estimate from schematic sensitivities |
 
 The divide_range bench drives the divider chain from stand-ins of ramp2 and ramp4 through rppd and
 counts two fb periods at each N and input step. At fast, 125 C and low supplies all six miscounted
@@ -75,8 +75,10 @@ unless each holds N/2.
 The random-jitter figure is an estimate from the oscillator's impulse sensitivity (charge kicks in one
 transient) and `.noise` at frozen points of its cycle, taken through the loop model; ngspice has no
 periodic noise analysis and its devices are silent in transient. The reference's own noise is
-excluded. The noise bench runs outside CI (`make phase-noise`). Rows not yet met, and parts not yet
-built, are listed with their reasons in `signoff/pending`.
+excluded. The `blocks` bench prints it at every corner from its own band, lock control and trimmed
+loop (design runs of 2026-12-23 at ed272d4, schematic); at fast 8 of its 20 frozen points find no
+operating point, so it prints no value there. Rows not yet met, and parts not yet built, are listed
+with their reasons in `signoff/pending`.
 
 ![Tuning curves](doc/img/tuning.png)
 
@@ -91,9 +93,10 @@ from the folders of a sign-off run.
 
 ![Phase noise by source](doc/img/phase_noise_typical.png)
 
-Phase noise by source at typical, an estimate from the noise bench (`make phase-noise`, outside CI)
-on this revision's schematics (design run of 2026-12-23): -70.2 dBc/Hz at 1 MHz for the free-running
-oscillator, against the architecture's budget of -88 dBc/Hz.
+Phase noise by source at typical, an estimate from the `blocks` bench's noise table on this
+revision's schematics (design run of 2026-12-23 at ed272d4): -70.3 dBc/Hz at 1 MHz for the
+free-running oscillator, against the architecture's budget of -88 dBc/Hz, and 35.8 ps rms after the
+trimmed loop. `make plots` draws it from a sign-off run's folders.
 
 ## Use
 
@@ -104,7 +107,7 @@ Two commands, from the repository's root:
 | `make loop` | netlists every cell and runs the closed loop at the typical corner, printing its figures |
 | `make crossings` | runs the osc, pump, dividers, divide_range and buffer benches at the crossings of the specification's ranges, outside CI |
 | `make phase-noise` | runs the noise bench at typical, outside CI, and draws the phase noise by source |
-| `make plots` | draws the tuning curves and the lock transient from a sign-off run's folders (needs matplotlib) |
+| `make plots` | draws the tuning curves, the lock transient and the phase noise at typical from a sign-off run's folders (needs matplotlib) |
 | `make test` | netlists every cell, runs the tests and the whole sign-off (what CI runs through `.ci/run`) |
 
 The project needs ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and
