@@ -141,9 +141,9 @@ def kick_phases(times, reference, period):
     return ((centres - before) / period) % 1.0
 
 
-# Kicks stepped by a tenth of the guessed period fall at one phase when the ring runs 1 / (3 KICKS) off the
-# guess, and cover half the cycle at half that; the gain read through such weights came out 1.56 times the
-# settled gain at slow. The largest gap between a node's kick phases may be at most this many steps.
+# Kicks stepped by 1 / KICKS of the guessed period fall at one phase when the ring runs 1 / (3 KICKS) off the
+# guess, and cover half the cycle at half that; so placed at slow, the gain read through the weights came out
+# 1.5 times the settled gain. The largest gap between a node's kick phases may be at most this many steps.
 COVERAGE_STEPS = 1.6
 
 
