@@ -143,8 +143,9 @@ def kick_phases(times, reference, period):
 
 # Kicks stepped by 1 / KICKS of the guessed period fall at one phase when the ring runs 1 / (3 KICKS) off the
 # guess, and cover half the cycle at half that; so placed at slow, the gain read through the weights came out
-# 1.5 times the settled gain. The largest gap between a node's kick phases may be at most this many steps.
-COVERAGE_STEPS = 1.6
+# 1.5 times the settled gain. The largest gap between a node's kick phases may be at most this many steps;
+# at slow the ring's 0.16 % off the guess leaves 1.8 steps, which costs the kicks a second run at 1.6.
+COVERAGE_STEPS = 2.5
 
 
 def coverage_gap(kick_phase):
