@@ -1612,30 +1612,34 @@ not the sources'.
 Estimate at the corners
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Blocks bench, design runs of 2026-12-23 at ed272d4, schematic, N = 20, each figure an estimate:
+Blocks bench, design runs of 2026-12-23, schematic, N = 20, each figure an estimate. Typical and fast ran
+at ed272d4 and slow at b5f8579, whose only change, the kicks' coverage limit, typical's run does not
+reach:
 
 ==================  ==========  ==============  ==============  ==============
 block               budget      typical (ps)    slow (ps)       fast (ps)
 ==================  ==========  ==============  ==============  ==============
-threshold           3.0         30.5            34.7            no value
-bias                2.0         13.4            14.1            no value
-transconductors     3.0         12.1            14.7            no value
-tails               2.0         4.3             5.2             no value
-reset               2.0         1.9             2.8             no value
-pairs               1.0         1.8             2.5             no value
+threshold           3.0         30.5            35.7            no value
+bias                2.0         13.4            14.2            no value
+transconductors     3.0         12.1            14.1            no value
+tails               2.0         4.3             5.0             no value
+reset               2.0         1.9             2.9             no value
+pairs               1.0         1.8             2.6             no value
 pumps               1.5         1.9             2.7             no value
 dividers            0.5         0.15            0.18            no value
-total (rj_ps)       5.8         35.8            40.9            no value
-pn_1mhz_dbc         -88         -70.3           -69.3           no value
-noise_cpu_s                     143             282             no value
+total (rj_ps)       5.8         35.8            41.5            no value
+pn_1mhz_dbc         -88         -70.3           -69.2           no value
+noise_cpu_s                     143             262             no value
 ==================  ==========  ==============  ==============  ==============
 
 Typical ran at band 4 and vint 0.667 V, with 1.012 GHz/V through the weights against Kv 0.927 GHz/V
-from the tune windows. Slow ran at band 1 and vint 0.571 V, 1.016 against 0.883 GHz/V. The largest
-devices are those of the noise bench's runs: Mb 22.3 ps and Mb2 14.6 ps at typical (25.0 and 16.7 at
+from the tune windows. Slow ran at band 1 and vint 0.571 V, 0.977 against 0.883 GHz/V. The largest
+devices are those of the noise bench's runs: Mb 22.3 ps and Mb2 14.6 ps at typical (25.7 and 17.1 at
 slow), then Rbn, Rl and bias's Ri1 near 8 ps each. The stall detectors, start, loads, band bank and
-timing capacitors add below 0.3 ps together. At slow the first placing of the kicks left too much of
-the cycle unsampled and the kicks ran a second time, hence its CPU.
+timing capacitors add below 0.3 ps together. At slow the kicks leave 0.18 of the cycle between two
+kicks (1.8 steps). At ed272d4, whose limit was 1.6 steps, they ran a second time by the measured period,
+left 0.128 and gave 40.9 ps (threshold 34.7, transconductors 14.7, bias 14.1) for 282 s of CPU; the
+difference, 1.5 %, is the kicks' placing. The CPU figures are from a machine shared with other runs.
 At fast the noise decks ran for about 6 minutes on one core before the frozen deck failed on its
 second try, and the bench printed no rj_ps. Its other rows held at every corner:
 
@@ -1663,8 +1667,9 @@ Kicks at one phase at slow
    1.417 GHz/V against 0.947 settled, 1.50 times (noise bench by hand, slow, schematic). The earlier
    run's kick phases were not kept, so its cause is matched by the same signature rather than read
    from its record. The bench now measures the largest gap between a node's kick phases, places the
-   kicks again by the ring's measured period where it exceeds 1.6 kick steps, and fails if they still
-   leave it. The gain check stands as it was. On the present cells the noise bench passes its check at
+   kicks again by the ring's measured period where it exceeds 2.5 kick steps, and fails if they still
+   leave it. A first limit of 1.6 steps ran the kicks twice at slow, where the ring runs 0.16 % off the
+   guess and its evenly stepped kicks leave 1.8 steps. The gain check stands as it was. On the present cells the noise bench passes its check at
    slow at band 1 (1.015 against 0.947 GHz/V) and at band 2 (ratio 1.049, vint 0.772 V).
 
 Frozen points without an operating point at fast

@@ -63,7 +63,7 @@ the pump bench with its ten samples at typical then gave a worst static phase er
 | deterministic_jitter: output TIE, peak to peak (ps) | at most 6 | 1.60 | 1.17 | 1.58 | `loop` bench | schematic, all transistors |
 | model_agreement (%) | at most 20 | 7.2 | 6.9 | 7.3 | `loop` bench and its model | model and schematic |
 | CPU of the loop bench (s), its lock run, ms a step | lock run 30 min a corner (architecture) | 1636, 1492, 7.7 | 1527, 1381, 7.2 | 2218, 1972, 10.2 (over) | `loop` bench | |
-| random_jitter (ps rms, estimate) | at most 8 | 35.8 (pending) | 40.9 (pending) | no value (pending) | `blocks` bench, design runs | estimate from schematic sensitivities |
+| random_jitter (ps rms, estimate) | at most 8 | 35.8 (pending) | 41.5 (pending) | no value (pending) | `blocks` bench, design runs | estimate from schematic sensitivities |
 
 The divide_range bench drives the divider chain from stand-ins of ramp2 and ramp4 through rppd and
 counts two fb periods at each N and input step. At fast, 125 C and low supplies all six miscounted
@@ -76,9 +76,9 @@ The random-jitter figure is an estimate from the oscillator's impulse sensitivit
 transient) and `.noise` at frozen points of its cycle, taken through the loop model; ngspice has no
 periodic noise analysis and its devices are silent in transient. The reference's own noise is
 excluded. The `blocks` bench prints it at every corner from its own band, lock control and trimmed
-loop (design runs of 2026-12-23 at ed272d4, schematic); at fast 8 of its 20 frozen points find no
-operating point, so it prints no value there. Rows not yet met, and parts not yet built, are listed
-with their reasons in `signoff/pending`.
+loop (design runs of 2026-12-23 at ed272d4 and b5f8579, schematic); at fast 8 of its 20 frozen points
+find no operating point, so it prints no value there. Rows not yet met, and parts not yet built, are
+listed with their reasons in `signoff/pending`.
 
 ![Tuning curves](doc/img/tuning.png)
 
