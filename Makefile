@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlist loop test pytest signoff crossings plots phase-noise clean
+.PHONY: all netlist loop test pytest signoff crossings plots phase-noise bias-kick clean
 
 all: netlist
 
@@ -51,6 +51,16 @@ crossings: netlist
 	    done ) & \
 	done; wait
 	@grep -h '^[a-z]* [a-z_]*: ' build/crossings/*.log
+
+# bias_gm against 40 mV steps of vint and vprop at the three corners, outside CI; the deck runs through a
+# configuration of its own in build/, so that CI's never lists it
+KICK_CORNERS := typical slow fast
+bias-kick: netlist
+	printf '%s\n' 'include = "signoff/yucsaw.toml"' 'name = "yucsaw_kick"' '[[bench]]' 'name = "kick"' \
+	  'deck = "benches/bias_gm_kick.sp"' > build/kick.toml
+	for corner in $(KICK_CORNERS); do \
+	  signoff sim -j 1 --samples 0 build/kick.toml kick --corner $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build
