@@ -178,3 +178,7 @@ C {lab_pin.sym} 1040 530 0 0 {name=l113 sig_type=std_logic lab=tail_in}
 C {lab_pin.sym} 1040 590 0 1 {name=l114 sig_type=std_logic lab=dmid}
 T {a 15 % share in rhigh cancels the drift of the pair and mirrors} 1170 540 0 0 0.2 0.2 {}
 T {1 um keeps the diode gds loss near 4 %} 1690 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 280 0 0 {name=CB model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 250 0 0 {name=l115 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 0 310 0 1 {name=l116 sig_type=std_logic lab=bias_gm}
+T {8 pF holds bias_gm still against the charge from the tails' drains} 130 260 0 0 0.2 0.2 {}
