@@ -1459,6 +1459,62 @@ Osc bench lighter than the loop
    The stress margin did not change with the loads, and device_stress is still missed at the three
    corners (Qf4 while start holds ramp4).
 
+bias_gm that followed the control
+   A 40 mV step of vint or vprop, through 1 kOhm with a 1 ns edge, kicked bias_gm by 0.60 mV, and
+   the kick took 44 ns to fall to a tenth, so 1.5 % of the tune current's step was still missing
+   20 ns after the step. The charge comes through the drain overlap capacitance of the tails MT1
+   (20 fF, with tail_in following the input at 0.96 V/V) and of the offset source MS1 (8.5 fF, with
+   pgate moving 0.53 V/V), about 24 fF in all. The line holds 1.3 pF of gates, and its resistance
+   is that of the two degenerated bias diodes MB in parallel, 16.4 kOhm (operating point and ac of
+   the kick deck's circuit, typical). Each transconductor now has 8 pF of cap_cmim (75 um by 75 um)
+   from bias_gm to vdd25, which draws no current, so the tails, the gains and the ratio design stay
+   as they were. The kick falls 12 to 15 times at the three corners.
+
+   The charge still drains through the same 16 kOhm, so the area under the kick stays near 9 mV ns
+   and the line now takes about 0.5 us to settle. The cap moves the disturbance below about 0.6 MHz
+   rather than removing it, and at 2 MHz bias_gm follows vint 3.8 times less. A cascode on the
+   tails would remove the charge itself and was not tried.
+
+   .. list-table:: bias_gm kick deck, schematic, vint step (vprop within 3 %), design runs of 2026-12-23
+      :header-rows: 1
+
+      * - Corner
+        - kick before (mV)
+        - kick after (mV)
+        - to a tenth before (ns)
+        - to a tenth after (ns)
+        - step missing at 20 ns before (%)
+        - step missing at 20 ns after (%)
+        - 40 mV of vint at 2 MHz, bias_gm before (mV)
+        - 40 mV of vint at 2 MHz, bias_gm after (mV)
+      * - typical
+        - 0.602
+        - 0.043
+        - 44
+        - 550
+        - 1.52
+        - 0.11
+        - 0.126
+        - 0.033
+      * - slow
+        - 0.569
+        - 0.036
+        - 53
+        - 633
+        - 1.69
+        - 0.14
+        - 0.141
+        - 0.030
+      * - fast
+        - 0.626
+        - 0.050
+        - 38
+        - 460
+        - 1.40
+        - 0.16
+        - 0.114
+        - 0.038
+
 Start floor and stall detectors
 -------------------------------
 
