@@ -13,28 +13,37 @@ xslow vdd25_slow vdd12 0 slow_rest slow_gm slow_rest slow_rest slow_vbg bias
 xzero vdd25_held vdd12 0 zero_rest zero_gm zero_rest zero_rest zero_vbg bias
 xover vdd25_held vdd12 0 over_rest over_gm over_rest over_rest over_vbg bias
 
-* consumers, the pmos diodes of both transconductors on bias_gm and one diode for the other three
+* consumers, the pmos diodes of both transconductors on bias_gm with their 8 pF caps, and one diode for the
+* other three
 vfast_gm fast_gm_pin fast_gm 0
 xrfast_gm vdd25_fast fast_gm_src 0 rppd w=2u l=77u
 xmfast_gm fast_gm_pin fast_gm_pin fast_gm_src vdd25_fast sg13_hv_pmos w=80u l=1u ng=8
+xcfast_int vdd25_fast fast_gm_pin cap_cmim w=75u l=75u
+xcfast_prop vdd25_fast fast_gm_pin cap_cmim w=75u l=75u
 xrfast_rest vdd25_fast fast_rest_src 0 rppd w=3u l=77u
 xmfast_rest fast_rest fast_rest fast_rest_src vdd25_fast sg13_hv_pmos w=120u l=1u ng=12
 
 vslow_gm slow_gm_pin slow_gm 0
 xrslow_gm vdd25_slow slow_gm_src 0 rppd w=2u l=77u
 xmslow_gm slow_gm_pin slow_gm_pin slow_gm_src vdd25_slow sg13_hv_pmos w=80u l=1u ng=8
+xcslow_int vdd25_slow slow_gm_pin cap_cmim w=75u l=75u
+xcslow_prop vdd25_slow slow_gm_pin cap_cmim w=75u l=75u
 xrslow_rest vdd25_slow slow_rest_src 0 rppd w=3u l=77u
 xmslow_rest slow_rest slow_rest slow_rest_src vdd25_slow sg13_hv_pmos w=120u l=1u ng=12
 
 vzero_gm zero_gm_pin zero_gm 0
 xrzero_gm vdd25_held zero_gm_src 0 rppd w=2u l=77u
 xmzero_gm zero_gm_pin zero_gm_pin zero_gm_src vdd25_held sg13_hv_pmos w=80u l=1u ng=8
+xczero_int vdd25_held zero_gm_pin cap_cmim w=75u l=75u
+xczero_prop vdd25_held zero_gm_pin cap_cmim w=75u l=75u
 xrzero_rest vdd25_held zero_rest_src 0 rppd w=3u l=77u
 xmzero_rest zero_rest zero_rest zero_rest_src vdd25_held sg13_hv_pmos w=120u l=1u ng=12
 
 vover_gm over_gm_pin over_gm 0
 xrover_gm vdd25_held over_gm_src 0 rppd w=2u l=77u
 xmover_gm over_gm_pin over_gm_pin over_gm_src vdd25_held sg13_hv_pmos w=80u l=1u ng=8
+xcover_int vdd25_held over_gm_pin cap_cmim w=75u l=75u
+xcover_prop vdd25_held over_gm_pin cap_cmim w=75u l=75u
 xrover_rest vdd25_held over_rest_src 0 rppd w=3u l=77u
 xmover_rest over_rest over_rest over_rest_src vdd25_held sg13_hv_pmos w=120u l=1u ng=12
 
