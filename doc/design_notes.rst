@@ -1515,6 +1515,36 @@ bias_gm that followed the control
         - 0.114
         - 0.038
 
+   The blocks bench's Kv at N = 20 reads 1.5 to 2.8 % higher at the three corners, because its tune
+   windows count from 7.5 ns after each step, where the kick had held back part of the step. The
+   trim code falls by one at typical and fast. Every deck found its operating point, and at slow the
+   detector deck needed the finer gmin retry before and after the change. The gm_prop fault, applied
+   to a copy, still fails bandwidth_high at typical (3.97 MHz against 2.6).
+
+   .. list-table:: Blocks bench, schematic, no mismatch samples, before (b6015ae) and after, design runs of 2026-12-23
+      :header-rows: 1
+
+      * - Corner
+        - bw_min_mhz
+        - bw_max_mhz
+        - peaking_db
+        - vdd12_ripple_pp_ps
+      * - typical
+        - 2.166, 2.231
+        - 2.336, 2.311
+        - 0.681, 0.665
+        - 0.936, 0.927
+      * - slow
+        - 2.209, 2.212
+        - 2.409, 2.485
+        - 0.573, 0.565
+        - 1.241, 1.221
+      * - fast
+        - 2.146, 2.130
+        - 2.164, 2.209
+        - 0.806, 0.808
+        - 0.892, 0.897
+
 Start floor and stall detectors
 -------------------------------
 
