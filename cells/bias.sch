@@ -218,3 +218,7 @@ C {lab_pin.sym} 3660 560 0 1 {name=l150 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 3640 700 0 0 {name=RI2 w=2u l=74.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3640 670 0 0 {name=l151 sig_type=std_logic lab=gsrc}
 C {lab_pin.sym} 3640 730 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3640 840 0 0 {name=CO model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {lab_pin.sym} 3640 810 0 0 {name=l153 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 3640 870 0 1 {name=l154 sig_type=std_logic lab=bias_osc}
+T {15 pF gives bias_osc the pole of bias_gm, so that the error amplifier's noise still cancels in f} 3770 820 0 0 0.2 0.2 {}
