@@ -1468,14 +1468,14 @@ bias_gm that followed the control
    is that of the two degenerated bias diodes MB in parallel, 16.4 kOhm (operating point and ac of
    the kick deck's circuit, typical). Each transconductor now has 8 pF of cap_cmim (75 um by 75 um)
    from bias_gm to vdd25, which draws no current, so the tails, the gains and the ratio design stay
-   as they were. The kick falls 12 to 15 times at the three corners.
+   as they were. The kick falls 12 to 15 times at the three corners (``make bias-kick``).
 
    The charge still drains through the same 16 kOhm, so the area under the kick stays near 9 mV ns
    and the line now takes about 0.5 us to settle. The cap moves the disturbance below about 0.6 MHz
    rather than removing it, and at 2 MHz bias_gm follows vint 3.8 times less. A cascode on the
    tails would remove the charge itself and was not tried.
 
-   .. list-table:: bias_gm kick deck, schematic, vint step (vprop within 3 %), design runs of 2026-12-23
+   .. list-table:: bias_gm kick deck, schematic, vint step (vprop within 3 %), before at b6015ae and after at a9b75be, design runs of 2026-12-23
       :header-rows: 1
 
       * - Corner
@@ -1515,13 +1515,52 @@ bias_gm that followed the control
         - 0.114
         - 0.038
 
-   The blocks bench's Kv at N = 20 reads 1.5 to 2.8 % higher at the three corners, because its tune
-   windows count from 7.5 ns after each step, where the kick had held back part of the step. The
-   trim code falls by one at typical and fast. Every deck found its operating point, and at slow the
-   detector deck needed the finer gmin retry before and after the change. The gm_prop fault, applied
-   to a copy, still fails bandwidth_high at typical (3.97 MHz against 2.6).
+   The caps alone filtered one branch of a shared source. The error amplifier's noise reaches
+   bias_osc and bias_gm alike and cancels in f only while both lines pass it the same way, and with
+   bias_gm's pole moved to about 0.5 MHz its four devices MA2 to MA5 read 6.7 ps each against 4.7.
+   bias therefore also has 15 pF of cap_cmim (100 um by 100 um) from bias_osc to vdd25, which gives
+   bias_osc, loaded by the oscillator's 18 kOhm diode Mb, about the same pole. It filters the private
+   noise of MI1, RI1 and Mb above the pole as well. The noise bench at typical (schematic, N = 20,
+   trimmed loop model, each figure an estimate, design runs of 2026-12-23 at b6015ae, f0469a3 and
+   a9b75be) reads:
 
-   .. list-table:: Blocks bench, schematic, no mismatch samples, before (b6015ae) and after, design runs of 2026-12-23
+   .. list-table::
+      :header-rows: 1
+
+      * - block
+        - before (ps)
+        - bias_gm caps (ps)
+        - and the bias_osc cap (ps)
+      * - threshold
+        - 32.4
+        - 32.5
+        - 30.4
+      * - bias
+        - 13.7
+        - 16.3
+        - 7.1
+      * - transconductors
+        - 12.4
+        - 11.6
+        - 11.6
+      * - tails
+        - 4.4
+        - 4.4
+        - 4.4
+      * - total
+        - 37.7
+        - 38.6
+        - 33.8
+
+   The osc bench at typical gives the same range with both caps (0.883 to 3.195 GHz), band overlap
+   60.5 % against 59.3 %, stress margin 0.080 V against 0.087 V and reset_error 6.77 % against 6.79 %
+   (still missed). The blocks bench's Kv at N = 20 reads 1.6 to 2.9 % higher at the three corners,
+   because its tune windows count from 7.5 ns after each step, where the kick had held back part of
+   the step. The trim code falls by one at typical and fast. Every deck found its operating point,
+   and at slow the detector deck needed the finer gmin retry before and after the change. The
+   gm_prop fault, applied to a copy, still fails bandwidth_high at typical (3.94 MHz against 2.6).
+
+   .. list-table:: Blocks bench, schematic, no mismatch samples, before at b6015ae and after at a9b75be (both caps), design runs of 2026-12-23
       :header-rows: 1
 
       * - Corner
@@ -1530,20 +1569,20 @@ bias_gm that followed the control
         - peaking_db
         - vdd12_ripple_pp_ps
       * - typical
-        - 2.166, 2.231
+        - 2.166, 2.229
         - 2.336, 2.311
-        - 0.681, 0.665
-        - 0.936, 0.927
+        - 0.681, 0.667
+        - 0.936, 0.910
       * - slow
-        - 2.209, 2.212
-        - 2.409, 2.485
-        - 0.573, 0.565
-        - 1.241, 1.221
+        - 2.209, 2.208
+        - 2.409, 2.486
+        - 0.573, 0.567
+        - 1.241, 1.195
       * - fast
-        - 2.146, 2.130
-        - 2.164, 2.209
+        - 2.146, 2.131
+        - 2.164, 2.206
         - 0.806, 0.808
-        - 0.892, 0.897
+        - 0.892, 0.885
 
 Start floor and stall detectors
 -------------------------------
