@@ -1468,7 +1468,7 @@ bias_gm that followed the control
    is that of the two degenerated bias diodes MB in parallel, 16.4 kOhm (operating point and ac of
    the kick deck's circuit, typical). Each transconductor now has 8 pF of cap_cmim (75 um by 75 um)
    from bias_gm to vdd25, which draws no current, so the tails, the gains and the ratio design stay
-   as they were. The kick falls 12 to 15 times at the three corners (``make bias-kick``).
+   as they were. The kick falls 12 to 16 times at the three corners (``make bias-kick``).
 
    The charge still drains through the same 16 kOhm, so the area under the kick stays near 9 mV ns
    and the line now takes about 0.5 us to settle. The cap moves the disturbance below about 0.6 MHz
