@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import lag  # noqa: E402
 from decks import (BANDS, LEVEL, SUPPLIES, band_levels, header as deck_header, oscillator, run,  # noqa: E402
                    run_attempts, solver_options)
 from measure import MeasureError, crossings, divide_counts, edges, miscounted, read_wrdata  # noqa: E402
@@ -651,6 +652,17 @@ def measure(folder, header, divides=DIVIDES, ripple=True):
     blocks = {"f_ref": F_REF, "band_frequencies": middle, "bands": bands, "tuning": tuning, **pumps,
               **filters, **detector}
     blocks["divide_counts"] = counted
+
+    # the tune path's lag at the lock band
+    locked = divides[-1]
+
+    def lag_deck(body, stop, data):
+        return lambda attempt: oscillator_deck(bench.header, bands[locked], locked, body, stop, TUNE_STEP, lag.SAVED,
+                                               data, (pumps["vcm"], pumps["vret"]), attempt)
+
+    blocks.update(lag.measure(bench, lag_deck, lock_control(blocks, locked), pumps["vret"]))
+    blocks["cpu_lag_s"] = bench.cpu() - used
+    used = bench.cpu()
     if ripple:
         vint = lock_control(blocks, DIVIDES[-1])
         blocks["ripple_hz"] = np.array(RIPPLE_HZ)
@@ -696,7 +708,8 @@ def loop_params(blocks, n, code):
                       icp_prop=float(code_transfer(blocks["cp_prop"])[code]) * blocks["pd_gain_prop_ratio"],
                       icp_int=float(code_transfer(blocks["cp_int"])[code]) * blocks["pd_gain_int_ratio"],
                       r_p=blocks["r_p"], c_p=blocks["c_p"], c_i=blocks["c_i"],
-                      delay=tuning["divider_delay"] + blocks["detector_delay"], reset=blocks["reset"])
+                      delay=tuning["divider_delay"] + blocks["detector_delay"], reset=blocks["reset"],
+                      lag_prop=blocks["lag_prop"], lag_int=blocks["lag_int"])
 
 
 def loop_figures(blocks):
@@ -768,6 +781,7 @@ def block_figures(blocks):
         figures[f"kv_int_n{n}_ghz_per_v"] = tuning["kv_int"] / 1e9
         figures[f"kv_prop_n{n}_ghz_per_v"] = tuning["kv_prop"] / 1e9
         figures[f"divider_delay_n{n}_ps"] = tuning["divider_delay"] * 1e12
+    figures.update(lag.figures(blocks))
     return figures
 
 

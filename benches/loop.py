@@ -191,6 +191,19 @@ def output_edges(t, v):
     return edges(t, v["outp"] - v["outn"], 0.0, "rise", hysteresis=0.05)
 
 
+def settled_ppm(out, settled=None, window=WINDOW_S):
+    """Change of the open ring's frequency from the window before the last to the last window before
+    the loop closes, in ppm."""
+    settled = SETTLED_S if settled is None else settled
+    out = np.asarray(out, dtype=float)
+    if out.ndim != 1 or not np.all(np.isfinite(out)) or np.any(np.diff(out) <= 0):
+        raise MeasureError("output edges must be finite and rising")
+    if settled < 2 * window or out.size < 2 or out[0] > settled - 2 * window or out[-1] < settled:
+        raise MeasureError("the ring's record before the loop closes does not cover two windows")
+    early = window_frequency(out, settled - 2 * window, settled - window)
+    return (window_frequency(out, settled - window, settled) / early - 1) * 1e6
+
+
 def locked_edges(out, ref, period, cycles=LOCKED):
     """Output edges from the reference edge `cycles` before the last to one period after the last."""
     out = np.asarray(out, dtype=float)
@@ -460,6 +473,7 @@ def lock_route(folder, blocks, band, code, vint, models, cycles):
     print(f"open_frequency_ghz = {frequency / 1e9:.5f}")
     print(f"reference_offset_ppm = {(1 / reference_period / F_REF - 1) * 1e6:.1f}")
     print(f"start_offset_ppm = {gap:.2f}")
+    print(f"settled_ppm = {settled_ppm(out):.2f}")
     if abs(gap) > START_GAP_PPM:
         raise MeasureError(f"the reference's period, set in the run, is {gap:.1f} ppm off the ring's settled period")
     ref = edges(t, v["ref"], vdd / 2, "rise", hysteresis=vdd / 10)

@@ -3,10 +3,16 @@
 Phases are times at the detector. The proportional pump drives R_p parallel C_p, the integral pump drives
 C_i, and each control voltage moves the oscillator by its own Kv:
 
-    L(s) = [Icp_p Kv_p R_p / (1 + s R_p C_p) / s + Icp_i Kv_i / (C_i s^2)] / N * e^(-s delay) * H(s)
+    L(s) = [Icp_p Kv_p R_p e^(-s lag_p) / (1 + s R_p C_p) / s + Icp_i Kv_i e^(-s lag_i) / (C_i s^2)] / N
+           * e^(-s delay) * H(s)
 
 with H(s) = (1 - e^(-s T)) / (s T) for the detector, which acts once a reference cycle T. With C_p and the
 sampling left out, the crossover is K = Icp_p R_p Kv_p / N and the zero K wz = Icp_i Kv_i / (N C_i).
+
+The tune path does not move the frequency at once: after a step of vprop or vint the ring follows some
+nanoseconds later and settles over some tens, and each path carries that lag as the equivalent delay
+the blocks bench measures (the first moment of its step response), which is exact at frequencies well
+below the inverse of its settling time and so at the loop's crossover.
 """
 
 import math
@@ -28,6 +34,8 @@ class LoopParams:
     c_i: float
     delay: float
     reset: float
+    lag_prop: float = 0.0
+    lag_int: float = 0.0
 
     def __post_init__(self):
         for field in fields(self):
@@ -45,8 +53,9 @@ class LoopParams:
             raise ValueError("the integral pump has no C_i")
         if self.icp_prop * self.kv_prop * self.r_p == 0 and self.icp_int * self.kv_int == 0:
             raise ValueError("neither path has any gain")
-        if self.delay >= self.period:
-            raise ValueError(f"delay {self.delay:.3g} s is not shorter than the reference period")
+        if self.delay + max(self.lag_prop, self.lag_int) >= self.period:
+            raise ValueError(f"delay {self.delay:.3g} s and the tune path's lag are not shorter than the "
+                             "reference period")
         if self.reset >= self.period / 2:
             raise ValueError(f"reset {self.reset:.3g} s is not shorter than half the reference period")
 
@@ -75,8 +84,8 @@ def _frequencies(f):
 def open_loop(p, f):
     """Complex loop gain at the frequencies f (Hz)."""
     s = 2j * np.pi * _frequencies(f)
-    filter_prop = p.icp_prop * p.kv_prop * p.r_p / (1 + s * p.r_p * p.c_p) / s
-    filter_int = p.icp_int * p.kv_int / (p.c_i * s**2) if p.icp_int > 0 else 0
+    filter_prop = p.icp_prop * p.kv_prop * p.r_p / (1 + s * p.r_p * p.c_p) / s * np.exp(-s * p.lag_prop)
+    filter_int = p.icp_int * p.kv_int / (p.c_i * s**2) * np.exp(-s * p.lag_int) if p.icp_int > 0 else 0
     sampling = (1 - np.exp(-s * p.period)) / (s * p.period)
     return (filter_prop + filter_int) / p.n * np.exp(-s * p.delay) * sampling
 
@@ -175,16 +184,18 @@ def step_response(p, phase_step, cycles):
 
     Each cycle the pumps deliver a pulse as wide as the phase error (the reset pulse has both pumps on and
     cancels), which charges C_i and R_p C_p exactly; the oscillator integrates Kv_prop vprop + Kv_int vint.
-    A feedback edge reflects the oscillator's phase `delay` before it reaches the detector, so the part of
-    a cycle after T - delay counts towards the edge after next. A positive error means the reference
-    is late, which the down pump answers."""
+    A feedback edge reflects the oscillator's phase `delay` before it reaches the detector, and the
+    frequency follows each control its path's lag later, so the part of a cycle after T - delay - lag
+    counts towards the edge after next. A positive error means the reference is late, which the down
+    pump answers."""
     if not math.isfinite(phase_step):
         raise ValueError("the phase step is not finite")
     cycles = int(cycles)
     if cycles < 1:
         raise ValueError("at least one cycle is needed")
     period = p.period
-    seen = period - p.delay
+    seen_prop = period - p.delay - p.lag_prop
+    seen_int = period - p.delay - p.lag_int
     tau = p.r_p * p.c_p
     errors = np.empty(cycles)
     vint = np.empty(cycles)
@@ -197,15 +208,15 @@ def step_response(p, phase_step, cycles):
         errors[cycle] = error
         vint[cycle] = level
         width = abs(error)
-        if width >= seen:
+        if width >= min(seen_prop, seen_int):
             raise ValueError(f"cycle {cycle}: phase error {error:.3g} s slips a cycle")
         sign = -1.0 if error > 0 else 1.0
         change = sign * p.icp_int * width / p.c_i if p.icp_int > 0 else 0.0
 
         # the part the next edge sees, and the rest
-        area_prop, _ = _prop_integral(vprop, sign * p.icp_prop, width, p.r_p, tau, seen)
+        area_prop, _ = _prop_integral(vprop, sign * p.icp_prop, width, p.r_p, tau, seen_prop)
         whole_prop, vprop = _prop_integral(vprop, sign * p.icp_prop, width, p.r_p, tau, period)
-        area_int = _int_integral(level, change, width, seen)
+        area_int = _int_integral(level, change, width, seen_int)
         whole_int = _int_integral(level, change, width, period)
         phase += carried + (p.kv_prop * area_prop + p.kv_int * area_int) / p.n
         carried = (p.kv_prop * (whole_prop - area_prop) + p.kv_int * (whole_int - area_int)) / p.n

@@ -79,3 +79,27 @@ def test_model_figures_agree_with_the_model_s_own_response(tmp_path, monkeypatch
 
 LOOP_PARAMS = """{"f_ref": 1e8, "n": 20, "kv_prop": 9.5e8, "kv_int": 9.4e8, "icp_prop": 9.8e-05, "icp_int": 1.2e-05,
  "r_p": 1750.0, "c_p": 5.9e-12, "c_i": 5.4e-11, "delay": 1.04e-09, "reset": 2.3e-10}"""
+
+
+def test_settled_ppm_reads_the_change_between_the_last_two_windows():
+    from loop import settled_ppm
+    steady = np.arange(0.0, 41e-9, 0.5e-9)
+    assert settled_ppm(steady, 40e-9, 10e-9) == pytest.approx(0.0, abs=1e-6)
+    # 2 GHz up to 30 ns, then 200 ppm faster: +200, and -200 the other way
+    for change in (200e-6, -200e-6):
+        first = np.arange(0.0, 30e-9, 0.5e-9)
+        later = 30e-9 + np.arange(0, 25) * 0.5e-9 / (1 + change)
+        assert settled_ppm(np.concatenate([first, later]), 40e-9, 10e-9) == pytest.approx(change * 1e6, rel=0.02)
+
+
+def test_settled_ppm_rejects_a_short_or_garbled_record():
+    from loop import settled_ppm
+    steady = np.arange(0.0, 41e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        settled_ppm(steady, 15e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        settled_ppm(steady[steady > 25e-9], 40e-9, 10e-9)
+    garbled = steady.copy()
+    garbled[30] = float("nan")
+    with pytest.raises(MeasureError):
+        settled_ppm(garbled, 40e-9, 10e-9)

@@ -76,6 +76,43 @@ def test_more_delay_means_less_margin_and_more_peaking():
     assert bandwidth_peaking(replace(p, delay=3e-9))[1] > bandwidth_peaking(p)[1]
 
 
+def test_tune_path_lag_turns_each_path_by_its_own_delay():
+    p = LoopParams(**NOMINAL)
+    f = np.array([1e4, 2e6])
+    both = replace(p, lag_prop=5e-9, lag_int=5e-9)
+    assert np.angle(open_loop(p, f) / open_loop(both, f)) == pytest.approx(2 * np.pi * f * 5e-9)
+    assert np.abs(open_loop(both, f)) == pytest.approx(np.abs(open_loop(p, f)))
+    # the proportional path sets the crossover: its lag costs margin there, the integral path's far less
+    _, margin = phase_margin(p)
+    _, prop = phase_margin(replace(p, lag_prop=5e-9))
+    _, integral = phase_margin(replace(p, lag_int=5e-9))
+    assert margin - prop == pytest.approx(360 * 1.57e6 * 5e-9, rel=0.25)
+    assert 0 < margin - integral < (margin - prop) / 3
+    assert bandwidth_peaking(replace(p, lag_prop=5e-9))[1] > bandwidth_peaking(p)[1]
+
+
+@pytest.mark.parametrize("step", [300e-12, -120e-12])
+def test_equal_lags_answer_as_a_longer_delay(step):
+    p = LoopParams(**NOMINAL)
+    lagged = step_response(replace(p, lag_prop=4e-9, lag_int=4e-9), step, 30)
+    delayed = step_response(replace(p, delay=p.delay + 4e-9), step, 30)
+    assert lagged["phase_error"] == pytest.approx(delayed["phase_error"], rel=1e-12, abs=1e-18)
+    assert lagged["vint"] == pytest.approx(delayed["vint"], rel=1e-12, abs=1e-15)
+    # and a lag slows the correction: after the first cycle the error is larger than without it
+    plain = step_response(p, step, 30)
+    assert abs(lagged["phase_error"][2]) > abs(plain["phase_error"][2])
+
+
+def test_lag_of_one_path_alone():
+    # a lag on the integral path alone moves more of the first pulse's integral share to the edge after
+    # next; C_i's charge from that pulse is the same
+    p = LoopParams(**NOMINAL)
+    only = step_response(replace(p, lag_int=6e-9), 300e-12, 5)
+    plain = step_response(p, 300e-12, 5)
+    assert only["vint"][1] == pytest.approx(plain["vint"][1], rel=1e-12)
+    assert abs(only["phase_error"][1]) > abs(plain["phase_error"][1])
+
+
 def test_unstable_loop_fails():
     with pytest.raises(ValueError):
         bandwidth_peaking(replace(LoopParams(**NOMINAL), icp_int=12.6e-6 * 400, icp_prop=1e-6))
@@ -149,7 +186,8 @@ def test_step_response_rejects_a_cycle_slip_and_garbage():
 
 @pytest.mark.parametrize("field, value", [("c_i", float("nan")), ("c_p", -6.5e-12), ("kv_prop", float("inf")),
                                           ("r_p", "1950"), ("n", 0), ("f_ref", None), ("delay", 10e-9),
-                                          ("reset", 6e-9), ("c_i", 0.0)])
+                                          ("reset", 6e-9), ("c_i", 0.0), ("lag_int", -1e-9),
+                                          ("lag_prop", float("nan")), ("lag_prop", 9.8e-9)])
 def test_garbled_parameters_fail(field, value):
     with pytest.raises(ValueError):
         LoopParams(**{**NOMINAL, field: value})
