@@ -37,7 +37,9 @@ CHECK_CYCLES = 10
 # vint's peak change is about 0.53 mV for this step, some ten times what reltol leaves on vint, while
 # the slow pole's tail over cycles 31 to 40 (about 1.4 % of the step) stays well inside lock_drift_ps
 LATE_S = 300e-12
-# the ring's frequency still creeps up some 100 ppm between 40 and 80 ns after start
+# After start the ring's frequency falls by some 1300 ppm, mostly as osc_core's npn warm once the tails
+# that start holds off carry current again, and is still some 40 ppm above its final value at 70 ns, so
+# the loop closes no earlier.
 SETTLED_S = 70e-9
 WINDOW_S = 10e-9
 PAUSE_AFTER_S = 1e-9

@@ -1555,3 +1555,107 @@ Ring fit from vint and vprop
    windows of 7.5 ns after each step (see "Oscillator gain read before the tune path settled"), so
    the two do not agree to better than that. The ring's divider delay in the settling run came out
    within 3 ps of the transistor dividers' 814 ps at typical.
+
+Tune path's lag and the start of the loop bench
+-----------------------------------------------
+
+Lag of the tune path
+~~~~~~~~~~~~~~~~~~~~
+
+The blocks bench runs the ring with its loads (bias, both transconductors, band bank, divide-by-2, level
+shifter, TSPC divider and buffer, as in its tuning decks) at the band calibration picks for N = 20 and
+the vint that reaches 2.0 GHz there, three times at a 5 ps step: held, with vint stepped by 40 mV at
+20 ns, and with vprop stepped by 40 mV at 20 ns. Both controls keep the same breakpoints in the held
+run, so the three runs agree to the solver's rounding up to the step. The stepped run's phase lead
+over the held run is read at every half period, and a line through its last 12 ns (20 to 32 ns after
+the step) gives the settled change and, where it meets zero, the equivalent delay, which is the first
+moment of the step response. The loop model carries each path's delay as a pure delay on that path.
+Blocks bench, schematic, commit 6096cb5 (2026-12-23):
+
+==============================  ==========  ==========  ==========
+figure                          typical     slow        fast
+==============================  ==========  ==========  ==========
+lag_vint_ns                     4.72        5.76        4.20
+lag_vprop_ns                    4.82        5.76        4.23
+vint, time to 5 % (ns)          1.82        2.23        1.59
+vint, time to 90 % (ns)         7.99        9.65        7.27
+vint, peak of the response      1.003       1.006       1.007
+vint, phase at 2 MHz (deg)      -3.40       -4.14       -3.02
+settled Kv of vint (GHz/V)      0.974       0.959       0.985
+Kv of vint, presets (GHz/V)     0.927       0.883       0.951
+==============================  ==========  ==========  ==========
+
+The frequency starts to move about 2 ns after the step, rises with a time constant near 3 ns, and
+then creeps up by a further 0.5 % of the step between 10 and 30 ns (bias_gm's relaxation); the
+"overshoot" read earlier from 3 ns windows is this creep. The settled Kv is a small-signal gain at the
+lock control and the presets' Kv a chord over 0.3 V, so the two differ by curvature as well as by
+settling. The lag costs the blocks bench 176 s of CPU at typical (three runs of 52 ns).
+
+Bandwidth above its row with the lag
+   With the lag in the model the bandwidth rose from 2.34 to 2.52 MHz at typical, from 2.41 to
+   2.65 MHz at slow (row bandwidth_high, at most 2.6 MHz) and from 2.17 to 2.31 MHz at fast, and
+   the peaking by 0.02 to 0.03 dB (blocks bench, schematic, commit 6096cb5, against the CI run of
+   2026-12-23 at commit 85513fe). The detector already delivers 1.14 to 1.22 times the static pump
+   charge per phase, which the trim cannot see, so K stood 3 to 10 % above its target after trim.
+   The trim now aims K at 2 pi 1.47 MHz in place of 1.55 MHz. Replayed through the bench's own trim
+   and model on the same measurements, this gives 2.24 to 2.35 MHz at typical (codes 16, 16 and 17
+   at N = 16, 18 and 20), 2.25 to 2.48 MHz at slow (codes 20, 19 and 20) and 2.13 to 2.20 MHz at
+   fast (codes 15, 13 and 14), with peaking of 0.72, 0.62 and 0.87 dB. The slower loop leaves more of
+   the phase step's slow tail in the last ten cycles: the model's own drift over cycles 31 to 40
+   rises from 3.3 to 4.8 ps at typical and from 5.0 to 7.0 ps at fast.
+
+Ring still creeping when the loop closes
+   The ring's frequency falls by about 1300 ppm after start at typical, and is 44 ppm above its
+   final value at 65 to 70 ns, just before the loop bench closes the loop (hand decks of the
+   blocks bench's tuning deck at typical, band 4, vint 0.665 V, 100 ns at 5 ps, frequency over 5 ns
+   windows against 95 to 100 ns). The bias nodes, bias_gm and the level stay within 10 uV from 10 ns
+   on. Variants of the same deck:
+
+   ==========================================  ==========  ==========  ==========  ==========
+   window after start (ns)                     25 to 30    45 to 50    60 to 65    70 to 75
+   ==========================================  ==========  ==========  ==========  ==========
+   as built (ppm)                              784         195         65          29
+   osc_core's npn without self-heating (ppm)   138         84          36          19
+   every npn without self-heating (ppm)        153         86          37          19
+   band-bank bleed at 20 kOhm (ppm)            584         104         27          10
+   ==========================================  ==========  ==========  ==========  ==========
+
+   Most of the creep is the self-heating of osc_core's npn: while `start` holds the ring, the tails
+   of stages 1, 3 and 4 are off, and after release the devices warm with a time constant near
+   12 ns. The rest is the band bank's switched-off plates: ramp4 leaves the start floor, so its off
+   plates are kicked by 0.19 V (ramp1's by -0.05 V) and drain through the 100 kOhm bleed with a time
+   constant near 25 ns. A bleed of 20 kOhm (rhigh of 1.1 um by 17.2 um, the same area) takes the
+   plates' part away, but moves the 2.0 GHz band to 2.08 GHz, since the bleed's resistance sets how
+   much of an off capacitor the ramp sees, and so every band, range and calibration row would have
+   to be run again at every corner; it was not kept, and the bleed is unchanged. With the
+   self-heating alone the ring would still be 29 ppm off at 60 to 65 ns. The fix belongs to osc_core's
+   start (the tails' power held while the ring is held), which this revision does not change, so
+   the loop bench still closes the loop at 70 ns. It now prints settled_ppm, the change of the open
+   ring's frequency from 50 to 60 ns to 60 to 70 ns: -60.6, -83.0 and -54.4 ppm at typical, slow and
+   fast in the CI run at commit 85513fe, read from its lock records.
+
+Fewer cycles in the lock run
+   Each lock run's first cycles do not depend on where the run stops, so the CI run's lock records
+   at commit 85513fe (2026-12-23, the trim's former target) give the figures of shorter runs. The
+   model takes each corner's lag from the blocks bench above:
+
+   ==============================  ==========  ==========  ==========  ==========
+   cycles                          40          35          30          25
+   ==============================  ==========  ==========  ==========  ==========
+   typical, lock_drift_ps          6.40        13.92       27.62       51.96
+   typical, dj_pp_ps               1.60        2.81        4.98        8.64
+   typical, model_error_pct        9.17        8.86        8.31        7.44
+   slow, lock_drift_ps             4.76        10.88       23.10       46.90
+   slow, dj_pp_ps                  1.17        2.32        4.56        8.73
+   slow, model_error_pct           7.08        6.81        6.34        5.59
+   fast, lock_drift_ps             7.76        16.14       30.56       54.45
+   fast, dj_pp_ps                  1.88        3.10        5.14        8.23
+   fast, model_error_pct           8.76        8.55        8.18        7.55
+   ==============================  ==========  ==========  ==========  ==========
+
+   The bench read 41 reference cycles at fast, where it printed lock_drift 6.57 ps; the table cuts
+   every run at the cycles named. At 35 cycles the step's slow tail still moves the phase by 11 to
+   16 ps over the last ten, over lock_drift's 10 ps at every corner, so the run stays at 40 cycles,
+   which is also the specification's length. Without the lag the model gave 7.18, 6.86 and 7.25 %
+   at 40 cycles: the lag brings the phase closer (6.59 to 5.09 % at typical) and vint further (7.18 to
+   9.17 %), which the ring's creep after the loop closes, absent from the model, may explain.
