@@ -730,14 +730,14 @@ an estimate.
      - The tune path lags by about 5 ns, bias_gm follows a control step, and the loop closes on a ring
        still 200 ppm off its settled frequency.
      - medium
-     - Not fixed. The two-run route, built behind ``--route two-run`` in the loop bench, runs the
-       settling run on a fitted ring that has no such creep: its model gap is 10.5, 6.9 and 6.1 % at
-       typical, slow and fast, but its lock drift reads 11.8 and 11.9 ps at typical and fast, over the
-       lock rows, so the whole transistor run stays the bench's route.
-     - Row model_agreement (loop bench, all transistors): 7.2, 6.9 and 7.3 % at typical, slow and fast
-       in the sign-off run at 488c31a, against 17.9, 17.9 and 7.9 % before the start floor; that the
-       floor's smaller kick to the band plates is the cause was not measured. The two-run figures
-       are from design runs of 2026-12-23.
+     - Partly fixed. The blocks bench measures each path's equivalent delay at the lock band (4.7 to
+       5.8 ns of vint, 4.2 to 5.8 ns of vprop over the corners), and the loop model carries it; the trim
+       now aims K at 2 pi 1.47 MHz, since with the lag 1.55 MHz put the bandwidth at 2.65 MHz at slow.
+       The creep after start is mostly osc_core's self-heating once start releases the tails, and
+       the rest the band plates' bleed; neither is changed, so the loop still closes at 70 ns.
+     - Rows bandwidth_high, peaking and model_agreement; the blocks bench prints lag_vint_ns and
+       lag_vprop_ns, the loop bench settled_ppm. Design notes, "Tune path's lag and the start of the
+       loop bench".
    * - R4-7
      - The tests never reach the formulas behind the row figures.
      - medium
