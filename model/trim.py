@@ -9,11 +9,9 @@ PRESET_STEP = 0.3
 CODES = 32
 CODE_NOMINAL = 16
 
-# design targets of the loop: K = 2 pi 1.47 MHz (rad/s) with Icp_p R_p = 0.195 V, so Kv/N = K / (Icp_p R_p)
-# in Hz/V, 47.3 MHz/V, since the 2 pi of the detector and of the oscillator cancel
-# K sits below the architecture's 1.55 MHz because the detector delivers 1.14 to 1.22 times the static pump
-# charge per phase and the tune path lags 4.7 to 5.8 ns, which together put the bandwidth at 2.65 MHz at slow
-CROSSOVER = 2 * math.pi * 1.47e6
+# design targets of the loop: K = 2 pi 1.55 MHz (rad/s) with Icp_p R_p = 0.195 V, so Kv/N = K / (Icp_p R_p)
+# in Hz/V, 49.9 MHz/V, since the 2 pi of the detector and of the oscillator cancel
+CROSSOVER = 2 * math.pi * 1.55e6
 ICP_RP = 0.195
 
 

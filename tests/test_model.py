@@ -206,8 +206,8 @@ def test_frequencies_must_be_positive():
 
 
 def test_nominal_count_difference():
-    # 1024 cycles times Kv/N = 47.3 MHz/V times 0.3 V over 100 MHz
-    assert nominal_difference(100e6) == pytest.approx(145.5, abs=0.1)
+    # 1024 cycles times Kv/N = 49.9 MHz/V times 0.3 V over 100 MHz
+    assert nominal_difference(100e6) == pytest.approx(153.4, abs=0.1)
 
 
 def test_count_takes_whole_edges():
