@@ -708,8 +708,7 @@ def loop_params(blocks, n, code):
                       icp_prop=float(code_transfer(blocks["cp_prop"])[code]) * blocks["pd_gain_prop_ratio"],
                       icp_int=float(code_transfer(blocks["cp_int"])[code]) * blocks["pd_gain_int_ratio"],
                       r_p=blocks["r_p"], c_p=blocks["c_p"], c_i=blocks["c_i"],
-                      delay=tuning["divider_delay"] + blocks["detector_delay"], reset=blocks["reset"],
-                      lag_prop=blocks["lag_prop"], lag_int=blocks["lag_int"])
+                      delay=tuning["divider_delay"] + blocks["detector_delay"], reset=blocks["reset"])
 
 
 def loop_figures(blocks):

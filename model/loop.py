@@ -10,9 +10,10 @@ with H(s) = (1 - e^(-s T)) / (s T) for the detector, which acts once a reference
 sampling left out, the crossover is K = Icp_p R_p Kv_p / N and the zero K wz = Icp_i Kv_i / (N C_i).
 
 The tune path does not move the frequency at once: after a step of vprop or vint the ring follows some
-nanoseconds later and settles over some tens, and each path carries that lag as the equivalent delay
+nanoseconds later and settles over some tens, and each path can carry that lag as the equivalent delay
 the blocks bench measures (the first moment of its step response), which is exact at frequencies well
-below the inverse of its settling time and so at the loop's crossover.
+below the inverse of its settling time and so at the loop's crossover. The benches still build the
+loop without it: with it the bandwidth at slow exceeds its row at the trim's present target.
 """
 
 import math
