@@ -1569,7 +1569,7 @@ the vint that reaches 2.0 GHz there, three times at a 5 ps step: held, with vint
 run, so the three runs agree to the solver's rounding up to the step. The stepped run's phase lead
 over the held run is read at every half period, and a line through its last 12 ns (20 to 32 ns after
 the step) gives the settled change and, where it meets zero, the equivalent delay, which is the first
-moment of the step response. The loop model carries each path's delay as a pure delay on that path.
+moment of the step response. The loop model can carry each path's delay as a pure delay on that path.
 Blocks bench, schematic, commit 6096cb5 (2026-12-23):
 
 ==============================  ==========  ==========  ==========
@@ -1597,12 +1597,30 @@ Bandwidth above its row with the lag
    the peaking by 0.02 to 0.03 dB (blocks bench, schematic, commit 6096cb5, against the CI run of
    2026-12-23 at commit 85513fe). The detector already delivers 1.14 to 1.22 times the static pump
    charge per phase, which the trim cannot see, so K stood 3 to 10 % above its target after trim.
-   The trim now aims K at 2 pi 1.47 MHz in place of 1.55 MHz. Replayed through the bench's own trim
-   and model on the same measurements, this gives 2.24 to 2.35 MHz at typical (codes 16, 16 and 17
-   at N = 16, 18 and 20), 2.25 to 2.48 MHz at slow (codes 20, 19 and 20) and 2.13 to 2.20 MHz at
-   fast (codes 15, 13 and 14), with peaking of 0.72, 0.62 and 0.87 dB. The slower loop leaves more of
-   the phase step's slow tail in the last ten cycles: the model's own drift over cycles 31 to 40
-   rises from 3.3 to 4.8 ps at typical and from 5.0 to 7.0 ps at fast.
+   Aiming the trim's K at 2 pi 1.47 MHz in place of 1.55 MHz was tried (commit e9d3cf3). Replayed
+   through the bench's own trim and model on the same measurements it gives 2.24 to 2.35 MHz at
+   typical (codes 16, 16 and 17 at N = 16, 18 and 20) and 2.13 to 2.20 MHz at fast (codes 15, 13
+   and 14), and a hand run of the blocks bench at slow gave 2.25 to 2.47 MHz (codes 20, 19 and 20)
+   with peaking 0.62 dB. The slower loop leaves more of the phase step's slow tail in the last ten
+   cycles, and the loop bench on that commit missed lock_corners at fast:
+
+   ==============================  ==========  ==========
+   loop bench, commit e9d3cf3      typical     fast
+   ==============================  ==========  ==========
+   pump code                       17          14
+   lock_drift_ps                   8.54        10.26
+   dj_pp_ps                        1.81        2.10
+   model_error_pct                 8.72        8.43
+   settled_ppm                     -60.7       -54.4
+   lock run, CPU (s), ms a step    1749, 9.1   2607, 13.5
+   whole bench, CPU (s)            2118        3203
+   ==============================  ==========  ==========
+
+   The runs shared the machine with some eight other simulations. Against the CI run at commit
+   85513fe (codes 19 and 16) the drift rose from 6.40 to 8.54 ps at typical and from 6.57 to
+   10.26 ps at fast. The trim is back at 1.55 MHz and the benches build the loop model without the
+   lag, which leaves every row as it was and the lag measured and printed only. A target of
+   1.50 MHz gives 2.56 MHz at slow and code 15 at fast, between the two fast runs, and was not run.
 
 Ring still creeping when the loop closes
    The ring's frequency falls by about 1300 ppm after start at typical, and is 44 ppm above its

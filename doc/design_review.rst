@@ -730,12 +730,12 @@ an estimate.
      - The tune path lags by about 5 ns, bias_gm follows a control step, and the loop closes on a ring
        still 200 ppm off its settled frequency.
      - medium
-     - Partly fixed. The blocks bench measures each path's equivalent delay at the lock band (4.7 to
-       5.8 ns of vint, 4.2 to 5.8 ns of vprop over the corners), and the loop model carries it; the trim
-       now aims K at 2 pi 1.47 MHz, since with the lag 1.55 MHz put the bandwidth at 2.65 MHz at slow.
-       The creep after start is mostly osc_core's self-heating once start releases the tails, and
-       the rest the band plates' bleed; neither is changed, so the loop still closes at 70 ns.
-     - Rows bandwidth_high, peaking and model_agreement; the blocks bench prints lag_vint_ns and
+     - Open. The blocks bench measures each path's equivalent delay at the lock band (4.2 to 5.8 ns
+       over the corners), and the loop model can carry it, but with it the bandwidth reads 2.65 MHz at
+       slow, and a trim aimed at 2 pi 1.47 MHz drifted 10.26 ps at fast, so the benches build the model
+       without it. The creep after start is mostly osc_core's self-heating once start releases the
+       tails, and the rest the band plates' bleed; neither is changed, so the loop still closes at 70 ns.
+     - Rows bandwidth_high, lock_corners and model_agreement; the blocks bench prints lag_vint_ns and
        lag_vprop_ns, the loop bench settled_ppm. Design notes, "Tune path's lag and the start of the
        loop bench".
    * - R4-7
