@@ -631,7 +631,7 @@ def measure_ripple(bench, band, vint, tuning, frequencies=RIPPLE_HZ):
     return supply_sensitivity(tune, dv1, gm, level, tuning["kv_int"], tuning["f_centre"])
 
 
-def measure(folder, header, divides=DIVIDES, ripple=True):
+def measure(folder, header, divides=DIVIDES, ripple=True, lags=True):
     """Every block figure at the corner the header names, tuned at the bands for `divides`."""
     bench = Bench(folder, header)
     pumps = measure_pumps(bench)
@@ -660,9 +660,10 @@ def measure(folder, header, divides=DIVIDES, ripple=True):
         return lambda attempt: oscillator_deck(bench.header, bands[locked], locked, body, stop, TUNE_STEP, lag.SAVED,
                                                data, (pumps["vcm"], pumps["vret"]), attempt)
 
-    blocks.update(lag.measure(bench, lag_deck, lock_control(blocks, locked), pumps["vret"]))
-    blocks["cpu_lag_s"] = bench.cpu() - used
-    used = bench.cpu()
+    if lags:
+        blocks.update(lag.measure(bench, lag_deck, lock_control(blocks, locked), pumps["vret"]))
+        blocks["cpu_lag_s"] = bench.cpu() - used
+        used = bench.cpu()
     if ripple:
         vint = lock_control(blocks, DIVIDES[-1])
         blocks["ripple_hz"] = np.array(RIPPLE_HZ)

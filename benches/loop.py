@@ -171,8 +171,9 @@ def presets(models, folder):
     leaves it."""
     # one simulation at a time, since sign-off gives each run one core
     block_bench.PARALLEL = 1
-    # the loop needs the blocks at its own N only, and not their supply ripple
-    blocks = block_bench.measure(folder, header(models, folder), divides=(N,), ripple=False)
+    # the loop needs the blocks at its own N only, and neither their supply ripple nor the tune path's lag,
+    # which its model leaves out
+    blocks = block_bench.measure(folder, header(models, folder), divides=(N,), ripple=False, lags=False)
     try:
         preset = block_bench.presets(blocks, N)
         saturated = 0
