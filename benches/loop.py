@@ -37,7 +37,9 @@ CHECK_CYCLES = 10
 # vint's peak change is about 0.53 mV for this step, some ten times what reltol leaves on vint, while
 # the slow pole's tail over cycles 31 to 40 (about 1.4 % of the step) stays well inside lock_drift_ps
 LATE_S = 300e-12
-# the ring's frequency still creeps up some 100 ppm between 40 and 80 ns after start
+# After start the ring's frequency falls by some 1300 ppm, mostly as osc_core's npn warm once the tails
+# that start holds off carry current again, and is still some 40 ppm above its final value at 70 ns, so
+# the loop closes no earlier.
 SETTLED_S = 70e-9
 WINDOW_S = 10e-9
 PAUSE_AFTER_S = 1e-9
@@ -169,8 +171,9 @@ def presets(models, folder):
     leaves it."""
     # one simulation at a time, since sign-off gives each run one core
     block_bench.PARALLEL = 1
-    # the loop needs the blocks at its own N only, and not their supply ripple
-    blocks = block_bench.measure(folder, header(models, folder), divides=(N,), ripple=False)
+    # the loop needs the blocks at its own N only, and neither their supply ripple nor the tune path's lag,
+    # which its model leaves out
+    blocks = block_bench.measure(folder, header(models, folder), divides=(N,), ripple=False, lags=False)
     try:
         preset = block_bench.presets(blocks, N)
         saturated = 0
@@ -189,6 +192,19 @@ def cpu_seconds():
 
 def output_edges(t, v):
     return edges(t, v["outp"] - v["outn"], 0.0, "rise", hysteresis=0.05)
+
+
+def settled_ppm(out, settled=None, window=WINDOW_S):
+    """Change of the open ring's frequency from the window before the last to the last window before
+    the loop closes, in ppm."""
+    settled = SETTLED_S if settled is None else settled
+    out = np.asarray(out, dtype=float)
+    if out.ndim != 1 or not np.all(np.isfinite(out)) or np.any(np.diff(out) <= 0):
+        raise MeasureError("output edges must be finite and rising")
+    if settled < 2 * window or out.size < 2 or out[0] > settled - 2 * window or out[-1] < settled:
+        raise MeasureError("the ring's record before the loop closes does not cover two windows")
+    early = window_frequency(out, settled - 2 * window, settled - window)
+    return (window_frequency(out, settled - window, settled) / early - 1) * 1e6
 
 
 def locked_edges(out, ref, period, cycles=LOCKED):
@@ -460,6 +476,7 @@ def lock_route(folder, blocks, band, code, vint, models, cycles):
     print(f"open_frequency_ghz = {frequency / 1e9:.5f}")
     print(f"reference_offset_ppm = {(1 / reference_period / F_REF - 1) * 1e6:.1f}")
     print(f"start_offset_ppm = {gap:.2f}")
+    print(f"settled_ppm = {settled_ppm(out):.2f}")
     if abs(gap) > START_GAP_PPM:
         raise MeasureError(f"the reference's period, set in the run, is {gap:.1f} ppm off the ring's settled period")
     ref = edges(t, v["ref"], vdd / 2, "rise", hysteresis=vdd / 10)

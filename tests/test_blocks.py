@@ -359,6 +359,7 @@ def test_loop_params_pair_each_pump_with_its_own_gains():
     assert (p.kv_prop, p.kv_int) == (pytest.approx(1.1e9), pytest.approx(0.9e9))
     assert (p.icp_prop, p.icp_int) == (pytest.approx(120e-6), pytest.approx(13.2e-6))
     assert p.delay == pytest.approx(800e-12)
+    assert (p.lag_prop, p.lag_int) == (0.0, 0.0)
     assert (p.r_p, p.c_p, p.c_i, p.reset, p.n) == (2000.0, 6.5e-12, 60e-12, 150e-12, 20)
     assert p.crossover == pytest.approx(13.2e6)
 
