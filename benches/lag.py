@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure import MeasureError, crossings, read_wrdata
+from measure import MeasureError, crossings, read_wrdata, rising_times
 from tuning import window_frequency
 
 STEP_V = 0.04
@@ -19,13 +19,9 @@ RUNS = ("held", "vint", "vprop")
 # pure measurements
 
 def _edges(times, what):
-    times = np.asarray(times, dtype=float)
-    if times.ndim != 1 or times.size < 8:
+    times = rising_times(times, what)
+    if times.size < 8:
         raise MeasureError(f"{what}: at least 8 crossings are needed")
-    if not np.all(np.isfinite(times)):
-        raise MeasureError(f"{what}: a crossing time is not finite")
-    if np.any(np.diff(times) <= 0):
-        raise MeasureError(f"{what}: crossing times do not rise")
     return times
 
 

@@ -268,8 +268,8 @@ def divide_counts(clock_edges, divided_edges, least=2):
     bound. So each bound is taken half a clock period after the clock edge that made its divided edge,
     placed by the divided edges' mean phase against the clock. A divided edge before the first clock
     edge means that the two were swapped or the record is cut."""
-    clock_edges = _rising_times(clock_edges, "clock")
-    divided_edges = _rising_times(divided_edges, "divided clock")
+    clock_edges = rising_times(clock_edges, "clock")
+    divided_edges = rising_times(divided_edges, "divided clock")
     if int(least) != least or least < 1:
         raise MeasureError("least must be a whole number of at least 1")
     if divided_edges.size < least + 1:
@@ -298,9 +298,9 @@ def miscounted_periods(clock_edges, divided_edges, ratio, periods):
     period that the record lacks, as when the divider stops, counts as miscounted."""
     if int(periods) != periods or periods < 1:
         raise MeasureError("periods must be a whole number of at least 1")
-    divided_edges = _rising_times(divided_edges, "divided clock")[:int(periods) + 1]
+    divided_edges = rising_times(divided_edges, "divided clock")[:int(periods) + 1]
     if divided_edges.size < 2:
-        _rising_times(clock_edges, "clock")
+        rising_times(clock_edges, "clock")
         _whole_ratio(ratio)
         return int(periods)
     counts = divide_counts(clock_edges, divided_edges, least=1)
@@ -312,7 +312,7 @@ def _whole_ratio(ratio):
         raise MeasureError(f"ratio must be a whole number of at least 1, not {ratio}")
 
 
-def _rising_times(edge_times, what):
+def rising_times(edge_times, what):
     edge_times = np.asarray(edge_times, dtype=float)
     if edge_times.ndim != 1:
         raise MeasureError(f"{what} edges must be one list of times")
