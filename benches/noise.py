@@ -318,7 +318,7 @@ def printed(text, name, count=None):
 # blocks and groups by instance; bench parts (the control's source resistor and the bench ladders for
 # vret and vcm) stand in for the pumps, whose own noise is counted from the pump deck
 OSC_GROUPS = (("pairs", ("xqch", "xqdu")), ("tails", ("xqt", "xrt", "xmt", "xqin", "xrin", "xmin", "xrtl", "xctl")),
-              ("reset", ("xqf", "xmp", "xqk", "xqdc", "xqpd", "xqpc", "xrpd", "xmpd")),
+              ("reset", ("xqf", "xmp", "xqk", "xqdc", "xqpd", "xqpc", "xrpd", "xmpd", "xcr")),
               ("threshold", ("xrc", "xrthr", "xqthr", "xqths", "xrths", "xqbn", "xrbn", "xql", "xrl", "xrlc", "xmb", "xmbc", "xcthr", "xccas",
                              "xrlev", "xqlb", "xrlb", "xrlbc", "xclev")),
               ("timing caps", ("xc",)),

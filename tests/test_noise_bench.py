@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -81,6 +83,15 @@ def test_blocks():
     assert noise.block_of("r.rvr1") is None
     with pytest.raises(MeasureError):
         noise.block_of("n.xosc.xnew1.nsg13_lv_nmos")
+
+
+def test_every_oscillator_device_has_a_group():
+    schematic = Path(__file__).resolve().parents[1] / "cells" / "osc_core.sch"
+    names = re.findall(r"^C \{sg13g2_pr/\S+\} .*?\{name=(\w+)", schematic.read_text(), re.MULTILINE)
+    assert len(names) > 50
+    for name in names:
+        assert noise.block_of(f"n.xosc.x{name.lower()}.dev") is not None, name
+    assert noise.block_of("r.xosc.xcr1.r1") == "reset"
 
 
 def test_raw_reader(tmp_path):
