@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlist loop test pytest signoff crossings plots phase-noise bias-kick clean
+.PHONY: all netlist loop test pytest signoff crossings plots phase-noise bias-kick estimates clean
 
 all: netlist
 
@@ -60,6 +60,17 @@ bias-kick: netlist
 	  'deck = "benches/bias_gm_kick.sp"' > build/kick.toml
 	for corner in $(KICK_CORNERS); do \
 	  signoff sim -j 1 --samples 0 build/kick.toml kick --corner $$corner || exit 1; \
+	done
+
+# the blocks bench with the tune path's lag and the random-jitter estimate, at the three corners,
+# outside CI, whose CPU budget they overran; a configuration of its own in build/
+ESTIMATE_CORNERS := typical slow fast
+estimates: netlist
+	printf '%s\n' 'include = "signoff/yucsaw.toml"' 'name = "yucsaw_estimates"' '[[bench]]' \
+	  'name = "estimates"' 'command = "python3 benches/blocks.py --estimates"' 'cell = [$(NOISE_CELLS)]' \
+	  'minutes = 40' > build/estimates.toml
+	for corner in $(ESTIMATE_CORNERS); do \
+	  signoff sim -j 1 --samples 0 build/estimates.toml estimates --corner $$corner || exit 1; \
 	done
 
 clean:

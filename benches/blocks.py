@@ -781,7 +781,8 @@ def block_figures(blocks):
         figures[f"kv_int_n{n}_ghz_per_v"] = tuning["kv_int"] / 1e9
         figures[f"kv_prop_n{n}_ghz_per_v"] = tuning["kv_prop"] / 1e9
         figures[f"divider_delay_n{n}_ps"] = tuning["divider_delay"] * 1e12
-    figures.update(lag.figures(blocks))
+    if "lag_int_response" in blocks:
+        figures.update(lag.figures(blocks))
     return figures
 
 
@@ -810,10 +811,13 @@ def jitter_figures(folder, header, blocks, n=DIVIDES[-1]):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--models", default="", help="blocks to run as bench models, comma-separated")
-    models = [block for block in parser.parse_args().models.split(",") if block]
+    parser.add_argument("--estimates", action="store_true",
+                        help="also the tune path's lag and the random-jitter estimate (outside CI)")
+    args = parser.parse_args()
+    models = [block for block in args.models.split(",") if block]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header = deck_header(models, folder)
-    blocks = measure(folder, header)
+    blocks = measure(folder, header, lags=args.estimates)
     figures = block_figures(blocks)
     loop, failed = loop_figures(blocks)
     figures.update(loop)
@@ -821,7 +825,8 @@ def main():
     figures.update(division)
     if not failed:
         figures.update(ripple_figures(blocks))
-        figures.update(jitter_figures(folder, header, blocks))
+        if args.estimates:
+            figures.update(jitter_figures(folder, header, blocks))
     figures.update({name: blocks[name] for name in ("cpu_detector_s", "cpu_sweep_s", "cpu_tuning_s",
                                                      "cpu_ripple_s", "cpu_s")})
     for name, value in figures.items():

@@ -11,11 +11,11 @@
 .include ../build/osc_stress.spice
 
 * one window a band: every code at the highest control, a window to settle, then every code at the lowest
-.param twin=5n tfirst=2n vlow=0.3 vhigh=0.9
+.param twin=6n tfirst=2n vlow=0.3 vhigh=0.9
 
 * stall cases after the last window: ramps 2 and 4, then ramps 1 and 3, are held 0.1 V below the
 * threshold for tforce with both steering nodes at rest, then let go for tcase
-.param tstall=168n tforce=1.5n tedge=0.3n tcase=30n
+.param tstall=201n tforce=1.5n tedge=0.3n tcase=30n
 
 * supplies
 V25 vdd25 0 {vdd25}

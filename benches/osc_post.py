@@ -18,7 +18,8 @@ from tuning import (band_overlap_pct, gain_at, reset_error_pct, reset_margins, s
 DECK = Path(__file__).resolve().parent / "osc.sp"
 BANDS = 16
 TARGET_HZ = 2.0e9
-MEASURED_NS = 4.0
+# five periods of a 1 GHz ring, and at least three falling edges down to 0.6 GHz, below the slowest band
+MEASURED_NS = 5.0
 STALLS = ("ramps 2 and 4", "ramps 1 and 3")
 
 

@@ -6,20 +6,20 @@ from osc_post import band_windows, recovery, tuning_range
 
 
 def test_band_windows_high_control_then_low():
-    # windows of 5 ns from 2 ns, the last 4 ns measured; window 16 holds the control step
-    windows = band_windows(2e-9, 5e-9)
+    # windows of 6 ns from 2 ns, the last 5 ns measured; window 16 holds the control step
+    windows = band_windows(2e-9, 6e-9)
     assert len(windows) == 32
     band, control, start, end = windows[0]
     assert (band, control) == (0, "high")
-    assert (start, end) == (pytest.approx(3e-9), pytest.approx(7e-9))
+    assert (start, end) == (pytest.approx(3e-9), pytest.approx(8e-9))
     assert windows[15][:2] == (15, "high")
-    # window 17 is band 1 at the low control, ending at 2 + 18 x 5 = 92 ns
+    # window 17 is band 1 at the low control, ending at 2 + 18 x 6 = 110 ns
     band, control, start, end = windows[16]
     assert (band, control) == (1, "low")
-    assert (start, end) == (pytest.approx(88e-9), pytest.approx(92e-9))
-    # window 32 is band 0 at the low control, ending at 2 + 33 x 5 = 167 ns
+    assert (start, end) == (pytest.approx(105e-9), pytest.approx(110e-9))
+    # window 32 is band 0 at the low control, ending at 2 + 33 x 6 = 200 ns
     assert windows[31][:2] == (0, "low")
-    assert windows[31][3] == pytest.approx(167e-9)
+    assert windows[31][3] == pytest.approx(200e-9)
     assert sorted(window[:2] for window in windows) == sorted(
         (band, control) for band in range(16) for control in ("high", "low"))
 
@@ -27,6 +27,8 @@ def test_band_windows_high_control_then_low():
 def test_band_windows_reject_a_window_shorter_than_the_measurement():
     with pytest.raises(MeasureError):
         band_windows(2e-9, 3e-9)
+    with pytest.raises(MeasureError):
+        band_windows(2e-9, 5e-9)
 
 
 @pytest.mark.parametrize("low, high", [
