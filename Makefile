@@ -76,10 +76,10 @@ estimates: netlist
 clean:
 	rm -rf build
 
-# plots from the last sign-off run; needs matplotlib, which CI does not install
+# plots from the last sign-off run and the last `make estimates`; needs matplotlib, which CI does not install
 plots:
 	$(PYTHON) tools/plots.py build/signoff/yucsaw doc/img
-	$(PYTHON) tools/plot_noise.py build/signoff/yucsaw/spec/blocks/typical/noise_table.json \
+	$(PYTHON) tools/plot_noise.py build/signoff/yucsaw_estimates.sim.estimates/spec/estimates/typical/noise_table.json \
 	  doc/img/phase_noise_typical.png --run "blocks bench, typical, schematic"
 
 # phase noise by source at typical: the noise bench through a configuration of its own in build/, so

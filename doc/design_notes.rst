@@ -2051,3 +2051,27 @@ Fewer cycles in the lock run
    which is also the specification's length. Without the lag the model gave 7.18, 6.86 and 7.25 %
    at 40 cycles: the lag brings the phase closer (6.59 to 5.09 % at typical) and vint further (7.18 to
    9.17 %), which the ring's creep after the loop closes, absent from the model, may explain.
+
+Integration of the corner repairs
+---------------------------------
+
+The reset-node caps, the bias-line caps, the divider's swallow stack, the random-jitter estimate and
+the tune path's lag were built apart and joined in commit 6515546. Its sign-off run (2026-12-23,
+clean clone, schematic) failed in three ways.
+
+- The random-jitter estimate gave no value at any corner: the reset-node caps (xcr1 to xcr4) belonged
+  to no noise group, so the grouping stopped the estimate after its decks had run. They now belong to
+  the reset, and a test reads every device of the oscillator core's schematic and fails on one
+  without a group.
+- The osc bench at slow stopped with two falling edges in the 4 ns it measured of band 15 at the low
+  control. The slowest band runs at 0.72 GHz there (1.39 ns a period), so a 4 ns window holds two or
+  three edges depending on the ring's phase, and the phase had moved with the other changes. The
+  windows are now 6 ns, of which the last 5 ns are measured: three falling edges down to 0.6 GHz.
+  Design runs of the bench at typical, slow and fast (commit 59fe2de) run through, with the range,
+  overlap, stress and stall figures within a few per cent of the runs before; the band-bit fault was
+  not shown in those runs, since it failed only for want of the slow corner's value.
+- CI took 54.4 minutes of wall time and 245.2 minutes of CPU, over its 45 and 200. The blocks bench
+  took 528, 523 and 761 s of CPU before its noise decks, of which the lag's three runs took 208, 205
+  and 302 s, and the band-bit and gm_prop faults 750 s together; the loop benches' lock runs took
+  1638, 1562 and 2131 s on the loaded machine. The lag and the estimate now run only with the blocks
+  bench's --estimates (make estimates), and CI runs the bench without them.

@@ -708,7 +708,10 @@ an estimate.
        stall detectors the blocks bench's tune decks at fast found no operating point, so it is not in
        the circuit either. The transconductors (about 12 ps) are untouched.
      - Row random_jitter stays on the pending list with its three recorded attempts (noise bench,
-       design runs of 2026-12-23). The blocks bench does not print rj_ps yet.
+       design runs of 2026-12-23). The blocks bench prints rj_ps with --estimates (make estimates,
+       outside CI, whose time and CPU it overran): 35.8 ps at typical and 41.5 ps at slow, no value at
+       fast, where 8 of 20 frozen points find no operating point (design runs of 2026-12-23). Caps on
+       bias_gm and bias_osc, for R4-6, brought the noise bench at typical to 33.8 ps.
    * - R4-2
      - The reset follower Qf4 exceeds its 1.5 V rating while start holds ramp4 (Vce 1.70 V at typical).
      - high
@@ -751,7 +754,9 @@ an estimate.
      - The tune path lags by about 5 ns, bias_gm follows a control step, and the loop closes on a ring
        still 200 ppm off its settled frequency.
      - medium
-     - Open. The blocks bench measures each path's equivalent delay at the lock band (4.2 to 5.8 ns
+     - In part. bias_gm and bias_osc each carry a cap to vdd25 (8 pF in each transconductor, 15 pF in
+       bias), so a 40 mV step kicks bias_gm 12 to 16 times less (kick deck, make bias-kick). The blocks
+       bench with --estimates measures each path's equivalent delay at the lock band (4.2 to 5.8 ns
        over the corners), and the loop model can carry it, but with it the bandwidth reads 2.65 MHz at
        slow, and a trim aimed at 2 pi 1.47 MHz drifted 10.26 ps at fast, so the benches build the model
        without it. The creep after start is mostly osc_core's self-heating once start releases the
@@ -772,8 +777,9 @@ an estimate.
        fails unless each holds N/2; the divide_range bench counts the chain on ring stand-ins from 10 %
        below the ring's lowest band to 10 % above its highest.
      - Row divide_range, met at typical, slow and fast with no miscounted period (sign-off run at
-       488c31a); at fast, 125 C and low supplies the TSPC divider miscounts six periods at 1.0 GHz
-       (row divide_range_fast_hot, pending).
+       488c31a); at fast, 125 C and low supplies the TSPC divider miscounted six periods at 1.0 GHz
+       until a floating node of its swallow stack was moved off the held node; rows divide_range and
+       divide_range_fast_hot met with no miscount in the sign-off run at 6515546.
    * - R4-9
      - The osc bench judges a lighter ring than the loop, and bench decks repeat their own options
        after the header.
@@ -795,5 +801,5 @@ an estimate.
        converged op did not converge and are not used; ngspice's dynamic stepping has no count to set.
      - The ripple deck took 5.8, 6.9 and 6.5 s of CPU at typical, slow and fast; the blocks and drift
        benches reached every operating point at the three corners and the four crossings of
-       ``make crossings`` (design runs of 2026-12-23). Pending item bias_operating_point says what stays
-       open.
+       ``make crossings`` (design runs of 2026-12-23). The noise decks' frozen points at fast still find
+       no operating point at 8 of 20 points. Pending item bias_operating_point says what stays open.

@@ -28,57 +28,58 @@ phase-domain loop model (`model/`). The logic, the regulator and the layout foll
 
 ## Results
 
-Figures from the schematics (no layout exists yet), simulated in ngspice with the kit's models, from
-the sign-off run of 2026-12-23 (`.ci/run` on a clean clone, commit 488c31a). Model figures come from
-the loop model with the blocks bench's measurements of the same run. Jitter from the transistor loop
-is deterministic: the simulations are noiseless. The sign-off run took 44.5 minutes of wall time and
-182.7 minutes of CPU on 8 cores. It ended SIGNOFF FAIL on one row: three of the ten mismatch samples
-of the pump bench found no operating point in its held deck. The decks now retry such an operating
-point with finer gmin steps, which found it in all three (design runs of those decks, 2026-12-23);
-the pump bench with its ten samples at typical then gave a worst static phase error of 29.4 ps
-(design run, same day); the whole sign-off was not run again before this text.
+Figures from the schematics (no layout exists yet), simulated in ngspice with the kit's models. The
+loop, blocks, pump, drift and divide_range figures come from the sign-off run of 2026-12-23 (`.ci/run`
+on a clean clone, commit 6515546), model figures from the loop model with the blocks bench's
+measurements of the same run. That run ended SIGNOFF FAIL: the osc bench at slow found only two
+falling edges in the 4 ns it measured of the slowest band (0.72 GHz), so its rows gave no value there
+and the band-bit fault could not be shown. The bench now measures 5 ns of 6 ns windows; the osc
+figures below are design runs of that bench (2026-12-23, commit 59fe2de). Jitter from the transistor
+loop is deterministic: the simulations are noiseless. The sign-off run took 54.4 minutes of wall time
+and 245.2 minutes of CPU on 8 cores, with the random-jitter estimate and the tune path's lag in the
+blocks bench; both now run outside CI (`make estimates`).
 
 | row | limit | typical | slow | fast | run | from |
 |---|---|---|---|---|---|---|
-| range_low: lowest frequency (GHz) | at most 1.5 | 0.883 | 0.744 | 1.085 | `osc` bench | schematic |
-| range_high: highest frequency (GHz) | at least 2.1 | 3.195 | 2.507 | 3.961 | `osc` bench | schematic |
-| band_overlap: least overlap (%) | at least 10 | 59.3 | 58.6 | 61.6 | `osc` bench | schematic |
-| range_low_fast_hot, band_overlap_fast_hot: fast, 125 C, low supplies | 1.5 GHz, 10 % | | | 1.199 GHz, 64.9 % | `osc` bench | schematic |
-| device_stress: least margin to the ratings (V) | at least 0 (project row) | 0.087 | 0.134 | 0.025 | `osc` bench | schematic |
-| device_stress_ends: the same at -40 and 125 C (V) | at least 0 (project row) | 0.075 | 0.068 | 0.022 | `drift` bench | schematic |
-| stall_recovery: forced two-low state to the first full cycle (ns) | at most 20 (project row) | 1.21 | 1.39 | 0.97 | `osc` bench | schematic |
-| reset_error: ramp's start against a long reset, share of dV1 (%) | at most 1 (project row) | 6.75 | 17.59 | 2.83 (pending) | `osc` bench | schematic |
-| calibration_held: vint margin at the other temperature end (V) | at least 0.05 | 0.217 | 0.106 | 0.106 | `drift` bench | schematic |
-| gain_drift: Kv/f0 at 125 C over -40 C | 0.85 to 1.15 (project row) | 0.912 | 0.890 | 0.937 | `drift` bench | schematic |
-| untrimmed and trimmed K over nominal | trim to within 8 % | 1.02, 1.09 | 0.88, 1.10 | 1.06, 1.03 | `blocks` bench | model from schematic |
-| bandwidth_low, bandwidth_high: over N = 16 to 20 (MHz) | 1.4 to 2.6 | 2.17 to 2.34 | 2.21 to 2.41 | 2.15 to 2.17 | `blocks` bench | model from schematic |
-| peaking (dB) | at most 1.5 | 0.68 | 0.57 | 0.80 | `blocks` bench | model from schematic |
-| vdd12_ripple: 1 mV sine on vdd12, peak to peak (ps) | at most 2 (project row) | 0.94 | 1.24 | 0.89 | `blocks` bench | model from schematic |
+| range_low: lowest frequency (GHz) | at most 1.5 | 0.871 | 0.722 | 1.081 | `osc` bench, design runs | schematic |
+| range_high: highest frequency (GHz) | at least 2.1 | 3.365 | 2.619 | 4.165 | `osc` bench, design runs | schematic |
+| band_overlap: least overlap (%) | at least 10 | 63.6 | 61.3 | 65.6 | `osc` bench, design runs | schematic |
+| range_low_fast_hot, band_overlap_fast_hot: fast, 125 C, low supplies | 1.5 GHz, 10 % | | | 1.156 GHz, 67.3 % | `osc` bench, design run | schematic |
+| device_stress: least margin to the ratings (V) | at least 0 (project row) | 0.073 | 0.135 | 0.017 | `osc` bench, design runs | schematic |
+| device_stress_ends: the same at -40 and 125 C (V) | at least 0 (project row) | 0.034 | 0.030 | 0.022 | `drift` bench | schematic |
+| stall_recovery: forced two-low state to the first full cycle (ns) | at most 20 (project row) | 1.16 | 1.42 | 0.94 | `osc` bench, design runs | schematic |
+| reset_error: ramp's start against a long reset, share of dV1 (%) | at most 1 (project row) | 2.61 (pending) | 11.12 (pending) | 0.36 | `osc` bench, design runs | schematic |
+| calibration_held: vint margin at the other temperature end (V) | at least 0.05 | 0.234 | 0.072 | 0.216 | `drift` bench | schematic |
+| gain_drift: Kv/f0 at 125 C over -40 C | 0.85 to 1.15 (project row) | 0.928 | 0.918 | 0.957 | `drift` bench | schematic |
+| untrimmed and trimmed K over nominal | trim to within 8 % | 1.08, 1.08 | 0.94, 1.11 | 1.09, 1.03 | `blocks` bench | model from schematic |
+| bandwidth_low, bandwidth_high: over N = 16 to 20 (MHz) | 1.4 to 2.6 | 2.25 to 2.31 | 2.24 to 2.44 | 2.14 to 2.18 | `blocks` bench | model from schematic |
+| peaking (dB) | at most 1.5 | 0.64 | 0.55 | 0.80 | `blocks` bench | model from schematic |
+| vdd12_ripple: 1 mV sine on vdd12, peak to peak (ps) | at most 2 (project row) | 0.89 | 1.16 | 0.85 | `blocks` bench | model from schematic |
 | divide_range: fb periods without N/2 clk edges, N = 16 to 20, 10 % below the ring's lowest band to 10 % above its highest | at most 0 (project row) | 0 | 0 | 0 | `divide_range` bench | schematic |
-| divide_range_fast_hot: the same at fast, 125 C, low supplies | at most 0 (project row) | | | 0 (design run, see below) | `divide_range` bench | schematic |
-| static_phase_error (ps) | at most 150 | 4.5 | 1.5 | 2.1 | `pump` bench | schematic |
-| static_phase_error_mismatch: worst of 10 seeds (ps) | at most 150 | 29.4 (design run, see above) | | | `pump` bench | schematic |
-| ref_spur (dBc) | at most -35 (stretch -40) | -76.2 | -78.3 | -78.1 | `pump` bench | schematic |
-| lock_typical, lock_corners: drift over the last ten cycles after a 300 ps step (ps) | at most 10 | 6.40 | 4.76 | 6.57 | `loop` bench | schematic, all transistors |
-| deterministic_jitter: output TIE, peak to peak (ps) | at most 6 | 1.60 | 1.17 | 1.58 | `loop` bench | schematic, all transistors |
-| model_agreement (%) | at most 20 | 7.2 | 6.9 | 7.3 | `loop` bench and its model | model and schematic |
-| CPU of the loop bench (s), its lock run, ms a step | lock run 30 min a corner (architecture) | 1636, 1492, 7.7 | 1527, 1381, 7.2 | 2218, 1972, 10.2 (over) | `loop` bench | |
-| random_jitter (ps rms, estimate) | at most 8 | 35.8 (pending) | 41.5 (pending) | no value (pending) | `blocks` bench, design runs | estimate from schematic sensitivities |
+| divide_range_fast_hot: the same at fast, 125 C, low supplies | at most 0 (project row) | | | 0 | `divide_range` bench | schematic |
+| static_phase_error (ps) | at most 150 | 2.1 | 4.7 | 2.6 | `pump` bench | schematic |
+| static_phase_error_mismatch: worst of 10 seeds (ps) | at most 150 | 34.0 | | | `pump` bench | schematic |
+| ref_spur (dBc) | at most -35 (stretch -40) | -77.8 | -79.9 | -78.2 | `pump` bench | schematic |
+| lock_typical, lock_corners: drift over the last ten cycles after a 300 ps step (ps) | at most 10 | 7.43 | 5.62 | 8.47 | `loop` bench | schematic, all transistors |
+| deterministic_jitter: output TIE, peak to peak (ps) | at most 6 | 1.68 | 1.28 | 1.93 | `loop` bench | schematic, all transistors |
+| model_agreement (%) | at most 20 | 6.5 | 5.2 | 6.7 | `loop` bench and its model | model and schematic |
+| CPU of the loop bench (s), its lock run, ms a step | lock run 30 min a corner (architecture) | 1772, 1638, 8.5 | 1702, 1562, 8.1 | 2440, 2131, 11.1 (over) | `loop` bench | |
+| random_jitter (ps rms, estimate) | at most 8 | 35.8 (pending) | 41.5 (pending) | no value (pending) | `blocks` bench with --estimates, design runs | estimate from schematic sensitivities |
 
 The divide_range bench drives the divider chain from stand-ins of ramp2 and ramp4 through rppd and
-counts two fb periods at each N and input step. In the sign-off run it miscounted six periods at
-fast, 125 C and low supplies, all at its 1.0 GHz step, since a floating node in the TSPC cells'
-swallow stack shared its charge onto a held node. With the stack reordered and the last cell's unused
-swallow devices removed, design runs of the bench (2026-12-23, schematic) read 0 at that crossing
-and at typical, slow and fast. The `blocks` bench counts the clk edges in every fb period of its
+counts two fb periods at each N and input step. It once miscounted six periods at fast, 125 C and
+low supplies, all at its 1.0 GHz step, since a floating node in the TSPC cells' swallow stack shared
+its charge onto a held node. With the stack reordered and the last cell's unused swallow devices
+removed, the sign-off run reads 0 at that crossing and at typical, slow and fast. The `blocks` bench counts the clk edges in every fb period of its
 tuning runs at N = 16, 18 and 20 and fails unless each holds N/2.
 
 The random-jitter figure is an estimate from the oscillator's impulse sensitivity (charge kicks in one
 transient) and `.noise` at frozen points of its cycle, taken through the loop model; ngspice has no
 periodic noise analysis and its devices are silent in transient. The reference's own noise is
-excluded. The `blocks` bench prints it at every corner from its own band, lock control and trimmed
-loop (design runs of 2026-12-23 at ed272d4 and b5f8579, schematic); at fast 8 of its 20 frozen points
-find no operating point, so it prints no value there. Rows not yet met, and parts not yet built, are
+excluded. The `blocks` bench run with `--estimates` (`make estimates`, outside CI) prints it from its
+own band, lock control and trimmed loop (design runs of 2026-12-23 at ed272d4 and b5f8579,
+schematic, before the reset-node caps and the bias-line caps); at fast 8 of its 20 frozen points find
+no operating point, so it prints no value there. Rows not yet met, and parts not yet built, are
 listed with their reasons in `signoff/pending`.
 
 ![Tuning curves](doc/img/tuning.png)
@@ -89,15 +90,15 @@ Tuning curves of the 16 bands at typical, slow and fast, from the `osc` bench in
 ![Lock transient](doc/img/lock.png)
 
 The lock transient at typical after the reference's phase step, all transistors, against the loop
-model from the same start, from the `loop` bench in the same sign-off run. `make plots` draws both
+model from the same start, from the `loop` bench in that sign-off run (commit 488c31a). `make plots` draws both
 from the folders of a sign-off run.
 
 ![Phase noise by source](doc/img/phase_noise_typical.png)
 
-Phase noise by source at typical, an estimate from the `blocks` bench's noise table on this
-revision's schematics (design run of 2026-12-23 at ed272d4): -70.3 dBc/Hz at 1 MHz for the
-free-running oscillator, against the architecture's budget of -88 dBc/Hz, and 35.8 ps rms after the
-trimmed loop. `make plots` draws it from a sign-off run's folders.
+Phase noise by source at typical, an estimate from the `blocks` bench's noise table (design run of
+2026-12-23 at ed272d4, schematic, before the reset-node and bias-line caps): -70.3 dBc/Hz at 1 MHz
+for the free-running oscillator, against the architecture's budget of -88 dBc/Hz, and 35.8 ps rms
+after the trimmed loop. `make plots` draws it from the folders of a `make estimates` run.
 
 ## Use
 
@@ -108,7 +109,8 @@ Two commands, from the repository's root:
 | `make loop` | netlists every cell and runs the closed loop at the typical corner, printing its figures |
 | `make crossings` | runs the osc, pump, dividers, divide_range and buffer benches at the crossings of the specification's ranges, outside CI |
 | `make phase-noise` | runs the noise bench at typical, outside CI, and draws the phase noise by source |
-| `make plots` | draws the tuning curves, the lock transient and the phase noise at typical from a sign-off run's folders (needs matplotlib) |
+| `make estimates` | runs the blocks bench with the tune path's lag and the random-jitter estimate at typical, slow and fast, outside CI |
+| `make plots` | draws the tuning curves and the lock transient from a sign-off run's folders, and the phase noise at typical from `make estimates` (needs matplotlib) |
 | `make test` | netlists every cell, runs the tests and the whole sign-off (what CI runs through `.ci/run`) |
 
 The project needs ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and
