@@ -3,7 +3,7 @@
 * the time its bridges take to reach the crossing that the blocks bench times
 
 .subckt div2_cml vdd25 vss in_p in_n bias_divider out_p out_n
-XM1 bias_divider bias_divider vdd25 vdd25 sg13_hv_pmos w=4u l=1u ng=2 m=1
+XM1 bias_divider bias_divider vdd25 vdd25 sg13_hv_pmos w=4u l=1u ng=2
 Bdiff d vss v=v(in_p,in_n)
 Aadc [d] [dd] adc
 Adiv dd half div2

@@ -4,9 +4,9 @@
 * the tune input and the bias_osc load as drawn in osc_core, so that the transconductors see their own load
 .subckt osc_inputs vdd25 vss itune bias_osc
 XQin itune itune tin vss npn13G2 Nx=2
-XRin tin tis vss rppd w=2u l=1.25u m=1 b=0
-XMin tis vdd25 vss vss sg13_hv_nmos w=13.3u l=0.45u ng=1 m=1
-XMb bias_osc bias_osc vdd25 vdd25 sg13_lv_pmos w=1u l=1u ng=1 m=1
+XRin tin tis vss rppd w=2u l=1.25u b=0
+XMin tis vdd25 vss vss sg13_hv_nmos w=13.3u l=0.45u ng=1
+XMb bias_osc bias_osc vdd25 vdd25 sg13_lv_pmos w=1u l=1u ng=1
 .ends osc_inputs
 
 .subckt osc_core vdd25 vss itune bias_osc start ramp1 ramp2 ramp3 ramp4
