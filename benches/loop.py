@@ -104,6 +104,13 @@ resume
 """
 
 
+# The lock run's largest time step. Every step is taken at this limit, so the run's CPU is set by it: at 5 ps
+# the lock run takes 97k steps against 193k at 2.5 ps, and lock_drift_ps, dj_pp_ps and model_error_pct
+# moved by at most 0.05 ps, 0.01 ps and 0.15 points at typical and slow; at fast the drift read 2 ps more
+# (design notes, "Lock run at 5 ps"). At 10 ps the step is cut below the limit and a step costs more.
+STEP = "5p"
+
+
 def core_deck(models, folder, band, code, vint, stop, reference="", saved="v(fb)", first_iteration=False, klu=True,
               pause="", data="core.dat", params=""):
     """The whole core at N = 20 and the given pump code, started by `start` with vint preset; `params` holds
@@ -126,7 +133,7 @@ Con outn 0 100f
 {".option klu" if klu else ""}
 .nodeset v(xcore.vint)={vint}
 .ic v(xcore.vint)={vint}
-.tran 2.5p {stop}
+.tran {STEP} {stop}
 .control
 set num_threads=1
 * the XSPICE devices drop trtol to 1, which rejects thousands of steps

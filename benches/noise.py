@@ -668,10 +668,11 @@ def measured_gain(folder, band, target):
     return settled_gain(crossings, starts, float(os.environ["SIGNOFF_VDD"]), target)
 
 
-# the architecture's loop filter and crossover; the gain trim scales both pumps together to meet K
+# the loop filter as built (cp_int's three plates) and the crossover; the gain trim scales both pumps together
+# to meet K
 R_P = 1.95e3
 C_P = 6.5e-12
-C_I = 60e-12
+C_I = 45e-12
 CROSSOVER = 2 * math.pi * 1.55e6
 
 

@@ -21,6 +21,7 @@ C {ipin.sym} -400 390 0 0 {name=p14 lab=cal_sel0}
 C {opin.sym} -400 420 0 0 {name=p15 lab=vcm}
 C {opin.sym} -400 450 0 0 {name=p16 lab=vint}
 T {integrating capacitor} 0 -80 0 0 0.3 0.3 {}
+T {three plates, 45 pF: the zero near K/7, so that a phase step's slow tail fades within the lock run} 130 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CI1 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vint}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=vss}
@@ -30,9 +31,6 @@ C {lab_pin.sym} 0 170 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 280 0 0 {name=CI3 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 250 0 0 {name=l5 sig_type=std_logic lab=vint}
 C {lab_pin.sym} 0 310 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 420 0 0 {name=CI4 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 390 0 0 {name=l7 sig_type=std_logic lab=vint}
-C {lab_pin.sym} 0 450 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {common-mode ladder} 520 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=R1 w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -30 0 0 {name=l9 sig_type=std_logic lab=vdd12}
@@ -509,7 +507,7 @@ C {lab_pin.sym} 5740 -30 0 1 {name=l373 sig_type=std_logic lab=vint}
 C {lab_pin.sym} 5700 0 0 0 {name=l374 sig_type=std_logic lab=sellow}
 C {lab_pin.sym} 5740 30 0 1 {name=l375 sig_type=std_logic lab=plow}
 C {lab_pin.sym} 5740 0 0 1 {name=l376 sig_type=std_logic lab=vss}
-T {settles 60 pF in a few hundred ns, and only the mid level needs both devices} 5850 -20 0 0 0.2 0.2 {}
+T {settles 45 pF in a few hundred ns, and only the mid level needs both devices} 5850 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5720 280 0 0 {name=M86 l=0.13u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5740 250 0 1 {name=l381 sig_type=std_logic lab=vint}
 C {lab_pin.sym} 5700 280 0 0 {name=l382 sig_type=std_logic lab=selmid}

@@ -2075,3 +2075,55 @@ clean clone, schematic) failed in three ways.
   and 302 s, and the band-bit and gm_prop faults 750 s together; the loop benches' lock runs took
   1638, 1562 and 2131 s on the loaded machine. The lag and the estimate now run only with the blocks
   bench's --estimates (make estimates), and CI runs the bench without them.
+
+Lock run at 5 ps and a zero nearer the crossover
+------------------------------------------------
+
+The sign-off run at 59fe2de took 67.6 minutes of wall time and 272.9 minutes of CPU, 124 minutes of
+it in the three lock runs (192757 steps each, every step at the 2.5 ps limit). Design runs of the
+``loop`` bench (2026-12-23, schematic, commit f99ae2a with the changes named, three to six
+simulations sharing the machine):
+
+======================================  ==========  ==========  ==========
+lock run                                typical     slow        fast
+======================================  ==========  ==========  ==========
+C_i of four plates, 2.5 ps: drift (ps)  7.43 *      5.62 *      8.47
+the same, dj (ps)                       1.68 *      1.28 *      1.93
+C_i of four plates, 5 ps: drift (ps)    7.38        5.65        10.52
+the same, dj (ps)                       1.69        1.28        2.05
+the same, model_error (%)               6.65        5.18        6.48
+the same, lock steps, CPU (s)           97304, 1056 96390, 958  100638, 1636
+C_i of three plates, 5 ps: drift (ps)   6.63        5.21        9.25
+the same, dj (ps)                       1.85        1.41        2.36
+the same, model_error (%)               6.84        5.20        6.66
+the same, lock CPU (s)                  1105        1007        1662
+======================================  ==========  ==========  ==========
+
+\* sign-off run at 6515546, whose loop circuit and bench are those of f99ae2a; the fast corner's
+2.5 ps figures are a design run at f99ae2a, which repeated that run's 8.47 ps and 1.93 ps.
+
+- At 5 ps the lock run takes half the steps. Typical and slow move by at most 0.05 ps in drift and
+  0.01 ps in dj. At fast the drift read 2.05 ps more: the phase errors of cycles 31 to 40 rise from
+  17.19 to 27.71 ps against 18.57 to 27.04 ps at 2.5 ps, a difference of 0.4 % of the 320 ps step in
+  the loop's slow tail. At 10 ps the step was cut below its limit (64627 steps at typical for
+  1031 s, no faster) and the reference was set 20 ppm off the ring, so the bench stopped.
+- The drift over the last ten cycles is the slow tail of the phase step, which fades with the zero:
+  the loop model alone (no creep, no lag) gives 5.63, 6.33 and 7.00 ps with the zero at K/9 and 4.82,
+  5.86 and 5.76 ps with C_i three quarters as large. The architecture's rule on the loop shape asks
+  for a zero nearer the crossover where the peaking row keeps its margin, so cp_int has three of its
+  four 100 um by 100 um plates (45 pF at typical, the zero near K/7). The blocks bench at the three
+  corners with three plates (design runs, same commit) gave bandwidth 2.22 to 2.50 MHz, peaking
+  1.02 dB at fast (0.80 before) and vdd12_ripple 0.64 to 0.88 ps; the pump bench gave static phase
+  error 2.06 to 4.9 ps and the spur -79.95 to -77.79 dBc, unchanged. Two plates would put the
+  peaking at 1.41 dB at fast in the model, and were not run.
+- Closing the loop at 100 ns in place of 70 ns (four plates, 5 ps) took settled_ppm from -59.0 to
+  -7.0 at typical and from -39.8 to -4.5 at fast, within the 20 ppm the settled start asks for, for
+  6 % more steps, but the drift moved from 7.38 to 7.73 ps and from 10.52 to 10.34 ps: the ring's
+  creep is not what lifts the transistor drift over the model's. Started from an operating point with
+  start low (the tails on), the open ring at typical is within 9 ppm of its final frequency at 60 to
+  70 ns and within 2 ppm at 70 to 80 ns, against 56 and 27 ppm as built (hand decks of the lock deck,
+  120 ns at 5 ps, 10 ns windows against 110 to 120 ns); its first 20 ns run 3700 ppm slow, since the
+  balanced point dissipates more than the running ring. Neither is kept: the loop still closes at
+  70 ns from the start state.
+- The lock run is now 5 ps with three plates. At fast its drift is 9.25 ps against the 10 ps of
+  lock_corners, a margin of 0.75 ps.
