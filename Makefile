@@ -54,24 +54,21 @@ crossings: netlist
 
 # bias_gm against 40 mV steps of vint and vprop at the three corners, outside CI; the deck runs through a
 # configuration of its own in build/, so that CI's never lists it
-KICK_CORNERS := typical slow fast
+KICK_CORNERS := typical,slow,fast
 bias-kick: netlist
 	printf '%s\n' 'include = "signoff/yucsaw.toml"' 'name = "yucsaw_kick"' '[[bench]]' 'name = "kick"' \
 	  'deck = "benches/bias_gm_kick.sp"' > build/kick.toml
-	for corner in $(KICK_CORNERS); do \
-	  signoff sim -j 1 --samples 0 build/kick.toml kick --corner $$corner || exit 1; \
-	done
+	signoff sim -j 3 --samples 0 build/kick.toml kick --corner $(KICK_CORNERS)
 
 # the blocks bench with the tune path's lag and the random-jitter estimate, at the three corners,
-# outside CI, whose CPU budget they overran; a configuration of its own in build/
-ESTIMATE_CORNERS := typical slow fast
+# outside CI, whose CPU budget they overran; a configuration of its own in build/. The corners run in one
+# call, since each call empties its folder first; each simulation has one thread.
+ESTIMATE_CORNERS := typical,slow,fast
 estimates: netlist
 	printf '%s\n' 'include = "signoff/yucsaw.toml"' 'name = "yucsaw_estimates"' '[[bench]]' \
 	  'name = "estimates"' 'command = "python3 benches/blocks.py --estimates"' 'cell = [$(NOISE_CELLS)]' \
 	  'minutes = 40' > build/estimates.toml
-	for corner in $(ESTIMATE_CORNERS); do \
-	  signoff sim -j 1 --samples 0 build/estimates.toml estimates --corner $$corner || exit 1; \
-	done
+	signoff sim -j 3 --samples 0 build/estimates.toml estimates --corner $(ESTIMATE_CORNERS)
 
 clean:
 	rm -rf build

@@ -1035,9 +1035,10 @@ crossing and shapes the sources.
 Each source now passes through the loop model (``model/loop.py``) in place of the architecture's
 table. The bench measures both pumps' currents at the nominal code, the detector's reset width and
 its delay, and scales both pump currents together so that K meets 2 pi 1.55 MHz, as the gain trim
-does. R_p, C_p and C_i take the architecture's values (1.95 kOhm, 6.5 pF, 60 pF) and the divider's
-delay is left out of the loop delay. On the same table at typical the loop model gives 38.7 ps and
-the architecture's loop 37.9 ps.
+does. R_p, C_p and C_i took the architecture's values (1.95 kOhm, 6.5 pF, 60 pF) and the divider's
+delay is left out of the loop delay. On the same table at typical the loop model gave 38.7 ps and
+the architecture's loop 37.9 ps. Since cp_int has three plates the bench takes C_i as built, 45 pF;
+the noise bench was not run since.
 
 ``make phase-noise`` runs the bench at typical through a configuration of its own in ``build/``
 (CI's configuration does not list it) and draws ``doc/img/phase_noise_typical.png``.
@@ -2127,3 +2128,11 @@ the same, lock CPU (s)                  1105        1007        1662
   70 ns from the start state.
 - The lock run is now 5 ps with three plates. At fast its drift is 9.25 ps against the 10 ps of
   lock_corners, a margin of 0.75 ps.
+
+make estimates kept one corner
+   ``make estimates`` and ``make bias-kick`` called ``signoff sim`` once a corner into the same folder,
+   which each call empties first, so only the last corner's folders stayed and ``make plots`` found no
+   typical noise table. Each now runs its three corners in one call, each simulation on one thread.
+   ``make estimates`` at d02f374 (2026-12-23, schematic) gave rj 31.6 ps at typical and 37.5 ps at
+   slow, pn_1mhz -71.2 and -70.2 dBc/Hz, and at fast no value (the frozen deck found no operating
+   point); ``make bias-kick`` was not run since.

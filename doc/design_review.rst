@@ -226,7 +226,7 @@ this revision on a clean clone, and "design run" a single bench run at one corne
        its own N only. At fast the lock run still exceeds 30 minutes; the two-run route is in the
        bench behind an option and not in CI, since its settling run misses the lock rows at
        typical and fast.
-     - Loop bench's CPU figures (sign-off run of 2026-12-23): the lock run took 2162, 1992 and 3026 s of CPU at typical, slow and fast (11.2, 10.3 and 15.7 ms a step), the whole bench 2336, 2157 and 3417 s. The sign-off run took 66.9 minutes of wall time and 241.9 minutes of CPU on 8 cores, over the 45 and 200 aimed at; listed as pending.
+     - Loop bench's CPU figures (sign-off run of 2026-12-23): the lock run took 2162, 1992 and 3026 s of CPU at typical, slow and fast (11.2, 10.3 and 15.7 ms a step), the whole bench 2336, 2157 and 3417 s. The sign-off run took 66.9 minutes of wall time and 241.9 minutes of CPU on 8 cores, over the 45 and 200 aimed at; listed as pending. With the lock run at a 5 ps step and cp_int's C_i of three plates (the zero near K/7), the sign-off run at d02f374 (2026-12-23, clean clone) took 41.4 minutes of wall time and 189.4 minutes of CPU, within 45 and 200 and over the specification's 30 minutes (pending ci_time); its lock runs took 1087, 1024 and 1627 s at typical, slow and fast, within 30 minutes a corner, with lock_drift 6.63, 5.21 and 9.25 ps.
    * - R3-6
      - Pending reasons claimed what the trim would do and missed the band-centre drift.
      - low

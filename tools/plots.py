@@ -61,7 +61,7 @@ def lock(run, out):
     lower.set_ylabel("vint change (mV)")
     lower.set_xlabel("reference cycle")
     lower.grid(True)
-    fig.suptitle(f"Lock at typical after the reference steps {late[0]:.0f} ps late: all transistors "
+    fig.suptitle(f"Lock at typical after the reference steps {late[0]:.0f} ps late:\nall transistors "
                  f"(schematic) and the loop model, gap {values['model_error_pct']:.1f} %", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "lock.png", dpi=80)

@@ -28,43 +28,42 @@ phase-domain loop model (`model/`). The logic, the regulator and the layout foll
 
 ## Results
 
-Figures from the schematics (no layout exists yet), simulated in ngspice with the kit's models. The
-loop, blocks, pump, drift and divide_range figures come from the sign-off run of 2026-12-23 (`.ci/run`
-on a clean clone, commit 6515546), model figures from the loop model with the blocks bench's
-measurements of the same run. That run ended SIGNOFF FAIL: the osc bench at slow found only two
-falling edges in the 4 ns it measured of the slowest band (0.72 GHz), so its rows gave no value there
-and the band-bit fault could not be shown. The bench now measures 5 ns of 6 ns windows; the osc
-figures below are design runs of that bench (2026-12-23, commit 59fe2de). Jitter from the transistor
-loop is deterministic: the simulations are noiseless. The sign-off run took 54.4 minutes of wall time
-and 245.2 minutes of CPU on 8 cores, with the random-jitter estimate and the tune path's lag in the
-blocks bench; both now run outside CI (`make estimates`).
+Figures from the schematics (no layout exists yet), simulated in ngspice with the kit's models. Every
+figure below except the random-jitter estimate comes from the sign-off run of 2026-12-23 (`.ci/run` on
+a clean clone, commit d02f374), which ended SIGNOFF OPEN with every met row met and both planted
+faults caught; model figures come from the loop model with the blocks bench's measurements of the
+same run. Jitter from the transistor loop is deterministic: the simulations are noiseless. The run
+took 41.4 minutes of wall time and 189.4 minutes of CPU on 8 cores, within the 45 and 200 minutes of
+the design budget and over the specification's aim of 30 minutes (pending). The lock run now steps
+at 5 ps, and cp_int's integrating capacitor has three plates (45 pF at typical, the zero near K/7);
+the design notes ("Lock run at 5 ps and a zero nearer the crossover") give the runs behind both.
 
 | row | limit | typical | slow | fast | run | from |
 |---|---|---|---|---|---|---|
-| range_low: lowest frequency (GHz) | at most 1.5 | 0.871 | 0.722 | 1.081 | `osc` bench, design runs | schematic |
-| range_high: highest frequency (GHz) | at least 2.1 | 3.365 | 2.619 | 4.165 | `osc` bench, design runs | schematic |
-| band_overlap: least overlap (%) | at least 10 | 63.6 | 61.3 | 65.6 | `osc` bench, design runs | schematic |
-| range_low_fast_hot, band_overlap_fast_hot: fast, 125 C, low supplies | 1.5 GHz, 10 % | | | 1.156 GHz, 67.3 % | `osc` bench, design run | schematic |
-| device_stress: least margin to the ratings (V) | at least 0 (project row) | 0.073 | 0.135 | 0.017 | `osc` bench, design runs | schematic |
+| range_low: lowest frequency (GHz) | at most 1.5 | 0.871 | 0.722 | 1.081 | `osc` bench | schematic |
+| range_high: highest frequency (GHz) | at least 2.1 | 3.365 | 2.619 | 4.165 | `osc` bench | schematic |
+| band_overlap: least overlap (%) | at least 10 | 63.6 | 61.3 | 65.6 | `osc` bench | schematic |
+| range_low_fast_hot, band_overlap_fast_hot: fast, 125 C, low supplies | 1.5 GHz, 10 % | | | 1.156 GHz, 67.3 % | `osc` bench | schematic |
+| device_stress: least margin to the ratings (V) | at least 0 (project row) | 0.073 | 0.135 | 0.017 | `osc` bench | schematic |
 | device_stress_ends: the same at -40 and 125 C (V) | at least 0 (project row) | 0.034 | 0.030 | 0.022 | `drift` bench | schematic |
-| stall_recovery: forced two-low state to the first full cycle (ns) | at most 20 (project row) | 1.16 | 1.42 | 0.94 | `osc` bench, design runs | schematic |
-| reset_error: ramp's start against a long reset, share of dV1 (%) | at most 1 (project row) | 2.61 (pending) | 11.12 (pending) | 0.36 | `osc` bench, design runs | schematic |
+| stall_recovery: forced two-low state to the first full cycle (ns) | at most 20 (project row) | 1.16 | 1.42 | 0.94 | `osc` bench | schematic |
+| reset_error: ramp's start against a long reset, share of dV1 (%) | at most 1 (project row) | 2.61 (pending) | 11.12 (pending) | 0.36 | `osc` bench | schematic |
 | calibration_held: vint margin at the other temperature end (V) | at least 0.05 | 0.234 | 0.072 | 0.216 | `drift` bench | schematic |
 | gain_drift: Kv/f0 at 125 C over -40 C | 0.85 to 1.15 (project row) | 0.928 | 0.918 | 0.957 | `drift` bench | schematic |
 | untrimmed and trimmed K over nominal | trim to within 8 % | 1.08, 1.08 | 0.94, 1.11 | 1.09, 1.03 | `blocks` bench | model from schematic |
-| bandwidth_low, bandwidth_high: over N = 16 to 20 (MHz) | 1.4 to 2.6 | 2.25 to 2.31 | 2.24 to 2.44 | 2.14 to 2.18 | `blocks` bench | model from schematic |
-| peaking (dB) | at most 1.5 | 0.64 | 0.55 | 0.80 | `blocks` bench | model from schematic |
-| vdd12_ripple: 1 mV sine on vdd12, peak to peak (ps) | at most 2 (project row) | 0.89 | 1.16 | 0.85 | `blocks` bench | model from schematic |
+| bandwidth_low, bandwidth_high: over N = 16 to 20 (MHz) | 1.4 to 2.6 | 2.31 to 2.38 | 2.30 to 2.50 | 2.22 to 2.27 | `blocks` bench | model from schematic |
+| peaking (dB) | at most 1.5 | 0.82 | 0.71 | 1.02 | `blocks` bench | model from schematic |
+| vdd12_ripple: 1 mV sine on vdd12, peak to peak (ps) | at most 2 (project row) | 0.68 | 0.88 | 0.64 | `blocks` bench | model from schematic |
 | divide_range: fb periods without N/2 clk edges, N = 16 to 20, 10 % below the ring's lowest band to 10 % above its highest | at most 0 (project row) | 0 | 0 | 0 | `divide_range` bench | schematic |
 | divide_range_fast_hot: the same at fast, 125 C, low supplies | at most 0 (project row) | | | 0 | `divide_range` bench | schematic |
-| static_phase_error (ps) | at most 150 | 2.1 | 4.7 | 2.6 | `pump` bench | schematic |
-| static_phase_error_mismatch: worst of 10 seeds (ps) | at most 150 | 34.0 | | | `pump` bench | schematic |
-| ref_spur (dBc) | at most -35 (stretch -40) | -77.8 | -79.9 | -78.2 | `pump` bench | schematic |
-| lock_typical, lock_corners: drift over the last ten cycles after a 300 ps step (ps) | at most 10 | 7.43 | 5.62 | 8.47 | `loop` bench | schematic, all transistors |
-| deterministic_jitter: output TIE, peak to peak (ps) | at most 6 | 1.68 | 1.28 | 1.93 | `loop` bench | schematic, all transistors |
-| model_agreement (%) | at most 20 | 6.5 | 5.2 | 6.7 | `loop` bench and its model | model and schematic |
-| CPU of the loop bench (s), its lock run, ms a step | lock run 30 min a corner (architecture) | 1772, 1638, 8.5 | 1702, 1562, 8.1 | 2440, 2131, 11.1 (over) | `loop` bench | |
-| random_jitter (ps rms, estimate) | at most 8 | 35.8 (pending) | 41.5 (pending) | no value (pending) | `blocks` bench with --estimates, design runs | estimate from schematic sensitivities |
+| static_phase_error (ps) | at most 150 | 2.1 | 4.9 | 2.6 | `pump` bench | schematic |
+| static_phase_error_mismatch: worst of 10 seeds (ps) | at most 150 | 35.2 | | | `pump` bench | schematic |
+| ref_spur (dBc) | at most -35 (stretch -40) | -77.8 | -80.0 | -78.2 | `pump` bench | schematic |
+| lock_typical, lock_corners: drift over the last ten cycles after a 300 ps step (ps) | at most 10 | 6.63 | 5.21 | 9.25 | `loop` bench | schematic, all transistors |
+| deterministic_jitter: output TIE, peak to peak (ps) | at most 6 | 1.85 | 1.41 | 2.36 | `loop` bench | schematic, all transistors |
+| model_agreement (%) | at most 20 | 6.8 | 5.2 | 6.7 | `loop` bench and its model | model and schematic |
+| CPU of the loop bench (s), its lock run, ms a step | lock run 30 min a corner (architecture) | 1255, 1087, 11.2 | 1177, 1024, 10.6 | 1933, 1627, 16.2 | `loop` bench | |
+| random_jitter (ps rms, estimate) | at most 8 | 31.6 (pending) | 37.5 (pending) | no value (pending) | `blocks` bench with --estimates, design runs at d02f374 | estimate from schematic sensitivities |
 
 The divide_range bench drives the divider chain from stand-ins of ramp2 and ramp4 through rppd and
 counts two fb periods at each N and input step. It once miscounted six periods at fast, 125 C and
@@ -77,28 +76,27 @@ The random-jitter figure is an estimate from the oscillator's impulse sensitivit
 transient) and `.noise` at frozen points of its cycle, taken through the loop model; ngspice has no
 periodic noise analysis and its devices are silent in transient. The reference's own noise is
 excluded. The `blocks` bench run with `--estimates` (`make estimates`, outside CI) prints it from its
-own band, lock control and trimmed loop (design runs of 2026-12-23 at ed272d4 and b5f8579,
-schematic, before the reset-node caps and the bias-line caps); at fast 8 of its 20 frozen points find
-no operating point, so it prints no value there. Rows not yet met, and parts not yet built, are
+own band, lock control and trimmed loop (design runs of 2026-12-23 at d02f374, schematic); at fast
+the frozen deck finds no operating point, so it prints no value there. Rows not yet met, and parts not yet built, are
 listed with their reasons in `signoff/pending`.
 
 ![Tuning curves](doc/img/tuning.png)
 
 Tuning curves of the 16 bands at typical, slow and fast, from the `osc` bench in the sign-off run of
-2026-12-23 (commit 488c31a, schematic).
+2026-12-23 (commit d02f374, schematic).
 
 ![Lock transient](doc/img/lock.png)
 
 The lock transient at typical after the reference's phase step, all transistors, against the loop
-model from the same start, from the `loop` bench in that sign-off run (commit 488c31a). `make plots` draws both
+model from the same start, from the `loop` bench in that sign-off run (commit d02f374). `make plots` draws both
 from the folders of a sign-off run.
 
 ![Phase noise by source](doc/img/phase_noise_typical.png)
 
-Phase noise by source at typical, an estimate from the `blocks` bench's noise table (design run of
-2026-12-23 at ed272d4, schematic, before the reset-node and bias-line caps): -70.3 dBc/Hz at 1 MHz
-for the free-running oscillator, against the architecture's budget of -88 dBc/Hz, and 35.8 ps rms
-after the trimmed loop. `make plots` draws it from the folders of a `make estimates` run.
+Phase noise by source at typical, an estimate from the `blocks` bench's noise table (`make estimates`,
+design run of 2026-12-23 at d02f374, schematic): -71.2 dBc/Hz at 1 MHz for the free-running
+oscillator, against the architecture's budget of -88 dBc/Hz, and 31.6 ps rms after the trimmed loop.
+`make plots` draws it from the folders of a `make estimates` run.
 
 ## Use
 
