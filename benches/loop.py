@@ -107,7 +107,8 @@ resume
 # The lock run's largest time step. Every step is taken at this limit, so the run's CPU is set by it: at 5 ps
 # the lock run takes 97k steps against 193k at 2.5 ps, and lock_drift_ps, dj_pp_ps and model_error_pct
 # moved by at most 0.05 ps, 0.01 ps and 0.15 points at typical and slow; at fast the drift read 2 ps more
-# (design notes, "Lock run at 5 ps"). At 10 ps the step is cut below the limit and a step costs more.
+# (design notes, "Lock run at 5 ps and a zero nearer the crossover"). At 10 ps the step is cut below the limit
+# and a step costs more.
 STEP = "5p"
 
 
