@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlist loop test pytest signoff crossings plots phase-noise bias-kick estimates clean
+.PHONY: all netlist loop loop-transistor test pytest signoff crossings plots phase-noise bias-kick estimates clean
 
 all: netlist
 
@@ -27,6 +27,15 @@ build/%.spice: cells/%.sch cells/%.sym
 
 loop: netlist
 	signoff sim signoff/yucsaw.toml loop --corner typical
+
+# the whole loop on transistors for 40 reference cycles after the phase step, at the three corners, outside CI:
+# it ends inside the zero's tail, and running it until the tail has settled would take over 30 minutes a corner
+TRANSISTOR_CORNERS := typical,slow,fast
+loop-transistor: netlist
+	printf '%s\n' 'include = "signoff/yucsaw.toml"' 'name = "yucsaw_transistor"' '[[bench]]' \
+	  'name = "transistor"' 'command = "python3 benches/loop.py --route transistor"' 'cell = [$(NOISE_CELLS)]' \
+	  'minutes = 90' > build/transistor.toml
+	signoff sim -j 3 --samples 0 build/transistor.toml transistor --corner $(TRANSISTOR_CORNERS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -60,9 +69,9 @@ bias-kick: netlist
 	  'deck = "benches/bias_gm_kick.sp"' > build/kick.toml
 	signoff sim -j 3 --samples 0 build/kick.toml kick --corner $(KICK_CORNERS)
 
-# the blocks bench with the tune path's lag and the random-jitter estimate, at the three corners,
-# outside CI, whose CPU budget they overran; a configuration of its own in build/. The corners run in one
-# call, since each call empties its folder first; each simulation has one thread.
+# the blocks bench with the random-jitter estimate, at the three corners, outside CI, whose CPU budget it
+# overran; a configuration of its own in build/. The corners run in one call, since each call empties its
+# folder first; each simulation has one thread.
 ESTIMATE_CORNERS := typical,slow,fast
 estimates: netlist
 	printf '%s\n' 'include = "signoff/yucsaw.toml"' 'name = "yucsaw_estimates"' '[[bench]]' \

@@ -72,6 +72,26 @@ def vint_changes(t, vint, ref_edges, period):
     return sampled - sampled[0]
 
 
+def settled_shift(changes, respond, kv_int, cycles=10, rounds=4):
+    """Frequency offset (Hz) that the integral path of the transistor loop has taken over by its end: its
+    settled vint change, less what the model still has left there, times Kv of vint, with the sign that
+    cancels it.
+
+    respond(offset) gives the model's vint changes with that frequency offset; the estimate is refined a
+    few rounds. The loop must have settled, so that its last cycles hold the shift alone."""
+    changes = _trajectory(changes, "vint changes")
+    if changes.size < cycles + 1:
+        raise MeasureError(f"{changes.size} vint changes, more than {cycles} needed")
+    if not math.isfinite(kv_int) or not kv_int > 0:
+        raise MeasureError(f"Kv of vint is {kv_int}")
+    settled = float(np.mean(changes[-cycles:]))
+    shift = -kv_int * settled
+    for _ in range(rounds):
+        model = _trajectory(respond(shift), "model vint changes", changes.size)
+        shift -= kv_int * (settled - float(np.mean(model[-cycles:])))
+    return shift
+
+
 def settled_offset(late, respond, cycles=10, rounds=4):
     """Static offset of the transistor loop: the mean of its last cycles less what the model still has
     left of the step there.

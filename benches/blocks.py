@@ -2,6 +2,7 @@
 """Every block measured at the corner, the gain trim, and the loop model over N = 16, 18 and 20."""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -21,13 +22,13 @@ from decks import (BANDS, LEVEL, SUPPLIES, band_levels, header as deck_header, o
 from measure import MeasureError, crossings, divide_counts, edges, miscounted, read_wrdata  # noqa: E402
 from model.loop import LoopParams, bandwidth_peaking  # noqa: E402
 from model.supply import ripple_jitter_pp  # noqa: E402
-from model.trim import CODE_NOMINAL, TrimError, code_transfer, count, nominal_difference, trim_code  # noqa: E402
+from model.trim import (CODE_NOMINAL, CROSSOVER, TrimError, code_transfer, count, nominal_difference,  # noqa: E402
+                        trim_code)
 from tuning import window_frequency  # noqa: E402
 
 F_REF = 100e6
 DIVIDES = (16, 18, 20)
 CODES = (0, 8, 16, 24, 31)
-CROSSOVER = 2 * math.pi * 1.55e6
 SEARCH_WINDOW = 256
 PROP_STEP = 0.05
 OFFSETS_PS = (0.0, -20.0, -5.0, 5.0, 20.0, 0.0)
@@ -703,13 +704,15 @@ def presets(blocks, n):
 
 def loop_params(blocks, n, code):
     """The loop at N and pump code; each pump's current is scaled by the charge per phase it delivered
-    behind the detector against its static current."""
+    behind the detector against its static current, and each path carries the tune path's lag measured at
+    the lock band."""
     tuning = blocks["tuning"][n]
     return LoopParams(f_ref=blocks["f_ref"], n=n, kv_prop=tuning["kv_prop"], kv_int=tuning["kv_int"],
                       icp_prop=float(code_transfer(blocks["cp_prop"])[code]) * blocks["pd_gain_prop_ratio"],
                       icp_int=float(code_transfer(blocks["cp_int"])[code]) * blocks["pd_gain_int_ratio"],
                       r_p=blocks["r_p"], c_p=blocks["c_p"], c_i=blocks["c_i"],
-                      delay=tuning["divider_delay"] + blocks["detector_delay"], reset=blocks["reset"])
+                      delay=tuning["divider_delay"] + blocks["detector_delay"], reset=blocks["reset"],
+                      lag_prop=blocks["lag_prop"], lag_int=blocks["lag_int"])
 
 
 def loop_figures(blocks):
@@ -737,6 +740,25 @@ def loop_figures(blocks):
     else:
         figures.update(model)
     return figures, failed
+
+
+def plain(value):
+    """A measurement as JSON holds it: arrays as lists, mappings with string keys, a complex value as its
+    real and imaginary parts."""
+    if isinstance(value, (complex, np.complexfloating)):
+        return {"re": float(value.real), "im": float(value.imag)}
+    if isinstance(value, dict):
+        return {str(key): plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [plain(item) for item in value]
+    if isinstance(value, (np.integer, np.floating)):
+        return value.item()
+    return value
+
+
+def write_measurements(path, blocks):
+    """Every measurement of the corner in one file, which the loop model and the logic's models read."""
+    Path(path).write_text(json.dumps(plain(blocks), indent=1, sort_keys=True) + "\n")
 
 
 def ripple_figures(blocks):
@@ -812,12 +834,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--models", default="", help="blocks to run as bench models, comma-separated")
     parser.add_argument("--estimates", action="store_true",
-                        help="also the tune path's lag and the random-jitter estimate (outside CI)")
+                        help="also the random-jitter estimate (outside CI)")
     args = parser.parse_args()
     models = [block for block in args.models.split(",") if block]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header = deck_header(models, folder)
-    blocks = measure(folder, header, lags=args.estimates)
+    blocks = measure(folder, header)
+    write_measurements(folder / "blocks.json", blocks)
     figures = block_figures(blocks)
     loop, failed = loop_figures(blocks)
     figures.update(loop)

@@ -184,10 +184,10 @@ def oscillator(control="", bands="", references=None, proportional=False, nudge=
     p, n = half
     return text + f"""Xosc vdd25 0 itune bias_osc start ramp1 ramp2 ramp3 ramp4 osc_core
 Xbank vdd25 0 ramp1 ramp2 ramp3 ramp4 b3 b2 b1 b0 band_bank
-Cw1 ramp1 0 8f
-Cw2 ramp2 0 8f
-Cw3 ramp3 0 8f
-Cw4 ramp4 0 8f
+Cw1 ramp1 0 45f
+Cw2 ramp2 0 45f
+Cw3 ramp3 0 45f
+Cw4 ramp4 0 46f
 Xdiv vdd25 0 ramp2 ramp4 bias_divider {p} {n} div2_cml
 {wire(p, "6f")}{wire(n, "6f")}Xc2c vdd12 0 {p} {n} clk cml2cmos
 {clock}Xbuf vdd25 0 ramp1 ramp3 bias_buffer outp outn buf_cml

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Closed loop at one corner: the corner's presets, the whole transistor loop after a phase step from its
-lock state, and the loop model's answer to the same start. The two-run route puts in its place a settling
-run with osc_core and the dividers as bench models fitted at the corner, and a check run of ten reference
-cycles on transistors alone, started in lock."""
+"""Closed loop at one corner: the corner's presets, a settling run after a phase step from the lock state
+with the ring and dividers as phase-domain models fitted at the corner and every other block on
+transistors, until the loop model from the same start has settled, and a check run of ten reference
+cycles on transistors alone, started in lock; the loop model's answer to the settling run's start. The
+transistor route runs the whole transistor loop for 40 cycles after the step in place of both."""
 
 import argparse
 import dataclasses
@@ -21,21 +22,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import blocks as block_bench  # noqa: E402
-from agreement import model_gap, settled_offset, vint_changes  # noqa: E402
+from agreement import model_gap, settled_offset, settled_shift, vint_changes  # noqa: E402
 from decks import LEVEL, ROOT, SUPPLIES, band_levels, header, run, run_attempts  # noqa: E402
 from measure import MeasureError, crossings, edges, lock_drift, phase_errors, read_wrdata, tie_pp  # noqa: E402
 from model.loop import step_response  # noqa: E402
 from model.trim import TrimError  # noqa: E402
 from tuning import window_frequency  # noqa: E402
-from two_run import (bridge_delays, correction_sign, counts_per_period, fitted_frequency,  # noqa: E402
-                     frequency_fit, swing)
+from two_run import (correction_sign, counts_per_period, fitted_frequency, frequency_fit,  # noqa: E402
+                     settle_cycles)
 
 F_REF = 100e6
 N = 20
 CYCLES = 40
 CHECK_CYCLES = 10
-# vint's peak change is about 0.53 mV for this step, some ten times what reltol leaves on vint, while
-# the slow pole's tail over cycles 31 to 40 (about 1.4 % of the step) stays well inside lock_drift_ps
+# vint's peak change is about 0.8 mV for this step, some ten times what reltol leaves on vint
 LATE_S = 300e-12
 # After start the ring's frequency falls by some 1300 ppm, mostly as osc_core's npn warm once the tails
 # that start holds off carry current again, and is still some 40 ppm above its final value at 70 ns, so
@@ -57,10 +57,16 @@ DJ_CYCLES = 5
 LEAST_PHASE_S = CHECK_LATE_S / 4
 LEAST_VINT_V = 20e-6
 
-SETTLING_MODELS = ["osc_fitted", "dividers_fitted"]
-# time from the crossing that the blocks bench times at each stage's input to the one it times at its
-# output, spent in the model's bridges: input threshold, bridge delay and half the output's edge
-BRIDGES = {"div2_delay": 20e-12, "c2c_delay": 21e-12, "tspc_delay": 23e-12}
+SETTLING_MODELS = ["ring_phase"]
+# The settling run's ring moves no node at its own rate, so its step is set by the detector's and the
+# pumps' edges alone.
+SETTLING_STEP = "50p"
+# fb periods over which the settling run's open ring is timed before the loop closes
+FB_PERIODS = 3
+# the model's phase error must stay within this from the cycle that the settling run counts as settled
+SETTLED_WITHIN_S = 1e-12
+# longest model run that looks for that cycle
+MODEL_CYCLES = 2000
 
 # The reference is aligned in the run itself, because the divider's phase after start is not the same
 # from one run to the next: enable rises on the first falling feedback edge after the oscillator has
@@ -69,7 +75,7 @@ BRIDGES = {"div2_delay": 20e-12, "c2c_delay": 21e-12, "tspc_delay": 23e-12}
 # where the node shunts alone would set it near 1e10 V and leave the reference's phase to the tolerances.
 # The reference's period is the settled ring's, measured in the same run (see PAUSE) and set on Vper.
 ALIGNED = """Vper period_ns 0 {guess}
-Bod od 0 v=v(outp)-v(outn)
+Bod od 0 v={watched}
 Barm arm 0 v=time > {settled} ? 1 : 0
 Aadc [fb arm] [fbd armd] adc_ref
 Ainv fbd fbdn inv_ref
@@ -88,7 +94,8 @@ Rrf ref_s ref 200
 """
 
 # The run pauses just after the ring has settled, takes the output's period over the last WINDOW_S
-# from PERIODS rising edges, and sets the reference to N of them before the reference starts. A
+# from PERIODS rising edges, and sets the reference to N of them before the reference starts; the
+# settling run times fb itself. A
 # separate open run for this frequency cost some 250 s of CPU a corner.
 PERIODS = 18
 PAUSE = """stop when time > {pause}
@@ -113,7 +120,7 @@ STEP = "5p"
 
 
 def core_deck(models, folder, band, code, vint, stop, reference="", saved="v(fb)", first_iteration=False, klu=True,
-              pause="", data="core.dat", params=""):
+              pause="", data="core.dat", params="", step=STEP):
     """The whole core at N = 20 and the given pump code, started by `start` with vint preset; `params` holds
     the .param lines of the bench models."""
     code = "".join(LEVEL.format(name=f"c{bit}", value="{vdd}" if code >> bit & 1 else 0) for bit in range(5))
@@ -134,7 +141,7 @@ Con outn 0 100f
 {".option klu" if klu else ""}
 .nodeset v(xcore.vint)={vint}
 .ic v(xcore.vint)={vint}
-.tran {STEP} {stop}
+.tran {step} {stop}
 .control
 set num_threads=1
 * the XSPICE devices drop trtol to 1, which rejects thousands of steps
@@ -160,13 +167,14 @@ def figure(text, name):
 RETRIES = [(0.0, True, True), (0.0, True, False)]
 
 
-def run_core(models, folder, band, code, vint, stop, name, reference="", saved="v(fb)", pause="", params=""):
+def run_core(models, folder, band, code, vint, stop, name, reference="", saved="v(fb)", pause="", params="",
+             step=STEP):
     """Run the core deck, with the sparse solver where KLU fails; returns the log, the vint used and the
     tries. The deck writes its vectors to `name`.dat."""
     def deck(attempt):
         offset, first, klu = attempt
         return core_deck(models, folder, band, code, vint + offset, stop, reference, saved, first, klu, pause,
-                         f"{name}.dat", params)
+                         f"{name}.dat", params, step)
 
     text, (offset, _, _), tries = run_attempts(deck, RETRIES, name, folder)
     return text, vint + offset, tries
@@ -179,9 +187,8 @@ def presets(models, folder):
     leaves it."""
     # one simulation at a time, since sign-off gives each run one core
     block_bench.PARALLEL = 1
-    # the loop needs the blocks at its own N only, and neither their supply ripple nor the tune path's lag,
-    # which its model leaves out
-    blocks = block_bench.measure(folder, header(models, folder), divides=(N,), ripple=False, lags=False)
+    # the loop needs the blocks at its own N only, and not their supply ripple
+    blocks = block_bench.measure(folder, header(models, folder), divides=(N,), ripple=False)
     try:
         preset = block_bench.presets(blocks, N)
         saturated = 0
@@ -281,7 +288,9 @@ def fitted_models(blocks, folder):
     The blocks bench gives the ring's frequency against vint and vprop through the transistor
     transconductors; the transconductors stay transistors in the settling run, so the ring is fitted
     against its tune current, which those same controls give into osc_core's input. vint's three points
-    make the fit, and vprop's step, which the fit never sees, checks it."""
+    make the fit, and vprop's step, which the fit never sees, checks it. The ring follows its tune current
+    through one pole of the measured equivalent delay, to which the divider's delay is added, since the
+    model's fb shows the phase's changes without it."""
     tuning = blocks["tuning"][N]
     windows = block_bench.tune_windows(blocks)
     controls = {"low": windows[0], "centre": windows[3], "prop": windows[2], "high": windows[4]}
@@ -292,31 +301,27 @@ def fitted_models(blocks, folder):
                         [tuning["f_low"], tuning["f_centre"], tuning["f_high"]])
     kv_prop = (fitted_frequency(fit, currents["prop"]) - fitted_frequency(fit, currents["centre"])) / (
         windows[2][1] - windows[3][1])
-
-    # ramp level and swing in the settled centre window
-    names = ["ramp1", "ramp3", "ramp2", "ramp4", "half_p", "half_n", "clk", "fb"]
-    t, v = read_wrdata(folder / f"tune{N}.dat", names)
-    end = block_bench.TUNE_START + 4 * block_bench.TUNE_WIDTH
-    level, amplitude = swing(t, v["ramp1"], end - block_bench.TUNE_COUNTED, end)
-
-    delays = bridge_delays({"div2_delay": tuning["delay_div2"], "c2c_delay": tuning["delay_cml2cmos"],
-                            "tspc_delay": tuning["delay_tspc"]}, BRIDGES)
-    params = {"osc_f0": fit[0], "osc_i0": fit[1], "osc_gain": fit[2], "osc_curve": fit[3], "osc_level": level,
-              "osc_swing": amplitude, **delays}
+    lag = blocks["lag_int"] + tuning["divider_delay"]
+    params = {"osc_f0": fit[0], "osc_i0": fit[1], "osc_gain": fit[2], "osc_curve": fit[3], "osc_lag": lag,
+              "ring_delay": tuning["divider_delay"]}
     figures = {"fit_itune_ua": currents["centre"] * 1e6, "fit_f0_ghz": fit[0] / 1e9,
                "fit_gain_ghz_per_ma": fit[2] / 1e12,
                "fit_curvature_pct": fit[3] * (currents["high"] - currents["low"]) / fit[2] * 100,
-               "fit_kv_prop_ratio": kv_prop / tuning["kv_prop"], "fit_ramp_level_v": level,
-               "fit_ramp_swing_v": amplitude}
-    return "".join(f".param {name}={value:.10g}\n" for name, value in params.items()), figures
+               "fit_kv_prop_ratio": kv_prop / tuning["kv_prop"], "fit_lag_ns": lag * 1e9,
+               "fit_ring_delay_ps": tuning["divider_delay"] * 1e12}
+    lines = "".join(f".param {name}={value:.10g}\n" for name, value in params.items())
+    return lines + ".ic v(ring_phase)=0\n", figures
 
 
-def reference(late):
-    return ALIGNED.format(guess=1e9 / F_REF, settled=SETTLED_S, late=late)
+def reference(late, watched="v(outp)-v(outn)"):
+    return ALIGNED.format(guess=1e9 / F_REF, settled=SETTLED_S, late=late, watched=watched)
 
 
 PAUSED = PAUSE.format(pause=SETTLED_S + PAUSE_AFTER_S, start=SETTLED_S - WINDOW_S, last=PERIODS + 1, divide=N,
                       periods=PERIODS)
+FB_WINDOW_S = FB_PERIODS / F_REF + 5e-9
+PAUSED_FB = PAUSE.format(pause=SETTLED_S + PAUSE_AFTER_S, start=SETTLED_S - FB_WINDOW_S, last=FB_PERIODS + 1,
+                         divide=1, periods=FB_PERIODS)
 
 
 def stop_time(cycles, late):
@@ -344,18 +349,28 @@ def reference_edges(t, v, vdd, period):
 
 def model_figures(blocks, code, reference_period, errors, changes, folder):
     """The loop model from the run's own start, at the reference's own frequency, against the run's phase
-    errors and vint changes."""
+    errors and vint changes.
+
+    The run settles to a static phase offset, and its vint to a shift that cancels the proportional
+    path's mean offset once the detector runs (the pumps' mismatch charge on R_p), where the model settles
+    to zero in both; the model is given both, measured at the run's end, so that the two are compared on
+    the step's dynamics."""
     late = -errors
     params = dataclasses.replace(block_bench.loop_params(blocks, N, code), f_ref=1 / reference_period)
     (folder / "loop_params.json").write_text(json.dumps(dataclasses.asdict(params), indent=1) + "\n")
 
-    def respond(step):
-        return step_response(params, step, len(late))["phase_error"]
-
-    offset = settled_offset(late, respond)
-    model = step_response(params, late[0] - offset, len(late))
+    shift = 0.0
+    for _ in range(3):
+        offset = settled_offset(late, lambda step: step_response(params, step, len(late), shift)["phase_error"])
+        shift = settled_shift(changes, lambda moved: step_response(params, late[0] - offset, len(late), moved)["vint"],
+                              params.kv_int)
+    model = step_response(params, late[0] - offset, len(late), shift)
     gap = model_gap(late, changes, model["phase_error"], model["vint"], offset)
+    settle = settle_cycles(step_response(params, late[0] - offset, MODEL_CYCLES, shift)["phase_error"],
+                           SETTLED_WITHIN_S)
     return {"static_offset_ps": offset * 1e12, "model_step_ps": (late[0] - offset) * 1e12,
+            "model_shift_khz": shift / 1e3, "model_prop_shift_uv": shift / params.kv_prop * 1e6,
+            "model_settle_cycles": settle, "model_last_error_ps": model["phase_error"][-1] * 1e12,
             "model_vint_peak_change_mv": model["vint"][np.argmax(np.abs(model["vint"]))] * 1e3,
             "model_phase_gap_pct": gap["phase"] * 100, "model_phase_gap_cycle": gap["phase_cycle"],
             "model_vint_gap_pct": gap["vint"] * 100, "model_vint_gap_cycle": gap["vint_cycle"],
@@ -363,18 +378,24 @@ def model_figures(blocks, code, reference_period, errors, changes, folder):
 
 
 def settling_run(folder, band, code, vint, params, blocks, cycles):
-    """The loop with the fitted ring and dividers after the planted step, and the model from the same start."""
+    """The loop with the ring and dividers as phase-domain models fitted at the corner, for `cycles` after the
+    planted step, and the model from the same start."""
     used = cpu_seconds()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    saved = ("v(ref) v(fb) v(outp) v(outn) v(xcore.vint) v(od) v(xcore.ramp2) v(xcore.ramp4) v(xcore.half_p) "
-             "v(xcore.half_n) v(xcore.clk)")
+    # od is the pause's clock and must be saved for it
+    saved = "v(ref) v(fb) v(xcore.vint) v(od)"
     text, start_vint, tries = run_core(SETTLING_MODELS, folder, band, code, vint, stop_time(cycles, LATE_S),
-                                       "settling", reference(LATE_S), saved, PAUSED, params)
-    t, v = read_wrdata(folder / "settling.dat",
-                       ["ref", "fb", "outp", "outn", "vint", "od", "ramp2", "ramp4", "half_p", "half_n", "clk"])
-    reference_period, frequency, gap = aligned_start(folder, "settling", t, v, text)
-    ref = reference_edges(t, v, vdd, reference_period)
+                                       "settling", reference(LATE_S, "v(fb)-{vdd/2}"), saved, PAUSED_FB, params,
+                                       SETTLING_STEP)
+    t, v = read_wrdata(folder / "settling.dat", ["ref", "fb", "vint", "od"])
+    reference_period = figure(text, "reference_ns") * 1e-9
     fb = edges(t, v["fb"], vdd / 2, "rise", hysteresis=vdd / 10)
+    frequency = N * window_frequency(fb, SETTLED_S - FB_WINDOW_S, SETTLED_S)
+    gap = (frequency * reference_period / N - 1) * 1e6
+    if abs(gap) > START_GAP_PPM:
+        raise MeasureError(f"settling: the reference's period, set in the run, is {gap:.1f} ppm off the ring's "
+                           "settled period")
+    ref = reference_edges(t, v, vdd, reference_period)
     errors = phase_errors(ref, fb, period=reference_period)
     if len(errors) < cycles:
         raise MeasureError(f"settling: {len(errors)} reference cycles measured, {cycles} expected")
@@ -382,20 +403,11 @@ def settling_run(folder, band, code, vint, params, blocks, cycles):
     np.savetxt(folder / "trajectory.csv", np.column_stack([np.arange(len(errors)), -errors * 1e12, changes * 1e6]),
                fmt=["%d", "%.4f", "%.3f"], delimiter=",", header="cycle,late_ps,vint_change_uv", comments="")
 
-    # the model's dividers as they ran, against the transistor delays they were fitted to
-    settled = t >= SETTLED_S
-    ring = crossings(t[settled], (v["ramp2"] - v["ramp4"])[settled], 0.05)
-    half = crossings(t[settled], (v["half_p"] - v["half_n"])[settled], 0.05)
-    clk = crossings(t[settled], v["clk"][settled] - vdd / 2, 0.1)
-    clocked = edges(t[settled], v["clk"][settled], vdd / 2, "rise", 0.1)
-    divider = (block_bench.stage_delay(ring, half) + block_bench.stage_delay(half, clk)
-               + block_bench.stage_delay(clocked, fb[fb >= SETTLED_S]))
-
     figures = {"settling_vint_v": start_vint, "settling_op_tries": tries,
                "settling_open_frequency_ghz": frequency / 1e9,
                "settling_reference_offset_ppm": (N / reference_period / (N * F_REF) - 1) * 1e6,
-               "settling_start_offset_ppm": gap,
-               "settling_divider_delay_ps": divider * 1e12}
+               "settling_start_offset_ppm": gap, "settling_cycles": len(errors),
+               "settling_last_error_ps": errors[-1] * 1e12}
     figures.update({f"phase_error_{cycle}_ps": error * 1e12 for cycle, error in enumerate(errors, start=1)})
     figures.update({
         "lock_drift_ps": lock_drift(errors) * 1e12,
@@ -442,6 +454,7 @@ def check_run(folder, band, code, vint):
                "check_start_offset_ppm": gap}
     figures.update({f"check_phase_error_{cycle}_ps": error * 1e12 for cycle, error in enumerate(errors, start=1)})
     figures.update({
+        "check_last_error_ps": errors[-1] * 1e12,
         "check_vint_change_mv": changes[-1] * 1e3,
         "check_fb_periods": len(counts),
         "check_count_min": int(counts.min()),
@@ -514,7 +527,9 @@ def lock_route(folder, blocks, band, code, vint, models, cycles):
     print(f"power_without_ldo_mw = {power:.3f}")
 
     # the model from the same start, at the reference's own frequency
-    formats = {"static_offset_ps": ".3f", "model_step_ps": ".3f", "model_vint_peak_change_mv": ".4f",
+    formats = {"static_offset_ps": ".3f", "model_step_ps": ".3f", "model_shift_khz": ".2f",
+               "model_prop_shift_uv": ".2f", "model_settle_cycles": "",
+               "model_last_error_ps": ".3f", "model_vint_peak_change_mv": ".4f",
                "model_phase_gap_pct": ".2f", "model_phase_gap_cycle": "", "model_vint_gap_pct": ".2f",
                "model_vint_gap_cycle": "", "model_error_pct": ".2f"}
     for name, value in model_figures(blocks, code, reference_period, errors, changes, folder).items():
@@ -541,6 +556,12 @@ def two_run_route(folder, blocks, band, code, vint, cycles):
     print("settling run's bench models fitted to the blocks above")
     show(fit)
 
+    # the settling run goes on until the model from the planted step has settled, and ten cycles more
+    planned = settle_cycles(step_response(block_bench.loop_params(blocks, N, code), LATE_S, MODEL_CYCLES)
+                            ["phase_error"], SETTLED_WITHIN_S)
+    cycles = max(cycles, planned + LOCKED)
+    print(f"settling_planned_cycles = {cycles}")
+
     with ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork")) as pool:
         settling = pool.submit(settling_run, folder, band, code, vint, params, blocks, cycles)
         check = pool.submit(check_run, folder, band, code, vint)
@@ -548,8 +569,9 @@ def two_run_route(folder, blocks, band, code, vint, cycles):
 
     # The behavioural ring settles at once, so the frequency still creeping on transistors after start
     # (design review R4-6) stays out of the settling run and of model_error_pct.
-    print("settling run: osc_core and the dividers as bench models fitted at this corner, every other block "
-          f"on transistors, {cycles} reference cycles after a {LATE_S * 1e12:.0f} ps step")
+    print("settling run: osc_core, band_bank, the dividers and buf_cml as phase-domain bench models fitted at "
+          f"this corner, every other block on transistors, {cycles} reference cycles after a "
+          f"{LATE_S * 1e12:.0f} ps step")
     show(settled)
     print(f"check run: every block on transistors, {CHECK_CYCLES} reference cycles from lock after a "
           f"{CHECK_LATE_S * 1e12:.0f} ps offset; dj_pp_ps and power over the last {DJ_CYCLES}")
@@ -564,9 +586,9 @@ def two_run_route(folder, blocks, band, code, vint, cycles):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    # The two-run route's settling run drifts more over its last ten cycles than the transistor run did
-    # (design notes, "Two-run route"), so the transistor run stays the bench's own route.
-    parser.add_argument("--route", choices=("transistor", "two-run"), default="transistor",
+    # The transistor run would need the zero's whole tail, some hundreds of cycles, to show a settled
+    # lock, over 30 minutes a corner (design notes, "Two-run route"), so the two-run route is the bench's own.
+    parser.add_argument("--route", choices=("transistor", "two-run"), default="two-run",
                         help="the whole transistor loop, or the settling and check runs")
     parser.add_argument("--models", default="", help="blocks to run as bench models in the transistor route")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after the planted step")

@@ -23,6 +23,7 @@ from decks import run as run_once  # noqa: E402
 from measure import MeasureError, edges, read_wrdata  # noqa: E402
 from tuning import window_frequency  # noqa: E402
 from model.loop import LoopParams, closed_loop, error_transfer  # noqa: E402
+from model.trim import CROSSOVER  # noqa: E402
 
 def run(text, name, folder):
     return run_once(text, name, Path(folder))
@@ -673,7 +674,6 @@ def measured_gain(folder, band, target):
 R_P = 1.95e3
 C_P = 6.5e-12
 C_I = 45e-12
-CROSSOVER = 2 * math.pi * 1.55e6
 
 
 def trimmed_loop(figures, kv, n):

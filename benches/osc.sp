@@ -69,10 +69,11 @@ Beven xosc.even_steer steer_rest i=max(v(even_gate),v(odd_gate))*v(xosc.even_ste
 * oscillator and its loads, with the core's wire loads
 Xosc vdd25 0 itune bias_osc start ramp1 ramp2 ramp3 ramp4 osc_core
 Xbank vdd25 0 ramp1 ramp2 ramp3 ramp4 band3 band2 band1 band0 band_bank
-Cw_ramp1 ramp1 0 8f
-Cw_ramp2 ramp2 0 8f
-Cw_ramp3 ramp3 0 8f
-Cw_ramp4 ramp4 0 8f
+* ramp wires: 220 um on metal2 and 3 and the plates' parasitics, floorplan estimate
+Cw_ramp1 ramp1 0 45f
+Cw_ramp2 ramp2 0 45f
+Cw_ramp3 ramp3 0 45f
+Cw_ramp4 ramp4 0 46f
 
 * feedback divider at N = 20
 Xdiv vdd25 0 ramp2 ramp4 bias_divider half_p half_n div2_cml

@@ -1,5 +1,5 @@
-"""Figures of the loop bench's two runs: the behavioural ring and dividers fitted for the settling run, and the
-count and correction of the check run on transistors."""
+"""Figures of the loop bench's two runs: the behavioural ring and dividers fitted for the settling run, how
+long it runs, and the count and correction of the check run on transistors."""
 
 import math
 
@@ -39,34 +39,18 @@ def fitted_frequency(fit, current):
     return f0 + gain * (current - i0) + curve * (current - i0) ** 2
 
 
-def bridge_delays(delays, allowances):
-    """Each stage's delay less the time its model's bridges take to reach the crossing that was timed."""
-    if set(delays) != set(allowances):
-        raise MeasureError(f"delays for {sorted(delays)}, allowances for {sorted(allowances)}")
-    result = {}
-    for stage, delay in delays.items():
-        if not math.isfinite(delay):
-            raise MeasureError(f"{stage}: delay is not finite")
-        result[stage] = delay - allowances[stage]
-        if not result[stage] > 0:
-            raise MeasureError(f"{stage}: measured delay {delay * 1e12:.1f} ps is shorter than its model's "
-                               f"bridges ({allowances[stage] * 1e12:.1f} ps)")
-    return result
-
-
-def swing(t, v, t0, t1):
-    """Middle level and half the peak-to-peak swing of v over [t0, t1]."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.ndim != 1:
-        raise MeasureError("time and signal must be one-dimensional and of one length")
-    inside = v[(t >= t0) & (t <= t1)]
-    if inside.size < 4:
-        raise MeasureError(f"{inside.size} points between {t0:.4g} s and {t1:.4g} s")
-    high, low = float(inside.max()), float(inside.min())
-    if not high > low:
-        raise MeasureError("the signal does not move in the window")
-    return (high + low) / 2, (high - low) / 2
+def settle_cycles(errors, within):
+    """Reference cycles from the step until the phase error stays within `within` for good: the index of
+    the first error after the last one outside."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError("phase errors must be finite, at least two")
+    if not within > 0:
+        raise MeasureError("the settling bound must be positive")
+    outside = np.nonzero(np.abs(errors) > within)[0]
+    if outside.size and outside[-1] == errors.size - 1:
+        raise MeasureError(f"the phase error is still {errors[-1] * 1e12:.3g} ps after {errors.size} cycles")
+    return int(outside[-1] + 1) if outside.size else 0
 
 
 # check run

@@ -18,7 +18,7 @@ T {ramp1 switched capacitors} 0 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C10 model=cap_cmim w=3.9u l=3.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=ramp1}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=p10}
-T {23 fF step puts the lowest band at 1.41 GHz at fast 125 C} 130 -20 0 0 0.2 0.2 {}
+T {23 fF step puts the lowest band near 1.1 GHz at fast 125 C} 130 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l3 sig_type=std_logic lab=p10}
 C {lab_pin.sym} -20 140 0 0 {name=l4 sig_type=std_logic lab=band0}

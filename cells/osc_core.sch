@@ -14,17 +14,17 @@ C {iopin.sym} -400 180 0 0 {name=p7 lab=ramp2}
 C {iopin.sym} -400 210 0 0 {name=p8 lab=ramp3}
 C {iopin.sym} -400 240 0 0 {name=p9 lab=ramp4}
 T {timing capacitors} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=8.5u l=8.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=ramp1}
 T {at least half of band 0's node, against vdd25 so the levels ride on the supply} 130 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 140 0 0 {name=C2 model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 140 0 0 {name=C2 model=cap_cmim w=8.5u l=8.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 110 0 0 {name=l3 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 0 170 0 1 {name=l4 sig_type=std_logic lab=ramp2}
-C {sg13g2_pr/cap_cmim.sym} 0 280 0 0 {name=C3 model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 280 0 0 {name=C3 model=cap_cmim w=8.5u l=8.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 250 0 0 {name=l5 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 0 310 0 1 {name=l6 sig_type=std_logic lab=ramp3}
-C {sg13g2_pr/cap_cmim.sym} 0 420 0 0 {name=C4 model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 420 0 0 {name=C4 model=cap_cmim w=8.5u l=8.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 390 0 0 {name=l7 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 0 450 0 1 {name=l8 sig_type=std_logic lab=ramp4}
 T {charging pairs} 520 -80 0 0 0.3 0.3 {}

@@ -2136,3 +2136,66 @@ make estimates kept one corner
    ``make estimates`` at d02f374 (2026-12-23, schematic) gave rj 31.6 ps at typical and 37.5 ps at
    slow, pn_1mhz -71.2 and -70.2 dBc/Hz, and at fast no value (the frozen deck found no operating
    point); ``make bias-kick`` was not run since.
+
+Ramp loads from the floorplan
+-----------------------------
+
+Each ramp carried a flat 8 fF of wire. Its load now comes from a floorplan of osc_core. The four
+stages stand in a row at a pitch of about 30 um, each timing capacitor beside its stage and each
+ramp's band plates above it, and the stall detectors, the divider and the buffer sit at the row's
+end. Each ramp runs the whole row on its own Metal3 track between ground shields, 140 um from stage 1
+to the divider and buffer inputs, so that the four see equal wiring, and 25 um more along its band
+plates. Its Metal2 drops add 55 um, of which 25 um lie inside its stage, 10 um reach the next
+stage's dump base, 10 um rise to the band plates and 5 um each reach the stall detector and the
+divider or buffer input. The start switch Ms4 adds 5 um of Metal2 to ramp4.
+
+Magic's extraction of test wires with the kit's rules (``libs.tech/magic/ihp-sg13g2-extract.tech``,
+whose Metal3 terms are 11.994 aF per square um to the substrate, 31.352 aF/um of fringe and 37.679
+aF/um of sidewall over the spacing in um) gives 0.159 fF/um for a 0.4 um Metal3 track with ground
+shields 0.84 um away and Metal2 and Metal4 wires crossing it. It gives 0.208 fF/um for a 0.4 um
+Metal2 drop with a neighbour 0.42 um away, over Metal1 at half cover and under crossing Metal3. The
+OpenROAD platform's table (``platforms/ihp-sg13g2/setRC.tcl``) gives 0.183 and 0.169 fF/um for
+Metal3 and Metal2. The routes carry 37.7 fF, and 38.7 fF on ramp4.
+
+The junctions on the ramps are simulated already. The kit's MOS subcircuits compute ad, as, pd and
+ps from w and ng when the schematic leaves them at zero, as every cell here does, and the npn13G2
+model carries its collector-substrate capacitance. The cap_cmim model holds no plate parasitics. The
+ramp side of each timing capacitor is its Metal5 bottom plate, which Magic's extraction of the kit's
+cell at 8.5 um puts at 1.74 fF to the substrate and 0.81 fF to the top plate's feed on vdd25, and
+the top plates of a ramp's four band capacitors add 3.96 fF to the substrate. Each ramp then carries
+44.2 fF and ramp4 45.2 fF, so ``spice/yucsaw_core.spice``, the osc bench and ``decks.oscillator``
+now carry 45 fF on ramp1 to ramp3 and 46 fF on ramp4.
+
+With these loads and the timing capacitors at 9.1 um, band 0 at slow reached 2.161 GHz at the
+highest control, 2.9 % over range_high's 2.1 GHz and short of the 10 % the top band keeps. The
+timing capacitors are now 8.5 um square (110 fF at typical against 126 fF), which moves the band
+table up, the top band most. The cmim stays over half of band 0's node. The ramps' slopes in hand
+decks of the osc bench with 25 to 85 fF on each ramp (band 0 at the highest control) put that node
+near 204, 194 and 179 fF at slow, typical and fast, of which the cmim is 121, 110 and 99 fF.
+
+.. table:: Osc bench, schematic
+
+   ===================================  ======  ======  ========  ======  =====  ===========
+   run                                  fmin    fmax    overlap   stress  stall  reset_error
+   ===================================  ======  ======  ========  ======  =====  ===========
+   before, typical                      0.871   3.365   63.6 %    0.073   1.16   2.61 %
+   before, slow                         0.722   2.619   61.3 %    0.135   1.42   11.12 %
+   before, fast                         1.081   4.165   65.6 %    0.017   0.94   0.36 %
+   before, fast, 125 C, low supplies    1.156   4.039   67.3 %    0.136   0.94   13.61 %
+   45 fF, 9.1 um, slow                  0.676   2.161   66.1 %    0.138   1.51   10.85 %
+   after, typical                       0.834   2.961   66.6 %    0.088   1.22   2.70 %
+   after, slow                          0.697   2.355   64.2 %    0.137   1.47   10.88 %
+   after, fast                          1.027   3.582   69.6 %    0.029   0.99   0.08 %
+   after, fast, 125 C, low supplies     1.098   3.499   69.8 %    0.138   0.98   13.19 %
+   ===================================  ======  ======  ========  ======  =====  ===========
+
+Frequencies are in GHz, the stress margin in V and the stall recovery in ns. The rows before come
+from the sign-off run of 2026-12-23 (commit d02f374), with 8 fF and 9.1 um, and the others are
+design runs of 2026-12-24 (schematic). At fast, 125 C and low supplies the figures before other than
+fmin and overlap come from a hand run of the bench's deck with the old loads (2026-12-24,
+schematic), which repeats the sign-off run's 1.156 GHz and 67.3 %. The top band at slow now keeps
+12.2 % over 2.1 GHz. The lowest band moves down at every corner, and every overlap rises. The
+divide_range bench keeps its 8 fF on the divider inputs, since there the stand-ins set the ramp's
+voltage through 1 kOhm, and 45 fF behind it would add a 45 ps low-pass that the ring does not have.
+Its steps still span the new range at every corner. The blocks, pump, drift and loop benches take
+the new loads through ``decks.oscillator`` and were not run.

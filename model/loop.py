@@ -12,8 +12,7 @@ sampling left out, the crossover is K = Icp_p R_p Kv_p / N and the zero K wz = I
 The tune path does not move the frequency at once: after a step of vprop or vint the ring follows some
 nanoseconds later and settles over some tens, and each path can carry that lag as the equivalent delay
 the blocks bench measures (the first moment of its step response), which is exact at frequencies well
-below the inverse of its settling time and so at the loop's crossover. The benches still build the
-loop without it: with it the bandwidth at slow exceeds its row at the trim's present target.
+below the inverse of its settling time and so at the loop's crossover.
 """
 
 import math
@@ -179,9 +178,11 @@ def _int_integral(start, change, width, t):
     return start * t + change * t * t / (2 * width)
 
 
-def step_response(p, phase_step, cycles):
+def step_response(p, phase_step, cycles, frequency_offset=0.0):
     """Phase error (s) at each reference edge after the reference steps `phase_step` late, and the change
-    of vint (V) from its locked value at each edge, before that edge's pump pulse.
+    of vint (V) from its locked value at each edge, before that edge's pump pulse. `frequency_offset` (Hz)
+    moves the oscillator from the first edge on, as the proportional path's mean shift does once the
+    detector starts and the pumps' mismatch charge reaches R_p; the integral path takes it over.
 
     Each cycle the pumps deliver a pulse as wide as the phase error (the reset pulse has both pumps on and
     cancels), which charges C_i and R_p C_p exactly; the oscillator integrates Kv_prop vprop + Kv_int vint.
@@ -189,8 +190,8 @@ def step_response(p, phase_step, cycles):
     frequency follows each control its path's lag later, so the part of a cycle after T - delay - lag
     counts towards the edge after next. A positive error means the reference is late, which the down
     pump answers."""
-    if not math.isfinite(phase_step):
-        raise ValueError("the phase step is not finite")
+    if not math.isfinite(phase_step) or not math.isfinite(frequency_offset):
+        raise ValueError("the phase step or the frequency offset is not finite")
     cycles = int(cycles)
     if cycles < 1:
         raise ValueError("at least one cycle is needed")
@@ -219,7 +220,7 @@ def step_response(p, phase_step, cycles):
         whole_prop, vprop = _prop_integral(vprop, sign * p.icp_prop, width, p.r_p, tau, period)
         area_int = _int_integral(level, change, width, seen_int)
         whole_int = _int_integral(level, change, width, period)
-        phase += carried + (p.kv_prop * area_prop + p.kv_int * area_int) / p.n
+        phase += carried + (p.kv_prop * area_prop + p.kv_int * area_int + frequency_offset * period) / p.n
         carried = (p.kv_prop * (whole_prop - area_prop) + p.kv_int * (whole_int - area_int)) / p.n
         level += change
     return {"cycle": np.arange(cycles), "phase_error": errors, "vint": vint}

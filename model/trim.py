@@ -9,10 +9,15 @@ PRESET_STEP = 0.3
 CODES = 32
 CODE_NOMINAL = 16
 
-# design targets of the loop: K = 2 pi 1.55 MHz (rad/s) with Icp_p R_p = 0.195 V, so Kv/N = K / (Icp_p R_p)
-# in Hz/V, 49.9 MHz/V, since the 2 pi of the detector and of the oscillator cancel
-CROSSOVER = 2 * math.pi * 1.55e6
-ICP_RP = 0.195
+# design targets of the loop: K = 2 pi 1.37 MHz (rad/s), which with the tune path's lag of 4 to 6 ns gives a
+# closed-loop bandwidth near 2 MHz. The counts see Kv of vint; K takes Kv of vprop, 1.055 times it, Icp_p R_p
+# at the nominal code, 0.172 V, and the detector's 1.14 times the static pump charge per phase, all as
+# measured at typical (blocks bench), so the target Kv/N of vint is K / (0.172 V 1.14 1.055) in Hz/V,
+# 41.6 MHz/V, since the 2 pi of the detector and of the oscillator cancel
+CROSSOVER = 2 * math.pi * 1.37e6
+ICP_RP = 0.172
+DETECTOR_GAIN = 1.14
+PROP_OVER_INT = 1.055
 
 
 class TrimError(ValueError):
@@ -24,9 +29,10 @@ class TrimError(ValueError):
         self.factor = factor
 
 
-def nominal_difference(f_ref, window=WINDOW, step=PRESET_STEP, crossover=CROSSOVER, icp_rp=ICP_RP):
-    """Count difference between the presets for the nominal Kv/N."""
-    kv_over_n = crossover / icp_rp
+def nominal_difference(f_ref, window=WINDOW, step=PRESET_STEP, crossover=CROSSOVER, icp_rp=ICP_RP,
+                       detector=DETECTOR_GAIN, prop_over_int=PROP_OVER_INT):
+    """Count difference between the presets for the nominal Kv/N of vint."""
+    kv_over_n = crossover / (icp_rp * detector * prop_over_int)
     return window * kv_over_n * step / f_ref
 
 

@@ -1,5 +1,6 @@
 * Yucsaw synthesiser core: the leaf cells and the wires between them
-* Wire loads are estimates from the floorplan: 0.2 fF per um of route, on inter-block nets only.
+* Wire loads are estimates from the floorplan: 0.2 fF per um of route on the inter-block nets, and the
+* ramps' own estimate below.
 
 .subckt yucsaw_core vdd25 vdd12 vss ref enable start band3 band2 band1 band0 nsel1 nsel0
 + code4 code3 code2 code1 code0 preset cal_sel1 cal_sel0 clk_out_p clk_out_n fb vbg
@@ -32,10 +33,12 @@ Cw_itune itune vss 12f
 * oscillator
 Xosc vdd25 vss itune bias_osc start ramp1 ramp2 ramp3 ramp4 osc_core
 Xbank vdd25 vss ramp1 ramp2 ramp3 ramp4 band3 band2 band1 band0 band_bank
-Cw_ramp1 ramp1 vss 8f
-Cw_ramp2 ramp2 vss 8f
-Cw_ramp3 ramp3 vss 8f
-Cw_ramp4 ramp4 vss 8f
+* ramp wires: 220 um on metal2 and 3 and the plates' parasitics, floorplan estimate; ramp4 also reaches
+* the start switch
+Cw_ramp1 ramp1 vss 45f
+Cw_ramp2 ramp2 vss 45f
+Cw_ramp3 ramp3 vss 45f
+Cw_ramp4 ramp4 vss 46f
 
 * feedback divider
 Xdiv2 vdd25 vss ramp2 ramp4 bias_divider half_p half_n div2_cml

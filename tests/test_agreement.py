@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from agreement import model_gap, settled_offset, vint_changes
+from agreement import model_gap, settled_offset, settled_shift, vint_changes
 from measure import MeasureError
 
 PS = 1e-12
@@ -154,3 +154,38 @@ def test_settled_offset_needs_enough_cycles_and_a_whole_model():
         settled_offset(late, lambda step: linear_model(step)[:-1])
     with pytest.raises(MeasureError):
         settled_offset(late, lambda step: np.full(CYCLES.size, np.nan))
+
+
+# frequency shift taken over by vint
+
+KV = 0.97e9
+LONG = np.arange(120)
+
+
+def shifted_vint(shift):
+    """vint of a loop after a step and a frequency shift: the step's swing returns, the shift's stays."""
+    return -0.6e-3 * np.exp(-LONG / 30.0) * np.sin(LONG / 12.0) - shift / KV * (1 - np.exp(-LONG / 15.0))
+
+
+def test_settled_shift_recovers_a_known_shift_of_either_sign():
+    for shift in (200e3, -150e3):
+        assert settled_shift(shifted_vint(shift), shifted_vint, KV) == pytest.approx(shift, rel=1e-6)
+
+
+def test_settled_shift_counts_only_what_the_model_has_not_left():
+    # a run whose vint has not yet come back from the step: the model's own remainder is not taken as shift
+    def slow(shift):
+        return -0.6e-3 * np.exp(-LONG / 60.0) - shift / KV * (1 - np.exp(-LONG / 15.0))
+    assert abs(slow(0.0)[-1]) > 0.05e-3
+    assert settled_shift(slow(80e3), slow, KV) == pytest.approx(80e3, rel=1e-6)
+
+
+def test_settled_shift_fails_on_bad_input():
+    with pytest.raises(MeasureError):
+        settled_shift(shifted_vint(0.0)[:8], shifted_vint, KV)
+    with pytest.raises(MeasureError):
+        settled_shift(shifted_vint(1e5), shifted_vint, 0.0)
+    with pytest.raises(MeasureError):
+        settled_shift(shifted_vint(1e5), lambda shift: shifted_vint(shift)[:-1], KV)
+    with pytest.raises(MeasureError):
+        settled_shift(np.full(LONG.size, np.nan), shifted_vint, KV)

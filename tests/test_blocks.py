@@ -348,7 +348,7 @@ def loop_blocks():
     return {"f_ref": 100e6, "tuning": {20: {"kv_prop": 1.1e9, "kv_int": 0.9e9, "divider_delay": 500e-12}},
             "cp_prop": {0: 50e-6, 16: 100e-6, 31: 130e-6}, "cp_int": {0: 6e-6, 16: 12e-6, 31: 16e-6},
             "pd_gain_prop_ratio": 1.2, "pd_gain_int_ratio": 1.1, "r_p": 2000.0, "c_p": 6.5e-12,
-            "c_i": 60e-12, "detector_delay": 300e-12, "reset": 150e-12}
+            "c_i": 60e-12, "detector_delay": 300e-12, "reset": 150e-12, "lag_prop": 4.8e-9, "lag_int": 4.6e-9}
 
 
 def test_loop_params_pair_each_pump_with_its_own_gains():
@@ -359,7 +359,7 @@ def test_loop_params_pair_each_pump_with_its_own_gains():
     assert (p.kv_prop, p.kv_int) == (pytest.approx(1.1e9), pytest.approx(0.9e9))
     assert (p.icp_prop, p.icp_int) == (pytest.approx(120e-6), pytest.approx(13.2e-6))
     assert p.delay == pytest.approx(800e-12)
-    assert (p.lag_prop, p.lag_int) == (0.0, 0.0)
+    assert (p.lag_prop, p.lag_int) == (pytest.approx(4.8e-9), pytest.approx(4.6e-9))
     assert (p.r_p, p.c_p, p.c_i, p.reset, p.n) == (2000.0, 6.5e-12, 60e-12, 150e-12, 20)
     assert p.crossover == pytest.approx(13.2e6)
 

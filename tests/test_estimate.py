@@ -120,7 +120,7 @@ def test_jitter_figures_take_n_20_and_the_trimmed_loop(monkeypatch):
                 "vpreset_high": 0.75, "cp_prop": {0: 50e-6, 8: 75e-6, 16: 100e-6, 24: 115e-6, 31: 130e-6},
                 "cp_int": {0: 6e-6, 8: 9e-6, 16: 12e-6, 24: 14e-6, 31: 16e-6}, "pd_gain_prop_ratio": 1.0,
                 "pd_gain_int_ratio": 1.0, "r_p": 1950.0, "c_p": 6.5e-12, "c_i": 60e-12,
-                "detector_delay": 300e-12, "reset": 320e-12,
+                "detector_delay": 300e-12, "reset": 320e-12, "lag_prop": 4.6e-9, "lag_int": 4.6e-9,
                 "tuning": {20: {"kv_prop": 1.1e9, "kv_int": 0.9e9, "divider_delay": 500e-12,
                                 "f_low": 1.85e9, "f_centre": 2.0e9, "f_high": 2.15e9}}}
     taken = {}
@@ -148,7 +148,7 @@ def test_jitter_figures_without_an_estimate_print_no_rj(monkeypatch, capsys):
                 "cp_prop": {0: 50e-6, 8: 75e-6, 16: 100e-6, 24: 115e-6, 31: 130e-6},
                 "cp_int": {0: 6e-6, 8: 9e-6, 16: 12e-6, 24: 14e-6, 31: 16e-6}, "pd_gain_prop_ratio": 1.0,
                 "pd_gain_int_ratio": 1.0, "r_p": 1950.0, "c_p": 6.5e-12, "c_i": 60e-12,
-                "detector_delay": 300e-12, "reset": 320e-12,
+                "detector_delay": 300e-12, "reset": 320e-12, "lag_prop": 4.6e-9, "lag_int": 4.6e-9,
                 "tuning": {20: {"kv_prop": 1.1e9, "kv_int": 0.9e9, "divider_delay": 500e-12,
                                 "f_low": 1.85e9, "f_centre": 2.0e9, "f_high": 2.15e9}}}
     assert blocks.jitter_figures(Path("."), "* header\n", measured) == {}

@@ -57,24 +57,36 @@ def test_supply_power_from_the_currents_drawn():
 
 
 def test_model_figures_agree_with_the_model_s_own_response(tmp_path, monkeypatch):
-    # a run that is the model's own answer to a 300 ps step gives no gap, no offset and that step
+    # a settled run that is the model's own answer to a 300 ps step gives no gap, no offset, no shift and
+    # that step
     import json
 
     import loop
     from model.loop import LoopParams, step_response
     params = LoopParams(**json.loads(LOOP_PARAMS))
     monkeypatch.setattr(loop.block_bench, "loop_params", lambda blocks, n, code: params)
-    model = step_response(params, 300e-12, 40)
+    model = step_response(params, 300e-12, 400)
     figures = loop.model_figures({}, 18, 1 / params.f_ref, -model["phase_error"], model["vint"], tmp_path)
     assert figures["model_error_pct"] == pytest.approx(0.0, abs=1e-3)
     assert figures["static_offset_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["model_shift_khz"] == pytest.approx(0.0, abs=0.01)
     assert figures["model_step_ps"] == pytest.approx(300.0, abs=1e-3)
+    assert 0 < figures["model_settle_cycles"] < 400
     assert (tmp_path / "loop_params.json").exists()
 
-    # vint moving the other way is a gap of 200 % in size and sign
+    # a run settled 5 ps late with its vint shifted by a 150 kHz offset: both read back, no gap
+    shifted = step_response(params, 295e-12, 400, frequency_offset=150e3)
+    figures = loop.model_figures({}, 18, 1 / params.f_ref, -(shifted["phase_error"] + 5e-12), shifted["vint"],
+                                 tmp_path)
+    assert figures["static_offset_ps"] == pytest.approx(5.0, abs=1e-3)
+    assert figures["model_shift_khz"] == pytest.approx(150.0, rel=1e-4)
+    assert figures["model_error_pct"] == pytest.approx(0.0, abs=1e-3)
+
+    # vint moving the other way is a gap of 200 % in size and sign (the settled run's last vint, a few
+    # nanovolts, reads as a shift of a few hertz)
     flipped = loop.model_figures({}, 18, 1 / params.f_ref, -model["phase_error"], -model["vint"], tmp_path)
-    assert flipped["model_vint_gap_pct"] == pytest.approx(200.0, rel=1e-6)
-    assert flipped["model_error_pct"] == pytest.approx(200.0, rel=1e-6)
+    assert flipped["model_vint_gap_pct"] == pytest.approx(200.0, abs=0.5)
+    assert flipped["model_error_pct"] == pytest.approx(200.0, abs=0.5)
 
 
 LOOP_PARAMS = """{"f_ref": 1e8, "n": 20, "kv_prop": 9.5e8, "kv_int": 9.4e8, "icp_prop": 9.8e-05, "icp_int": 1.2e-05,

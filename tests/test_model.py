@@ -174,6 +174,20 @@ def test_step_response_settles_and_vint_returns():
     assert late["phase_error"] == pytest.approx(-step_response(p, 100e-12, 40)["phase_error"])
 
 
+def test_frequency_offset_is_taken_over_by_the_integral_path():
+    p = LoopParams(**NOMINAL)
+    for offset in (200e3, -150e3):
+        response = step_response(p, 0.0, 1500, frequency_offset=offset)
+        # no pulse at the first edge, so the ring gains offset T / N of a cycle by the second:
+        # 200 kHz x (10 ns)^2 / 20 = 1 ps, feedback early, so the reference reads late
+        assert response["phase_error"][1] == pytest.approx(offset * p.period**2 / p.n, rel=1e-9)
+        # the integral path cancels it for good and the phase returns
+        assert response["vint"][-1] == pytest.approx(-offset / p.kv_int, rel=1e-3)
+        assert abs(response["phase_error"][-1]) < 0.01e-12
+    with pytest.raises(ValueError):
+        step_response(p, 0.0, 10, frequency_offset=float("nan"))
+
+
 def test_step_response_rejects_a_cycle_slip_and_garbage():
     p = LoopParams(**NOMINAL)
     with pytest.raises(ValueError):
@@ -206,8 +220,11 @@ def test_frequencies_must_be_positive():
 
 
 def test_nominal_count_difference():
-    # 1024 cycles times Kv/N = 49.9 MHz/V times 0.3 V over 100 MHz
-    assert nominal_difference(100e6) == pytest.approx(153.4, abs=0.1)
+    # 1024 cycles times Kv/N = 2 pi 1.37 MHz / (0.172 V x 1.14 x 1.055) = 41.6 MHz/V times 0.3 V over 100 MHz
+    assert nominal_difference(100e6) == pytest.approx(127.8, abs=0.1)
+    # the detector's gain and vprop's larger Kv each divide the Kv of vint that the trim aims at
+    assert nominal_difference(100e6, detector=1.0) == pytest.approx(145.7, abs=0.1)
+    assert nominal_difference(100e6, prop_over_int=1.0) == pytest.approx(134.8, abs=0.1)
 
 
 def test_count_takes_whole_edges():

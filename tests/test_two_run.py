@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from two_run import bridge_delays, correction_sign, counts_per_period, fitted_frequency, frequency_fit, swing
+from two_run import correction_sign, counts_per_period, fitted_frequency, frequency_fit, settle_cycles
 
 PS = 1e-12
 UV = 1e-6
@@ -42,41 +42,38 @@ def test_fit_fails_on_a_ring_it_cannot_describe(currents, frequencies):
         frequency_fit(currents, frequencies)
 
 
-# divider delays
+# settling time
 
-def test_bridge_delays_take_off_each_allowance():
-    delays = bridge_delays({"div2_delay": 78 * PS, "tspc_delay": 538 * PS},
-                           {"div2_delay": 20 * PS, "tspc_delay": 23 * PS})
-    assert delays["div2_delay"] == pytest.approx(58 * PS)
-    assert delays["tspc_delay"] == pytest.approx(515 * PS)
+def test_settle_cycles_of_a_decaying_tail():
+    # 300 ps halving each cycle: 300, 150, 75, ... 1.17 ps at cycle 8, 0.59 ps at cycle 9
+    errors = 300 * PS * 0.5 ** np.arange(20)
+    assert settle_cycles(errors, 1 * PS) == 9
+    assert settle_cycles(errors, 2 * PS) == 8
 
 
-@pytest.mark.parametrize("delays, allowances", [
-    ({"div2_delay": 15 * PS}, {"div2_delay": 20 * PS}),
-    ({"div2_delay": 78 * PS}, {"tspc_delay": 20 * PS}),
-    ({"div2_delay": float("nan")}, {"div2_delay": 20 * PS}),
+def test_settle_cycles_counts_a_late_excursion_of_either_sign():
+    errors = np.zeros(30)
+    errors[0] = 300 * PS
+    assert settle_cycles(errors, 1 * PS) == 1
+    errors[17] = -1.5 * PS
+    assert settle_cycles(errors, 1 * PS) == 18
+    errors[17] = 1.5 * PS
+    assert settle_cycles(errors, 1 * PS) == 18
+
+
+def test_settle_cycles_of_a_run_that_starts_settled():
+    assert settle_cycles(np.full(5, 0.2 * PS), 1 * PS) == 0
+
+
+@pytest.mark.parametrize("errors, within", [
+    (300 * PS * 0.9 ** np.arange(20), 1 * PS),
+    ([0.5 * PS], 1 * PS),
+    ([0.5 * PS, np.nan, 0.1 * PS], 1 * PS),
+    ([0.5 * PS, 0.1 * PS], 0.0),
 ])
-def test_bridge_delays_fail_on_a_delay_the_model_cannot_give(delays, allowances):
+def test_settle_cycles_fail_on_a_tail_that_never_settles_or_bad_input(errors, within):
     with pytest.raises(MeasureError):
-        bridge_delays(delays, allowances)
-
-
-# ramp level
-
-def test_swing_of_a_sine():
-    t = np.linspace(0, 10e-9, 20001)
-    v = 1.45 + 0.26 * np.sin(2 * np.pi * 2e9 * t)
-    level, amplitude = swing(t, v, 2e-9, 4e-9)
-    assert level == pytest.approx(1.45, abs=1e-4)
-    assert amplitude == pytest.approx(0.26, abs=1e-4)
-
-
-@pytest.mark.parametrize("t0, t1, flat", [(2e-9, 4e-9, True), (20e-9, 30e-9, False)])
-def test_swing_fails_without_a_moving_signal(t0, t1, flat):
-    t = np.linspace(0, 10e-9, 2001)
-    v = np.full(t.size, 1.45) if flat else np.sin(t * 1e9)
-    with pytest.raises(MeasureError):
-        swing(t, v, t0, t1)
+        settle_cycles(errors, within)
 
 
 # count per feedback period

@@ -51,18 +51,19 @@ def lock(run, out):
     params = LoopParams(**json.loads((folder / "loop_params.json").read_text()))
     model = step_response(params, values["model_step_ps"] * 1e-12, len(cycle))
     fig, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    upper.plot(cycle, late, ".-", label="transistors")
+    upper.plot(cycle, late, ".-", label="settling run")
     upper.plot(cycle, model["phase_error"] * 1e12 + values["static_offset_ps"], label="model")
     upper.set_ylabel("ref late (ps)")
     upper.legend(fontsize=8)
     upper.grid(True)
-    lower.plot(cycle, change / 1e3, ".-", label="transistors")
+    lower.plot(cycle, change / 1e3, ".-", label="settling run")
     lower.plot(cycle, model["vint"] * 1e3, label="model")
     lower.set_ylabel("vint change (mV)")
     lower.set_xlabel("reference cycle")
     lower.grid(True)
-    fig.suptitle(f"Lock at typical after the reference steps {late[0]:.0f} ps late:\nall transistors "
-                 f"(schematic) and the loop model, gap {values['model_error_pct']:.1f} %", fontsize=9)
+    fig.suptitle(f"Lock at typical after the reference steps {late[0]:.0f} ps late: the settling run (ring and\n"
+                 f"dividers as fitted models, the rest schematic) and the loop model, gap "
+                 f"{values['model_error_pct']:.1f} %", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "lock.png", dpi=80)
 
