@@ -632,7 +632,13 @@ def measure_ripple(bench, band, vint, tuning, frequencies=RIPPLE_HZ):
     return supply_sensitivity(tune, dv1, gm, level, tuning["kv_int"], tuning["f_centre"])
 
 
-def measure(folder, header, divides=DIVIDES, ripple=True, lags=True):
+# The tune path's lag is measured on vprop, which sets the crossover's phase, and the integral path is
+# given the same: the two share the path from itune on, and their lags differed by 0.03, 0.07 and 0.08 ns
+# at typical, slow and fast where both were measured (sign-off run at 3a74a18, schematic).
+LAG_CONTROLS = ("vprop",)
+
+
+def measure(folder, header, divides=DIVIDES, ripple=True, lags=True, lag_controls=LAG_CONTROLS):
     """Every block figure at the corner the header names, tuned at the bands for `divides`."""
     bench = Bench(folder, header)
     pumps = measure_pumps(bench)
@@ -662,7 +668,8 @@ def measure(folder, header, divides=DIVIDES, ripple=True, lags=True):
                                                data, (pumps["vcm"], pumps["vret"]), attempt)
 
     if lags:
-        blocks.update(lag.measure(bench, lag_deck, lock_control(blocks, locked), pumps["vret"]))
+        blocks.update(lag.measure(bench, lag_deck, lock_control(blocks, locked), pumps["vret"], lag_controls))
+        blocks.setdefault("lag_int", blocks["lag_prop"])
         blocks["cpu_lag_s"] = bench.cpu() - used
         used = bench.cpu()
     if ripple:
@@ -803,7 +810,7 @@ def block_figures(blocks):
         figures[f"kv_int_n{n}_ghz_per_v"] = tuning["kv_int"] / 1e9
         figures[f"kv_prop_n{n}_ghz_per_v"] = tuning["kv_prop"] / 1e9
         figures[f"divider_delay_n{n}_ps"] = tuning["divider_delay"] * 1e12
-    if "lag_int_response" in blocks:
+    if "lag_prop_response" in blocks:
         figures.update(lag.figures(blocks))
     return figures
 
@@ -839,7 +846,8 @@ def main():
     models = [block for block in args.models.split(",") if block]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header = deck_header(models, folder)
-    blocks = measure(folder, header)
+    # the random-jitter runs outside CI also measure vint's lag, as a check on the shared one
+    blocks = measure(folder, header, lag_controls=("vint", "vprop") if args.estimates else LAG_CONTROLS)
     write_measurements(folder / "blocks.json", blocks)
     figures = block_figures(blocks)
     loop, failed = loop_figures(blocks)

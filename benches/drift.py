@@ -31,9 +31,10 @@ LEVEL_S = 8e-9
 BAND_SETTLE_S = 1e-9
 # 5 ps moved vint_margin_v by 0.4 mV and the gain ratio by 0.4 % from 2.5 ps at typical, for 60 % of the CPU
 STEP = "5p"
-# bounds on the period of band 0 and band 15 at vcm over the corners, so that every band window holds
-# two whole periods after its settling time (band 15 near 0.8 GHz at slow)
-PERIOD_BOUNDS_S = (0.5e-9, 1.35e-9)
+# bounds on the period of band 0 and band 15 over the corners, so that every band window holds two whole
+# periods after its settling time; the periods rise faster than the band code in the upper bands (at slow
+# and 0.3 V, band 2 near 1.48 GHz and band 15 near 0.70 GHz with the ramps' floorplan loads)
+PERIOD_BOUNDS_S = (0.65e-9, 1.6e-9)
 EDGE_S = 50e-12
 # KLU misses the held ring's operating point at some corners, where the sparse solver finds it
 SOLVERS = (True, False)

@@ -6,14 +6,16 @@ from measure import MeasureError, crossings, read_wrdata, rising_times
 from tuning import window_frequency
 
 STEP_V = 0.04
-STEP_AT = 20e-9
-STOP = 52e-9
+# the held run is taken from the stepped one, so the ring's start and warming cancel and the step need
+# not wait for them
+STEP_AT = 12e-9
+STOP = 44e-9
 # the response is taken as settled over its last 12 ns, from 20 ns after the step
 TAIL = 12e-9
 # before the step the runs differ only by the solver's rounding
 SAME_BEFORE = 0.5e-12
 SAVED = "v(ramp1) v(ramp3)"
-RUNS = ("held", "vint", "vprop")
+CONTROLS = {"vint": "int", "vprop": "prop"}
 
 
 # pure measurements
@@ -100,11 +102,11 @@ def levels(held, stepped):
     return (f"pwl(0 {held:.6f} {STEP_AT:.6e} {held:.6f} {STEP_AT + 50e-12:.6e} {stepped:.6f})")
 
 
-def decks(deck, vint, vret, step=STEP_V):
-    """(run name, deck(attempt)) of the held run and of each step, for the oscillator deck of the
-    blocks bench, which takes (body, stop, data) and the attempt."""
+def decks(deck, vint, vret, controls, step=STEP_V):
+    """(run name, deck(attempt)) of the held run and of a step of each control, for the oscillator deck of
+    the blocks bench, which takes (body, stop, data) and the attempt."""
     jobs = []
-    for name in RUNS:
+    for name in ("held", *controls):
         body = (f"Vctl ctl 0 {levels(vint, vint + (step if name == 'vint' else 0))}\n"
                 f"Vctlp ctlp 0 {levels(vret, vret + (step if name == 'vprop' else 0))}\n")
         jobs.append((deck(body, STOP, f"lag_{name}.dat"), f"lag_{name}"))
@@ -117,16 +119,19 @@ def read(folder, name):
     return crossings(t, v["ramp1"] - v["ramp3"], 0.05)
 
 
-def measure(bench, deck, vint, vret):
-    """Run the held and stepped decks and read each path's response; returns lag_int and lag_prop in
-    seconds and the responses."""
-    bench.run_all(decks(deck, vint, vret))
+def measure(bench, deck, vint, vret, controls=("vint", "vprop")):
+    """Run the held deck and a stepped deck for each control and read each path's response; returns
+    lag_int or lag_prop in seconds and the responses."""
+    unknown = set(controls) - set(CONTROLS)
+    if not controls or unknown:
+        raise MeasureError(f"controls {sorted(controls)}: each must be one of {sorted(CONTROLS)}")
+    bench.run_all(decks(deck, vint, vret, controls))
     held = read(bench.folder, "held")
     result = {}
-    for name, path in (("vint", "int"), ("vprop", "prop")):
+    for name in controls:
         response = step_response(held, read(bench.folder, name), STEP_AT, STOP)
-        result[f"lag_{path}"] = response["delay"]
-        result[f"lag_{path}_response"] = response
+        result[f"lag_{CONTROLS[name]}"] = response["delay"]
+        result[f"lag_{CONTROLS[name]}_response"] = response
     result["lag_creep"] = creep(held)
     return result
 
@@ -134,7 +139,9 @@ def measure(bench, deck, vint, vret):
 def figures(blocks, crossover=2e6):
     """Printed figures of the lag at the lock band."""
     shown = {}
-    for path, control in (("int", "vint"), ("prop", "vprop")):
+    for control, path in CONTROLS.items():
+        if f"lag_{path}_response" not in blocks:
+            continue
         response = blocks[f"lag_{path}_response"]
         shown[f"lag_{control}_ns"] = response["delay"] * 1e9
         shown[f"lag_{control}_to5_ns"] = response["to_5"] * 1e9

@@ -59,8 +59,9 @@ LEAST_VINT_V = 20e-6
 
 SETTLING_MODELS = ["ring_phase"]
 # The settling run's ring moves no node at its own rate, so its step is set by the detector's and the
-# pumps' edges alone.
-SETTLING_STEP = "50p"
+# pumps' edges alone; 100 ps in place of 50 ps moved lock_drift_ps by 0.08 ps and model_error_pct by
+# 0.03 points at typical for 85 % of the CPU (design notes, "Settling run in the phase domain").
+SETTLING_STEP = "100p"
 # fb periods over which the settling run's open ring is timed before the loop closes
 FB_PERIODS = 3
 # the model's phase error must stay within this from the cycle that the settling run counts as settled
@@ -301,7 +302,7 @@ def fitted_models(blocks, folder):
                         [tuning["f_low"], tuning["f_centre"], tuning["f_high"]])
     kv_prop = (fitted_frequency(fit, currents["prop"]) - fitted_frequency(fit, currents["centre"])) / (
         windows[2][1] - windows[3][1])
-    lag = blocks["lag_int"] + tuning["divider_delay"]
+    lag = blocks["lag_prop"] + tuning["divider_delay"]
     params = {"osc_f0": fit[0], "osc_i0": fit[1], "osc_gain": fit[2], "osc_curve": fit[3], "osc_lag": lag,
               "ring_delay": tuning["divider_delay"]}
     figures = {"fit_itune_ua": currents["centre"] * 1e6, "fit_f0_ghz": fit[0] / 1e9,
@@ -319,7 +320,8 @@ def reference(late, watched="v(outp)-v(outn)"):
 
 PAUSED = PAUSE.format(pause=SETTLED_S + PAUSE_AFTER_S, start=SETTLED_S - WINDOW_S, last=PERIODS + 1, divide=N,
                       periods=PERIODS)
-FB_WINDOW_S = FB_PERIODS / F_REF + 5e-9
+# the window holds FB_PERIODS + 1 rising edges whatever fb's phase
+FB_WINDOW_S = (FB_PERIODS + 1) / F_REF + 5e-9
 PAUSED_FB = PAUSE.format(pause=SETTLED_S + PAUSE_AFTER_S, start=SETTLED_S - FB_WINDOW_S, last=FB_PERIODS + 1,
                          divide=1, periods=FB_PERIODS)
 
@@ -426,8 +428,11 @@ def check_run(folder, band, code, vint):
     used = cpu_seconds()
     vdd = float(os.environ["SIGNOFF_VDD"])
     saved = "v(ref) v(fb) v(outp) v(outn) v(xcore.vint) i(v25) i(v12) v(od)"
-    text, start_vint, tries = run_core([], folder, band, code, vint, stop_time(CHECK_CYCLES, CHECK_LATE_S), "check",
-                                       reference(CHECK_LATE_S), saved, PAUSED)
+    # the output's record runs on past the last fb edge, which comes up to 1.1 ns after its ring edge at
+    # slow, so that the count covers every fb period
+    stop = stop_time(CHECK_CYCLES, CHECK_LATE_S) + 2e-9
+    text, start_vint, tries = run_core([], folder, band, code, vint, stop, "check", reference(CHECK_LATE_S), saved,
+                                       PAUSED)
     t, v = read_wrdata(folder / "check.dat", ["ref", "fb", "outp", "outn", "vint", "i25", "i12", "od"])
     reference_period, frequency, gap = aligned_start(folder, "check", t, v, text)
     out = output_edges(t, v)

@@ -2199,3 +2199,93 @@ divide_range bench keeps its 8 fF on the divider inputs, since there the stand-i
 voltage through 1 kOhm, and 45 fF behind it would add a 45 ps low-pass that the ring does not have.
 Its steps still span the new range at every corner. The blocks, pump, drift and loop benches take
 the new loads through ``decks.oscillator`` and were not run.
+
+Bandwidth with the lag and a settled lock
+-----------------------------------------
+
+The loop model now carries the tune path's lag at every corner in CI, the trim aims the bandwidth at
+2 MHz with it, and the lock is shown by the specification's two-run route, whose settling run goes on
+until the phase step has settled. Figures are from the sign-off run at commit 3a74a18 (2026-12-24,
+``.ci/run`` on a clean clone, schematic) unless named otherwise.
+
+Trim blind to three factors
+   With the lag in the model and the trim aimed at K = 2 pi 1.55 MHz as before, the blocks bench's
+   measurements (design runs of 2026-12-24, schematic, with the ramps' floorplan loads) gave 2.48 to
+   2.55 MHz at typical, 2.50 to 2.74 MHz at slow and 2.34 to 2.40 MHz at fast. The trim counts Kv of
+   vint at the two presets and scales a nominal count difference, which assumed Icp_p R_p = 0.195 V
+   and nothing else. Three factors lie outside the counts. Icp_p R_p at the nominal code is 0.172 V at
+   typical. The detector delivers 1.14 times the static pump charge per phase on the proportional
+   pump (1.12 to 1.14 over the corners, 1.19 to 1.22 on the integral pump), from its reset overlap and
+   edges. The crossover takes Kv of vprop, which is 1.055 times Kv of vint at typical. The trim's target
+   is now K = 2 pi 1.37 MHz through all three as measured at typical (``model/trim.py``), which puts
+   the closed-loop bandwidth with the lag near 2.0 MHz. The ratios left to the corners are small,
+   since Icp_p R_p and the presets are both shares of vdd12.
+
+   ===============================  ==========  ==========  ==========
+   blocks bench                     typical     slow        fast
+   ===============================  ==========  ==========  ==========
+   lag of vprop (ns)                4.60        5.59        3.98
+   lag of vint (ns)                 4.57        5.66        3.90
+   trim codes, N = 16, 18, 20       11, 11, 11  14, 14, 15  9, 9, 10
+   trimmed K over target            0.976       1.102       0.936
+   bandwidth over N (MHz)           1.97-2.03   2.04-2.31   1.88-1.96
+   peaking (dB)                     0.98        0.81        1.23
+   vdd12_ripple_pp_ps               0.85        1.11        0.81
+   ===============================  ==========  ==========  ==========
+
+   At slow the 2 GHz band is now band 0, where vprop's Kv is 1.18 times vint's, so the trimmed K
+   stands 10 % high there. The two lags differ by at most 0.08 ns, since the two paths share the tune
+   path from itune on, so the blocks and loop benches now step vprop alone and give the integral path
+   the same lag; the lag decks also step 12 ns after start in place of 20 ns, since the held run is
+   taken from the stepped run and the start cancels. Both cut the lag's CPU, which was 225, 217 and
+   339 s of the blocks bench's 572, 543 and 850 s.
+
+Lock run inside the zero's tail
+   With K at 1.37 MHz the zero stands near K/6, and the model from a 300 ps step still drifts 10.2 to
+   10.6 ps at typical and 12.2 to 13.1 ps at fast over cycles 31 to 40 (model alone, on the design
+   runs' measurements), over lock_corners, and settles within 1 ps only after 274 cycles at typical,
+   about 330 at slow and 222 at fast. The whole transistor loop took 1087 to 1627 s of CPU for 40
+   cycles at a 5 ps step (sign-off run at d02f374), so a run until the tail has settled would take
+   over 30 minutes a corner. The loop bench takes the specification's two-run route at every corner:
+   a settling run with the ring and dividers as bench models fitted at the corner, every other block
+   on transistors, for as many cycles as the model from the planted step needs to settle within 1 ps
+   and ten more, and a check run of ten reference cycles on transistors alone, started in lock. The
+   whole transistor run stays as ``make loop-transistor``, outside CI.
+
+Settling run in the phase domain
+   The first settling run's bench models drew four sine ramps at 2 GHz and divided them with XSPICE
+   gates, so its step was still set by the ring, at 5 ms a step, and it cost as much CPU as the
+   transistors (see "Two-run route"). The bench model ``ring_phase`` integrates the ring's
+   frequency, the quadratic fit against its tune current, into a phase counted from the fitted
+   frequency, through one pole equal to the measured lag plus the divider's delay, and draws fb from
+   that phase at N = 20. No node then moves at the ring's rate, and the largest step is 100 ps.
+   At typical (design runs of 2026-12-24) 286 cycles took 86083 steps and 431 s at a 50 ps limit and
+   58175 steps and 330 s at 100 ps, with lock_drift_ps 0.11 and 0.19 and model_error_pct 8.80 and
+   8.82. The fb edge must match the transistor divider's (47 ps from 20 to 80 % at typical): with a
+   24 ps edge the loop settled 12.6 ps late against 4.0 ps with the matched edge, since the detector's
+   flip-flops do not switch at vdd/2. The model's fb window before the loop closes must hold four
+   rising edges whatever fb's phase; a 35 ns window missed one at slow in the sign-off run at 3a74a18,
+   and it is now 45 ns.
+
+vint's shift once the detector runs
+   Over the whole settling run vint settles 0.22 mV below its start at typical while the phase
+   returns to its static offset, and the model's vint returns to zero, so the gap read 27.7 % at the
+   run's last cycle. An open run of the same deck with the detector held off drifted 12 uV in 1.4 us
+   (cp_int's leakage), so the shift comes with the detector's pulses. The proportional pump's up and
+   down currents differ during the reset overlap, and about 1 fC a cycle on R_p (3 uA over the 310 ps
+   reset) lifts vprop's mean by some 0.2 mV, which the integral path takes over. The model is given
+   that shift as a frequency offset from the first edge, read from the run's settled vint as the
+   static phase offset is read from its settled phase, and the gap is then 8.8 % at typical, 9.1 %
+   at slow and 7.5 % at fast (200, 280 and 151 kHz). The settling run is judged on the step's dynamics
+   and both settled offsets are printed.
+
+Check run's record at slow
+   At slow the check run's last fb edge came 0.37 ns after the output's last edge in the record, since
+   fb follows its ring edge by 1.1 ns there, and the count per fb period failed. The check run now
+   runs 2 ns past its last reference edge.
+
+Drift bench windows at slow
+   The drift bench sizes each band's window for two periods between bounds on band 0's and band 15's
+   period. With the ramps' floorplan loads band 2 reads 1.48 GHz and band 15 0.70 GHz at slow and
+   0.3 V, and a 1.23 ns window held one edge in the sign-off run at 3a74a18. The bounds are now 0.65
+   and 1.6 ns.

@@ -803,3 +803,62 @@ an estimate.
        benches reached every operating point at the three corners and the four crossings of
        ``make crossings`` (design runs of 2026-12-23). The noise decks' frozen points at fast still find
        no operating point at 8 of 20 points. Pending item bias_operating_point says what stays open.
+
+Review of the repairs
+---------------------
+
+After the start, reset, stall, divider and bench repairs and the noise work were in place, the
+netlists, waveforms, benches, tests and pending list were read again as at a design review, the whole
+of CI was run once on a clean clone of d40ce35, and the osc, pump and drift benches were run at
+crossings kept apart from the project's own. Every figure of the landed run reproduced. Results name
+their runs as above; every figure comes from the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by, and result
+   * - R5-1
+     - The top band at slow reaches 2.62 GHz on the schematic with 8 fF of ramp wire, so range_high
+       holds only if the drawn core keeps 0.80 of the schematic's speed there.
+     - high
+     - Each ramp's wiring and plate parasitics are estimated from a floorplan of osc_core (220 um of
+       Metal2 and Metal3 at 0.159 and 0.208 fF/um from the kit's extraction rules, and the cap_cmim
+       plates' own parasitics): 45 fF on ramp1 to ramp3 and 46 fF on ramp4, on the core and on every
+       bench. With them the top band at slow fell to 2.161 GHz, so the timing capacitors shrink from
+       9.1 to 8.5 um, which moves the band table up; the cmim stays over half of band 0's node.
+     - Rows range_high and range_low: fmax RANGE_HIGH and fmin RANGE_LOW GHz at typical, slow and
+       fast (sign-off run at RUN); the top band at slow keeps TOP_MARGIN over 2.1 GHz. The drawn core's
+       own speed is judged when it is drawn.
+   * - R5-4
+     - CI took 49.2 minutes and 237.5 minutes of CPU on a clean clone, the lock run at fast 27 to 31
+       minutes of CPU against 30 a corner, and the two-run route's settling run drifted over
+       lock_corners for no less CPU.
+     - medium
+     - The settling run's ring and dividers are phase-domain bench models (ring_phase), so that no
+       node moves at the ring's rate and its step is 100 ps; the loop bench takes the two-run route at
+       every corner. The lag decks step vprop alone, 12 ns after start.
+     - CI_RESULT
+   * - R5-5
+     - The 40-cycle lock run ends inside the zero's tail (-36 ps of a 322 ps step at cycle 39 at fast).
+     - medium
+     - The loop model runs on from the settling run's start until its phase error stays within 1 ps
+       (``model_settle_cycles``), and the settling run runs as long as the model from the planted step
+       needs, and ten cycles more. The transistor run of 40 cycles stays as ``make loop-transistor``.
+     - SETTLE_RESULT
+   * - R5-6
+     - bandwidth_high is met only by a model without the tune path's lag; with it the trimmed loops
+       read up to 2.74 MHz at slow, and the trim, blind to the detector's gain, aims K high.
+     - high
+     - The blocks bench measures the lag at every corner in CI and the model carries it on both paths.
+       The trim's target takes Icp_p R_p, the detector's gain and Kv of vprop over that of vint as
+       measured at typical, and aims K at 2 pi 1.37 MHz, which gives about 2 MHz with the lag.
+     - BW_RESULT
+
+R5-2 (calibration before the tune path's filters settle) and R5-3 (power-up with the level npns'
+protecting drops still absent) are open and listed in the pending list; they come with the logic's
+sequencer and a power-up bench.
