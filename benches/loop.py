@@ -456,7 +456,7 @@ def check_run(folder, band, code, vint):
     power = supply_power(v["i25"][last], v["i12"][last], vdd33, vdd) * 1e3
 
     figures = {"check_vint_v": start_vint, "check_op_tries": tries, "check_open_frequency_ghz": frequency / 1e9,
-               "check_start_offset_ppm": gap}
+               "check_start_offset_ppm": gap, "check_settled_ppm": settled_ppm(out)}
     figures.update({f"check_phase_error_{cycle}_ps": error * 1e12 for cycle, error in enumerate(errors, start=1)})
     figures.update({
         "check_last_error_ps": errors[-1] * 1e12,
