@@ -2289,3 +2289,36 @@ Drift bench windows at slow
    period. With the ramps' floorplan loads band 2 reads 1.48 GHz and band 15 0.70 GHz at slow and
    0.3 V, and a 1.23 ns window held one edge in the sign-off run at 3a74a18. The bounds are now 0.65
    and 1.6 ns.
+
+CPU of the sign-off run with the lag
+   The sign-off run at commit 0376723 on a clean clone here took 38.3 minutes of wall time and
+   240.0 minutes of CPU, over the 180 minutes of CPU that the drawn core's room asks for on this
+   machine. A bench's CPU depends on how busy the machine is: the blocks bench took 306, 274 and
+   447 s at typical, slow and fast with its three corners alone on the machine, against 536, 528 and
+   778 s in that sign-off run, and eight and twelve copies of the detector deck at once took 1.16 and
+   1.23 times the CPU of one alone. The osc bench took 376 s at typical and 851 s for slow and fast
+   together alone on the machine (design runs of 2026-12-24 at 0376723), and it runs at each corner,
+   at the hot crossing and in the band-bit fault. Three cuts were tried.
+
+   - Lag decks at a 10 ps step. The blocks bench's lag runs took 85, 66 and 134 s against 80, 89 and
+     130 s at 5 ps in the same conditions (with KLU, below), so the step was cut below its limit and
+     the runs were no faster, and lag_vprop read 4.37, 5.63 and 4.04 ns against 4.61, 5.58 and
+     4.04 ns. Not kept.
+   - KLU on the blocks bench's oscillator decks. The tuning decks took 130, 124 and 213 s against
+     139, 134 and 186 s with the sparse solver, the band sweep 41, 30 and 86 s against 45, 34 and
+     87 s, with every figure unchanged. A 40 ns piece of the osc deck at typical took 36.1 s against
+     37.1 s: 85 % of its time is the devices' evaluation and 14 % the matrix. Not kept.
+   - The band-bit fault judged on band_overlap_fast_hot alone, one osc run in place of one at each
+     corner, since the reversed bits read -293 % at typical and any corner shows them. Kept.
+
+   Blocks bench figures are design runs of 2026-12-24 at 0376723 (schematic), the three corners at
+   once on an otherwise idle machine. The sign-off run at 0a9a894 (``.ci/run`` on a clean clone,
+   nothing else running) then took 22.8 minutes of wall time and 140.9 minutes of CPU. Its loop bench took 874, 883 and 1126 s of CPU at typical, slow and fast
+   against 1360, 1358 and 1772 s at 0376723, and its blocks bench 338, 330 and 483 s against 536,
+   528 and 778 s, for the same decks, so most of the difference is the machine's load and not the
+   two osc runs saved. The faults took 338 s of wall time after the corners, against 693 s.
+
+Lock plot without the model's shift
+   The lock plot drew the loop model without the settled frequency offset that the loop bench gives
+   it, so the model's vint returned to zero while the run's settled 0.22 mV lower. The plot now draws
+   the model that the gap is computed on.

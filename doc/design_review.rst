@@ -831,9 +831,10 @@ their runs as above; every figure comes from the schematics.
        plates' own parasitics): 45 fF on ramp1 to ramp3 and 46 fF on ramp4, on the core and on every
        bench. With them the top band at slow fell to 2.161 GHz, so the timing capacitors shrink from
        9.1 to 8.5 um, which moves the band table up; the cmim stays over half of band 0's node.
-     - Rows range_high and range_low: fmax RANGE_HIGH and fmin RANGE_LOW GHz at typical, slow and
-       fast (sign-off run at RUN); the top band at slow keeps TOP_MARGIN over 2.1 GHz. The drawn core's
-       own speed is judged when it is drawn.
+     - Rows range_high and range_low: fmax 2.961, 2.355 and 3.582 GHz and fmin 0.834, 0.697 and
+       1.027 GHz at typical, slow and fast (sign-off run at 0a9a894); the top band at slow keeps
+       12.2 % over 2.1 GHz. At fast, 125 C and low supplies fmin is 1.098 GHz and the overlap
+       69.8 %. The drawn core's own speed is judged when it is drawn.
    * - R5-4
      - CI took 49.2 minutes and 237.5 minutes of CPU on a clean clone, the lock run at fast 27 to 31
        minutes of CPU against 30 a corner, and the two-run route's settling run drifted over
@@ -842,14 +843,23 @@ their runs as above; every figure comes from the schematics.
      - The settling run's ring and dividers are phase-domain bench models (ring_phase), so that no
        node moves at the ring's rate and its step is 100 ps; the loop bench takes the two-run route at
        every corner. The lag decks step vprop alone, 12 ns after start.
-     - CI_RESULT
+     - The sign-off run at 0a9a894 (``.ci/run`` on a clean clone) took 22.8 minutes of wall time
+       and 140.9 minutes of CPU. The loop bench took 874, 883 and 1126 s of CPU at typical, slow and
+       fast, its longest run the check run at fast (558 s). The same work with the band-bit fault
+       at every corner took 38.3 and 240.0 minutes at 0376723 on this machine, so the figure moves
+       with the machine's load; the design notes ("CPU of the sign-off run with the lag") give the
+       three cuts tried. The drawn core is not in the loop yet.
    * - R5-5
      - The 40-cycle lock run ends inside the zero's tail (-36 ps of a 322 ps step at cycle 39 at fast).
      - medium
      - The loop model runs on from the settling run's start until its phase error stays within 1 ps
        (``model_settle_cycles``), and the settling run runs as long as the model from the planted step
        needs, and ten cycles more. The transistor run of 40 cycles stays as ``make loop-transistor``.
-     - SETTLE_RESULT
+     - model_settle_cycles 269, 306 and 218 at typical, slow and fast; the settling runs ran 287,
+       358 and 230 cycles and drifted 0.14, 0.07 and 0.17 ps over their last ten (lock_typical,
+       lock_corners), with model_error_pct 8.8, 9.2 and 7.4 %; the check runs counted 20 ring cycles
+       in every fb period, corrected with the right sign and read dj_pp_ps 1.02, 0.93 and 0.97 ps
+       (sign-off run at 0a9a894).
    * - R5-6
      - bandwidth_high is met only by a model without the tune path's lag; with it the trimmed loops
        read up to 2.74 MHz at slow, and the trim, blind to the detector's gain, aims K high.
@@ -857,7 +867,11 @@ their runs as above; every figure comes from the schematics.
      - The blocks bench measures the lag at every corner in CI and the model carries it on both paths.
        The trim's target takes Icp_p R_p, the detector's gain and Kv of vprop over that of vint as
        measured at typical, and aims K at 2 pi 1.37 MHz, which gives about 2 MHz with the lag.
-     - BW_RESULT
+     - Lag of vprop 4.61, 5.58 and 4.04 ns; bandwidth 1.97 to 2.03, 2.04 to 2.31 and 1.88 to
+       1.96 MHz over N and peaking 0.98, 0.81 and 1.24 dB at typical, slow and fast, with trim codes
+       11, 14 to 15 and 9 to 10 (rows bandwidth_low, bandwidth_high and peaking, sign-off run at
+       0a9a894). At slow the 2 GHz band is band 0, where Kv of vprop is 1.18 times that of vint, so
+       K stands 10 % over its target there.
 
 R5-2 (calibration before the tune path's filters settle) and R5-3 (power-up with the level npns'
 protecting drops still absent) are open and listed in the pending list; they come with the logic's

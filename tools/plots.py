@@ -49,7 +49,8 @@ def lock(run, out):
     cycle, late, change = np.loadtxt(folder / "trajectory.csv", delimiter=",", skiprows=1, unpack=True)
     values = figures(folder / "command.log")
     params = LoopParams(**json.loads((folder / "loop_params.json").read_text()))
-    model = step_response(params, values["model_step_ps"] * 1e-12, len(cycle))
+    # the model as the bench compares it, with the settled frequency offset it was given
+    model = step_response(params, values["model_step_ps"] * 1e-12, len(cycle), values["model_shift_khz"] * 1e3)
     fig, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
     upper.plot(cycle, late, ".-", label="settling run")
     upper.plot(cycle, model["phase_error"] * 1e12 + values["static_offset_ps"], label="model")

@@ -29,40 +29,54 @@ phase-domain loop model (`model/`). The logic, the regulator and the layout foll
 ## Results
 
 Figures from the schematics (no layout exists yet), simulated in ngspice with the kit's models. Every
-figure below except the random-jitter estimate comes from the sign-off run of 2026-12-23 (`.ci/run` on
-a clean clone, commit d02f374), which ended SIGNOFF OPEN with every met row met and both planted
+figure below except the random-jitter estimate comes from the sign-off run of 2026-12-24 (`.ci/run` on
+a clean clone, commit 0a9a894), which ended SIGNOFF OPEN with every met row met and both planted
 faults caught; model figures come from the loop model with the blocks bench's measurements of the
-same run. Jitter from the transistor loop is deterministic: the simulations are noiseless. The run
-took 41.4 minutes of wall time and 189.4 minutes of CPU on 8 cores, within the 45 and 200 minutes of
-the design budget and over the specification's aim of 30 minutes (pending). The lock run now steps
-at 5 ps, and cp_int's integrating capacitor has three plates (45 pF at typical, the zero near K/7);
-the design notes ("Lock run at 5 ps and a zero nearer the crossover") give the runs behind both.
+same run. Jitter from the transistor runs is deterministic: the simulations are noiseless. The run
+took 22.8 minutes of wall time and 140.9 minutes of CPU on 8 cores. On a machine of two cores that CPU
+alone takes over 70 minutes, over the specification's aim of 30 minutes (pending). The same work with
+two more osc runs took 38.3 and 240.0 minutes on this machine the run before, so the CPU figures vary
+with the machine's load.
+
+The loop bench takes the specification's two-run route at every corner. The settling run puts the
+ring and the dividers in as phase-domain models fitted at the corner, every other block on
+transistors, and runs from a 300 ps phase step until the loop model from the same start has settled
+within 1 ps, and ten cycles more. The check run puts every block on transistors for ten reference
+cycles from lock after a 60 ps offset, and shows the count of 20 ring cycles in every fb period and
+a correction of the right sign. The loop model carries the tune path's measured lag, and the gain
+trim aims K at 2 pi 1.37 MHz through the detector's measured gain, which puts the bandwidth near
+2 MHz.
 
 | row | limit | typical | slow | fast | run | from |
 |---|---|---|---|---|---|---|
-| range_low: lowest frequency (GHz) | at most 1.5 | 0.871 | 0.722 | 1.081 | `osc` bench | schematic |
-| range_high: highest frequency (GHz) | at least 2.1 | 3.365 | 2.619 | 4.165 | `osc` bench | schematic |
-| band_overlap: least overlap (%) | at least 10 | 63.6 | 61.3 | 65.6 | `osc` bench | schematic |
-| range_low_fast_hot, band_overlap_fast_hot: fast, 125 C, low supplies | 1.5 GHz, 10 % | | | 1.156 GHz, 67.3 % | `osc` bench | schematic |
-| device_stress: least margin to the ratings (V) | at least 0 (project row) | 0.073 | 0.135 | 0.017 | `osc` bench | schematic |
-| device_stress_ends: the same at -40 and 125 C (V) | at least 0 (project row) | 0.034 | 0.030 | 0.022 | `drift` bench | schematic |
-| stall_recovery: forced two-low state to the first full cycle (ns) | at most 20 (project row) | 1.16 | 1.42 | 0.94 | `osc` bench | schematic |
-| reset_error: ramp's start against a long reset, share of dV1 (%) | at most 1 (project row) | 2.61 (pending) | 11.12 (pending) | 0.36 | `osc` bench | schematic |
-| calibration_held: vint margin at the other temperature end (V) | at least 0.05 | 0.234 | 0.072 | 0.216 | `drift` bench | schematic |
-| gain_drift: Kv/f0 at 125 C over -40 C | 0.85 to 1.15 (project row) | 0.928 | 0.918 | 0.957 | `drift` bench | schematic |
-| untrimmed and trimmed K over nominal | trim to within 8 % | 1.08, 1.08 | 0.94, 1.11 | 1.09, 1.03 | `blocks` bench | model from schematic |
-| bandwidth_low, bandwidth_high: over N = 16 to 20 (MHz) | 1.4 to 2.6 | 2.31 to 2.38 | 2.30 to 2.50 | 2.22 to 2.27 | `blocks` bench | model from schematic |
-| peaking (dB) | at most 1.5 | 0.82 | 0.71 | 1.02 | `blocks` bench | model from schematic |
-| vdd12_ripple: 1 mV sine on vdd12, peak to peak (ps) | at most 2 (project row) | 0.68 | 0.88 | 0.64 | `blocks` bench | model from schematic |
+| range_low: lowest frequency (GHz) | at most 1.5 | 0.834 | 0.697 | 1.027 | `osc` bench | schematic |
+| range_high: highest frequency (GHz) | at least 2.1 | 2.961 | 2.355 | 3.582 | `osc` bench | schematic |
+| band_overlap: least overlap (%) | at least 10 | 66.6 | 64.2 | 69.6 | `osc` bench | schematic |
+| range_low_fast_hot, band_overlap_fast_hot: fast, 125 C, low supplies | 1.5 GHz, 10 % | | | 1.098 GHz, 69.8 % | `osc` bench | schematic |
+| device_stress: least margin to the ratings (V) | at least 0 (project row) | 0.088 | 0.137 | 0.029 | `osc` bench | schematic |
+| device_stress_ends: the same at -40 and 125 C (V) | at least 0 (project row) | 0.051 | 0.024 | 0.023 | `drift` bench | schematic |
+| stall_recovery: forced two-low state to the first full cycle (ns) | at most 20 (project row) | 1.22 | 1.47 | 0.99 | `osc` bench | schematic |
+| reset_error: ramp's start against a long reset, share of dV1 (%) | at most 1 (project row) | 2.70 (pending) | 10.88 (pending) | 0.08 | `osc` bench | schematic |
+| calibration_held: vint margin at the other temperature end (V) | at least 0.05 | 0.231 | 0.060 | 0.178 | `drift` bench | schematic |
+| gain_drift: Kv/f0 at 125 C over -40 C | 0.85 to 1.15 (project row) | 0.928 | 0.911 | 0.941 | `drift` bench | schematic |
+| tune path's lag at the lock band, vprop step (ns); 5 % and 90 % reached (ns) | | 4.61; 1.91, 7.60 | 5.58; 2.31, 9.25 | 4.04; 1.62, 6.81 | `blocks` bench | schematic |
+| untrimmed and trimmed K over the trim's target; codes at N = 16, 18, 20 | | 1.19, 0.98; 11, 11, 11 | 1.14, 1.10; 14, 14, 15 | 1.24, 0.94; 9, 9, 10 | `blocks` bench | model from schematic |
+| bandwidth_low, bandwidth_high: over N = 16 to 20, with the lag (MHz) | 1.4 to 2.6 | 1.97 to 2.03 | 2.04 to 2.31 | 1.88 to 1.96 | `blocks` bench | model from schematic |
+| peaking, with the lag (dB) | at most 1.5 | 0.98 | 0.81 | 1.24 | `blocks` bench | model from schematic |
+| vdd12_ripple: 1 mV sine on vdd12, peak to peak (ps) | at most 2 (project row) | 0.85 | 1.11 | 0.81 | `blocks` bench | model from schematic |
 | divide_range: fb periods without N/2 clk edges, N = 16 to 20, 10 % below the ring's lowest band to 10 % above its highest | at most 0 (project row) | 0 | 0 | 0 | `divide_range` bench | schematic |
 | divide_range_fast_hot: the same at fast, 125 C, low supplies | at most 0 (project row) | | | 0 | `divide_range` bench | schematic |
-| static_phase_error (ps) | at most 150 | 2.1 | 4.9 | 2.6 | `pump` bench | schematic |
+| static_phase_error (ps) | at most 150 | 2.1 | 3.7 | 1.7 | `pump` bench | schematic |
 | static_phase_error_mismatch: worst of 10 seeds (ps) | at most 150 | 35.2 | | | `pump` bench | schematic |
-| ref_spur (dBc) | at most -35 (stretch -40) | -77.8 | -80.0 | -78.2 | `pump` bench | schematic |
-| lock_typical, lock_corners: drift over the last ten cycles after a 300 ps step (ps) | at most 10 | 6.63 | 5.21 | 9.25 | `loop` bench | schematic, all transistors |
-| deterministic_jitter: output TIE, peak to peak (ps) | at most 6 | 1.85 | 1.41 | 2.36 | `loop` bench | schematic, all transistors |
-| model_agreement (%) | at most 20 | 6.8 | 5.2 | 6.7 | `loop` bench and its model | model and schematic |
-| CPU of the loop bench (s), its lock run, ms a step | lock run 30 min a corner (architecture) | 1255, 1087, 11.2 | 1177, 1024, 10.6 | 1933, 1627, 16.2 | `loop` bench | |
+| ref_spur (dBc) | at most -35 (stretch -40) | -77.9 | -79.3 | -77.2 | `pump` bench | schematic |
+| model_settle_cycles: cycles until the model's phase error stays within 1 ps | | 269 | 306 | 218 | `loop` bench, model from the settling run's start | model |
+| lock_typical, lock_corners: drift over the last ten cycles after a 300 ps step (ps); cycles run | at most 10 | 0.14; 287 | 0.07; 358 | 0.17; 230 | `loop` bench, settling run | schematic, ring and dividers as fitted models |
+| model_agreement (%) | at most 20 | 8.8 | 9.2 | 7.4 | `loop` bench, settling run and its model | model and schematic |
+| deterministic_jitter: output TIE over the last five cycles, peak to peak (ps) | at most 6 | 1.02 | 0.93 | 0.97 | `loop` bench, check run | schematic, all transistors |
+| ring cycles in every fb period; sign of the correction | 20; right | 20; right | 20; right | 20; right | `loop` bench, check run | schematic, all transistors |
+| open ring's change over the last 10 ns before the loop closes (ppm) | at most 20 (pending) | -70.9 | -76.2 | -54.5 | `loop` bench, check run | schematic, all transistors |
+| power without the regulator, 2.5 V domain counted at vdd33 (mW) | | 19.2 | 15.9 | 23.0 | `loop` bench, check run | schematic, all transistors |
+| CPU of the loop bench (s): blocks, settling run, check run | 30 min a run (architecture) | 227, 284, 362 | 209, 339, 334 | 337, 230, 558 | `loop` bench | |
 | random_jitter (ps rms, estimate) | at most 8 | 31.6 (pending) | 37.5 (pending) | no value (pending) | `blocks` bench with --estimates, design runs at d02f374 | estimate from schematic sensitivities |
 
 The divide_range bench drives the divider chain from stand-ins of ramp2 and ramp4 through rppd and
@@ -83,13 +97,15 @@ listed with their reasons in `signoff/pending`.
 ![Tuning curves](doc/img/tuning.png)
 
 Tuning curves of the 16 bands at typical, slow and fast, from the `osc` bench in the sign-off run of
-2026-12-23 (commit d02f374, schematic).
+2026-12-24 (commit 0a9a894, schematic).
 
 ![Lock transient](doc/img/lock.png)
 
-The lock transient at typical after the reference's phase step, all transistors, against the loop
-model from the same start, from the `loop` bench in that sign-off run (commit d02f374). `make plots` draws both
-from the folders of a sign-off run.
+The lock transient at typical after the reference's phase step (300 ps planted, 327 ps at its first
+edge), the loop bench's settling run
+(ring and dividers as phase-domain models fitted at the corner, every other block on transistors)
+against the loop model from the same start, from that sign-off run (commit 0a9a894). `make plots`
+draws both from the folders of a sign-off run.
 
 ![Phase noise by source](doc/img/phase_noise_typical.png)
 
@@ -100,14 +116,15 @@ oscillator, against the architecture's budget of -88 dBc/Hz, and 31.6 ps rms aft
 
 ## Use
 
-Two commands, from the repository's root:
+Commands, from the repository's root:
 
 | command | does |
 |---|---|
 | `make loop` | netlists every cell and runs the closed loop at the typical corner, printing its figures |
 | `make crossings` | runs the osc, pump, dividers, divide_range and buffer benches at the crossings of the specification's ranges, outside CI |
 | `make phase-noise` | runs the noise bench at typical, outside CI, and draws the phase noise by source |
-| `make estimates` | runs the blocks bench with the tune path's lag and the random-jitter estimate at typical, slow and fast, outside CI |
+| `make estimates` | runs the blocks bench with the random-jitter estimate at typical, slow and fast, outside CI |
+| `make loop-transistor` | runs the whole loop on transistors for 40 reference cycles after the phase step at typical, slow and fast, outside CI |
 | `make plots` | draws the tuning curves and the lock transient from a sign-off run's folders, and the phase noise at typical from `make estimates` (needs matplotlib) |
 | `make test` | netlists every cell, runs the tests and the whole sign-off (what CI runs through `.ci/run`) |
 
