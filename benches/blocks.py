@@ -2,7 +2,6 @@
 """Every block measured at the corner, the gain trim, and the loop model over N = 16, 18 and 20."""
 
 import argparse
-import json
 import math
 import os
 import re
@@ -749,25 +748,6 @@ def loop_figures(blocks):
     return figures, failed
 
 
-def plain(value):
-    """A measurement as JSON holds it: arrays as lists, mappings with string keys, a complex value as its
-    real and imaginary parts."""
-    if isinstance(value, (complex, np.complexfloating)):
-        return {"re": float(value.real), "im": float(value.imag)}
-    if isinstance(value, dict):
-        return {str(key): plain(item) for key, item in value.items()}
-    if isinstance(value, (list, tuple, np.ndarray)):
-        return [plain(item) for item in value]
-    if isinstance(value, (np.integer, np.floating)):
-        return value.item()
-    return value
-
-
-def write_measurements(path, blocks):
-    """Every measurement of the corner in one file, which the loop model and the logic's models read."""
-    Path(path).write_text(json.dumps(plain(blocks), indent=1, sort_keys=True) + "\n")
-
-
 def ripple_figures(blocks):
     p = loop_params(blocks, DIVIDES[-1], presets(blocks, DIVIDES[-1])["code"])
     jitter = ripple_jitter_pp(p, blocks["ripple_hz"], blocks["ripple_df_per_v"], RIPPLE_V)
@@ -848,7 +828,6 @@ def main():
     header = deck_header(models, folder)
     # the random-jitter runs outside CI also measure vint's lag, as a check on the shared one
     blocks = measure(folder, header, lag_controls=("vint", "vprop") if args.estimates else LAG_CONTROLS)
-    write_measurements(folder / "blocks.json", blocks)
     figures = block_figures(blocks)
     loop, failed = loop_figures(blocks)
     figures.update(loop)

@@ -24,7 +24,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import blocks as block_bench  # noqa: E402
 from agreement import model_gap, settled_offset, settled_shift, vint_changes  # noqa: E402
 from decks import LEVEL, ROOT, SUPPLIES, band_levels, header, run, run_attempts  # noqa: E402
-from measure import MeasureError, crossings, edges, lock_drift, phase_errors, read_wrdata, tie_pp  # noqa: E402
+from measure import MeasureError, edges, lock_drift, phase_errors, read_wrdata, tie_pp  # noqa: E402
 from model.loop import step_response  # noqa: E402
 from model.trim import TrimError  # noqa: E402
 from tuning import window_frequency  # noqa: E402
@@ -332,15 +332,21 @@ def stop_time(cycles, late):
     return SETTLED_S + (cycles + 1) / (F_REF * (1 - SPAN)) + 2 * late
 
 
+def start_gap(name, frequency, reference_period):
+    """The ring's settled frequency against N reference periods as set in the run, in ppm; a run whose gap
+    is over START_GAP_PPM fails."""
+    gap = (frequency * reference_period / N - 1) * 1e6
+    if not abs(gap) <= START_GAP_PPM:
+        raise MeasureError(f"{name}: the reference's period, set in the run, is {gap:.1f} ppm off the ring's "
+                           "settled period")
+    return gap
+
+
 def aligned_start(folder, name, t, v, text):
     """The reference's period set in the run, checked against the ring's settled period."""
     reference_period = figure(text, "reference_ns") * 1e-9
     frequency = window_frequency(output_edges(t, v), SETTLED_S - WINDOW_S, SETTLED_S)
-    gap = (frequency * reference_period / N - 1) * 1e6
-    if abs(gap) > START_GAP_PPM:
-        raise MeasureError(f"{name}: the reference's period, set in the run, is {gap:.1f} ppm off the ring's "
-                           "settled period")
-    return reference_period, frequency, gap
+    return reference_period, frequency, start_gap(name, frequency, reference_period)
 
 
 def reference_edges(t, v, vdd, period):
@@ -393,10 +399,7 @@ def settling_run(folder, band, code, vint, params, blocks, cycles):
     reference_period = figure(text, "reference_ns") * 1e-9
     fb = edges(t, v["fb"], vdd / 2, "rise", hysteresis=vdd / 10)
     frequency = N * window_frequency(fb, SETTLED_S - FB_WINDOW_S, SETTLED_S)
-    gap = (frequency * reference_period / N - 1) * 1e6
-    if abs(gap) > START_GAP_PPM:
-        raise MeasureError(f"settling: the reference's period, set in the run, is {gap:.1f} ppm off the ring's "
-                           "settled period")
+    gap = start_gap("settling", frequency, reference_period)
     ref = reference_edges(t, v, vdd, reference_period)
     errors = phase_errors(ref, fb, period=reference_period)
     if len(errors) < cycles:
@@ -498,16 +501,11 @@ def lock_route(folder, blocks, band, code, vint, models, cycles):
     t, v = read_wrdata(folder / "lock.dat", ["ref", "fb", "outp", "outn", "vint", "i25", "i12", "od"])
     out = output_edges(t, v)
     frequency = window_frequency(out, SETTLED_S - WINDOW_S, SETTLED_S)
-    gap = (frequency * reference_period / N - 1) * 1e6
     print(f"open_frequency_ghz = {frequency / 1e9:.5f}")
     print(f"reference_offset_ppm = {(1 / reference_period / F_REF - 1) * 1e6:.1f}")
-    print(f"start_offset_ppm = {gap:.2f}")
     print(f"settled_ppm = {settled_ppm(out):.2f}")
-    if abs(gap) > START_GAP_PPM:
-        raise MeasureError(f"the reference's period, set in the run, is {gap:.1f} ppm off the ring's settled period")
-    ref = edges(t, v["ref"], vdd / 2, "rise", hysteresis=vdd / 10)
-    # a reference edge is judged only with half a period of record after it
-    ref = ref[ref <= t[-1] - reference_period / 2]
+    print(f"start_offset_ppm = {start_gap('lock', frequency, reference_period):.2f}")
+    ref = reference_edges(t, v, vdd, reference_period)
     fb = edges(t, v["fb"], vdd / 2, "rise", hysteresis=vdd / 10)
     errors = phase_errors(ref, fb, period=reference_period)
     if len(errors) < cycles:

@@ -115,3 +115,19 @@ def test_settled_ppm_rejects_a_short_or_garbled_record():
     garbled[30] = float("nan")
     with pytest.raises(MeasureError):
         settled_ppm(garbled, 40e-9, 10e-9)
+
+
+def test_start_gap_reads_the_ring_against_n_reference_periods():
+    from loop import start_gap
+    # 2 GHz against a reference period of 10 ns: N = 20 periods match
+    assert start_gap("check", 2.0e9, 10e-9) == pytest.approx(0.0, abs=1e-9)
+    # the ring 8 ppm fast reads +8, 8 ppm slow -8
+    assert start_gap("check", 2.0e9 * (1 + 8e-6), 10e-9) == pytest.approx(8.0, rel=1e-6)
+    assert start_gap("check", 2.0e9 * (1 - 8e-6), 10e-9) == pytest.approx(-8.0, rel=1e-6)
+
+
+def test_start_gap_fails_beyond_its_bound_or_on_a_garbled_input():
+    from loop import start_gap
+    for frequency in (2.0e9 * (1 + 12e-6), 2.0e9 * (1 - 12e-6), float("nan")):
+        with pytest.raises(MeasureError, match="settling"):
+            start_gap("settling", frequency, 10e-9)
