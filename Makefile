@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlist loop loop-transistor test pytest signoff crossings plots phase-noise bias-kick estimates clean
+.PHONY: all netlist loop loop-transistor test pytest signoff crossings plots phase-noise bias-kick estimates clean rtl
 
 all: netlist
 
@@ -44,7 +44,7 @@ pytest:
 signoff: netlist
 	$(PYTHON) tools/timed.py signoff run signoff/yucsaw.toml
 
-test: netlist pytest signoff
+test: netlist rtl pytest signoff
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI;
 # a bench runs its corners one after another, since a bench's run folder is reused, each run on one
@@ -78,6 +78,26 @@ estimates: netlist
 	  'name = "estimates"' 'command = "python3 benches/blocks.py --estimates"' 'cell = [$(NOISE_CELLS)]' \
 	  'minutes = 40' > build/estimates.toml
 	signoff sim -j 3 --samples 0 build/estimates.toml estimates --corner $(ESTIMATE_CORNERS)
+
+# the calibration and lock logic: lint with every warning fatal, synthesis into generic cells, and an area
+# estimate on the kit's typical library; a latch anywhere fails the target
+RTL := $(wildcard rtl/*.sv)
+STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+AREA_SCRIPT := read_json build/rtl/yucsaw_ctrl.json; dfflibmap -liberty $(STDCELL_LIB); abc -liberty $(STDCELL_LIB); \
+  opt_clean; tee -o build/rtl/area.txt stat -liberty $(STDCELL_LIB)
+rtl:
+	@test -n "$(RTL)" || { echo "no logic sources in rtl/"; exit 1; }
+	@mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module yucsaw_ctrl $(RTL) > build/rtl/lint.log 2>&1 \
+	  || { cat build/rtl/lint.log; exit 1; }
+	@! grep -q '%Warning' build/rtl/lint.log || { cat build/rtl/lint.log; exit 1; }
+	rm -f build/rtl/stat.txt build/rtl/latches.txt build/rtl/area.txt
+	yosys -q -l build/rtl/yosys.log -s rtl/synth.ys
+	@grep -q 'cells' build/rtl/stat.txt || { echo "no cell count in build/rtl/stat.txt"; exit 1; }
+	@grep -qx '0 objects.' build/rtl/latches.txt \
+	  || { echo "latches in the logic, or no latch report:"; cat build/rtl/latches.txt; exit 1; }
+	yosys -q -p '$(AREA_SCRIPT)'
+	@grep 'Chip area' build/rtl/area.txt || { echo "no area in build/rtl/area.txt"; exit 1; }
 
 clean:
 	rm -rf build

@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import calibration  # noqa: E402
 import lag  # noqa: E402
 from decks import (BANDS, LEVEL, SUPPLIES, band_levels, header as deck_header, oscillator, run,  # noqa: E402
                    run_attempts, solver_options)
@@ -637,7 +638,7 @@ def measure_ripple(bench, band, vint, tuning, frequencies=RIPPLE_HZ):
 LAG_CONTROLS = ("vprop",)
 
 
-def measure(folder, header, divides=DIVIDES, ripple=True, lags=True, lag_controls=LAG_CONTROLS):
+def measure(folder, header, divides=DIVIDES, ripple=True, lag_controls=LAG_CONTROLS):
     """Every block figure at the corner the header names, tuned at the bands for `divides`."""
     bench = Bench(folder, header)
     pumps = measure_pumps(bench)
@@ -648,16 +649,25 @@ def measure(folder, header, divides=DIVIDES, ripple=True, lags=True, lag_control
     used = bench.cpu()
     middle = sweep_bands(bench, pumps["vcm"], pumps["vret"])
     detector["cpu_sweep_s"] = bench.cpu() - used
-    bands = {divide: nearest_band(middle, divide * F_REF, n=divide) for divide in divides}
+    blocks = {"f_ref": F_REF, "band_frequencies": middle, **pumps, **filters, **detector}
+
+    # band search by the logic around the models, with vint held at vcm
+    used = bench.cpu()
+    harness = calibration.compile_harness(bench.folder)
+    supplies = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD25"])
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    searched = bench.folder / "rnm_bands.txt"
+    calibration.write_parameters(searched, calibration.parameters(blocks, *supplies, band_only=True), corner)
+    bands = {divide: calibration.calibrate(harness, searched, divide, band_only=True)["band"] for divide in divides}
+    blocks["bands"] = bands
+    blocks["cpu_logic_s"] = bench.cpu() - used
+
     used = bench.cpu()
     bench.run_all([tune_deck(bench, bands[divide], divide, pumps) for divide in divides])
-    detector["cpu_tuning_s"] = bench.cpu() - used
+    blocks["cpu_tuning_s"] = bench.cpu() - used
     used = bench.cpu()
-    tuning = {divide: read_tuning(bench, divide, pumps) for divide in divides}
-    counted = {divide: count_division(bench, divide) for divide in divides}
-    blocks = {"f_ref": F_REF, "band_frequencies": middle, "bands": bands, "tuning": tuning, **pumps,
-              **filters, **detector}
-    blocks["divide_counts"] = counted
+    blocks["tuning"] = tuning = {divide: read_tuning(bench, divide, pumps) for divide in divides}
+    blocks["divide_counts"] = {divide: count_division(bench, divide) for divide in divides}
 
     # the tune path's lag at the lock band
     locked = divides[-1]
@@ -666,11 +676,21 @@ def measure(folder, header, divides=DIVIDES, ripple=True, lags=True, lag_control
         return lambda attempt: oscillator_deck(bench.header, bands[locked], locked, body, stop, TUNE_STEP, lag.SAVED,
                                                data, (pumps["vcm"], pumps["vret"]), attempt)
 
-    if lags:
-        blocks.update(lag.measure(bench, lag_deck, lock_control(blocks, locked), pumps["vret"], lag_controls))
-        blocks.setdefault("lag_int", blocks["lag_prop"])
-        blocks["cpu_lag_s"] = bench.cpu() - used
-        used = bench.cpu()
+    blocks.update(lag.measure(bench, lag_deck, lock_control(blocks, locked), pumps["vret"], lag_controls))
+    blocks.setdefault("lag_int", blocks["lag_prop"])
+    blocks["cpu_lag_s"] = bench.cpu() - used
+    used = bench.cpu()
+
+    # the whole calibration by the logic around the models, now with the tuning, the lag and the delays
+    params = bench.folder / "rnm_params.txt"
+    calibration.write_parameters(params, calibration.parameters(blocks, *supplies), corner)
+    blocks["calibration"] = {divide: calibration.calibrate(harness, params, divide) for divide in divides}
+    for divide, picks in blocks["calibration"].items():
+        if picks["band"] != bands[divide]:
+            raise MeasureError(f"N = {divide}: the logic picks band {picks['band']} with the tuning, and "
+                               f"band {bands[divide]} without it")
+    blocks["cpu_logic_s"] += bench.cpu() - used
+    used = bench.cpu()
     if ripple:
         vint = lock_control(blocks, DIVIDES[-1])
         blocks["ripple_hz"] = np.array(RIPPLE_HZ)
@@ -687,10 +707,20 @@ def counts(blocks, n):
     return count(tuning["f_low"], n, blocks["f_ref"]), count(tuning["f_high"], n, blocks["f_ref"])
 
 
-def trim(blocks, n):
-    """Trim code and target factor at N; raises TrimError when the code saturates."""
+def python_trim(blocks, n):
+    """The trim emulated on the tune decks' frequencies through the measured code transfer, kept as a check
+    on the logic's code; raises TrimError where it saturates."""
     low, high = counts(blocks, n)
     return trim_code(low, high, nominal_difference(blocks["f_ref"]), blocks["cp_prop"])
+
+
+def trim(blocks, n):
+    """The pump code the logic picks at N; raises TrimError, with that code, where its calibration fails."""
+    picks = blocks["calibration"][n]
+    if picks["cal_fail"]:
+        raise TrimError(f"N = {n}: the logic's calibration fails (band {picks['band']}, counts "
+                        f"{picks['count_low']} and {picks['count_high']}, code {picks['code']})", picks["code"])
+    return picks["code"]
 
 
 def lock_control(blocks, n):
@@ -702,10 +732,9 @@ def lock_control(blocks, n):
 
 
 def presets(blocks, n):
-    """Band, trim code and the vint that reaches n f_ref at that band; raises TrimError as calibration
-    would fail."""
-    code, _ = trim(blocks, n)
-    return {"band": blocks["bands"][n], "code": code, "vint": lock_control(blocks, n)}
+    """Band and pump code as the logic picks them, and the vint that reaches n f_ref at that band; raises
+    TrimError where the logic's calibration fails."""
+    return {"band": blocks["bands"][n], "code": trim(blocks, n), "vint": lock_control(blocks, n)}
 
 
 def loop_params(blocks, n, code):
@@ -728,14 +757,26 @@ def loop_figures(blocks):
     for n in DIVIDES:
         untrimmed[n] = loop_params(blocks, n, CODE_NOMINAL).crossover / CROSSOVER
         try:
-            codes[n], figures[f"trim_factor_n{n}"] = trim(blocks, n)
+            codes[n] = trim(blocks, n)
         except TrimError as error:
-            failed = failed or f"N = {n}: {error}"
-            codes[n], figures[f"trim_factor_n{n}"] = error.code, error.factor
+            failed = failed or str(error)
+            codes[n] = error.code
         trimmed[n] = loop_params(blocks, n, codes[n]).crossover / CROSSOVER
-        low, high = counts(blocks, n)
-        figures[f"count_low_n{n}"], figures[f"count_high_n{n}"] = low, high
+        picks = blocks["calibration"][n]
+        figures[f"count_low_n{n}"], figures[f"count_high_n{n}"] = picks["count_low"], picks["count_high"]
+        figures[f"count_band_n{n}"] = picks["count_band"]
+        figures[f"logic_lock_n{n}"] = picks["lock"]
         figures[f"trim_code_n{n}"] = codes[n]
+
+        # the python emulation, printed beside the logic's picks
+        low, high = counts(blocks, n)
+        figures[f"python_count_low_n{n}"], figures[f"python_count_high_n{n}"] = low, high
+        figures[f"python_band_n{n}"] = nearest_band(blocks["band_frequencies"], n * blocks["f_ref"], n=n)
+        try:
+            figures[f"python_trim_code_n{n}"], figures[f"trim_factor_n{n}"] = python_trim(blocks, n)
+        except TrimError as error:
+            figures[f"python_trim_code_n{n}"], figures[f"trim_factor_n{n}"] = error.code, error.factor
+        figures[f"trim_code_gap_n{n}"] = codes[n] - figures[f"python_trim_code_n{n}"]
     figures["k_untrimmed_ratio"] = worst_ratio(untrimmed.values())
     figures["k_trimmed_ratio"] = worst_ratio(trimmed.values())
     figures["trim_code"] = worst_code(codes.values())
@@ -837,7 +878,7 @@ def main():
         figures.update(ripple_figures(blocks))
         if args.estimates:
             figures.update(jitter_figures(folder, header, blocks))
-    figures.update({name: blocks[name] for name in ("cpu_detector_s", "cpu_sweep_s", "cpu_tuning_s",
+    figures.update({name: blocks[name] for name in ("cpu_detector_s", "cpu_sweep_s", "cpu_logic_s", "cpu_tuning_s",
                                                      "cpu_ripple_s", "cpu_s")})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -6,9 +6,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import numpy as np
 import pytest
 
+import blocks
+
 from blocks import (admittance_rc, control_for, crossings, detector_gain, figure, nearest_band, pump_current,
                     stage_delay, steps, worst_ratio)
 from measure import MeasureError
+from model.trim import TrimError
 
 
 def test_figure_reads_an_echo():
@@ -455,3 +458,28 @@ def test_ripple_fails_without_a_level():
     # a sweep that ran at another frequency than asked
     with pytest.raises(MeasureError):
         measure_ripple(EchoBench(ripple_text(1e-6, 3e-3, 1e-3, frequency=1.1e6)), 4, 0.57, tuning, frequencies=[1e6])
+
+
+def picked(code, cal_fail=0):
+    return {"band": 4, "code": code, "count_band": 256, "count_low": 947, "count_high": 1101,
+            "cal_fail": cal_fail, "lock": 1 - cal_fail}
+
+
+def test_trim_takes_the_logic_s_code():
+    assert blocks.trim({"calibration": {18: picked(9), 20: picked(13)}}, 20) == 13
+    assert blocks.trim({"calibration": {18: picked(9), 20: picked(13)}}, 18) == 9
+
+
+def test_trim_raises_with_the_logic_s_code_where_calibration_fails():
+    with pytest.raises(TrimError) as raised:
+        blocks.trim({"calibration": {20: picked(31, cal_fail=1)}}, 20)
+    assert raised.value.code == 31
+
+
+def test_python_trim_is_the_emulation_on_the_tune_counts():
+    measured = {"f_ref": 100e6, "tuning": {20: {"f_low": 1.85e9, "f_high": 2.15e9}},
+                "cp_prop": {0: 50e-6, 8: 75e-6, 16: 100e-6, 24: 125e-6, 31: 146.875e-6}}
+    code, factor = blocks.python_trim(measured, 20)
+    # counts 947 and 1100 give a difference of 153 against the nominal 127.8
+    assert factor == pytest.approx(blocks.nominal_difference(100e6) / 153)
+    assert code == round(32 * factor - 16) == 11

@@ -122,7 +122,9 @@ def test_jitter_figures_take_n_20_and_the_trimmed_loop(monkeypatch):
                 "pd_gain_int_ratio": 1.0, "r_p": 1950.0, "c_p": 6.5e-12, "c_i": 60e-12,
                 "detector_delay": 300e-12, "reset": 320e-12, "lag_prop": 4.6e-9, "lag_int": 4.6e-9,
                 "tuning": {20: {"kv_prop": 1.1e9, "kv_int": 0.9e9, "divider_delay": 500e-12,
-                                "f_low": 1.85e9, "f_centre": 2.0e9, "f_high": 2.15e9}}}
+                                "f_low": 1.85e9, "f_centre": 2.0e9, "f_high": 2.15e9}},
+                "calibration": {20: {"band": 4, "code": 12, "count_band": 256, "count_low": 947, "count_high": 1101,
+                                     "cal_fail": 0, "lock": 1}}}
     taken = {}
 
     def estimate(folder, header, band, vint, kv, pumps, loop, run_all):
@@ -132,6 +134,7 @@ def test_jitter_figures_take_n_20_and_the_trimmed_loop(monkeypatch):
     monkeypatch.setattr(noise, "estimate", estimate)
     assert blocks.jitter_figures(Path("."), "* header\n", measured) == {"rj_ps": 1.0}
     code = blocks.presets(measured, 20)["code"]
+    assert code == 12
     assert taken["band"] == 4 and taken["kv"] == 0.9e9
     assert taken["vint"] == pytest.approx(0.6)
     assert taken["pumps"] == ({"prop": 100e-6, "int": 12e-6}, 320e-12)
@@ -150,6 +153,8 @@ def test_jitter_figures_without_an_estimate_print_no_rj(monkeypatch, capsys):
                 "pd_gain_int_ratio": 1.0, "r_p": 1950.0, "c_p": 6.5e-12, "c_i": 60e-12,
                 "detector_delay": 300e-12, "reset": 320e-12, "lag_prop": 4.6e-9, "lag_int": 4.6e-9,
                 "tuning": {20: {"kv_prop": 1.1e9, "kv_int": 0.9e9, "divider_delay": 500e-12,
-                                "f_low": 1.85e9, "f_centre": 2.0e9, "f_high": 2.15e9}}}
+                                "f_low": 1.85e9, "f_centre": 2.0e9, "f_high": 2.15e9}},
+                "calibration": {20: {"band": 4, "code": 12, "count_band": 256, "count_low": 947, "count_high": 1101,
+                                     "cal_fail": 0, "lock": 1}}}
     assert blocks.jitter_figures(Path("."), "* header\n", measured) == {}
     assert "no random-jitter estimate, frozen: no operating point" in capsys.readouterr().err
