@@ -330,10 +330,14 @@ module logic_bench;
     report("fb_restart", status[4], $sformatf("status %04h", status));
   endtask
 
+  // the trim counts carry one edge of window phase each, which can move a code that lies near half a
+  // step by one, so a late or stalled start must keep the band and come within one code of a clean one
   task automatic clean_match(int clean_band, int clean_code);
     logic [15:0] result;
+    int gap;
     bus_read(4'd5, result);
-    report("clean_match", result[3:0] == clean_band && result[8:4] == clean_code,
+    gap = int'(result[8:4]) - clean_code;
+    report("clean_match", result[3:0] == clean_band && gap >= -1 && gap <= 1,
            $sformatf("band %0d code %0d, clean case band %0d code %0d", result[3:0], result[8:4], clean_band,
                      clean_code));
   endtask
