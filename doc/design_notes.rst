@@ -2322,3 +2322,50 @@ Lock plot without the model's shift
    The lock plot drew the loop model without the settled frequency offset that the loop bench gives
    it, so the model's vint returned to zero while the run's settled 0.22 mV lower. The plot now draws
    the model that the gap is computed on.
+
+Calibration and lock logic
+--------------------------
+
+The logic (``rtl/``) was written against the real-number models (``model/rnm/``) and closed around
+them in the logic bench. Figures are from the logic bench's design run of 2026-12-24 at commit
+e412932 (Icarus, real-number models with the parameters of the blocks bench's design runs at b796afc,
+schematic), and from ``make rtl`` at the same commit.
+
+Reference watchdog and a slow fb
+   The fb-domain watchdog sees the reference through a marker flop. Toggled every reference cycle and
+   sampled by an fb at half the reference, as in band search, the marker would alias and could look
+   still for 16 fb cycles, which flags a lost reference. It toggles every fourth reference cycle
+   instead, and the watchdog drops lock and enable 18 fb cycles after the last reference edge, within
+   the 20 that the reference-stop case allows. This was found by reading the design, not in a run.
+
+Down pump that pushed up
+   The integral pump's model first took its current from ``up - dn`` on single-bit nets, which wraps,
+   so a down pulse charged vint and the loop ran away. Each pump now converts up and down to reals
+   before it subtracts them.
+
+Reset without an edge
+   A reset held low from time zero gives Icarus no falling edge, so the flops' asynchronous reset
+   never fired and the fb counter stayed unknown. The benches now drive the reset from unknown to low
+   after time zero. In silicon the reset's level acts, so the logic is unchanged.
+
+Writes lost after reset
+   A bus write within the first cycles after the reset's release fell inside the release
+   synchroniser and was dropped, so the cases at N = 16 and 18 first calibrated at N = 20. The
+   benches wait eight reference cycles and read CTRL back before they go on. The README's register
+   map states the wait.
+
+A late start one code off
+   With the parameters of the blocks bench's own runs, the late-ring case at typical picked code 12
+   where the clean start picked 11. Its trim counts were 933 and 1081 against 932 and 1081: the count
+   difference of 148 rather than 149 moves 32 T / D from 27.44 to 27.62, across half a step. Any
+   counted trim carries one edge of window phase at each end, so the case now asks for the clean
+   band and a code within one of the clean case's, and both codes are within one of the trim rule
+   on the models' own frequencies.
+
+Logic over its area budget
+   ``make rtl`` maps the logic onto the kit's typical standard cells at 24,100 um2 (1,564 generic
+   cells, 251 flops) against the architecture's 15,000 um2. Every flop of the kit's library carries
+   a reset, about 49 um2 each, and the register block with its counts holds about 100 of them. The
+   first version read 31,300 um2. The counts stay readable, since they are the status that a user
+   reads when calibration fails; the area rests on the area row of the specification, which the
+   datasheet will give.

@@ -80,17 +80,17 @@ name their bench and corner (typical 27 C, slow 125 C, fast -40 C).
      - Logic clocked only by ref cannot count fb near 100 MHz.
      - medium
      - fb-clocked counter with a Gray-code crossing; lock accepts 64 plus or minus 1.
-     - Logic bench (milestone 2); not built yet.
+     - Logic bench (logic bench, design run of 2026-12-24 at e412932, real-number models with each corner's parameters from the blocks bench's design runs at b796afc): with fb from a bench source 3 % above the reference, lock is never declared (last window 66); with fb's edges on the reference's, lock is declared after 256 cycles and held through 4000 more. Met.
    * - DR-10
      - With the reference stopped, vint slews to the rail while lock stays asserted.
      - medium
      - fb-clocked watchdog clears lock and drops enable.
-     - Logic bench (milestone 2); not built yet.
+     - Logic bench (logic bench, design run of 2026-12-24 at e412932, real-number models with each corner's parameters from the blocks bench's design runs at b796afc), reference stopped after lock at typical, N = 20: lock and enable fall 18 fb cycles after the last reference edge, and vint, which the held DN has pulled from 0.628 to 0.587 V by then, stays at 0.587 V for the next 3 us; the loop locks again 264 cycles after the reference returns, and ref_lost is set. Met.
    * - DR-11
      - Band search judged at vcm fails calibration at fast with N = 16 and at slow with N = 20.
      - medium
      - Calibration fails only when the target lies outside the end band's reach.
-     - Logic bench with the model (milestone 2); not built yet.
+     - Logic bench (logic bench, design run of 2026-12-24 at e412932, real-number models with each corner's parameters from the blocks bench's design runs at b796afc): at fast with N = 16 the search keeps band 9 (count 261) and at slow with N = 20 band 0 (count 259), and both lock; with the slow corner's bands slowed to 0.93 band 0 counts 241 and still calibrates and locks (vint 0.729 V), and slowed to 0.84, where band 0 reaches only 1.87 GHz at 0.9 V, calibration fails and lock is never declared. With the bands of this design, neither corner of the original case ends outside the reach. Met.
    * - DR-12
      - The plan's levels were transcribed in another half-width convention and fitted neither.
      - low
@@ -145,7 +145,7 @@ checked against the design with the shortest simulation that shows it, where the
      - medium
      - The logic (milestone 2) raises enable and restarts lock detection when the reference
        returns, requires enable for lock, and keeps the fb-minus-ref count across windows within 1.
-     - Not built yet: the rule stands in the description of ``logic`` in the pending list.
+     - Logic bench (logic bench, design run of 2026-12-24 at e412932, real-number models with each corner's parameters from the blocks bench's design runs at b796afc): enable rises again and the loop relocks after a reference dropout (DR-10's case); with fb from a bench source 1/128 above the reference every window counts 64 or 65, and the sum stops lock from ever being declared. Met.
    * - R2-5
      - With cp_int's output unconnected, the loop bench still passes: vint starts at its lock
        value and the proportional path alone holds the phase.
@@ -205,8 +205,7 @@ this revision on a clean clone, and "design run" a single bench run at one corne
        operating point, so neither is in the circuit. The band bank's plates are now held through
        rhigh, with which the ring starts at the crossing in every start time tried.
      - Rows range_low_fast_hot and band_overlap_fast_hot (``osc`` bench at the crossing): 1.236 GHz and 62.9 % at fast, 125 C and low supplies (sign-off run of 2026-12-23), met.
-       The stall stands in the pending list as ``ring_static_state``, and the logic's re-pulse of
-       ``start`` comes with the logic bench.
+       Logic bench (logic bench, design run of 2026-12-24 at e412932, real-number models with each corner's parameters from the blocks bench's design runs at b796afc): a ring stalled after lock at typical is started again by one pulse of ``start``, and the loop locks again 252 cycles later with fb_restart set.
    * - R3-4
      - Devices over their ratings in osc_core: the level npn Ql, the pull-up bias npn Qpd and the lv
        PMOS Mb2.
@@ -275,7 +274,7 @@ this revision on a clean clone, and "design run" a single bench run at one corne
      - medium
      - Band search waits for fb edges at about the expected rate, and a window in which a watchdog
        fired is counted again.
-     - The logic bench's case of a late ring and a mid-search stall, which comes with the logic.
+     - Logic bench (logic bench, design run of 2026-12-24 at e412932, real-number models with each corner's parameters from the blocks bench's design runs at b796afc) at typical, N = 20: with vdd25 20 us late the logic keeps band 3 and picks code 12, and with the ring stalled in the middle of band search band 3 and code 11, where the clean start picks band 3 and code 11; the trim counts were 933 and 1081 against 932 and 1081, one edge of window phase, which moves the code across half a step. Both lock. The bench asks for the clean band and a code within one of the clean case's (an exact match of the code failed in the first run with these parameters, for that edge).
 
 Crossings of the specification's ranges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -16,7 +16,7 @@ ref ──► pfd ──up/dn──► cp_prop ─vprop/vret─► gm_prop ─�
          │                                                       ▼          ▼
          └─fb── div_tspc ◄── cml2cmos ◄──── div2_cml ◄───────────┘      buf_cml ─► clk_out_p/n
              (÷8/9/10)        (2.5→1.2 V)   (HBT CML ÷2)
-bias ─► analog blocks
+bias ─► analog blocks      yucsaw_ctrl (clocks ref and fb) ─► enable, start, preset, cal_sel, band, code, nsel
 ```
 
 Milestone 1 is in place, and the tune path is built on ratios: every current in it is a share of
@@ -114,6 +114,55 @@ design run of 2026-12-23 at d02f374, schematic): -71.2 dBc/Hz at 1 MHz for the f
 oscillator, against the architecture's budget of -88 dBc/Hz, and 31.6 ps rms after the trimmed loop.
 `make plots` draws it from the folders of a `make estimates` run.
 
+## Calibration and lock logic
+
+`yucsaw_ctrl` (`rtl/`, synthesisable SystemVerilog) runs from the reference and counts fb in its own
+domain: a 12-bit Gray counter clocked by fb is read through a two-flop synchroniser and decoded in the
+reference domain, and a window's count is the difference of its end samples. After reset it holds
+`enable` low and vint at the middle preset, pulses `start`, and waits until two 64-cycle windows each
+count between 16 and 256 fb edges. Band search is a binary search over the four band bits, each trial
+counted over 256 reference cycles after 16 cycles of settling, and keeps the band whose count lies
+nearest 256. The gain trim then counts 1024 cycles at the low and the high preset, and the pump code
+is the one whose current, proportional to 16 + code, brings the count difference D to the trim target
+T (code = round(32 T / D) - 16). Calibration fails when the code falls outside 0 to 31, or when the
+kept band is an end band whose reach over vint's 0.3 to 0.9 V does not hold the target. Otherwise the
+loop is closed, and lock is declared after four 64-cycle windows at 64 plus or minus 1 whose summed
+fb-minus-ref count stays within 1. A window off by 2 or more, or a sum beyond 1, clears lock and sets
+loss_of_lock.
+
+Two watchdogs guard the loop. When 16 fb cycles pass without a reference edge (seen through a marker
+that toggles every fourth reference cycle), lock and `enable` fall at once, so the detector idles and
+vint is held; when the reference returns, `enable` rises and lock detection starts again. When 16
+reference cycles pass without an fb edge, `start` is pulsed again, and a counting window that the
+stall touched is counted again after the rate check. Writing CTRL restarts calibration.
+
+| addr | register | access | bits |
+|---|---|---|---|
+| 0 | CTRL | rw | [1:0] nsel (reset 2, N = 20; N/2 = 8 + 2 nsel[1] + nsel[0]); a write restarts calibration |
+| 1 | BAND_OVR | rw | [3:0] band; [4] override enable, which skips band search |
+| 2 | CODE_OVR | rw | [4:0] code; [5] override enable, which skips the trim and its reach check |
+| 3 | TRIM | rw | [11:0] trim target T in quarter counts (reset 511, 127.75 counts) |
+| 4 | STATUS | r, w1c | [0] lock; [1] loss_of_lock; [2] cal_fail; [3] ref_lost; [4] fb_restart; [5] closed; [10:8] state (0 rate check, 1 band search, 2 and 3 trim at the low and high preset, 4 code, 5 closed, 6 failed); bits 1, 3 and 4 stay set until a 1 is written |
+| 5 | RESULT | r | [3:0] band in use; [8:4] code in use |
+| 6 | COUNT_BAND | r | [11:0] the last band-search count |
+| 7 | COUNT_LOW | r | [11:0] the trim count at the low preset |
+| 8 | COUNT_HIGH | r | [11:0] the trim count at the high preset |
+| 9 | COUNT_LOCK | r | [7:0] the last lock window's count; [15:8] the summed fb-minus-ref count, signed |
+
+The bus is synchronous to the reference (address, write data, write enable, read data one cycle
+later). A write within the first eight reference cycles after reset is lost in the reset's release
+synchroniser.
+
+Real-number models of every analog block (`model/rnm/`, one module a cell) close the loop around the
+logic in Icarus. Each takes its parameters from a file that the `blocks` bench writes at its corner
+from its own measurements: the band frequencies, the tuning, the tune path's lag, the pumps' code
+transfer and detector gain, the loop filter and the dividers' delays. Each model asserts its operating
+range (vint within 0.3 to 0.9 V with the loop closed, legal codes, supplies and bias present, the
+frequency inside the band's reach). The `blocks` bench runs the logic's band search around the models
+before its tune decks and the whole calibration after them, and the model rows and the loop bench's
+presets use the band and code that the logic picks; the bench also prints the Python emulation of
+both, as a check.
+
 ## Use
 
 Commands, from the repository's root:
@@ -126,10 +175,12 @@ Commands, from the repository's root:
 | `make estimates` | runs the blocks bench with the random-jitter estimate at typical, slow and fast, outside CI |
 | `make loop-transistor` | runs the whole loop on transistors for 40 reference cycles after the phase step at typical, slow and fast, outside CI |
 | `make plots` | draws the tuning curves and the lock transient from a sign-off run's folders, and the phase noise at typical from `make estimates` (needs matplotlib) |
-| `make test` | netlists every cell, runs the tests and the whole sign-off (what CI runs through `.ci/run`) |
+| `make rtl` | lints the logic with Verilator (every warning fatal), synthesises it with Yosys into generic cells, fails on a latch, and estimates its area on the kit's standard cells |
+| `python3 benches/logic.py` | runs the logic bench around the real-number models and the Icarus reset test, printing failures and unknowns |
+| `make test` | netlists every cell, lints and synthesises the logic, runs the tests and the whole sign-off (what CI runs through `.ci/run`) |
 
-The project needs ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and
-pytest, and `signoff`, the project's sign-off command (`signoff help`). Only a run whose last line is
+The project needs ngspice, xschem, Icarus Verilog, Verilator, Yosys with its built-in slang front end,
+the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command (`signoff help`). Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 ## Layout of the repository
@@ -139,8 +190,10 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pend
 | `cells/` | one xschem schematic and symbol per leaf cell |
 | `spice/` | `yucsaw_core.spice`, the cells and the wires between them |
 | `benches/` | ngspice decks, the bench scripts and the measurement code; `benches/models/` holds bench models of some blocks, which are never part of the IP |
-| `model/` | the phase-domain loop model, the gain trim, the supply-ripple conversion and the noise budget |
+| `rtl/` | the calibration and lock logic, one module a file, and its synthesis script |
+| `model/` | the phase-domain loop model, the gain trim's emulation, the supply-ripple conversion and the noise budget; `model/rnm/` holds the real-number models |
+| `tb/` | the logic bench, the calibration harness that the `blocks` bench runs, the reset test and the logic's unit benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their inputs, and the planted faults |
 | `doc/` | the design review, the design notes and the plots |
-| `tools/` | the plot script |
+| `tools/` | the plot script, and the writer of the logic bench's two end-band parameter files |
