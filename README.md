@@ -30,13 +30,15 @@ phase-domain loop model (`model/`). The logic, the regulator and the layout foll
 
 Figures from the schematics (no layout exists yet), simulated in ngspice with the kit's models. Every
 figure below except the random-jitter estimate comes from the sign-off run of 2026-12-24 (`.ci/run` on
-a clean clone, commit 0a9a894), which ended SIGNOFF OPEN with every met row met and both planted
+a clean clone, commit 5ac6e23), which ended SIGNOFF OPEN with every met row met and all three planted
 faults caught; model figures come from the loop model with the blocks bench's measurements of the
-same run. Jitter from the transistor runs is deterministic: the simulations are noiseless. The run
-took 22.8 minutes of wall time and 140.9 minutes of CPU on 8 cores, within the specification's aim of
-30 minutes and the 150 minutes of CPU that let a machine of two cores finish within CI's 120. The same
-work with two more osc runs took 38.3 and 240.0 minutes on this machine the run before, so the CPU
-figures vary with the machine's load, and the item stays on the pending list.
+same run, and the trim codes are the ones the calibration logic picked around the real-number models.
+Jitter from the transistor runs is deterministic: the simulations are noiseless. The sign-off run
+took 32.8 minutes of wall time and 177.0 minutes of CPU on 8 cores while other simulations shared the
+machine, over the specification's aim of 30 minutes and the 150 minutes of CPU that let a machine of
+two cores finish within CI's 120. The run at 0a9a894, without the logic bench and with nothing else
+running, took 22.8 and 140.9 minutes, so the CPU figures vary with the machine's load, and the item
+stays on the pending list.
 
 The loop bench takes the specification's two-run route at every corner. The settling run puts the
 ring and the dividers in as phase-domain models fitted at the corner, every other block on
@@ -60,23 +62,25 @@ trim aims K at 2 pi 1.37 MHz through the detector's measured gain, which puts th
 | calibration_held: vint margin at the other temperature end (V) | at least 0.05 | 0.231 | 0.060 | 0.178 | `drift` bench | schematic |
 | gain_drift: Kv/f0 at 125 C over -40 C | 0.85 to 1.15 (project row) | 0.928 | 0.911 | 0.941 | `drift` bench | schematic |
 | tune path's lag at the lock band, vprop step (ns); 5 % and 90 % reached (ns) | | 4.61; 1.91, 7.60 | 5.58; 2.31, 9.25 | 4.04; 1.62, 6.81 | `blocks` bench | schematic |
-| untrimmed and trimmed K over the trim's target; codes at N = 16, 18, 20 | | 1.19, 0.98; 11, 11, 11 | 1.14, 1.10; 14, 14, 15 | 1.24, 0.94; 9, 9, 10 | `blocks` bench | model from schematic |
-| bandwidth_low, bandwidth_high: over N = 16 to 20, with the lag (MHz) | 1.4 to 2.6 | 1.97 to 2.03 | 2.04 to 2.31 | 1.88 to 1.96 | `blocks` bench | model from schematic |
-| peaking, with the lag (dB) | at most 1.5 | 0.98 | 0.81 | 1.24 | `blocks` bench | model from schematic |
-| vdd12_ripple: 1 mV sine on vdd12, peak to peak (ps) | at most 2 (project row) | 0.85 | 1.11 | 0.81 | `blocks` bench | model from schematic |
+| untrimmed and trimmed K over the trim's target; the logic's codes at N = 16, 18, 20 | | 1.19, 0.98; 11, 11, 11 | 1.14, 1.07; 15, 14, 14 | 1.24, 0.95; 9, 9, 11 | `blocks` bench | model from schematic, logic around the real-number models |
+| bandwidth_low, bandwidth_high: over N = 16 to 20, with the lag (MHz) | 1.4 to 2.6 | 1.97 to 2.03 | 2.08 to 2.22 | 1.91 to 1.96 | `blocks` bench | model from schematic |
+| peaking, with the lag (dB) | at most 1.5 | 0.98 | 0.81 | 1.21 | `blocks` bench | model from schematic |
+| vdd12_ripple: 1 mV sine on vdd12, peak to peak (ps) | at most 2 (project row) | 0.85 | 1.15 | 0.78 | `blocks` bench | model from schematic |
 | divide_range: fb periods without N/2 clk edges, N = 16 to 20, 10 % below the ring's lowest band to 10 % above its highest | at most 0 (project row) | 0 | 0 | 0 | `divide_range` bench | schematic |
 | divide_range_fast_hot: the same at fast, 125 C, low supplies | at most 0 (project row) | | | 0 | `divide_range` bench | schematic |
+| logic_bench: failed checks of the logic bench (20 cases, N = 16 to 20, each corner's parameters) | at most 0 | 0 | | | `logic` bench | logic around the real-number models |
+| logic_reset: outputs of the logic unknown after reset | at most 0 | 0 | | | `logic` bench, Icarus reset test | logic |
 | static_phase_error (ps) | at most 150 | 2.1 | 3.7 | 1.7 | `pump` bench | schematic |
 | static_phase_error_mismatch: worst of 10 seeds (ps) | at most 150 | 35.2 | | | `pump` bench | schematic |
 | ref_spur (dBc) | at most -35 (stretch -40) | -77.9 | -79.3 | -77.2 | `pump` bench | schematic |
-| model_settle_cycles: cycles until the model's phase error stays within 1 ps | | 269 | 306 | 218 | `loop` bench, model from the settling run's start | model |
-| lock_typical, lock_corners: drift over the last ten cycles after a 300 ps step (ps); cycles run | at most 10 | 0.14; 287 | 0.07; 358 | 0.17; 230 | `loop` bench, settling run | schematic, ring and dividers as fitted models |
-| model_agreement (%) | at most 20 | 8.8 | 9.2 | 7.4 | `loop` bench, settling run and its model | model and schematic |
-| deterministic_jitter: output TIE over the last five cycles, peak to peak (ps) | at most 6 | 1.02 | 0.93 | 0.97 | `loop` bench, check run | schematic, all transistors |
+| model_settle_cycles: cycles until the model's phase error stays within 1 ps | | 267 | 306 | 217 | `loop` bench, model from the settling run's start | model |
+| lock_typical, lock_corners: drift over the last ten cycles after a 300 ps step (ps); cycles run | at most 10 | 0.07; 285 | 0.08; 358 | 0.22; 230 | `loop` bench, settling run | schematic, ring and dividers as fitted models |
+| model_agreement (%) | at most 20 | 9.0 | 9.2 | 7.5 | `loop` bench, settling run and its model | model and schematic |
+| deterministic_jitter: output TIE over the last five cycles, peak to peak (ps) | at most 6 | 1.12 | 0.93 | 1.05 | `loop` bench, check run | schematic, all transistors |
 | ring cycles in every fb period; sign of the correction | 20; right | 20; right | 20; right | 20; right | `loop` bench, check run | schematic, all transistors |
-| open ring's change over the last 10 ns before the loop closes (ppm) | at most 20 (pending) | -70.9 | -76.2 | -54.5 | `loop` bench, check run | schematic, all transistors |
+| open ring's change over the last 10 ns before the loop closes (ppm) | at most 20 (pending) | -70.8 | -76.2 | -54.5 | `loop` bench, check run | schematic, all transistors |
 | power without the regulator, 2.5 V domain counted at vdd33 (mW) | | 19.2 | 15.9 | 23.0 | `loop` bench, check run | schematic, all transistors |
-| CPU of the loop bench (s): blocks, settling run, check run | 30 min a run (architecture) | 227, 284, 362 | 209, 339, 334 | 337, 230, 558 | `loop` bench | |
+| CPU of the loop bench (s): blocks, settling run, check run | 30 min a run (architecture) | 284, 342, 422 | 267, 403, 383 | 410, 293, 665 | `loop` bench | |
 | random_jitter (ps rms, estimate) | at most 8 | 31.6 (pending) | 37.5 (pending) | no value (pending) | `blocks` bench with --estimates, design runs at d02f374 | estimate from schematic sensitivities |
 
 The divide_range bench drives the divider chain from stand-ins of ramp2 and ramp4 through rppd and
@@ -97,7 +101,8 @@ listed with their reasons in `signoff/pending`.
 ![Tuning curves](doc/img/tuning.png)
 
 Tuning curves of the 16 bands at typical, slow and fast, from the `osc` bench in the sign-off run of
-2026-12-24 (commit 0a9a894, schematic).
+2026-12-24 at commit 0a9a894 (schematic). The cells have not changed since, and the run at 5ac6e23 read
+the same range and overlap.
 
 ![Lock transient](doc/img/lock.png)
 
