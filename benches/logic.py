@@ -30,12 +30,16 @@ CASES = [(f"lock_{corner}_n{n}", "calibrate", corner, n) for corner in CORNERS f
     ("stall_after_lock", "stall_after_lock", "typical", 20),
 ]
 
-# these compare their calibration with the clean case's
-CLEAN_CASE = "lock_typical_n20"
+# these compare their calibration with a clean case's, on settled supplies at the same corner and N
 LATE_CASES = [
     ("late_ring", "late_ring", "typical", 20),
     ("stall_in_search", "stall_in_search", "typical", 20),
-]
+] + [(f"power_up_{corner}", "power_up", corner, 20) for corner in CORNERS] + [
+    (f"vdd12_late_{corner}", "vdd12_late", corner, 20) for corner in CORNERS]
+CLEAN_CASES = {case[0]: f"lock_{case[2]}_n{case[3]}" for case in LATE_CASES}
+
+# the power-up cases take I0's and vcm's time constants from the power-up bench's run at their corner
+SETTLING_SCENARIOS = ("power_up", "vdd12_late")
 
 
 class BenchError(Exception):
@@ -46,6 +50,13 @@ def parameter_file(cases, source):
     path = cases / (f"rnm_{source}.txt" if source in CORNERS else source)
     if not path.is_file():
         raise BenchError(f"parameter file {path} is missing")
+    return path
+
+
+def settling_file(cases, corner):
+    path = cases / f"settling_{corner}.txt"
+    if not path.is_file():
+        raise BenchError(f"settling file {path} is missing")
     return path
 
 
@@ -95,7 +106,7 @@ def run_case(bench, build, case, params, extra=()):
 
 
 def clean_result(outcome):
-    found = re.search(rf"(?m)^RESULT {CLEAN_CASE} band = (\d+) code = (\d+)$", outcome["text"])
+    found = re.search(rf"(?m)^RESULT {re.escape(outcome['name'])} band = (\d+) code = (\d+)$", outcome["text"])
     return (int(found.group(1)), int(found.group(2))) if found else (-1, -1)
 
 
@@ -130,13 +141,15 @@ def main():
     args = parser.parse_args()
 
     cases = [case for case in CASES + LATE_CASES if not args.only or case[0] in args.only]
-    late = [case for case in cases if case in LATE_CASES]
-    if late and not any(case[0] == CLEAN_CASE for case in cases):
-        cases.insert(0, next(case for case in CASES if case[0] == CLEAN_CASE))
+    needed = {CLEAN_CASES[case[0]] for case in cases if case in LATE_CASES}
+    cases = [case for case in CASES if case[0] in needed and case not in cases] + cases
     try:
         for corner in CORNERS:
             parameter_file(args.cases, corner)
+        for corner in CORNERS:
+            settling_file(args.cases, corner)
         params = {case[0]: parameter_file(args.cases, case[2]) for case in cases}
+        settling = {case[0]: settling_file(args.cases, case[2]) for case in cases if case[1] in SETTLING_SCENARIOS}
         bench = compile_bench(args.build)
     except BenchError as error:
         print(f"logic bench: {error}")
@@ -146,11 +159,16 @@ def main():
     with ThreadPoolExecutor(SIMULATIONS_AT_ONCE) as pool:
         first = [case for case in cases if case not in LATE_CASES]
         outcomes += pool.map(lambda case: run_case(bench, args.build, case, params[case[0]]), first)
-        clean = next((outcome for outcome in outcomes if outcome["name"] == CLEAN_CASE), None)
-        band, code = clean_result(clean) if clean else (-1, -1)
-        extra = (f"+clean_band={band}", f"+clean_code={code}")
-        outcomes += pool.map(lambda case: run_case(bench, args.build, case, params[case[0]], extra),
-                             [case for case in cases if case in LATE_CASES])
+        clean = {outcome["name"]: clean_result(outcome) for outcome in outcomes}
+
+        def late_case(case):
+            band, code = clean[CLEAN_CASES[case[0]]]
+            extra = [f"+clean_band={band}", f"+clean_code={code}"]
+            if case[0] in settling:
+                extra.append(f"+settling={settling[case[0]]}")
+            return run_case(bench, args.build, case, params[case[0]], extra)
+
+        outcomes += pool.map(late_case, [case for case in cases if case in LATE_CASES])
 
     failures = 0
     for outcome in outcomes:

@@ -2368,4 +2368,20 @@ Logic over its area budget
    a reset, about 49 um2 each, and the register block with its counts holds about 100 of them. The
    first version read 31,300 um2. The counts stay readable, since they are the status that a user
    reads when calibration fails; the area rests on the area row of the specification, which the
-   datasheet will give.
+   datasheet will give. The power-up wait's counter and register (below) took it to 26,700 um2
+   (1,631 cells).
+
+Calibration on filters that had not settled
+   A calibration that begins once fb arrives at about the expected rate ran while I0 and vcm were
+   still rising behind their low-passes (time constants 50 to 70 us, ``tools/settling_cases.py`` at
+   typical, slow and fast, 2026-12-24, schematic), with the presets already at their final levels.
+   With the models carrying those time constants and the wait set to 0, the logic bench's power-up
+   cases released ``start`` 0.2 us after vdd12 and kept bands 5, 2 and 9 with codes 13, 24 and 12
+   where the settled calibration keeps bands 3, 0 and 6 with codes 12, 15 and 11 (hand run). Two
+   fixes were weighed: bypass switches across both filters, opened before counting, or a counted
+   wait. Switches across the 1100 um rhigh filters would add their leakage and charge injection to
+   the quiet references that hold the vdd12 ripple row, so the sequencer counts a wait instead. It
+   holds ``start`` and ``enable`` for 1100 units of 64 reference cycles after reset (563 us at the
+   fastest reference of 125 MHz), over the slowest settling within 1 mV, 423 us for I0 at slow, and
+   counts it again after a stall during calibration. All six power-up cases then calibrate as on
+   settled supplies (logic bench design run of 2026-12-24).

@@ -871,7 +871,30 @@ their runs as above; every figure comes from the schematics.
        11, 14 to 15 and 9 to 10 (rows bandwidth_low, bandwidth_high and peaking, sign-off run at
        0a9a894). At slow the 2 GHz band is band 0, where Kv of vprop is 1.18 times that of vint, so
        K stands 10 % over its target there.
-
-R5-2 (calibration before the tune path's filters settle) and R5-3 (power-up with the level npns'
-protecting drops still absent) are open and listed in the pending list; they come with the logic's
-sequencer and a power-up bench.
+   * - R5-2
+     - Calibration before the filters settle: I0 and vcm settle with about 64 us after vdd12 rises
+       while the presets come from an unfiltered ladder, so a sequencer that starts once fb arrives
+       calibrates with vint - vcm and Kv far from their settled values.
+     - high
+     - The sequencer holds `start` and `enable` through a power-up wait counted in reference cycles
+       (WAIT register, reset 1100 units of 64 cycles, 563 us at 125 MHz) from the logic's reset, and
+       again after a stall during calibration. The models of bias and cp_int carry the measured time
+       constants, and the ring's gain in the model goes with 1/I0.
+     - ``tools/settling_cases.py`` (bias and cp_int on transistors, vdd12 ramped with vdd25 up,
+       2026-12-24, schematic): I0 (bias_osc) within 1 mV 384, 423 and 302 us after vdd12 at typical,
+       slow and fast, vcm 371, 402 and 295 us, time constants 64, 70 and 50 us (I0) and 57, 63 and
+       45 us (vcm). Logic bench cases power_up and vdd12_late (50 us late) at each corner release
+       `start` with vcm within 0.01 mV and I0 within 0.004 % and reach the band and code of the
+       settled calibration (bands 3, 0 and 6, codes 12, 15 and 11 at N = 20; design run of
+       2026-12-24). The same cases with the wait set to 0 (hand run) released `start` 0.2 us after
+       vdd12 and picked bands 5, 2 and 9 with codes 13, 24 and 12.
+   * - R5-3
+     - Power-up: Ql, Qlb and Qpd rely on drops that their own current makes, which follows I0
+       through its filter or is absent while vdd12 is.
+     - high
+     - Open. Protection that exists without the current is not built yet.
+     - A first power-up deck of bias, the held ring, band bank, pumps, transconductors and dividers
+       from 0 V did not run through at typical: its transient with vdd12 20 us after vdd25 stopped at
+       5.05 us on a time step too small in buf_cml's Q11, and a hand deck of the same ramp was
+       stopped unfinished after 101 minutes (2026-12-24). No power-up bench is in CI yet, and the item
+       stays in the pending list with the review deck's figures.

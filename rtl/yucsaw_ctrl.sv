@@ -32,6 +32,7 @@ module yucsaw_ctrl (
   logic        code_override_enable;
   logic [4:0]  code_override;
   logic [11:0] trim_target;
+  logic [11:0] wait_units;
   logic        closed;
   logic [2:0]  state;
   logic [11:0] count;
@@ -124,6 +125,7 @@ module yucsaw_ctrl (
     .code_override_enable(code_override_enable),
     .code_override(code_override),
     .trim_target(trim_target),
+    .wait_units(wait_units),
     .start(start),
     .preset(preset),
     .cal_sel(cal_sel),
@@ -165,6 +167,7 @@ module yucsaw_ctrl (
     .code_override_enable(code_override_enable),
     .code_override(code_override),
     .trim_target(trim_target),
+    .wait_units(wait_units),
     .lock(lock_ref),
     .lock_lost(lock_lost),
     .cal_fail(cal_fail),

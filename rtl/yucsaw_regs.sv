@@ -15,6 +15,7 @@ module yucsaw_regs (
   output logic        code_override_enable,
   output logic [4:0]  code_override,
   output logic [11:0] trim_target,
+  output logic [11:0] wait_units,
   input  logic        lock,
   input  logic        lock_lost,
   input  logic        cal_fail,
@@ -41,6 +42,11 @@ module yucsaw_regs (
   localparam logic [3:0] COUNT_LOW = 4'd7;
   localparam logic [3:0] COUNT_HIGH = 4'd8;
   localparam logic [3:0] COUNT_LOCK = 4'd9;
+  localparam logic [3:0] WAIT = 4'd10;
+
+  // power-up wait in units of 64 reference cycles: 563 us at the fastest reference (125 MHz), over the
+  // 423 us that I0 takes to come within 1 mV after vdd12 rises at slow (tools/settling_cases.py)
+  localparam logic [11:0] WAIT_DEFAULT = 12'd1100;
 
   logic loss_of_lock_seen;
   logic ref_lost_seen;
@@ -56,6 +62,7 @@ module yucsaw_regs (
       code_override_enable <= 1'b0;
       code_override <= '0;
       trim_target <= 12'd511;
+      wait_units <= WAIT_DEFAULT;
     end else begin
       restart <= 1'b0;
       if (we) begin
@@ -73,6 +80,7 @@ module yucsaw_regs (
             code_override_enable <= wdata[5];
           end
           TRIM: trim_target <= wdata[11:0];
+          WAIT: wait_units <= wdata[11:0];
           default: ;
         endcase
       end
@@ -114,6 +122,7 @@ module yucsaw_regs (
         COUNT_LOW: rdata <= {4'd0, count_low};
         COUNT_HIGH: rdata <= {4'd0, count_high};
         COUNT_LOCK: rdata <= {lock_sum, lock_count};
+        WAIT: rdata <= {4'd0, wait_units};
         default: rdata <= '0;
       endcase
     end

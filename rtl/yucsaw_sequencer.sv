@@ -4,6 +4,7 @@ module yucsaw_sequencer (
   input  logic        restart,
   input  logic [11:0] sample,
   input  logic        stall,
+  input  logic [11:0] wait_units,
   input  logic        ref_present,
   input  logic        band_override_enable,
   input  logic [3:0]  band_override,
@@ -32,6 +33,7 @@ module yucsaw_sequencer (
   localparam logic [2:0] DIVIDE = 3'd4;
   localparam logic [2:0] CLOSED = 3'd5;
   localparam logic [2:0] FAILED = 3'd6;
+  localparam logic [2:0] WAIT = 3'd7;
 
   localparam logic [10:0] SHORT_END = 11'd63;
   localparam logic [10:0] SETTLE_END = 11'd15;
@@ -63,10 +65,12 @@ module yucsaw_sequencer (
   logic [4:0]  trim_code;
   logic        trim_fail;
   logic        out_of_reach;
+  logic        settled;
 
   assign count = sample - window_start;
 
-  // stalled window discarded
+  // a stall during calibration discards the window and counts the wait again, since a supply that
+  // drops and returns stops the ring too
   assign interrupted = stall && (state == RATE || state == SEARCH || state == LOW || state == HIGH);
 
   // rate check and lock windows
@@ -92,6 +96,14 @@ module yucsaw_sequencer (
                          && band_override_enable)
                      || (search_end && (band == 4'd0 || (trial_bit == 4'd1 && trial_next != 4'd0)));
   assign band_decision = state == RATE ? band_override : best_band_next;
+
+  yucsaw_settle_wait settle_wait (
+    .clk(clk),
+    .rst_n(rst_n),
+    .rearm(interrupted),
+    .wait_units(wait_units),
+    .settled(settled)
+  );
 
   yucsaw_trim trim (
     .clk(clk),
@@ -122,7 +134,7 @@ module yucsaw_sequencer (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state <= RATE;
+      state <= WAIT;
       resume <= SEARCH;
       timer <= '0;
       start <= 1'b1;
@@ -139,7 +151,7 @@ module yucsaw_sequencer (
       cal_fail <= 1'b0;
       trim_start <= 1'b0;
     end else if (restart) begin
-      state <= RATE;
+      state <= settled ? RATE : WAIT;
       resume <= SEARCH;
       timer <= '0;
       start <= 1'b1;
@@ -158,8 +170,8 @@ module yucsaw_sequencer (
     end else begin
       trim_start <= 1'b0;
 
-      // start pulse
-      if (stall) begin
+      // start pulse, the ring held through the wait
+      if (stall || state == WAIT) begin
         start <= 1'b1;
         start_timer <= '0;
       end else if (start) begin
@@ -169,7 +181,7 @@ module yucsaw_sequencer (
 
       if (interrupted) begin
         if (state != RATE) resume <= state;
-        state <= RATE;
+        state <= WAIT;
         timer <= '0;
         rate_good <= 1'b0;
       end else begin
@@ -218,6 +230,14 @@ module yucsaw_sequencer (
               timer <= '0;
               trim_start <= 1'b1;
               state <= DIVIDE;
+            end
+          end
+
+          WAIT: begin
+            if (settled) begin
+              timer <= '0;
+              window_start <= sample;
+              state <= RATE;
             end
           end
 

@@ -10,6 +10,7 @@ module logic_bench;
   localparam int WATCH_CYCLES = 4000;
   localparam int STOP_EDGES = 200;
   localparam real LATE_SUPPLY = 20e-6;
+  localparam real VDD12_LATE = 50e-6;
 
   // the logic's reset release is synchronised inside: the bus is used only this many cycles after it
   localparam int RELEASE_CYCLES = 8;
@@ -149,10 +150,13 @@ module logic_bench;
            $sformatf("CTRL reads %04h, nsel %b for N = %0d", control, nsel, n));
   endtask
 
+  // the calibration follows the power-up wait, whose length the WAIT register holds in units of 64 cycles
   task automatic wait_closed(output logic [15:0] status, output int waited);
+    logic [15:0] units;
+    bus_read(4'd10, units);
     status = 16'd0;
     waited = 0;
-    while (!status[5] && !status[2] && waited < CLOSE_CYCLES) begin
+    while (!status[5] && !status[2] && waited < CLOSE_CYCLES + 64 * (int'(units[11:0]) + 1)) begin
       bus_read(4'd4, status);
       waited += 2;
     end
@@ -367,6 +371,31 @@ module logic_bench;
     check_lock("lock", LOCK_CYCLES);
   endtask
 
+  // supplies from 0 V with the filters' measured time constants, the logic's reset released once vdd12 is
+  // up; the ring must stay held until vcm is within a tenth of calibration_held's 50 mV and I0 within
+  // 1 % (3 mV of vint at the ends of the trim's reach), and the calibration must match a settled one
+  task automatic power_up_settling(real vdd12_delay, int clean_band, int clean_code);
+    int want_band = expected_band();
+    real vcm_error, i0_error;
+    if (tau_i0 == 0.0 || tau_vcm == 0.0) $fatal(1, "logic_bench: %s needs +settling=FILE", case_name);
+    vdd25_supply = rnm_params::vdd25;
+    if (vdd12_delay > 0.0) #(picoseconds(vdd12_delay));
+    vdd12_supply = rnm_params::vdd12;
+    cycles(4);
+    rst_n = 1'b1;
+    cycles(RELEASE_CYCLES);
+    select_n();
+    @(negedge start);
+    vcm_error = core.vcm - vcm;
+    i0_error = core.bias_osc - 1.0;
+    report("filters_settled", vcm_error ** 2 < 5e-3 ** 2 && i0_error ** 2 < 0.01 ** 2,
+           $sformatf("start released %.1f us after vdd12 with vcm %.2f mV and I0 %.3f %% off", $realtime * 1e-6
+                     - vdd12_delay * 1e6, vcm_error * 1e3, i0_error * 100.0));
+    check_calibration(want_band, expected_code(want_band, 511), 1'b0);
+    clean_match(clean_band, clean_code);
+    check_lock("lock", LOCK_CYCLES);
+  endtask
+
   initial begin
     int clean_band, clean_code;
     string scenario;
@@ -386,6 +415,8 @@ module logic_bench;
     else if (scenario == "stall_after_lock") stall_after_lock();
     else if (scenario == "late_ring") late_ring(clean_band, clean_code);
     else if (scenario == "stall_in_search") stall_in_search(clean_band, clean_code);
+    else if (scenario == "power_up") power_up_settling(0.0, clean_band, clean_code);
+    else if (scenario == "vdd12_late") power_up_settling(VDD12_LATE, clean_band, clean_code);
     else $fatal(1, "logic_bench: unknown scenario %s", scenario);
 
     $display("DONE %s failures %0d", case_name, failures);

@@ -279,3 +279,98 @@ def test_closed_loop_follows_the_phase_domain_model(step_core, corner):
     model = step_response(loop, step, len(errors))["phase_error"]
     assert errors[0] == pytest.approx(step, abs=1e-13)
     assert np.abs(errors - model).max() < 0.02 * step
+
+
+# bias and cp_int from 0 V: vdd25 at once, vdd12 after 10 us; I0 and vcm printed 20 and 40 us after vdd12
+SETTLE_CORE = """`timescale 1ps/1fs
+module settle_core;
+  import rnm_params::*;
+  real vdd12_supply = 0.0, vdd25_supply = 0.0;
+  real bias_osc, bias_gm, bias_divider, bias_buffer, vcm, vint;
+  logic [4:0] code = 5'd16;
+  bias bias (.vdd25(vdd25_supply), .vdd12(vdd12_supply), .bias_osc(bias_osc), .bias_gm(bias_gm),
+             .bias_divider(bias_divider), .bias_buffer(bias_buffer));
+  cp_int cp_int (.vdd12(vdd12_supply), .up(1'b0), .upb(1'b1), .dn(1'b0), .dnb(1'b1), .code(code), .preset(1'b1),
+                 .cal_sel(2'b00), .vcm(vcm), .vint(vint));
+  initial begin
+    load();
+    #1000;
+    vdd25_supply = rnm_params::vdd25;
+    #1000;
+    $display("before i0 = %g divider = %g vcm = %g", bias_osc, bias_divider, vcm);
+    #(10e6 - 2000);
+    vdd12_supply = rnm_params::vdd12;
+    #20e6;
+    $display("at 20 us i0 = %g vcm = %g", bias_osc, vcm);
+    #20e6;
+    $display("at 40 us i0 = %g vcm = %g", bias_osc, vcm);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def settle_core(tmp_path_factory):
+    return compile_top(tmp_path_factory.mktemp("settle_core"), "settle_core", SETTLE_CORE)
+
+
+def settled_values(result):
+    assert result.returncode == 0 and "ERROR" not in result.stdout, result.stdout
+    return {(when, name): float(value) for when, name, value in
+            re.findall(r"(?m)^(before|at 20 us|at 40 us).*?\b(i0|vcm) = (\S+)", result.stdout)}
+
+
+def test_filters_settle_with_their_time_constants(settle_core, tmp_path):
+    path = tmp_path / "settling.txt"
+    path.write_text("# time constants\ntau_i0 20e-6\ntau_vcm 40e-6\n")
+    result = run(settle_core, f"+params={TYPICAL}", f"+settling={path}")
+    vcm = parameters()["vcm"]
+    found = dict(re.findall(r"(?m)^at (\d+) us i0 = (\S+)", result.stdout))
+    assert set(found) == {"20", "40"}, result.stdout
+    # one time constant after vdd12: 1 - 1/e, less at most one 100 ns step
+    assert float(found["20"]) == pytest.approx(1 - np.exp(-1), abs=0.005)
+    assert float(found["40"]) == pytest.approx(1 - np.exp(-2), abs=0.005)
+    vcms = dict(re.findall(r"(?m)^at (\d+) us i0 = \S+ vcm = (\S+)", result.stdout))
+    assert float(vcms["40"]) == pytest.approx(vcm * (1 - np.exp(-1)), abs=0.005 * vcm)
+    assert re.search(r"(?m)^before i0 = 0 divider = 1 vcm = 0$", result.stdout), result.stdout
+
+
+def test_without_settling_file_the_filters_follow_at_once(settle_core):
+    result = run(settle_core, f"+params={TYPICAL}")
+    assert result.returncode == 0, result.stdout
+    found = re.findall(r"(?m)^at 20 us i0 = (\S+) vcm = (\S+)$", result.stdout)
+    assert found and float(found[0][0]) == 1.0
+    assert float(found[0][1]) == pytest.approx(parameters()["vcm"], rel=1e-9)
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("tau_i0 20e-6\n", "needs tau_i0 and tau_vcm"),
+    ("tau_i0 20e-6\ntau_vcm 40e-6\ntau_i0 1e-6\n", "unknown or repeated key tau_i0"),
+    ("tau_i0 20e-6\ntau_vcm 40e-6\ntau_vret 1e-6\n", "unknown or repeated key tau_vret"),
+    ("tau_i0 20e-6\ntau_vcm -4e-5\n", "is not 'name positive-number'"),
+    ("tau_i0 20us\ntau_vcm 40e-6\n", "is not 'name positive-number'"),
+])
+def test_settling_reader_rejects_a_garbled_file(settle_core, tmp_path, text, reason):
+    path = tmp_path / "settling.txt"
+    path.write_text(text)
+    result = run(settle_core, f"+params={TYPICAL}", f"+settling={path}")
+    assert result.returncode != 0
+    assert reason in result.stdout + result.stderr
+
+
+def test_settling_reader_fails_on_a_missing_file(settle_core, tmp_path):
+    result = run(settle_core, f"+params={TYPICAL}", f"+settling={tmp_path / 'none.txt'}")
+    assert result.returncode != 0 and "cannot open" in result.stdout + result.stderr
+
+
+def test_logic_bench_fails_on_a_missing_settling_file(tmp_path):
+    for corner in ("typical", "slow", "fast"):
+        shutil.copy(ROOT / "tests" / "cases" / f"rnm_{corner}.txt", tmp_path)
+    for corner in ("typical", "fast"):
+        shutil.copy(ROOT / "tests" / "cases" / f"settling_{corner}.txt", tmp_path)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--cases", str(tmp_path),
+                             "--build", str(tmp_path / "build")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "settling_slow.txt is missing" in result.stdout
+    assert "failures = " not in result.stdout

@@ -14,6 +14,7 @@ BENCHES = {
     "fb_count_test": ["yucsaw_reset_sync.sv", "yucsaw_gray_counter.sv", "yucsaw_gray_sync.sv"],
     "trim_test": ["yucsaw_trim.sv"],
     "lock_test": ["yucsaw_lock_detect.sv"],
+    "settle_wait_test": ["yucsaw_settle_wait.sv"],
 }
 
 
@@ -67,6 +68,12 @@ def test_lock_windows_and_sum(tmp_path):
     assert "case coincident_samples lock held" in output
 
 
+def test_settle_wait_counts(tmp_path):
+    failures, output = run_bench("settle_wait_test", tmp_path)
+    assert failures == 0, output
+    assert len(re.findall(r"^case ", output, re.M)) == 6
+
+
 @pytest.mark.parametrize("top, name, old, new", [
     ("fb_count_test", "yucsaw_gray_sync.sv", "count[i] = ^(stage2 >> i);", "count[i] = stage2[i];"),
     ("fb_count_test", "yucsaw_gray_counter.sv", "flip[i + 1] = 1'b1;", "flip[i] = 1'b1;"),
@@ -75,6 +82,8 @@ def test_lock_windows_and_sum(tmp_path):
     ("lock_test", "yucsaw_lock_detect.sv", "count >= 12'd63", "count >= 12'd62"),
     ("lock_test", "yucsaw_lock_detect.sv", "count <= 12'd65", "count <= 12'd66"),
     ("lock_test", "yucsaw_lock_detect.sv", "(good != 2'd0 ? 13'(signed'(sum)) : 13'sd0)", "13'sd0"),
+    ("settle_wait_test", "yucsaw_settle_wait.sv", "cycles == 6'd63", "cycles[4:0] == 5'd31"),
+    ("settle_wait_test", "yucsaw_settle_wait.sv", "units >= wait_units", "units > wait_units"),
 ])
 def test_bench_sees_a_fault(tmp_path, top, name, old, new):
     failures, output = run_bench(top, tmp_path, mutated_rtl(tmp_path, name, old, new))

@@ -20,7 +20,8 @@ module gm_int (
     else
       itune = target;
     updated = now;
-    target = bias_gm * (tune_a1 * (vint - vcm) + tune_a2 * (vint - vcm) * (vint - vcm));
+    // the degeneration sets the current, in units of the settled I0; the tail only has to be there
+    target = bias_gm > 0.0 ? tune_a1 * (vint - vcm) + tune_a2 * (vint - vcm) * (vint - vcm) : 0.0;
     moving = itune - target > 1e-9 || target - itune > 1e-9;
   endtask
 

@@ -20,7 +20,8 @@ module gm_prop (
     else
       itune = target;
     updated = now;
-    target = bias_gm * tune_p * (vprop - vret);
+    // the degeneration sets the current, in units of the settled I0; the tail only has to be there
+    target = bias_gm > 0.0 ? tune_p * (vprop - vret) : 0.0;
     moving = itune - target > 1e-9 || target - itune > 1e-9;
   endtask
 

@@ -16,6 +16,7 @@ module osc_core (
 
   real edge_time;
   real frequency;
+  real relative;
   real lowest;
   real highest;
   int quarter;
@@ -70,17 +71,20 @@ module osc_core (
     wait (running);
     running_generation = generation;
     while (running && generation == running_generation) begin
-      frequency = f0 * (1.0 + itune);
+      // the tune current adds to the charge current, which follows I0 as the threshold does, so f0 does not
+      // move with I0 and the gain goes with 1/I0
+      relative = itune / bias_osc;
+      frequency = f0 * (1.0 + relative);
       // an excursion is reported once and ends 1 % of f0 back inside the reach
-      if (itune < lowest - 1e-9 || itune > highest + 1e-9) begin
+      if (relative < lowest - 1e-9 || relative > highest + 1e-9) begin
         if (!outside)
           $error("osc_core: %.6g Hz outside the band's reach %.6g to %.6g Hz", frequency,
                  f0 * (1.0 + lowest), f0 * (1.0 + highest));
         outside = 1;
-      end else if (itune > lowest + 0.01 && itune < highest - 0.01)
+      end else if (relative > lowest + 0.01 && relative < highest - 0.01)
         outside = 0;
       if (frequency <= 0.0) begin
-        $error("osc_core: no frequency (f0 %.4g Hz, itune %.4g)", f0, itune);
+        $error("osc_core: no frequency (f0 %.4g Hz, itune %.4g, I0 %.3f)", f0, itune, bias_osc);
         running = 1'b0;
       end else begin
         edge_time += 0.25 / frequency;

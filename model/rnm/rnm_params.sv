@@ -8,6 +8,7 @@ package rnm_params;
   real cp_prop_current[5], cp_int_current[5];
   real pd_gain_prop, pd_gain_int, r_p, c_p, c_i, reset, detector_delay;
   real delay_div2, delay_cml2cmos, delay_tspc;
+  real tau_i0, tau_vcm;
   bit band_only;
   bit loaded;
 
@@ -19,6 +20,11 @@ package rnm_params;
   localparam real STEP = 100e-12;
 
   localparam real SUPPLY_PRESENT = 0.9;
+
+  // I0 and vcm settle over tens of microseconds behind their low-passes, so they are advanced at a
+  // coarser step until they are within 1e-6 of their targets
+  localparam real SETTLE_STEP = 100e-9;
+  localparam real SETTLED = 1e-6;
 
   function automatic int measured_code(int index);
     return index == 4 ? 31 : 8 * index;
@@ -132,7 +138,43 @@ package rnm_params;
     for (index = 0; index < KEYS; index++)
       if (!seen[index] && !(band_only && tune_key(index)))
         $fatal(1, "rnm_params: %s has no key %s", path, key_name(index));
+
+    // without a settling file I0 and vcm follow the supplies at once, as on settled supplies
+    tau_i0 = 0.0;
+    tau_vcm = 0.0;
+    if ($value$plusargs("settling=%s", path)) load_settling(path);
   endtask
+
+  task automatic load_settling(string path);
+    string line, name, text, extra;
+    int file, fields, number;
+    real value;
+    bit seen_i0, seen_vcm;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "rnm_params: cannot open %s", path);
+    number = 0;
+    while ($fgets(line, file)) begin
+      number++;
+      fields = $sscanf(line, "%s %s %s", name, text, extra);
+      if (fields <= 0 || name.substr(0, 0) == "#") continue;
+      if (fields != 2 || $sscanf(text, "%f%s", value, extra) != 1 || !(value > 0.0))
+        $fatal(1, "rnm_params: %s line %0d is not 'name positive-number': %s", path, number, line);
+      if (name == "tau_i0" && !seen_i0) begin
+        tau_i0 = value;
+        seen_i0 = 1;
+      end else if (name == "tau_vcm" && !seen_vcm) begin
+        tau_vcm = value;
+        seen_vcm = 1;
+      end else
+        $fatal(1, "rnm_params: %s line %0d: unknown or repeated key %s", path, number, name);
+    end
+    $fclose(file);
+    if (!seen_i0 || !seen_vcm) $fatal(1, "rnm_params: %s needs tau_i0 and tau_vcm", path);
+  endtask
+
+  function automatic real settle(real value, real target, real elapsed, real tau);
+    return tau > 0.0 ? target + (value - target) * $exp(-elapsed / tau) : target;
+  endfunction
 
   function automatic real pump_current(bit integral, logic [4:0] code);
     int segment;

@@ -124,8 +124,12 @@ oscillator, against the architecture's budget of -88 dBc/Hz, and 31.6 ps rms aft
 `yucsaw_ctrl` (`rtl/`, synthesisable SystemVerilog) runs from the reference and counts fb in its own
 domain: a 12-bit Gray counter clocked by fb is read through a two-flop synchroniser and decoded in the
 reference domain, and a window's count is the difference of its end samples. After reset it holds
-`enable` low and vint at the middle preset, pulses `start`, and waits until two 64-cycle windows each
-count between 16 and 256 fb edges. Band search is a binary search over the four band bits, each trial
+`enable` low, vint at the middle preset and `start` high, so the ring stays still, for the power-up
+wait that the WAIT register sets (70,400 reference cycles). I0 and vcm pass low-passes of about
+64 us on vdd12, while the presets come from an unfiltered ladder, and fb's rate cannot show that they
+are still moving, since f0 does not depend on I0. The reset of the logic must therefore follow vdd12's
+rise. The logic then pulses `start` and waits until two 64-cycle windows each count between 16 and
+256 fb edges. Band search is a binary search over the four band bits, each trial
 counted over 256 reference cycles after 16 cycles of settling, and keeps the band whose count lies
 nearest 256. The gain trim then counts 1024 cycles at the low and the high preset, and the pump code
 is the one whose current, proportional to 16 + code, brings the count difference D to the trim target
@@ -138,8 +142,10 @@ loss_of_lock.
 Two watchdogs guard the loop. When 16 fb cycles pass without a reference edge (seen through a marker
 that toggles every fourth reference cycle), lock and `enable` fall at once, so the detector idles and
 vint is held; when the reference returns, `enable` rises and lock detection starts again. When 16
-reference cycles pass without an fb edge, `start` is pulsed again, and a counting window that the
-stall touched is counted again after the rate check. Writing CTRL restarts calibration.
+reference cycles pass without an fb edge, `start` is pulsed again. A stall during calibration also
+counts the power-up wait again, since a supply that drops and returns stops the ring too, and the
+window that the stall touched is counted again after the rate check. Writing CTRL restarts
+calibration, after the wait if it has not ended.
 
 | addr | register | access | bits |
 |---|---|---|---|
@@ -147,12 +153,13 @@ stall touched is counted again after the rate check. Writing CTRL restarts calib
 | 1 | BAND_OVR | rw | [3:0] band; [4] override enable, which skips band search |
 | 2 | CODE_OVR | rw | [4:0] code; [5] override enable, which skips the trim and its reach check |
 | 3 | TRIM | rw | [11:0] trim target T in quarter counts (reset 511, 127.75 counts) |
-| 4 | STATUS | r, w1c | [0] lock; [1] loss_of_lock; [2] cal_fail; [3] ref_lost; [4] fb_restart; [5] closed; [10:8] state (0 rate check, 1 band search, 2 and 3 trim at the low and high preset, 4 code, 5 closed, 6 failed); bits 1, 3 and 4 stay set until a 1 is written |
+| 4 | STATUS | r, w1c | [0] lock; [1] loss_of_lock; [2] cal_fail; [3] ref_lost; [4] fb_restart; [5] closed; [10:8] state (0 rate check, 1 band search, 2 and 3 trim at the low and high preset, 4 code, 5 closed, 6 failed, 7 power-up wait); bits 1, 3 and 4 stay set until a 1 is written |
 | 5 | RESULT | r | [3:0] band in use; [8:4] code in use |
 | 6 | COUNT_BAND | r | [11:0] the last band-search count |
 | 7 | COUNT_LOW | r | [11:0] the trim count at the low preset |
 | 8 | COUNT_HIGH | r | [11:0] the trim count at the high preset |
 | 9 | COUNT_LOCK | r | [7:0] the last lock window's count; [15:8] the summed fb-minus-ref count, signed |
+| 10 | WAIT | rw | [11:0] power-up wait in units of 64 reference cycles (reset 1100); a smaller value written during the wait ends it once reached |
 
 The bus is synchronous to the reference (address, write data, write enable, read data one cycle
 later). A write within the first eight reference cycles after reset is lost in the reset's release
@@ -161,7 +168,11 @@ synchroniser.
 Real-number models of every analog block (`model/rnm/`, one module a cell) close the loop around the
 logic in Icarus. Each takes its parameters from a file that the `blocks` bench writes at its corner
 from its own measurements: the band frequencies, the tuning, the tune path's lag, the pumps' code
-transfer and detector gain, the loop filter and the dividers' delays. Each model asserts its operating
+transfer and detector gain, the loop filter and the dividers' delays. The models of bias and cp_int
+can also take I0's and vcm's time constants after vdd12 rises (`tools/settling_cases.py` measures them
+on bias and cp_int at typical, slow and fast into `tests/cases/settling_*.txt`); without them I0 and
+vcm follow the supplies at once. The ring's gain goes with 1/I0 and its f0 does not move with I0.
+Each model asserts its operating
 range (vint within 0.3 to 0.9 V with the loop closed, legal codes, supplies and bias present, the
 frequency inside the band's reach). The `blocks` bench runs the logic's band search around the models
 before its tune decks and the whole calibration after them, and the model rows and the loop bench's
@@ -201,4 +212,4 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pend
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their inputs, and the planted faults |
 | `doc/` | the design review, the design notes and the plots |
-| `tools/` | the plot script, and the writer of the logic bench's two end-band parameter files |
+| `tools/` | the plot script, the writer of the logic bench's two end-band parameter files, and the settling measurement that writes its power-up time constants |
