@@ -61,8 +61,8 @@ module calibrate;
 
   initial begin
     int n;
-    int cycles;
-    logic [15:0] status, result, count_band, count_low, count_high;
+    int cycles, limit;
+    logic [15:0] status, units, result, count_band, count_low, count_high;
     bit trimming;
 
     load();
@@ -76,16 +76,20 @@ module calibrate;
     bus_read(4'd0, status);
     if (status[1:0] != (n - 16) / 2) $fatal(1, "calibrate: CTRL reads %04h after writing N = %0d", status, n);
 
+    // the calibration follows the power-up wait, whose length WAIT holds in units of 64 cycles
+    bus_read(4'd10, units);
+    limit = CALIBRATION_CYCLES + 64 * (int'(units[11:0]) + 1);
+
     // band search ends when the trim moves vint to the low preset
     cycles = 0;
     trimming = 1'b0;
     status = 16'd0;
-    while (!status[5] && !status[2] && !(band_only && trimming) && cycles < CALIBRATION_CYCLES) begin
+    while (!status[5] && !status[2] && !(band_only && trimming) && cycles < limit) begin
       bus_read(4'd4, status);
       trimming = preset === 1'b1 && cal_sel === 2'b01;
       cycles += 2;
     end
-    if (cycles >= CALIBRATION_CYCLES) $fatal(1, "calibrate: no result in %0d reference cycles", cycles);
+    if (cycles >= limit) $fatal(1, "calibrate: no result in %0d reference cycles", cycles);
 
     bus_read(4'd5, result);
     bus_read(4'd6, count_band);
