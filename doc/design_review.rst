@@ -896,5 +896,10 @@ their runs as above; every figure comes from the schematics.
      - A first power-up deck of bias, the held ring, band bank, pumps, transconductors and dividers
        from 0 V did not run through at typical: its transient with vdd12 20 us after vdd25 stopped at
        5.05 us on a time step too small in buf_cml's Q11, and a hand deck of the same ramp was
-       stopped unfinished after 101 minutes (2026-12-24). No power-up bench is in CI yet, and the item
-       stays in the pending list with the review deck's figures.
+       stopped unfinished after 101 minutes (2026-12-24). Hand decks without the pumps and dividers
+       (uic from 0 V, 10 us ramps) ran through at typical and slow: with vdd12 20 or 200 us after
+       vdd25 the least margin read -0.98 to -1.00 V at typical and -0.84 to -0.87 V at slow, from Ql
+       and Qlb near 2.5 V, and they also found gm_int's and gm_prop's Mc6 0.49 to 0.66 V over its
+       drain-to-bulk rating and the threshold sink Qths 0.27 to 0.35 V over; with vdd25 200 us after
+       vdd12 every device held its rating (+0.120, +0.180 and +0.060 V at typical, slow and fast). No
+       power-up bench is in CI yet, and the item stays in the pending list.
