@@ -38,7 +38,7 @@ LATE_CASES = [
     (f"vdd12_late_{corner}", "vdd12_late", corner, 20) for corner in CORNERS]
 CLEAN_CASES = {case[0]: f"lock_{case[2]}_n{case[3]}" for case in LATE_CASES}
 
-# the power-up cases take I0's and vcm's time constants from the power-up bench's run at their corner
+# the power-up cases take I0's and vcm's time constants at their corner, written by tools/settling_cases.py
 SETTLING_SCENARIOS = ("power_up", "vdd12_late")
 
 

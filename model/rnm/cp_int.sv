@@ -21,17 +21,15 @@ module cp_int (
 
   // vcm comes from a ladder on vdd12 behind a low-pass; the presets come from an unfiltered ladder
   real vcm_target;
-  real vcm_updated;
-  bit vcm_moving;
+  real vcm_tau;
 
-  task automatic advance_vcm();
-    real now = $realtime * 1e-12;
-    vcm = settle(vcm, vcm_target, now - vcm_updated, tau_vcm);
-    vcm_updated = now;
+  rnm_low_pass vcm_filter (.target(vcm_target), .tau(vcm_tau), .value(vcm));
+
+  task automatic follow_supply();
     vcm_target = vdd12 >= SUPPLY_PRESENT * rnm_params::vdd12 ? rnm_params::vcm : 0.0;
-    if (tau_vcm == 0.0) vcm = vcm_target;
-    vcm_moving = vcm - vcm_target > SETTLED || vcm_target - vcm > SETTLED;
   endtask
+
+  always @(vdd12) follow_supply();
 
   task automatic advance();
     real now = $realtime * 1e-12;
@@ -59,21 +57,11 @@ module cp_int (
 
   initial begin
     load();
-    vcm = 0.0;
-    vcm_target = 0.0;
-    vcm_updated = 0.0;
-    advance_vcm();
+    vcm_tau = tau_vcm;
+    follow_supply();
     vint = vpreset_mid;
     updated = 0.0;
     current = 0.0;
-  end
-
-  always @(vdd12) advance_vcm();
-
-  always begin
-    wait (vcm_moving);
-    #(picoseconds(SETTLE_STEP));
-    advance_vcm();
   end
 
   always @(up or dn or code or preset or cal_sel or vdd12) advance();
