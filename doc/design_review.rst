@@ -435,7 +435,8 @@ Pump bench
         - 3, 0.700
 
    Rows static_phase_error (at most 150 ps), ref_spur (at most -35 dBc) and ref_spur_stretch (at
-   most -40 dBc) are met at every crossing.
+   most -40 dBc) are met at every crossing, at the bench's one control that reaches 2.0 GHz with
+   ref and fb from matched 200 ohm sources and without fb's wire.
 
 Divider bench
    The chain divides by exactly 16, 18 and 20 at 1.5, 2.0 and 2.8 GHz at every crossing. The fb
@@ -903,3 +904,9 @@ their runs as above; every figure comes from the schematics.
        drain-to-bulk rating and the threshold sink Qths 0.27 to 0.35 V over; with vdd25 200 us after
        vdd12 every device held its rating (+0.120, +0.180 and +0.060 V at typical, slow and fast). No
        power-up bench is in CI yet, and the item stays in the pending list.
+   * - R5-7
+     - Static phase error and spur read as each corner's, but come from one control, stiff matched
+       sources and no fb wire.
+     - low
+     - Their conditions are stated; the margins are wide, no circuit change.
+     - No run; documents only.

@@ -70,9 +70,9 @@ trim aims K at 2 pi 1.37 MHz through the detector's measured gain, which puts th
 | divide_range_fast_hot: the same at fast, 125 C, low supplies | at most 0 (project row) | | | 0 | `divide_range` bench | schematic |
 | logic_bench: failed checks of the logic bench (20 cases, N = 16 to 20, each corner's parameters) | at most 0 | 0 | | | `logic` bench | logic around the real-number models |
 | logic_reset: outputs of the logic unknown after reset | at most 0 | 0 | | | `logic` bench, Icarus reset test | logic |
-| static_phase_error (ps) | at most 150 | 2.1 | 3.7 | 1.7 | `pump` bench | schematic |
-| static_phase_error_mismatch: worst of 10 seeds (ps) | at most 150 | 35.2 | | | `pump` bench | schematic |
-| ref_spur (dBc) | at most -35 (stretch -40) | -77.9 | -79.3 | -77.2 | `pump` bench | schematic |
+| static_phase_error: fb's offset from ref at which the integral pump balances, at the control that reaches 2.0 GHz (ps) | at most 150 | 2.1 | 3.7 | 1.7 | `pump` bench | schematic |
+| static_phase_error_mismatch: the same with vint at vcm, worst of 10 seeds (ps) | at most 150 | 35.2 | | | `pump` bench | schematic |
+| ref_spur: at that control and offset (dBc) | at most -35 (stretch -40) | -77.9 | -79.3 | -77.2 | `pump` bench | schematic |
 | model_settle_cycles: cycles until the model's phase error stays within 1 ps | | 267 | 306 | 217 | `loop` bench, model from the settling run's start | model |
 | lock_typical, lock_corners: drift over the last ten cycles after a 300 ps step (ps); cycles run | at most 10 | 0.07; 285 | 0.08; 358 | 0.22; 230 | `loop` bench, settling run | schematic, ring and dividers as fitted models |
 | model_agreement (%) | at most 20 | 9.0 | 9.2 | 7.5 | `loop` bench, settling run and its model | model and schematic |
@@ -82,6 +82,12 @@ trim aims K at 2 pi 1.37 MHz through the detector's measured gain, which puts th
 | power without the regulator, 2.5 V domain counted at vdd33 (mW) | | 19.2 | 15.9 | 23.0 | `loop` bench, check run | schematic, all transistors |
 | CPU of the loop bench (s): blocks, settling run, check run | 30 min a run (architecture) | 284, 342, 422 | 267, 403, 383 | 410, 293, 665 | `loop` bench | |
 | random_jitter (ps rms, estimate) | at most 8 | 31.6 (pending) | 37.5 (pending) | no value (pending) | `blocks` bench with --estimates, design runs at d02f374 | estimate from schematic sensitivities |
+
+The `pump` bench drives ref and fb from matched 200 ohm sources with 50 ps edges, without fb's
+20 fF wire of yucsaw_core, and holds vint at one control, so its static_phase_error and ref_spur are
+not the corner's worst. Both move with vint over its 0.3 to 0.9 V range, and the static phase error
+also with the edges at the detector: elsewhere in that range both can be several times larger, and
+div_tspc's own edge on the fb wire puts fb ahead of ref by more than the table gives.
 
 The divide_range bench drives the divider chain from stand-ins of ramp2 and ramp4 through rppd and
 counts two fb periods at each N and input step. It once miscounted six periods at fast, 125 C and
